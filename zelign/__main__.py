@@ -1,0 +1,3 @@
+from zelign.cli import main
+
+main()
