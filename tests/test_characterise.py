@@ -1,0 +1,207 @@
+import subprocess
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from zelign import cells, characterise, kit, spice
+
+ROOT = Path(__file__).resolve().parent.parent
+INV = "sky130_fd_sc_hd__inv_2"
+VDD = 1.8
+
+
+@pytest.fixture(scope="module")
+def facts():
+    return kit.liberty_facts(kit.corner("tt"))
+
+
+@pytest.fixture(scope="module")
+def netlist():
+    path = ROOT / "build" / "extracted" / f"{INV}.spice"
+    if not path.exists():
+        done = subprocess.run(["signoff", "extract", "signoff/zelign.toml", INV, "--to", str(path.parent)],
+                              cwd=ROOT, capture_output=True, text=True)
+        assert done.returncode == 0, done.stdout + done.stderr
+    assert path.exists(), f"signoff extract wrote no {path}"
+    return path
+
+
+def inverter_arc():
+    return cells.arcs(cells.driver("inv_2"))[0]
+
+
+# CELL TABLE
+
+def test_inverter_has_one_negative_arc():
+    found = cells.arcs(cells.driver("inv_2"))
+    assert [(arc.pin, arc.side, arc.sense) for arc in found] == [("A", (), "negative_unate")]
+    assert found[0].input_edge("rise") == "fall"
+
+
+def test_xor_gets_one_group_a_sense_with_its_side_state():
+    groups = [group for group in cells.timing_groups(cells.driver("xor2_1")) if group.pin == "A"]
+    assert [(group.sense, group.when, group.sdf_cond) for group in groups] == [
+        ("positive_unate", "!B", "B == 1'b0"), ("negative_unate", "B", "B == 1'b1")]
+
+
+def test_unate_pin_with_three_side_states_has_no_when():
+    groups = [group for group in cells.timing_groups(cells.driver("a21oi_2")) if group.pin == "B1"]
+    assert len(groups) == 1 and groups[0].when is None and len(groups[0].arcs) == 3
+
+
+def test_mux_select_is_not_unate():
+    senses = {group.sense: group.when for group in cells.timing_groups(cells.driver("mux2i_1")) if group.pin == "S"}
+    assert senses == {"positive_unate": "A0&!A1", "negative_unate": "!A0&A1"}
+
+
+@pytest.mark.parametrize("function", ["!(A&B", "A&", "A B", "A&C"])
+def test_garbled_function_raises(function):
+    with pytest.raises(cells.CellError):
+        cells.evaluate(function, {"A": 1, "B": 0})
+
+
+def test_internal_nodes_are_gates_of_the_output_stage(netlist):
+    assert cells.internal_nodes(netlist.read_text(), cells.driver("inv_2")) == []
+    text = (".subckt sky130_fd_sc_hd__buf_8 A VGND VNB VPB VPWR X\n"
+            "X0 mid A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15\n"
+            "X1 X mid VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15\n"
+            "X2 VPWR mid X VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15\n"
+            ".ends\n")
+    assert cells.internal_nodes(text, cells.driver("buf_8")) == ["mid"]
+
+
+# MEASUREMENTS
+
+def one_point(edge="fall"):
+    return characterise.Point(inverter_arc(), edge, 100e-12, 10e-15)
+
+
+def log_for(delay="2.5E-11", slew="3.0E-11", end="0.001", charge="-8.4E-15"):
+    return (f"p0.delay = {delay}\np0.slew = {slew}\np0.end = {end}\np0.charge = {charge}\n")
+
+
+def test_measurements_read_a_clean_log():
+    point = one_point()
+    found = characterise.measurements(log_for(), [point], {point.key: "p0"}, VDD)
+    assert found[point.key]["delay"] == pytest.approx(25e-12)
+    assert found[point.key]["charge"] == pytest.approx(8.4e-15)
+
+
+@pytest.mark.parametrize("log", [log_for(delay="abc"), log_for(slew=""), log_for().replace("p0.charge", "p1.charge"),
+                                 log_for(end="0.19"), log_for(slew="-1e-12"), ""])
+def test_measurements_of_a_garbled_log_raise(log):
+    point = one_point()
+    with pytest.raises(spice.SpiceError):
+        characterise.measurements(log, [point], {point.key: "p0"}, VDD)
+
+
+def test_settled_output_just_inside_the_rail_share_passes():
+    point = one_point()
+    found = characterise.measurements(log_for(end="0.179"), [point], {point.key: "p0"}, VDD)
+    assert point.key in found
+
+
+def test_deck_refuses_a_port_that_is_no_pin(tmp_path, facts):
+    netlist = tmp_path / "cell.spice"
+    netlist.write_text(f".subckt {INV} A VGND VNB VPB VPWR Y EXTRA\n.ends\n")
+    with pytest.raises(characterise.CharacteriseError):
+        characterise.deck(cells.driver("inv_2"), netlist, "", [one_point()], characterise.Thresholds(facts), VDD)
+
+
+# GRID
+
+def fake_measured(arc, slews, loads, function):
+    measured = {}
+    for edge in characterise.EDGES:
+        for slew in slews + characterise.centers(slews):
+            for load in loads + characterise.centers(loads):
+                value = function(slew, load)
+                measured[characterise.Point(arc, edge, slew, load).key] = {"delay": value, "slew": value}
+    return measured
+
+
+def test_mid_point_error_just_past_the_margin_splits_and_just_under_does_not():
+    arc = inverter_arc()
+    driver = cells.driver("inv_2")
+    slews, loads = [100e-12, 300e-12, 500e-12], [1e-15, 3e-15, 5e-15]
+    # Small enough that the bound is its 2 ps floor at the centre too
+    base = 10e-12
+    for share, split in ((characterise.MARGIN * 1.01, True), (characterise.MARGIN * 0.99, False)):
+        bump = share * characterise.bound(base)
+
+        def function(slew, load):
+            # Only the centre of the first cell is off the bilinear surface
+            centre = (slew, load) == (200e-12, 2e-15)
+            return base - bump if centre else base
+
+        measured = fake_measured(arc, slews, loads, function)
+        errors = characterise.mid_point_errors(driver, measured, slews, loads)
+        worst = max(errors, key=lambda error: error[0])
+        assert worst[0] == pytest.approx(share)
+        assert worst[2]["interval"] == (0, 0)
+        cuts = characterise.splits(driver, measured, slews, loads, errors)
+        assert (cuts != (set(), set())) == split
+
+
+@pytest.mark.parametrize("order", [(10e-12, 20e-12), (20e-12, 10e-12)])
+def test_slowest_side_state_is_taken_in_either_order(order):
+    driver = cells.driver("a21oi_2")
+    group = next(group for group in cells.timing_groups(driver) if group.pin == "B1")
+    delays = dict(zip([arc.name for arc in group.arcs], [order[0], order[1], 5e-12]))
+    measured = {characterise.Point(arc, "fall", 1e-10, 1e-15).key: {"delay": delays[arc.name], "slew": delays[arc.name] * 2}
+                for arc in group.arcs}
+    found = characterise.slowest(measured, group.arcs, "fall", 1e-10, 1e-15)
+    assert found["delay"] == 20e-12 and found["slew"] == 40e-12
+
+
+def test_split_inserts_the_geometric_mean():
+    assert characterise.split([1e-12, 4e-12, 16e-12], {1}) == [1e-12, 4e-12, 8e-12, 16e-12]
+
+
+# AGAINST A DIRECT RUN
+
+DIRECT = """* direct inverter run
+{header}
+.include {netlist}
+xcell in vgnd vnb vpb vpwr out {cell}
+vpwr vpwr 0 {vdd}
+vpb vpb 0 {vdd}
+vgnd vgnd 0 0
+vnb vnb 0 0
+vin in 0 pwl(0 {start} 50p {start} {end_time} {finish})
+cload out 0 {load}
+.option klu method=gear reltol=1e-3
+.control
+tran 1p 2n
+meas tran direct_delay trig v(in) val=0.9 {input_edge}=1 targ v(out) val=0.9 {output_edge}=1
+meas tran direct_slew trig v(out) val={first} {output_edge}=1 targ v(out) val={second} {output_edge}=1
+print direct_delay direct_slew
+quit
+.endc
+.end
+"""
+
+
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+def test_table_value_matches_a_direct_run(tmp_path, facts, netlist, edge):
+    arc, slews, loads = inverter_arc(), [60e-12, 240e-12], [4e-15, 16e-15]
+    thresholds = characterise.Thresholds(facts)
+    header = kit.header(kit.corner("tt"), VDD, 25)
+    points = [characterise.Point(arc, edge, slew, load) for slew in slews for load in loads]
+    measured = characterise.simulate(cells.driver("inv_2"), netlist, header, points, thresholds, VDD,
+                                     tmp_path / "session", "session", None)
+    table = characterise.table(measured, arc, edge, "delay", slews, loads)
+    slew_table = characterise.table(measured, arc, edge, "slew", slews, loads)
+
+    # Straight ramp whose 20-80 % time is the slew, written here without the package's conversion
+    ramp = 240e-12 / 0.6
+    rising_input = edge == "fall"
+    deck = DIRECT.format(header=header, netlist=netlist, cell=INV, vdd=VDD, load="16f",
+                         start=0 if rising_input else VDD, finish=VDD if rising_input else 0,
+                         end_time=f"{50e-12 + ramp:.6g}", input_edge="rise" if rising_input else "fall",
+                         output_edge=edge, first=0.36 if edge == "rise" else 1.44, second=1.44 if edge == "rise" else 0.36)
+    found = spice.values(spice.run(deck, tmp_path / "direct", "direct"))
+    assert table.at(240e-12, 16e-15).value == pytest.approx(spice.value(found, "direct_delay"), rel=0.02)
+    assert slew_table.at(240e-12, 16e-15).value == pytest.approx(spice.value(found, "direct_slew"), rel=0.02)
+    assert np.all(table.values > 0)

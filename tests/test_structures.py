@@ -1,0 +1,56 @@
+import pytest
+
+from zelign import structures
+
+ENTRY = {"victim": "inv_2", "victim_pin": "A", "aggressor": "inv_2", "aggressor_pin": "A", "victim_edge": "fall",
+         "case": "slow", "length_um": 1200, "layer": "met2", "victim_ramp_ps": 200, "aggressor_ramp_ps": 200,
+         "receiver": "inv_2"}
+
+
+def test_name_is_built_from_the_fields():
+    one = structures.structure(ENTRY)
+    assert one.name == "inv_2-A-fall_inv_2_slow_met2_1200um_200ps_200ps"
+    assert one.cell("victim") == "sky130_fd_sc_hd__inv_2"
+
+
+@pytest.mark.parametrize("case, victim, aggressor", [("slow", "fall", "rise"), ("slow", "rise", "fall"),
+                                                     ("fast", "fall", "fall"), ("fast", "rise", "rise")])
+def test_aggressor_edge_follows_the_case(case, victim, aggressor):
+    assert structures.structure(ENTRY | {"case": case, "victim_edge": victim}).aggressor_edge == aggressor
+
+
+def test_a_200_ps_ramp_is_a_120_ps_liberty_slew():
+    assert structures.liberty_slew(200e-12, 20, 80, 1.0) == pytest.approx(120e-12)
+    assert structures.full_ramp(120e-12, 20, 80, 1.0) == pytest.approx(200e-12)
+
+
+@pytest.mark.parametrize("change", [{"length_um": 0}, {"victim": "nokit_inv"}, {"case": "typical"},
+                                    {"side": {"B": 2}}, {"colour": "red"}])
+def test_garbled_structure_fails(change):
+    with pytest.raises(structures.StructureError):
+        structures.structure(ENTRY | change)
+
+
+def test_structure_missing_a_field_fails():
+    entry = dict(ENTRY)
+    del entry["receiver"]
+    with pytest.raises(structures.StructureError):
+        structures.structure(entry)
+
+
+def test_config_with_no_structure_fails(tmp_path):
+    path = tmp_path / "empty.toml"
+    path.write_text("title = 'none'\n")
+    with pytest.raises(structures.StructureError):
+        structures.load(path)
+    with pytest.raises(structures.StructureError):
+        structures.load(tmp_path / "missing.toml")
+
+
+def test_ci_sample_covers_its_corners():
+    found = structures.load("configs/ci.toml")
+    slow = [one for one in found if one.case == "slow" and one.victim == "inv_2"]
+    assert len(slow) >= 3
+    assert {400, 2000} <= {one.length_um for one in slow}
+    assert {100, 300} <= {one.victim_ramp_ps for one in slow}
+    assert {"rise", "fall"} == {one.victim_edge for one in slow}

@@ -1,0 +1,437 @@
+import concurrent.futures
+import dataclasses
+import json
+import math
+import time
+from pathlib import Path
+
+import numpy as np
+
+from zelign import cells, kit, liberty, spice
+from zelign.structures import full_ramp
+
+DECK = Path(__file__).resolve().parent.parent / "decks" / "arc.sp"
+EDGES = ("rise", "fall")
+
+# GRID AND BOUNDS
+SLEW_RANGE = (5e-12, 1.5e-9)
+LOAD_RANGE = (0.5e-15, 600e-15)
+SLEW_POINTS = 7
+LOAD_POINTS = 7
+DIGITS = 4
+ROUNDS = 6
+BOUND_SHARE = 0.05
+BOUND_SECONDS = 2e-12
+# Mid points are held to 0.7 of the sign-off bound. Its coarser time step moved grid values by up to
+# 0.11 of the bound against ours in a comparison run, and ours were within 0.04 of a run with a tenth of the step.
+MARGIN = 0.7
+# A failing mid point splits each axis whose curvature estimate is within this share of the larger one
+SHARE = 0.8
+
+# TRANSIENT
+LEAD = 20e-12
+SETTLE_SECONDS = 200e-12
+# Stop time grows with the load as through 40 kOhm, above the weakest output stage of the six drivers
+SETTLE_OHMS = 40e3
+STEPS = 1000
+LARGEST_STEPS = 400
+SETTLED_SHARE = 0.1
+CAPACITANCE_SLEW = 50e-12
+
+
+class CharacteriseError(RuntimeError):
+    pass
+
+
+@dataclasses.dataclass(frozen=True)
+class Thresholds:
+    facts: dict
+
+    def share(self, name, edge):
+        return self.facts[f"{name}_threshold_pct_{edge}"] / 100.0
+
+    def ramp(self, slew, edge):
+        return full_ramp(slew, self.facts[f"slew_lower_threshold_pct_{edge}"],
+                         self.facts[f"slew_upper_threshold_pct_{edge}"], self.facts["slew_derate_from_library"])
+
+
+@dataclasses.dataclass(frozen=True)
+class Point:
+    arc: cells.Arc
+    edge: str
+    slew: float
+    load: float
+
+    @property
+    def key(self):
+        return (self.arc.name, self.edge, float(f"{self.slew:.9g}"), float(f"{self.load:.9g}"))
+
+
+# GRID
+
+def rounded(value):
+    return float(f"{value:.{DIGITS}g}")
+
+
+def geometric(low, high, count):
+    return [rounded(value) for value in np.geomspace(low, high, count)]
+
+
+def centers(index):
+    return [(index[at] + index[at + 1]) / 2 for at in range(len(index) - 1)]
+
+
+def bound(measured):
+    return max(BOUND_SHARE * abs(measured), BOUND_SECONDS)
+
+
+# DECK
+
+def _block(template, begin, end):
+    head, rest = template.split(begin + "\n", 1)
+    block, tail = rest.split(end + "\n", 1)
+    return head, block, tail
+
+
+def deck(driver, netlist, header, points, thresholds, vdd, nodes=()):
+    """One session over every point: the deck text and the id of each point."""
+    template = DECK.read_text()
+    head, block, tail = _block(template, "* BEGIN POINT", "* END POINT")
+    text = Path(netlist).read_text()
+    names = cells.ports(text, driver.name)
+    signals = set(driver.inputs) | {driver.output}
+    strangers = [port for port in names if port not in signals and port not in cells.SUPPLIES]
+    if strangers:
+        raise CharacteriseError(f"{driver.name} has ports that are no pin and no supply: {', '.join(strangers)}")
+    if nodes and any(thresholds.share(name, "rise") != thresholds.share(name, "fall")
+                     for name in ("input", "slew_lower", "slew_upper")):
+        raise CharacteriseError("internal nodes are measured with one set of thresholds, but the library's "
+                                "rise and fall thresholds differ")
+    supplies = [f"v{port.lower()} {port.lower()} 0 {vdd if level == 'vdd' else level:g}"
+                for port, level in cells.SUPPLIES.items() if port in names]
+    sources = [f"v{pin.lower()} {pin.lower()} 0 pwl(0 0 1 0)" for pin in driver.inputs]
+    lines = [head % {"cell": driver.name, "header": header.rstrip("\n"), "netlist": Path(netlist).resolve(),
+                     "ports": " ".join(port.lower() for port in names), "supplies": "\n".join(supplies),
+                     "sources": "\n".join(sources), "output": driver.output.lower()}]
+
+    ids = {}
+    for number, point in enumerate(points):
+        ids[point.key] = identity = f"p{number}"
+        arc, edge = point.arc, point.edge
+        rising = arc.input_edge(edge) == "rise"
+        ramp = thresholds.ramp(point.slew, arc.input_edge(edge))
+        stop = LEAD + ramp + SETTLE_SECONDS + SETTLE_OHMS * point.load
+        levels = []
+        for pin in driver.inputs:
+            if pin == arc.pin:
+                start, finish = (0.0, vdd) if rising else (vdd, 0.0)
+                shape = f"0 {start:g} {LEAD:.9g} {start:g} {LEAD + ramp:.9g} {finish:g}"
+            else:
+                level = vdd * dict(arc.side)[pin]
+                shape = f"0 {level:g} 1 {level:g}"
+            levels.append(f"alter @v{pin.lower()}[pwl] = [ {shape} ]")
+        internal = []
+        for at, node in enumerate(nodes):
+            internal += [f"meas tran {identity}_n{at}_mid when v(xcell.{node})={thresholds.share('input', 'rise') * vdd:.9g} cross=last",
+                         f"meas tran {identity}_n{at}_lower when v(xcell.{node})={thresholds.share('slew_lower', 'rise') * vdd:.9g} cross=last",
+                         f"meas tran {identity}_n{at}_upper when v(xcell.{node})={thresholds.share('slew_upper', 'rise') * vdd:.9g} cross=last",
+                         f"let {identity}_n{at}_delay = {identity}_n{at}_mid - {identity}_in",
+                         f"let {identity}_n{at}_slew = abs({identity}_n{at}_upper - {identity}_n{at}_lower)",
+                         f'echo "{identity}.n{at}.delay = $&{identity}_n{at}_delay"',
+                         f'echo "{identity}.n{at}.slew = $&{identity}_n{at}_slew"']
+        lines.append(block % {
+            "label": f"{arc.name} {edge} slew {point.slew:.6g} load {point.load:.6g}", "id": identity,
+            "levels": "\n".join(levels), "load": f"{point.load:.9g}", "pin": arc.pin.lower(),
+            "output": driver.output.lower(), "step": f"{stop / STEPS:.6g}", "stop": f"{stop:.9g}",
+            "largest": f"{stop / LARGEST_STEPS:.6g}",
+            "input_volts": f"{thresholds.share('input', arc.input_edge(edge)) * vdd:.9g}",
+            "output_volts": f"{thresholds.share('output', edge) * vdd:.9g}",
+            "lower_volts": f"{thresholds.share('slew_lower', edge) * vdd:.9g}",
+            "upper_volts": f"{thresholds.share('slew_upper', edge) * vdd:.9g}",
+            "internal": "\n".join(internal)})
+    lines.append(tail)
+    return "".join(lines), ids
+
+
+def measurements(text, points, ids, vdd, nodes=()):
+    """{point key: {delay, slew, charge, nodes}} from a session log; SpiceError for any value missing or wrong."""
+    found = spice.values(text)
+    results = {}
+    for point in points:
+        identity = ids[point.key]
+        got = {name: spice.value(found, f"{identity}.{name}") for name in ("delay", "slew", "end", "charge")}
+        if not all(math.isfinite(value) for value in got.values()):
+            raise spice.SpiceError(f"point {identity} has a value that is not a number")
+        rail = vdd if point.edge == "rise" else 0.0
+        if abs(got["end"] - rail) > SETTLED_SHARE * vdd:
+            raise spice.SpiceError(f"point {identity} ({point.arc.name} {point.edge}) ends at {got['end']:.4g} V, "
+                                   f"not within {SETTLED_SHARE:.0%} of the {rail:g} V rail")
+        if got["slew"] <= 0:
+            raise spice.SpiceError(f"point {identity} has a slew of {got['slew']:.4g} s")
+        results[point.key] = {
+            "delay": got["delay"], "slew": got["slew"], "charge": abs(got["charge"]),
+            "nodes": {node: {name: spice.value(found, f"{identity}.n{at}.{name}") for name in ("delay", "slew")}
+                      for at, node in enumerate(nodes)}}
+    return results
+
+
+def simulate(driver, netlist, header, points, thresholds, vdd, folder, name, cache, nodes=()):
+    text, ids = deck(driver, netlist, header, points, thresholds, vdd, nodes)
+    key = spice.cache_key(text, Path(folder))
+    stored = cache.get(key) if cache else None
+    if stored is None:
+        log = spice.run(text, folder, name)
+        stored = {"log": log}
+        if cache:
+            cache.put(key, stored)
+    return measurements(stored["log"], points, ids, vdd, nodes)
+
+
+# TABLES AND MID POINTS
+
+def table(measured, arc, edge, kind, slews, loads):
+    values = [[measured[Point(arc, edge, slew, load).key][kind] for load in loads] for slew in slews]
+    return liberty.Table(slews, loads, values)
+
+
+def slowest(measured, group_arcs, edge, slew, load):
+    """The point's values of the side state with the longest delay."""
+    states = [measured[Point(arc, edge, slew, load).key] for arc in group_arcs]
+    return max(states, key=lambda state: state["delay"])
+
+
+def group_tables(measured, group, edge, slews, loads):
+    chosen = [[slowest(measured, group.arcs, edge, slew, load) for load in loads] for slew in slews]
+    return {kind: liberty.Table(slews, loads, [[state[kind] for state in row] for row in chosen])
+            for kind in ("delay", "slew")}
+
+
+def _curvature(values, index, at):
+    """Estimated error of linear interpolation at the middle of interval `at`, from a parabola through three points."""
+    found = 0.0
+    for first in (at - 1, at):
+        if first < 0 or first + 3 > len(index):
+            continue
+        xs, ys = index[first:first + 3], values[first:first + 3]
+        middle = (index[at] + index[at + 1]) / 2
+        parabola = np.polyval(np.polyfit(xs, ys, 2), middle)
+        line = np.interp(middle, index[at:at + 2], values[at:at + 2])
+        found = max(found, abs(parabola - line))
+    return found
+
+
+def mid_point_errors(driver, measured, slews, loads):
+    """[(ratio to the sign-off bound, error in s, where)] at every cell centre of every table."""
+    errors = []
+    tables = []
+    for arc in cells.arcs(driver):
+        for edge in EDGES:
+            tables.append((f"{arc.name}/{edge}", edge, [arc]))
+    for group in cells.timing_groups(driver):
+        if len(group.arcs) > 1:
+            tables.append((f"{group.pin}~{group.sense[:3]}/slowest", None, group))
+    for label, edge, source in tables:
+        for table_edge in ([edge] if edge else EDGES):
+            if isinstance(source, cells.TimingGroup):
+                found = group_tables(measured, source, table_edge, slews, loads)
+                arcs = source.arcs
+            else:
+                found = {kind: table(measured, source[0], table_edge, kind, slews, loads) for kind in ("delay", "slew")}
+                arcs = source
+            for i, slew in enumerate(centers(slews)):
+                for j, load in enumerate(centers(loads)):
+                    state = max((measured[Point(arc, table_edge, slew, load).key] for arc in arcs),
+                                key=lambda one: one["delay"])
+                    for kind in ("delay", "slew"):
+                        error = found[kind].at(slew, load).value - state[kind]
+                        errors.append((abs(error) / bound(state[kind]), error,
+                                       {"table": label if edge else f"{label}/{table_edge}", "kind": kind,
+                                        "interval": (i, j), "slew": slew, "load": load,
+                                        "measured": state[kind], "edge": table_edge, "arcs": [arc.name for arc in arcs]}))
+    return errors
+
+
+def splits(driver, measured, slews, loads, errors):
+    """Slew and load intervals to split, for every mid point past the margin."""
+    slew_cuts, load_cuts = set(), set()
+    for ratio, _, where in errors:
+        if ratio <= MARGIN:
+            continue
+        i, j = where["interval"]
+        arc = next(one for one in cells.arcs(driver) if one.name == where["arcs"][0])
+        values = table(measured, arc, where["edge"], where["kind"], slews, loads).values
+        along_slew = max(_curvature(values[:, column], slews, i) for column in (j, j + 1))
+        along_load = max(_curvature(values[row, :], loads, j) for row in (i, i + 1))
+        largest = max(along_slew, along_load)
+        if largest == 0 or along_slew >= SHARE * largest:
+            slew_cuts.add(i)
+        if largest == 0 or along_load >= SHARE * largest:
+            load_cuts.add(j)
+    return slew_cuts, load_cuts
+
+
+def split(index, cuts):
+    grown = list(index)
+    for at in cuts:
+        grown.append(rounded(math.sqrt(index[at] * index[at + 1])))
+    return sorted(set(grown))
+
+
+# ONE CELL
+
+def characterise_cell(corner, build, name, facts):
+    """Tables, capacitance and mid-point errors of one cell, from one session a refinement round."""
+    started = time.monotonic()
+    driver = cells.driver(name)
+    build = Path(build)
+    netlist = cells.netlist_path(build, driver.name)
+    if not netlist.exists():
+        raise CharacteriseError(f"{netlist} does not exist; run signoff extract for {driver.name}")
+    vdd, temperature = facts["nom_voltage"], facts["nom_temperature"]
+    header = kit.header(corner, vdd, temperature)
+    thresholds = Thresholds(facts)
+    nodes = cells.internal_nodes(netlist.read_text(), driver)
+    arcs = cells.arcs(driver)
+    folder = build / corner.name / "characterise" / driver.name
+    cache = spice.Cache(build / "cache" / "characterise")
+
+    slews = geometric(*SLEW_RANGE, SLEW_POINTS)
+    loads = geometric(*LOAD_RANGE, LOAD_POINTS)
+    capacitance_points = [Point(arc, edge, CAPACITANCE_SLEW, loads[0]) for arc in arcs for edge in EDGES]
+    measured, transients, rounds = {}, 0, 0
+    for rounds in range(1, ROUNDS + 1):
+        wanted = [Point(arc, edge, slew, load) for arc in arcs for edge in EDGES
+                  for slew in slews + centers(slews) for load in loads + centers(loads)
+                  if (slew in slews) == (load in loads)]
+        if rounds == 1:
+            wanted += capacitance_points
+        wanted = [point for point in dict((point.key, point) for point in wanted).values() if point.key not in measured]
+        measured |= simulate(driver, netlist, header, wanted, thresholds, vdd, folder, f"round{rounds}", cache, nodes)
+        transients += len(wanted)
+        errors = mid_point_errors(driver, measured, slews, loads)
+        slew_cuts, load_cuts = splits(driver, measured, slews, loads, errors)
+        if not (slew_cuts or load_cuts) or rounds == ROUNDS:
+            break
+        slews, loads = split(slews, slew_cuts), split(loads, load_cuts)
+
+    worst = max(errors, key=lambda error: error[0])
+    return {"driver": driver, "nodes": nodes, "slews": slews, "loads": loads, "measured": measured,
+            "errors": errors, "worst": worst, "transients": transients, "rounds": rounds,
+            "capacitance_points": capacitance_points, "seconds": time.monotonic() - started}
+
+
+# OUTPUT FILES
+
+def _capacitance(result, vdd):
+    found = {}
+    for pin in result["driver"].inputs:
+        charges = {edge: [] for edge in EDGES}
+        for point in result["capacitance_points"]:
+            if point.arc.pin == pin:
+                charges[point.arc.input_edge(point.edge)].append(result["measured"][point.key]["charge"])
+        if not all(charges.values()):
+            raise CharacteriseError(f"{result['driver'].name} pin {pin} moves the output in no side state")
+        found[pin] = {edge: float(np.mean(values)) / vdd for edge, values in charges.items()}
+    return found
+
+
+def _arcs_data(result, corner, thresholds, capacitance):
+    driver, slews, loads, measured = result["driver"], result["slews"], result["loads"], result["measured"]
+    ratio, error, where = result["worst"]
+    return {
+        "cell": driver.name, "corner": corner.name, "units": {"time": "s", "capacitance": "F"},
+        "thresholds": {key: value for key, value in thresholds.facts.items() if "threshold" in key or "derate" in key},
+        "function": driver.function, "output": driver.output,
+        "index_1_slew": slews, "index_2_load": loads,
+        "capacitance": capacitance,
+        "arcs": [{"name": arc.name, "pin": arc.pin, "side": dict(arc.side), "sense": arc.sense,
+                  "tables": {edge: {kind: table(measured, arc, edge, kind, slews, loads).values.tolist()
+                                    for kind in ("delay", "slew")} for edge in EDGES}}
+                 for arc in cells.arcs(driver)],
+        "grid": {"rounds": result["rounds"], "transients": result["transients"],
+                 "worst_mid_point": {"ratio_to_bound": ratio, "error_s": error, **where,
+                                     "interval": list(where["interval"])}},
+    }
+
+
+def _internal_data(result, corner):
+    driver, slews, loads, measured = result["driver"], result["slews"], result["loads"], result["measured"]
+    data = {"cell": driver.name, "corner": corner.name, "units": {"time": "s", "capacitance": "F"},
+            "nodes": result["nodes"], "index_1_slew": slews, "index_2_load": loads, "arcs": []}
+    if not result["nodes"]:
+        data["note"] = (f"no internal node of {driver.name} drives a gate of its output stage: "
+                        "every output-stage gate is an input pin, so there are no tables")
+        return data
+    for arc in cells.arcs(driver):
+        data["arcs"].append({"name": arc.name, "tables": {edge: {node: {kind: [[
+            measured[Point(arc, edge, slew, load).key]["nodes"][node][kind] for load in loads] for slew in slews]
+            for kind in ("delay", "slew")} for node in result["nodes"]} for edge in EDGES}})
+    return data
+
+
+def _liberty_cell(result, capacitance, misses):
+    driver, slews, loads, measured = result["driver"], result["slews"], result["loads"], result["measured"]
+    timings = []
+    for group in cells.timing_groups(driver):
+        label = f"{driver.name}/{group.pin}~{group.sense[:3]}"
+        bad = [error for error in result["errors"] if error[0] > 1
+               and (set(error[2]["arcs"]) <= {arc.name for arc in group.arcs})]
+        if bad:
+            ratio, error, where = max(bad, key=lambda one: one[0])
+            misses.append(f"{label}: {where['kind']} {where['table']} off by {error * 1e12:+.3g} ps at slew "
+                          f"{where['slew'] * 1e12:.4g} ps, load {where['load'] * 1e15:.4g} fF "
+                          f"({ratio:.2f} of the 5 % or 2 ps bound)")
+            continue
+        tables = {}
+        for edge in EDGES:
+            found = group_tables(measured, group, edge, slews, loads)
+            tables[f"cell_{edge}"] = found["delay"]
+            tables[f"{edge}_transition"] = found["slew"]
+        timings.append({"related_pin": group.pin, "sense": group.sense, "when": group.when,
+                        "sdf_cond": group.sdf_cond, "tables": tables})
+    if not timings:
+        return None
+    return {"name": driver.name, "area": kit.cell_area_um2(driver.name), "template": (f"{driver.short}_grid", slews, loads),
+            "inputs": capacitance, "output": driver.output, "function": driver.function, "timings": timings}
+
+
+def _write_json(path, data):
+    path.parent.mkdir(parents=True, exist_ok=True)
+    temporary = path.with_suffix(".part")
+    temporary.write_text(json.dumps(data, indent=1, sort_keys=True) + "\n")
+    temporary.replace(path)
+
+
+def run(corner, build, cells_wanted, workers=1):
+    """Characterise the cells at a corner and write the library, the arc tables and the internal-node tables.
+
+    Returns the arcs and cells left out of the library, each with its measured error.
+    """
+    corner = kit.corner(corner) if isinstance(corner, str) else corner
+    build = Path(build)
+    facts = kit.liberty_facts(corner)
+    thresholds = Thresholds(facts)
+    names = [cells.driver(name).name for name in cells_wanted]
+    if not names:
+        raise CharacteriseError("no cells to characterise")
+
+    with concurrent.futures.ProcessPoolExecutor(max_workers=max(1, min(workers, len(names)))) as pool:
+        results = list(pool.map(characterise_cell, [corner] * len(names), [build] * len(names), names,
+                                [facts] * len(names)))
+
+    misses, library_cells = [], []
+    for result in results:
+        capacitance = _capacitance(result, facts["nom_voltage"])
+        name = result["driver"].name
+        _write_json(build / corner.name / "arcs" / f"{name}.json", _arcs_data(result, corner, thresholds, capacitance))
+        _write_json(build / corner.name / "internal" / f"{name}.json", _internal_data(result, corner))
+        cell = _liberty_cell(result, capacitance, misses)
+        if cell is None:
+            misses.append(f"{name}: every arc left out")
+        else:
+            library_cells.append(cell)
+    if not library_cells:
+        raise CharacteriseError("every cell missed its bound: " + "; ".join(misses))
+    liberty.write(build / "lib" / corner.name / f"zelign_hd_{corner.name}.lib", f"zelign_hd_{corner.name}",
+                  facts, library_cells)
+    return misses

@@ -1,0 +1,104 @@
+import argparse
+import concurrent.futures
+import json
+import os
+import resource
+import sys
+import time
+from pathlib import Path
+
+from zelign import pending, structures
+
+BUILD = Path("build")
+
+
+def _stage(name, times):
+    class Timer:
+        def __enter__(self):
+            self.start = time.monotonic()
+            print(f"--- {name}", flush=True)
+
+        def __exit__(self, *exception):
+            times.append((name, time.monotonic() - self.start))
+
+    return Timer()
+
+
+def _memory_mb():
+    own = resource.getrusage(resource.RUSAGE_SELF).ru_maxrss
+    children = resource.getrusage(resource.RUSAGE_CHILDREN).ru_maxrss
+    return max(own, children) / 1024
+
+
+def run(args):
+    from zelign import flow
+
+    times = []
+    found = structures.load(args.config)
+    corner = args.corner
+    with _stage("kit", times):
+        setup = flow.kit_stage(corner, BUILD)
+    with _stage("netlists", times):
+        flow.netlist_stage(found, BUILD)
+    with _stage("devices", times):
+        flow.device_stage(setup, BUILD)
+    with _stage("characterise", times):
+        flow.characterise_stage(setup, found, BUILD, args.jobs)
+    with _stage("structures", times):
+        flow.structure_stage(setup, found, BUILD)
+    with concurrent.futures.ProcessPoolExecutor(max_workers=args.jobs) as pool:
+        with _stage("reference", times):
+            references = flow.reference_stage(setup, found, BUILD, pool)
+        with _stage("estimate", times):
+            estimates = flow.estimate_stage(setup, found, BUILD, pool)
+    with _stage("summary", times):
+        flow.summary(found, references, estimates, BUILD / corner / "summary.txt")
+    print("wall time by stage")
+    for name, seconds in times:
+        print(f"  {name:<14} {seconds:8.1f} s")
+    print(f"  peak memory of one process {_memory_mb():.0f} MB")
+    return 0
+
+
+def bench(args):
+    from zelign import flow
+
+    return flow.bench(args.name, args.config, args.corner, BUILD)
+
+
+def check_pending(args):
+    try:
+        found = pending.problems(args.pending, args.config, args.output)
+    except pending.PendingError as error:
+        print(f"pending rules cannot be checked: {error}")
+        return 1
+    for problem in found:
+        print(f"pending rule broken: {problem}")
+    print(f"pending rules: {len(found)} broken")
+    return 1 if found else 0
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="zelign")
+    commands = parser.add_subparsers(dest="command", required=True)
+
+    one = commands.add_parser("run", help="every stage on a structure set")
+    one.add_argument("config")
+    one.add_argument("-j", "--jobs", type=int, default=os.cpu_count())
+    one.add_argument("--corner", default="tt")
+    one.set_defaults(action=run)
+
+    one = commands.add_parser("bench", help="a sign-off bench; prints name = value lines")
+    one.add_argument("name")
+    one.add_argument("--config", default="configs/ci.toml")
+    one.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
+    one.set_defaults(action=bench)
+
+    one = commands.add_parser("pending", help="rules of the pending list after a sign-off run")
+    one.add_argument("pending")
+    one.add_argument("config")
+    one.add_argument("output")
+    one.set_defaults(action=check_pending)
+
+    args = parser.parse_args(argv)
+    sys.exit(args.action(args))

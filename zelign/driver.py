@@ -1,0 +1,183 @@
+import dataclasses
+import re
+from pathlib import Path
+
+import numpy as np
+from scipy import optimize
+
+POINTS = 41
+LEAST_VALID = 12
+STEP_V = 1e-3
+SOLVER_CALLS = 200
+
+
+class DriverError(RuntimeError):
+    pass
+
+
+@dataclasses.dataclass(frozen=True)
+class Device:
+    name: str
+    drain: str
+    gate: str
+    source: str
+    bulk: str
+    model: str
+    w_um: float
+    l_um: float
+
+    @property
+    def kind(self):
+        return "p" if "pfet" in self.model else "n"
+
+    @property
+    def family(self):
+        return re.sub(r"^sky130_fd_pr__", "", self.model)
+
+
+def read_netlist(path, cell):
+    """Devices and port order of one cell of an extracted netlist."""
+    path = Path(path)
+    if not path.exists():
+        raise DriverError(f"{path} does not exist")
+    text = path.read_text()
+    found = re.search(rf"^\.subckt\s+{re.escape(cell)}\s+(.*?)$(.*?)^\.ends", text, re.M | re.S | re.I)
+    if not found:
+        raise DriverError(f"{path} has no subcircuit {cell}")
+    ports = found.group(1).split()
+    devices = []
+    for line in found.group(2).splitlines():
+        words = line.split()
+        if not words or not words[0].upper().startswith("X"):
+            continue
+        sizes = dict(re.findall(r"(\w+)=([\d.eE+-]+)", line))
+        if len(words) < 6 or "w" not in sizes or "l" not in sizes:
+            raise DriverError(f"{path}: cannot read device line '{line.strip()}'")
+        devices.append(Device(words[0], words[1], words[2], words[3], words[4], words[5],
+                              float(sizes["w"]), float(sizes["l"])))
+    if not devices:
+        raise DriverError(f"{path}: {cell} has no devices")
+    return ports, devices
+
+
+# PULL NETWORKS
+
+class PullNetwork:
+    """Devices between the output and one rail, with inner nodes solved by Kirchhoff's current law."""
+
+    def __init__(self, devices, output, rail, rail_volts, models):
+        self.devices, self.output, self.rail, self.rail_volts, self.models = devices, output, rail, rail_volts, models
+        nets = {net for device in devices for net in (device.drain, device.source)}
+        self.inner = sorted(nets - {output, rail})
+        self.guess = None
+
+    def _currents(self, volts, gates):
+        """Current of each device from drain to source, in amperes, signed."""
+        found = []
+        for device in self.devices:
+            drain, source = volts[device.drain], volts[device.source]
+            gate, bulk = gates[device.gate], volts[device.bulk]
+            model = self.models[device.family]
+            if device.kind == "n":
+                low, high = min(drain, source), max(drain, source)
+                magnitude = model.current(gate - low, high - low, bulk - low, device.w_um, device.l_um)
+                found.append(magnitude if drain >= source else -magnitude)
+            else:
+                low, high = min(drain, source), max(drain, source)
+                magnitude = model.current(high - gate, high - low, high - bulk, device.w_um, device.l_um)
+                found.append(-magnitude if drain <= source else magnitude)
+        return np.array(found, float)
+
+    def current(self, out_volts, gates, bulks):
+        """Current into the network at the output node, with the inner nodes solved."""
+        volts = dict(bulks) | {self.output: out_volts, self.rail: self.rail_volts}
+
+        def balance(inner):
+            volts.update(zip(self.inner, inner))
+            currents = self._currents(volts, gates)
+            return [sum(current * ((device.drain == node) - (device.source == node))
+                        for current, device in zip(currents, self.devices)) for node in self.inner]
+
+        if self.inner:
+            start = self.guess if self.guess is not None else np.full(len(self.inner), (out_volts + self.rail_volts) / 2)
+            solved = optimize.root(balance, start, method="hybr", options={"maxfev": SOLVER_CALLS, "xtol": 1e-9})
+            if not solved.success:
+                raise DriverError(f"inner nodes {self.inner} did not solve: {solved.message}")
+            self.guess = solved.x
+            volts.update(zip(self.inner, solved.x))
+        currents = self._currents(volts, gates)
+        return sum(current * ((device.drain == self.output) - (device.source == self.output))
+                   for current, device in zip(currents, self.devices))
+
+    def conductance(self, out_volts, gates, bulks):
+        """dI/dV at the output node, by a central difference of the solved network."""
+        ahead = self.current(out_volts + STEP_V, gates, bulks)
+        behind = self.current(out_volts - STEP_V, gates, bulks)
+        return (ahead - behind) / (2 * STEP_V)
+
+
+# OUTPUT STAGE
+
+def conducting(devices, levels, output, switching):
+    """Split the output stage into its pull-down and pull-up devices, dropping those held off.
+
+    levels gives the logic level of each side input; the switching pin moves. A gate on any other
+    net would be an inner stage, which this single-stage driver model does not cover.
+    """
+    down, up = [], []
+    for device in devices:
+        if device.gate != switching and device.gate not in levels:
+            raise DriverError(f"gate of {device.name} is on inner node {device.gate}; two-stage drivers need "
+                              "internal-node tables")
+        if device.gate in levels and levels[device.gate] == (0 if device.kind == "n" else 1):
+            continue
+        (down if device.kind == "n" else up).append(device)
+    if not down or not up:
+        raise DriverError("the output stage has no pull-down or no pull-up device that can conduct")
+    return down, up
+
+
+@dataclasses.dataclass
+class Resistance:
+    """R_D(T_X) as a quadratic in time over region B, clamped to the region's ends."""
+    coefficients: tuple
+    start: float
+    end: float
+    residual: float
+    points: int
+    samples: list
+
+    def at(self, times):
+        times = np.clip(np.asarray(times, float), self.start, self.end)
+        return np.polyval(self.coefficients, times * 1e9)
+
+
+def output_resistance(cell_devices, models, vdd, switching, levels, input_wave, output_wave, region):
+    """R_N parallel R_P at the instantaneous bias over region B, fitted by a quadratic.
+
+    R_N and R_P are dV_DS/dI_DS at the gate voltage of each moment, which is Equation 4 of "An
+    Efficient Algorithm for Calculating the Worst-case Delay due to Crosstalk" (Section 4.3) once
+    the input has settled, and stays finite and positive while it moves.
+    """
+    down, up = conducting(cell_devices, levels, "Y", switching)
+    bulks = {"VGND": 0.0, "VNB": 0.0, "VPWR": vdd, "VPB": vdd}
+    pull_down = PullNetwork(down, "Y", "VGND", 0.0, models)
+    pull_up = PullNetwork(up, "Y", "VPWR", vdd, models)
+    times = np.linspace(region[0], region[1], POINTS)
+    samples = []
+    for time in times:
+        gates = {pin: vdd * level for pin, level in levels.items()} | {switching: float(input_wave(time))}
+        out = float(output_wave(time))
+        try:
+            conductance = pull_down.conductance(out, gates, bulks) + pull_up.conductance(out, gates, bulks)
+        except DriverError:
+            continue
+        if np.isfinite(conductance) and conductance > 0:
+            samples.append((time, 1.0 / conductance))
+    if len(samples) < LEAST_VALID:
+        raise DriverError(f"only {len(samples)} of {POINTS} points of region B give a finite positive R_D")
+    found = np.array(samples)
+    coefficients = np.polyfit(found[:, 0] * 1e9, found[:, 1], 2)
+    fitted = np.polyval(coefficients, found[:, 0] * 1e9)
+    residual = float(np.sqrt(np.mean((fitted - found[:, 1]) ** 2)) / np.mean(found[:, 1]))
+    return Resistance(tuple(coefficients), float(region[0]), float(region[1]), residual, len(samples), samples)

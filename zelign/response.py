@@ -1,0 +1,254 @@
+import dataclasses
+import math
+
+import numpy as np
+
+CHUNK = 1_000_000
+
+
+class ResponseError(ValueError):
+    pass
+
+
+@dataclasses.dataclass(frozen=True)
+class LinearSystem:
+    """C dv/dt + G v = B u(t) + D du/dt, observed as output v + feedthrough u."""
+    G: np.ndarray
+    C: np.ndarray
+    B: np.ndarray
+    output: np.ndarray
+    feedthrough: np.ndarray
+    D: np.ndarray | None = None
+
+
+# SOURCES
+
+def _pwl(source):
+    """Breakpoint times, values and slope changes of a PWL that is flat before and after its breakpoints."""
+    try:
+        times, values = (np.asarray(part, dtype=float) for part in source)
+    except (TypeError, ValueError) as error:
+        raise ResponseError(f"source {source!r} is not a pair of breakpoint times and values") from error
+    if times.ndim != 1 or times.shape != values.shape or times.size == 0:
+        raise ResponseError("a source needs equal, non-empty lists of breakpoint times and values")
+    steps = times[1:] - times[:-1]
+    if not (steps > 0).all():
+        raise ResponseError("source breakpoint times are not strictly increasing")
+    slopes = np.zeros(times.size + 1)
+    slopes[1:-1] = (values[1:] - values[:-1]) / steps
+    kinks = slopes[1:] - slopes[:-1]
+    if not (np.isfinite(kinks).all() and np.isfinite(values[0]) and np.isfinite(times).all()):
+        raise ResponseError("a source breakpoint is not finite")
+    return times, values, kinks
+
+
+def _times(times):
+    times = np.asarray(times, dtype=float)
+    if times.ndim != 1 or times.size == 0 or not np.all(np.isfinite(times)):
+        raise ResponseError("times are not a non-empty list of finite values")
+    return times
+
+
+# CLOSED FORMS
+
+def _ramp(rate, elapsed):
+    """Mode response to z' = -rate z + (t - tau)+, zero before tau: (y - 1 + exp(-y)) / rate^2.
+
+    y is rate (t - tau). The cancellation at small y costs digits only against y / rate^2, the size
+    of the steady ramp response, so no series is needed.
+    """
+    y = rate * elapsed
+    return (y + np.expm1(-y)) / rate**2
+
+
+def _step(rate, elapsed):
+    """Mode response to z' = -rate z + step(t - tau), zero before tau: (1 - exp(-y)) / rate."""
+    return -np.expm1(-rate * elapsed) / rate
+
+
+def _modes(G, C):
+    """Rates and C-orthonormal mode shapes of C dv/dt + G v = 0."""
+    if len(G) == 2:
+        found = _modes_of_two(G, C)
+        if found is not None:
+            return found
+    if np.abs(C - C.T).max() > 1e-12 * np.abs(C).max() or np.abs(G - G.T).max() > 1e-12 * np.abs(G).max():
+        raise ResponseError("G or C is not symmetric, so the system is not an RC network")
+    try:
+        lower = np.linalg.cholesky(C)
+    except np.linalg.LinAlgError as error:
+        raise ResponseError("C is singular or not positive definite") from error
+    inverse = np.linalg.inv(lower)
+    rates, rotation = np.linalg.eigh(inverse @ G @ inverse.T)
+    if not rates[0] > 1e-12 * rates[-1]:
+        raise ResponseError("G is singular, so the initial DC state is not defined")
+    return rates, inverse.T @ rotation
+
+
+def _modes_of_two(G, C):
+    """Closed form of _modes for the reduced models, which the estimator solves many times.
+
+    None for a pair of nearly equal rates, whose shapes the closed form cannot separate.
+    """
+    (g11, g12), (g21, g22) = G.tolist()
+    (c11, c12), (c21, c22) = C.tolist()
+    if g12 != g21 or c12 != c21:
+        raise ResponseError("G or C is not symmetric, so the system is not an RC network")
+    if not (c11 > 0 and c11 * c22 - c12**2 > 1e-12 * c11 * c22):
+        raise ResponseError("C is singular or not positive definite")
+
+    # det(G - rate C) = a rate^2 + b rate + c, with the slow root taken without cancellation
+    a = c11 * c22 - c12**2
+    b = 2 * g12 * c12 - g11 * c22 - g22 * c11
+    c = g11 * g22 - g12**2
+    root = math.sqrt(max(b * b - 4 * a * c, 0.0))
+    if not root > 1e-6 * abs(b):
+        return None
+    fast = (-b + root) / (2 * a)
+    if not (fast > 0 and c > 1e-12 * fast**2 * a):
+        raise ResponseError("G is singular, so the initial DC state is not defined")
+    rates = (c / (a * fast), fast)
+
+    shapes = []
+    for rate in rates:
+        first = (rate * c12 - g12, g11 - rate * c11)
+        second = (g22 - rate * c22, rate * c12 - g12)
+        x, y = first if abs(first[0]) + abs(first[1]) >= abs(second[0]) + abs(second[1]) else second
+        norm = math.sqrt(c11 * x * x + 2 * c12 * x * y + c22 * y * y)
+        shapes.append((x / norm, y / norm))
+    return np.array(rates), np.array(shapes).T
+
+
+def _solve(system, sources, times):
+    G, C, B = (np.asarray(matrix, dtype=float) for matrix in (system.G, system.C, system.B))
+    size = G.shape[0]
+    if G.shape != (size, size) or C.shape != (size, size) or B.ndim != 2 or B.shape[0] != size:
+        raise ResponseError(f"G {G.shape}, C {C.shape} and B {B.shape} do not fit together")
+    output = np.asarray(system.output, dtype=float)
+    feedthrough = np.asarray(system.feedthrough, dtype=float)
+    count = B.shape[1]
+    if output.ndim != 2 or output.shape[1] != size or feedthrough.shape != (output.shape[0], count):
+        raise ResponseError("output or feedthrough do not fit the system")
+    if system.D is not None and np.shape(system.D) != B.shape:
+        raise ResponseError("D does not fit the system")
+    if len(sources) != count:
+        raise ResponseError(f"{len(sources)} sources given for a system of {count}")
+    times = _times(times)
+
+    rates, shapes = _modes(G, C)
+    into_modes = shapes.T @ B
+    observed = output @ shapes
+    rate = rates[:, None, None]
+
+    # Each source is its first value plus ramps from its breakpoints, taken in chunks so that
+    # a densely sampled source does not build a mode by breakpoint by time array of gigabytes
+    modes = np.zeros((size, times.size))
+    direct = np.zeros((output.shape[0], times.size))
+    chunk = max(1, CHUNK // (size * times.size))
+    for index, source in enumerate(sources):
+        breakpoints, values, kinks = _pwl(source)
+        modes += into_modes[:, index, None] * values[0] / rates[:, None]
+        rate_into_modes = None if system.D is None else shapes.T @ np.asarray(system.D, dtype=float)[:, index]
+        for first in range(0, breakpoints.size, chunk):
+            part = slice(first, first + chunk)
+            elapsed = np.maximum(times[None, :] - breakpoints[part, None], 0.0)[None, :, :]
+            modes += into_modes[:, index, None] * np.einsum("mkt,k->mt", _ramp(rate, elapsed), kinks[part])
+            if rate_into_modes is not None:
+                modes += rate_into_modes[:, None] * np.einsum("mkt,k->mt", _step(rate, elapsed), kinks[part])
+        if feedthrough[:, index].any():
+            direct += feedthrough[:, index, None] * np.interp(times, breakpoints, values)[None, :]
+
+    found = observed @ modes + direct
+    if not np.all(np.isfinite(found)):
+        raise ResponseError("the response is not finite, so a system matrix or source is not")
+    return found
+
+
+def response(system, sources, times):
+    """Outputs of a LinearSystem (rows of system.output) at `times`, one PWL source per column of B.
+
+    A source is (breakpoint times, values), constant outside them, and the state starts at the DC
+    solution of the first values.
+    """
+    return _solve(system, sources, times)
+
+
+def model_response(model, r_term, sources, times, r_source=0.0):
+    """V_X of a reduced model with its held port terminated by r_term; one source at the driven port."""
+    return _solve(model.system(r_term, r_source), sources, times)[0]
+
+
+# FULL NETWORKS
+
+def network_system(G, C, sources, terminations):
+    """LinearSystem of an MNA network whose outputs are all of its node voltages.
+
+    sources: (node, r_source) for each source, in source order; r_source 0 makes an ideal source.
+    terminations: {node: resistance to ground}.
+    """
+    G = np.array(G, dtype=float)
+    C = np.array(C, dtype=float)
+    size = G.shape[0]
+    if G.shape != (size, size) or C.shape != (size, size):
+        raise ResponseError(f"G {G.shape} and C {C.shape} are not square matrices of one size")
+    nodes = [node for node, _ in sources] + list(terminations)
+    if any(not isinstance(node, (int, np.integer)) or not 0 <= node < size for node in nodes):
+        raise ResponseError(f"a source or termination node is outside nodes 0 to {size - 1}")
+    if len(set(node for node, _ in sources)) != len(sources):
+        raise ResponseError("two sources drive one node")
+    for resistance in [r for _, r in sources] + list(terminations.values()):
+        if not (np.isfinite(resistance) and resistance >= 0):
+            raise ResponseError(f"resistance {resistance!r} is not usable")
+    if any(resistance == 0 for resistance in terminations.values()):
+        raise ResponseError("a termination of 0 Ohm")
+
+    for node, resistance in terminations.items():
+        G[node, node] += 1.0 / resistance
+    B = np.zeros((size, len(sources)))
+    for index, (node, resistance) in enumerate(sources):
+        if resistance > 0:
+            G[node, node] += 1.0 / resistance
+            B[node, index] = 1.0 / resistance
+
+    # Ideal sources leave the state, their couplings move to B and D
+    ideal = {node: index for index, (node, resistance) in enumerate(sources) if resistance == 0}
+    state = [node for node in range(size) if node not in ideal]
+    D = np.zeros((len(state), len(sources)))
+    for node, index in ideal.items():
+        B[state, index] = -G[state, node]
+        D[:, index] = -C[state, node]
+    output = np.zeros((size, len(state)))
+    output[state, np.arange(len(state))] = 1.0
+    feedthrough = np.zeros((size, len(sources)))
+    for node, index in ideal.items():
+        feedthrough[node, index] = 1.0
+    return LinearSystem(G=G[np.ix_(state, state)], C=C[np.ix_(state, state)], B=B[state], output=output,
+                        feedthrough=feedthrough, D=D if ideal else None)
+
+
+# CROSSINGS
+
+def crossing(times, values, level, which="first"):
+    """Time at which `values` crosses `level`, by linear interpolation between samples.
+
+    A crossing is a step from one side of the level to it or past it. which is "first" or "last".
+    """
+    if which not in ("first", "last"):
+        raise ValueError(f"which = {which!r} is not 'first' or 'last'")
+    times = _times(times)
+    values = np.asarray(values, dtype=float)
+    if values.shape != times.shape or times.size < 2:
+        raise ResponseError("times and values need equal lengths of at least two samples")
+    if not np.all(np.isfinite(values)) or not np.isfinite(level):
+        raise ResponseError("a value or the level is not finite")
+    if np.any(np.diff(times) <= 0):
+        raise ResponseError("times are not strictly increasing")
+
+    offset = values - level
+    before, after = offset[:-1], offset[1:]
+    found = np.flatnonzero(((before < 0) & (after >= 0)) | ((before > 0) & (after <= 0)))
+    if found.size == 0:
+        raise ResponseError(f"no crossing of {level:g} between {times[0]:g} and {times[-1]:g}")
+    index = found[0] if which == "first" else found[-1]
+    fraction = offset[index] / (offset[index] - offset[index + 1])
+    return times[index] + fraction * (times[index + 1] - times[index])
