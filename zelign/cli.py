@@ -1,6 +1,5 @@
 import argparse
 import concurrent.futures
-import json
 import os
 import resource
 import sys

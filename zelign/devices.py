@@ -1,9 +1,10 @@
 import concurrent.futures
 import dataclasses
 import json
-import multiprocessing
 import os
 import re
+import subprocess
+import sys
 from pathlib import Path
 
 import lmfit
@@ -30,11 +31,13 @@ REFERENCE_W_UM = 1.0
 FLOOR_A = 1e-7
 FIT_CALLS = 3000
 
+# Relative error above 1 uA and absolute below it, so that weak inversion does not pull the strong-inversion fit
+FIT_FLOOR_A = 1e-6
+
 # Bounds on the relative error of Id, (rms, worst), held by the devices that the cells use
 ERROR_BOUNDS = {"above_floor": (0.15, 1.5), "above_threshold": (0.08, 0.6)}
 
-# Relative error above 1 uA and absolute below it, so that weak inversion does not pull the strong-inversion fit
-FIT_FLOOR_A = 1e-6
+# JOBS
 SESSIONS = 2
 THREAD_VARIABLES = ("OPENBLAS_NUM_THREADS", "OMP_NUM_THREADS", "MKL_NUM_THREADS")
 
@@ -414,27 +417,33 @@ def parallel(model, branches, drain, bulk=0.0):
 def make(device, corner, folder):
     """Sweep and fit one device into folder/DEVICE.json; the fit report."""
     folder = Path(folder)
+    target = folder / f"{family(device)}.json"
+    target.unlink(missing_ok=True)
     model, report = fit(device, sweep(device, corner, folder / family(device)))
     check(device, report)
-    store(model, report, folder / f"{family(device)}.json")
+    store(model, report, target)
     return report
+
+
+def _make_apart(device, corner, folder):
+    """make() in a fresh Python with one BLAS thread; the fit's least-squares steps would take every core."""
+    environment = os.environ | {name: "1" for name in THREAD_VARIABLES}
+    done = subprocess.run([sys.executable, "-m", "zelign.devices", device, corner, str(folder)], env=environment,
+                          capture_output=True, text=True, stdin=subprocess.DEVNULL)
+    if done.returncode != 0:
+        lines = done.stderr.strip().splitlines() or ["no message"]
+        raise DeviceError(f"{device}: sweep and fit failed: {lines[-1]}")
+    return json.loads((Path(folder) / f"{family(device)}.json").read_text())["fit"]
 
 
 def run(corner, build=BUILD, sessions=SESSIONS, names=DEVICES):
     """The devices stage: {device: fit report}, at most `sessions` ngspice sessions at once."""
     corner = _corner(corner)
     folder = Path(build) / corner.name / "devices"
-    # Spawn the workers with one BLAS thread each; the fit's least-squares steps would take every core
-    saved = {name: os.environ.get(name) for name in THREAD_VARIABLES}
-    os.environ.update({name: "1" for name in THREAD_VARIABLES})
-    try:
-        with concurrent.futures.ProcessPoolExecutor(max_workers=sessions,
-                                                    mp_context=multiprocessing.get_context("spawn")) as pool:
-            futures = {device: pool.submit(make, device, corner.name, folder) for device in names}
-            return {device: future.result() for device, future in futures.items()}
-    finally:
-        for name, value in saved.items():
-            if value is None:
-                os.environ.pop(name, None)
-            else:
-                os.environ[name] = value
+    with concurrent.futures.ThreadPoolExecutor(max_workers=sessions) as pool:
+        futures = {device: pool.submit(_make_apart, device, corner.name, folder) for device in names}
+        return {device: future.result() for device, future in futures.items()}
+
+
+if __name__ == "__main__":
+    make(*sys.argv[1:4])

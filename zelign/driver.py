@@ -9,6 +9,7 @@ POINTS = 41
 LEAST_VALID = 12
 STEP_V = 1e-3
 SOLVER_CALLS = 200
+NOISE_FLOOR_V = 1e-3
 
 
 class DriverError(RuntimeError):
@@ -139,7 +140,12 @@ def conducting(devices, levels, output, switching):
 
 @dataclasses.dataclass
 class Resistance:
-    """R_D(T_X) as a quadratic in time over region B, clamped to the region's ends."""
+    """R_D(T_X): a quadratic over region B, and the instantaneous values before and after it.
+
+    Outside region B the driver leaves its transition for the linear region of one device (regions
+    A and C of Figure 4 of "An Efficient Algorithm for Calculating the Worst-case Delay due to
+    Crosstalk"), where a quadratic fitted to B would run far off.
+    """
     coefficients: tuple
     start: float
     end: float
@@ -148,24 +154,45 @@ class Resistance:
     samples: list
 
     def at(self, times):
-        times = np.clip(np.asarray(times, float), self.start, self.end)
-        return np.polyval(self.coefficients, times * 1e9)
+        times = np.asarray(times, float)
+        inside = np.polyval(self.coefficients, np.clip(times, self.start, self.end) * 1e9)
+        found = np.array(self.samples)
+        outside = np.interp(times, found[:, 0], found[:, 1])
+        return np.where((times >= self.start) & (times <= self.end), inside, outside)
 
 
-def output_resistance(cell_devices, models, vdd, switching, levels, input_wave, output_wave, region):
-    """R_N parallel R_P at the instantaneous bias over region B, fitted by a quadratic.
+def _stage(cell_devices, models, vdd, switching, levels):
+    down, up = conducting(cell_devices, levels, "Y", switching)
+    bulks = {"VGND": 0.0, "VNB": 0.0, "VPWR": vdd, "VPB": vdd}
+    return PullNetwork(down, "Y", "VGND", 0.0, models), PullNetwork(up, "Y", "VPWR", vdd, models), bulks
+
+
+def holding_resistance(cell_devices, models, vdd, switching, levels, input_volts, output_volts):
+    """Output resistance of a driver whose input has settled, at its output rail."""
+    pull_down, pull_up, bulks = _stage(cell_devices, models, vdd, switching, levels)
+    gates = {pin: vdd * level for pin, level in levels.items()} | {switching: input_volts}
+    conductance = pull_down.conductance(output_volts, gates, bulks) + pull_up.conductance(output_volts, gates, bulks)
+    if not (np.isfinite(conductance) and conductance > 0):
+        raise DriverError(f"the held output has conductance {conductance}")
+    return 1.0 / conductance
+
+
+def output_resistance(cell_devices, models, vdd, switching, levels, input_wave, output_wave, region, span,
+                      outside=POINTS):
+    """R_N parallel R_P at the instantaneous bias over `span`, with a quadratic fitted over region B.
+
+    `outside` samples are spread over the span before and after region B.
 
     R_N and R_P are dV_DS/dI_DS at the gate voltage of each moment, which is Equation 4 of "An
     Efficient Algorithm for Calculating the Worst-case Delay due to Crosstalk" (Section 4.3) once
     the input has settled, and stays finite and positive while it moves.
     """
-    down, up = conducting(cell_devices, levels, "Y", switching)
-    bulks = {"VGND": 0.0, "VNB": 0.0, "VPWR": vdd, "VPB": vdd}
-    pull_down = PullNetwork(down, "Y", "VGND", 0.0, models)
-    pull_up = PullNetwork(up, "Y", "VPWR", vdd, models)
-    times = np.linspace(region[0], region[1], POINTS)
+    pull_down, pull_up, bulks = _stage(cell_devices, models, vdd, switching, levels)
+    inside = np.linspace(region[0], region[1], POINTS)
+    spread = np.linspace(span[0], span[1], outside)
+    before, after = spread[spread < region[0]], spread[spread > region[1]]
     samples = []
-    for time in times:
+    for time in np.concatenate([before, inside, after]):
         gates = {pin: vdd * level for pin, level in levels.items()} | {switching: float(input_wave(time))}
         out = float(output_wave(time))
         try:
@@ -173,11 +200,49 @@ def output_resistance(cell_devices, models, vdd, switching, levels, input_wave, 
         except DriverError:
             continue
         if np.isfinite(conductance) and conductance > 0:
-            samples.append((time, 1.0 / conductance))
-    if len(samples) < LEAST_VALID:
-        raise DriverError(f"only {len(samples)} of {POINTS} points of region B give a finite positive R_D")
-    found = np.array(samples)
-    coefficients = np.polyfit(found[:, 0] * 1e9, found[:, 1], 2)
-    fitted = np.polyval(coefficients, found[:, 0] * 1e9)
-    residual = float(np.sqrt(np.mean((fitted - found[:, 1]) ** 2)) / np.mean(found[:, 1]))
-    return Resistance(tuple(coefficients), float(region[0]), float(region[1]), residual, len(samples), samples)
+            samples.append((float(time), 1.0 / conductance))
+    found = np.array(samples) if samples else np.zeros((0, 2))
+    fitted_points = found[(found[:, 0] >= region[0]) & (found[:, 0] <= region[1])] if samples else found
+    if len(fitted_points) < LEAST_VALID:
+        raise DriverError(f"only {len(fitted_points)} of {POINTS} points of region B give a finite positive R_D")
+    coefficients = np.polyfit(fitted_points[:, 0] * 1e9, fitted_points[:, 1], 2)
+    fitted = np.polyval(coefficients, fitted_points[:, 0] * 1e9)
+    residual = float(np.sqrt(np.mean((fitted - fitted_points[:, 1]) ** 2)) / np.mean(fitted_points[:, 1]))
+    return Resistance(tuple(coefficients), float(region[0]), float(region[1]), residual, len(fitted_points), samples)
+
+
+@dataclasses.dataclass
+class Sampled:
+    """A resistance given at sample times, linear between them and held beyond them."""
+    times: np.ndarray
+    values: np.ndarray
+
+    def at(self, times):
+        return np.interp(times, self.times, self.values)
+
+
+def secant_resistance(cell_devices, models, vdd, switching, levels, input_wave, quiet_wave, noise, times,
+                      tangent):
+    """Resistance that the driver shows to the noise on its output, sample by sample.
+
+    It is the noise voltage over the current change that it causes, between the noise-free and the
+    noisy output at the same input. Where the noise is under NOISE_FLOOR_V it is the tangent
+    resistance, which is the output resistance of Section 4.3 of "An Efficient Algorithm for
+    Calculating the Worst-case Delay due to Crosstalk".
+    """
+    pull_down, pull_up, bulks = _stage(cell_devices, models, vdd, switching, levels)
+    found = []
+    for time, shift in zip(times, noise):
+        if abs(shift) < NOISE_FLOOR_V:
+            found.append(float(tangent.at(time)))
+            continue
+        gates = {pin: vdd * level for pin, level in levels.items()} | {switching: float(input_wave(time))}
+        quiet = float(quiet_wave(time))
+        change = sum(network.current(quiet + shift, gates, bulks) - network.current(quiet, gates, bulks)
+                     for network in (pull_down, pull_up))
+        if not (np.isfinite(change) and change / shift > 0):
+            raise DriverError(f"the driver gives no positive resistance to {shift:.3f} V of noise at "
+                              f"{time * 1e12:.1f} ps")
+        found.append(shift / change)
+    return Sampled(np.asarray(times, float), np.array(found))
+

@@ -8,10 +8,13 @@ from zelign import alignment, ceff, driver, reduction, response, structures
 ITERATIONS = 10
 AGREEMENT_S = 0.1e-12
 AGREEMENT_SHARE = 1e-3
-SAMPLES = 600
+SAMPLES = 300
 EDGE_SHARE = 0.1
 NOISE_SHARE = 0.1
 SETTLE_SHARE = 0.01
+
+TINY_OHM = 1e-3
+UPDATE_STRIDE = 4
 
 
 class EstimateError(RuntimeError):
@@ -33,10 +36,6 @@ class Inputs:
 
 
 # SHARED PIECES
-
-def _edge_sign(edge):
-    return 1.0 if edge == "rise" else -1.0
-
 
 def _ramp(full, rising, vdd):
     """Saturated input ramp centred on its 50 % point at time zero."""
@@ -77,21 +76,17 @@ def _pin_capacitance(inputs, edge):
     return value
 
 
-def _decoupled(G, C, nodes, factor):
-    """One line alone, its coupling capacitance taken to ground times `factor`."""
-    inside = np.ix_(nodes, nodes)
-    others = [node for node in range(G.shape[0]) if node not in nodes]
-    coupling = -C[np.ix_(nodes, others)].sum(axis=1)
-    C_line = C[inside].copy()
-    C_line[np.diag_indices(len(nodes))] += (factor - 1.0) * coupling
-    return G[inside].copy(), C_line
+def _driving_point(inputs, cell, pin, line_edge, ramp, G, C, driven, held, r_held):
+    """Two-piece driving-point waveform of one driver (Section 4.2).
 
-
-def _driving_point(inputs, cell, pin, line_edge, ramp, G, C, nodes, driven, factor=1.0):
-    """Two-piece driving-point waveform of one driver into its decoupled line (Section 4.2)."""
-    G_line, C_line = _decoupled(G, C, nodes, factor)
-    local = nodes.index(driven)
-    y1, y2, y3 = reduction.driving_point_moments(G_line, C_line, local, 3)
+    The load is the pi model of the driving point with the other line held to ground by its
+    driver's holding resistance. With switch factor 1 (the other line grounded) the quiet delays of
+    the CI structures came out 11 to 17 % slow against the reference, because the held line moves
+    with the victim through its driver's resistance.
+    """
+    G_held = G.copy()
+    G_held[held, held] += 1.0 / r_held
+    y1, y2, y3 = reduction.driving_point_moments(G_held, C, driven, 3)
     pi = reduction.pi_model(y1, y2, y3)
     timing = inputs.library.cells[cell].timing("Y", pin)
     delay = timing.tables[f"cell_{line_edge}"]
@@ -99,6 +94,19 @@ def _driving_point(inputs, cell, pin, line_edge, ramp, G, C, nodes, driven, fact
     input_slew, _ = _slews(inputs, _input_edge(inputs, cell.replace(structures.KIT_PREFIX, ""), line_edge))
     _, ramp_of_slew = _slews(inputs, line_edge)
     return ceff.waveform(delay, slew, input_slew(ramp), pi, inputs.vdd, line_edge == "rise", ramp_of_slew), pi
+
+
+def _holding(inputs, devices, cell, pin, levels, line_edge, settled):
+    """Resistance of a driver held at the start (settled = False) or the end of its output edge."""
+    rising = line_edge == "rise"
+    input_rising = _input_edge(inputs, cell, line_edge) == "rise"
+    output = inputs.vdd if rising == settled else 0.0
+    gate = inputs.vdd if input_rising == settled else 0.0
+    return driver.holding_resistance(devices, inputs.models, inputs.vdd, pin, levels, gate, output)
+
+
+def _span(wave, ramp):
+    return min(wave.start, -ramp / 2) - ramp, max(wave.end, ramp / 2) + (wave.end - wave.start)
 
 
 def _region_b(wave):
@@ -127,41 +135,49 @@ def estimate(inputs):
     Y1, Y2 = reduction.admittance_moments(G, C, [v, a], 2)
     one_stage = reduction.one_stage(Y1, Y2)
 
-    # Step 2: noise-free driving-point waveforms
-    victim_wave, victim_pi = _driving_point(inputs, structure.cell("victim"), structure.victim_pin, victim_edge,
-                                            structure.victim_ramp_ps * 1e-12, G, C, victim_nodes, v)
-    aggressor_wave, _ = _driving_point(inputs, structure.cell("aggressor"), structure.aggressor_pin,
-                                       aggressor_edge, structure.aggressor_ramp_ps * 1e-12, G, C,
-                                       aggressor_nodes, a)
-
-    # Step 3: driver resistances
+    # Step 3 at the rails: holding resistances
     levels = dict(structure.side)
-    victim_input = _ramp(structure.victim_ramp_ps * 1e-12,
-                         _input_edge(inputs, structure.victim, victim_edge) == "rise", vdd)
+    r_aggressor = _holding(inputs, inputs.aggressor_devices, structure.aggressor, structure.aggressor_pin, {},
+                           aggressor_edge, False)
+    r_victim = _holding(inputs, inputs.victim_devices, structure.victim, structure.victim_pin, levels, victim_edge,
+                        False)
+    r_victim_final = _holding(inputs, inputs.victim_devices, structure.victim, structure.victim_pin, levels,
+                              victim_edge, True)
+
+    # Step 2: noise-free driving-point waveforms
+    victim_ramp, aggressor_ramp = structure.victim_ramp_ps * 1e-12, structure.aggressor_ramp_ps * 1e-12
+    victim_wave, victim_pi = _driving_point(inputs, structure.cell("victim"), structure.victim_pin, victim_edge,
+                                            victim_ramp, G, C, v, a, r_aggressor)
+    aggressor_wave, _ = _driving_point(inputs, structure.cell("aggressor"), structure.aggressor_pin,
+                                       aggressor_edge, aggressor_ramp, G, C, a, v, r_victim)
+
+    # Step 3: R_D(T_X) of both drivers along their noise-free waveforms
+    victim_input = _ramp(victim_ramp, _input_edge(inputs, structure.victim, victim_edge) == "rise", vdd)
     region = _region_b(victim_wave)
+    span = _span(victim_wave, victim_ramp)
     resistance = driver.output_resistance(inputs.victim_devices, inputs.models, vdd, structure.victim_pin, levels,
-                                          victim_input, victim_wave.at, region)
-    aggressor_input = _ramp(structure.aggressor_ramp_ps * 1e-12,
-                            _input_edge(inputs, structure.aggressor, aggressor_edge) == "rise", vdd)
-    aggressor_region = _region_b(aggressor_wave)
+                                          victim_input, victim_wave.at, region, span)
+    aggressor_input = _ramp(aggressor_ramp, _input_edge(inputs, structure.aggressor, aggressor_edge) == "rise", vdd)
     aggressor_resistance = driver.output_resistance(inputs.aggressor_devices, inputs.models, vdd,
-                                                    structure.aggressor_pin, {}, aggressor_input,
-                                                    aggressor_wave.at, aggressor_region)
-    r_aggressor = float(aggressor_resistance.at(sum(aggressor_region) / 2))
+                                                    structure.aggressor_pin, {}, aggressor_input, aggressor_wave.at,
+                                                    _region_b(aggressor_wave), _span(aggressor_wave, aggressor_ramp))
 
     threshold = inputs.thresholds[f"output_threshold_pct_{victim_edge}"] / 100 * vdd
     result = {"structure": structure.name, "status": "ok", "reason": None,
-              "one_stage": one_stage._asdict(), "r_aggressor": r_aggressor,
+              "one_stage": one_stage._asdict(), "r_aggressor_held": r_aggressor,
+              "r_victim_held": {"start": r_victim, "end": r_victim_final},
               "extrapolated": victim_wave.extrapolated or aggressor_wave.extrapolated,
               "ceff": {"victim": [victim_wave.ceff1, victim_wave.ceff2],
                        "aggressor": [aggressor_wave.ceff1, aggressor_wave.ceff2]},
               "victim_pi": list(victim_pi),
               "quiet": {}, "worst": {}, "alignment": {}, "iterations": {}, "glitch": {},
               "resistance": {}}
+    context = Context(inputs, G, C, v, a, victim_wave, aggressor_wave, resistance, aggressor_resistance, r_aggressor,
+                      r_victim, victim_input, aggressor_input, region, span, threshold, levels,
+                      r_victim_final if structure.case == "slow" else r_victim)
     try:
         for name, node in (("near", v), ("far", far)):
-            found = _node(inputs, G, C, v, a, node, victim_wave, aggressor_wave, resistance, r_aggressor,
-                          victim_input, region, threshold, levels)
+            found = _node(context, node)
             for key in ("quiet", "worst", "alignment", "iterations", "glitch", "resistance"):
                 result[key][name] = found[key]
     except (EstimateError, alignment.AlignmentError, driver.DriverError, reduction.ReductionError,
@@ -171,38 +187,64 @@ def estimate(inputs):
     return result
 
 
-def _node(inputs, G, C, v, a, node, victim_wave, aggressor_wave, resistance, r_aggressor, victim_input, region,
-          threshold, levels):
-    structure = inputs.structure
+@dataclasses.dataclass(frozen=True)
+class Context:
+    inputs: Inputs
+    G: np.ndarray
+    C: np.ndarray
+    v: int
+    a: int
+    victim_wave: ceff.TwoPiece
+    aggressor_wave: ceff.TwoPiece
+    resistance: driver.Resistance
+    aggressor_resistance: driver.Resistance
+    r_aggressor: float
+    r_victim: float
+    victim_input: object
+    aggressor_input: object
+    region: tuple
+    span: tuple
+    threshold: float
+    levels: dict
+    r_held: float
+
+
+def _port_current(model, values, r_other, times):
+    """Current into the line at a driving point forced to `values`, the other line held by r_other."""
+    tiny = np.full(times.size, TINY_OHM)
+    forced = response.varying(model, (times, values), tiny, np.full(times.size, r_other), times)
+    return (forced.driven_port - forced.driven_node) / (model.r_driven + TINY_OHM)
+
+
+def _node(context, node):
+    inputs, structure = context.inputs, context.inputs.structure
+    G, C, v, a = context.G, context.C, context.v, context.a
+    victim_wave, aggressor_wave = context.victim_wave, context.aggressor_wave
     case = structure.case
     victim_model = reduction.victim_model(G, C, v, a, node)
     aggressor_model = reduction.aggressor_model(G, C, v, a, node)
-    near_model = reduction.aggressor_model(G, C, v, a, v)
-    victim_source = victim_wave.breakpoints()
-    aggressor_times, aggressor_values = aggressor_wave.breakpoints()
+    victim_port = reduction.victim_model(G, C, v, a, v)
+    aggressor_port = reduction.victim_model(G, C, a, v, a)
 
     # Time axis over the victim transition at X
     span = victim_wave.end - victim_wave.start
     horizon = np.linspace(victim_wave.start - span, victim_wave.end + 40 * span, 4 * SAMPLES)
-    quiet = response.model_response(victim_model, r_aggressor, [victim_source], horizon)
+    quiet = response.model_response(victim_model, context.r_aggressor, [victim_wave.breakpoints()], horizon)
     swing = victim_wave.final - victim_wave.initial
     shares = (quiet - victim_wave.initial) / swing
     settled = horizon[np.flatnonzero(np.abs(1 - shares) > SETTLE_SHARE)[-1]]
     times = np.linspace(victim_wave.start - span, settled + span, SAMPLES)
-    quiet = response.model_response(victim_model, r_aggressor, [victim_source], times)
+    quiet = response.model_response(victim_model, context.r_aggressor, [victim_wave.breakpoints()], times)
     shares = (quiet - victim_wave.initial) / swing
-    quiet_delay = response.crossing(times, quiet, threshold, "first")
+    quiet_delay = response.crossing(times, quiet, context.threshold, "first")
     start = response.crossing(times, shares, EDGE_SHARE, "first")
     end = response.crossing(times, shares, 1 - EDGE_SHARE, "first")
     transition = (end - start) / (1 - 2 * EDGE_SHARE)
 
-    def noise(model, r_term, shift, at):
-        return response.model_response(model, r_term, [(aggressor_times + shift, aggressor_values)], at)
-
-    # Noise pulse of alignment zero, at the middle of region B
-    middle = float(resistance.at(sum(region) / 2))
+    # Noise pulse of alignment zero with the victim held at its starting rail
+    aggressor_times, aggressor_values = aggressor_wave.breakpoints()
     wide = np.linspace(aggressor_times[0] - span, aggressor_times[-1] + 40 * span, 4 * SAMPLES)
-    pulse = noise(aggressor_model, middle, 0.0, wide)
+    pulse = response.model_response(aggressor_model, context.r_victim, [(aggressor_times, aggressor_values)], wide)
     peak = int(np.argmax(np.abs(pulse)))
     if abs(pulse[peak]) <= 0:
         raise EstimateError("the aggressor gives no noise at X")
@@ -210,42 +252,72 @@ def _node(inputs, G, C, v, a, node, victim_wave, aggressor_wave, resistance, r_a
     if after.size == 0:
         raise EstimateError("the noise pulse does not end within the time axis")
     pulse_end = wide[peak + after[0]]
-    at_driver = noise(near_model, middle, 0.0, wide)
-    driver_peak = wide[int(np.argmax(np.abs(at_driver)))]
     lower = start - pulse_end
     which = "last" if case == "slow" else "first"
 
     # Held victim: the quiet-victim glitch at the rail the case holds
-    held = resistance.at(region[1] if case == "slow" else region[0])
-    glitch = float(np.max(np.abs(noise(aggressor_model, float(held), 0.0, wide))))
+    glitch = float(np.max(np.abs(response.model_response(aggressor_model, context.r_held,
+                                                         [(aggressor_times, aggressor_values)], wide))))
 
-    # Steps 3 to 6
-    current = resistance
-    previous = None
-    for iteration in range(1, ITERATIONS + 1):
-        def delay(shift, current=current):
-            r_term = float(current.at(shift + driver_peak))
-            total = quiet + noise(aggressor_model, r_term, shift, times)
-            return response.crossing(times, total, threshold, which)
+    # Both drivers as sources behind their time-varying resistances
+    latest = lower + (2 + alignment.WIDENINGS + 1) * transition + pulse_end + span
+    master = np.linspace(min(times[0], lower + aggressor_times[0] - span), max(times[-1], latest), 6 * SAMPLES)
+    victim_quiet = victim_wave.at(master)
+    victim_current = _port_current(victim_port, victim_quiet, context.r_aggressor, master)
+    aggressor_axis = np.linspace(aggressor_times[0] - span - (master[-1] - master[0]), aggressor_times[-1] + 40 * span,
+                                 8 * SAMPLES)
+    aggressor_quiet = aggressor_wave.at(aggressor_axis)
+    aggressor_current = _port_current(aggressor_port, aggressor_quiet, context.r_victim, aggressor_axis)
+    near_aggressor = reduction.aggressor_model(G, C, v, a, v)
 
-        found = alignment.search(delay, lower, transition, case)
-        if previous is not None and abs(found.delay - previous) <= max(AGREEMENT_S, AGREEMENT_SHARE * abs(previous)):
-            break
-        previous = found.delay
+    def axis_for(shift):
+        """Samples of the master axis that the victim edge and the shifted noise need, the same at every
+        alignment, so that the quiet part of the curve does not move with the sampling."""
+        first = min(times[0], shift + aggressor_times[0] - span)
+        last = max(times[-1], shift + pulse_end + span)
+        return master[(master >= first) & (master <= last)]
 
-        # Step 6: noise at the driving point joins the victim waveform
-        r_worst = float(current.at(found.alignment + driver_peak))
-        composite_noise = noise(near_model, r_worst, found.alignment, times)
+    def parts(shift, axis, r_victim, r_aggressor, model_v, model_a):
+        quiet_v = np.interp(axis, master, victim_quiet)
+        quiet_a = np.interp(axis - shift, aggressor_axis, aggressor_quiet)
+        source_v = quiet_v + r_victim * np.interp(axis, master, victim_current)
+        source_a = quiet_a + r_aggressor * np.interp(axis - shift, aggressor_axis, aggressor_current)
+        own = response.varying(model_v, (axis, source_v), r_victim, r_aggressor, axis)
+        noise = response.varying(model_a, (axis, source_a), r_aggressor, r_victim, axis)
+        return own, noise, quiet_v
 
-        def composite(at, composite_noise=composite_noise):
-            return victim_wave.at(at) + np.interp(at, times, composite_noise)
+    passes = []
 
-        current = driver.output_resistance(inputs.victim_devices, inputs.models, inputs.vdd, structure.victim_pin,
-                                           levels, victim_input, composite, region)
-    else:
-        raise EstimateError(f"the delay did not settle within {ITERATIONS} iterations")
+    def delay(shift):
+        """Steps 3 to 5 at one alignment, repeated with R_D taken along the noisy driving point (step 6).
 
-    return {"quiet": quiet_delay, "worst": found.delay, "alignment": found.alignment, "iterations": iteration,
+        The update takes the geometric mean of the old and the new resistance, because a full step
+        swings between two values on lines whose victim is still moving when the noise arrives.
+        """
+        axis = axis_for(shift)
+        samples = axis[::UPDATE_STRIDE]
+        r_victim = context.resistance.at(axis)
+        r_aggressor = context.aggressor_resistance.at(axis - shift)
+        previous = None
+        for count in range(1, ITERATIONS + 1):
+            own, noise, _ = parts(shift, axis, r_victim, r_aggressor, victim_model, aggressor_model)
+            found = response.crossing(axis, own.at(victim_model.output) + noise.at(aggressor_model.output),
+                                      context.threshold, which)
+            if previous is not None and abs(found - previous) <= max(AGREEMENT_S, AGREEMENT_SHARE * abs(previous)):
+                passes.append(count)
+                return found
+            previous = found
+            own, noise, quiet_v = parts(shift, axis, r_victim, r_aggressor, victim_port, near_aggressor)
+            off_victim = own.driven_port + noise.held_port - quiet_v
+            r_victim = np.sqrt(r_victim * driver.secant_resistance(
+                inputs.victim_devices, inputs.models, inputs.vdd, structure.victim_pin, context.levels,
+                context.victim_input, lambda at: np.interp(at, axis, quiet_v), off_victim[::UPDATE_STRIDE], samples,
+                context.resistance).at(axis))
+        raise EstimateError(f"the delay at alignment {shift * 1e12:.1f} ps did not settle within {ITERATIONS} passes")
+
+    found = alignment.search(delay, lower, transition, case)
+    resistance = context.resistance
+    return {"quiet": quiet_delay, "worst": found.delay, "alignment": found.alignment, "iterations": max(passes),
             "glitch": glitch,
-            "resistance": {"coefficients": list(current.coefficients), "residual": current.residual,
-                           "points": current.points}}
+            "resistance": {"coefficients": list(resistance.coefficients), "residual": resistance.residual,
+                           "points": resistance.points}}

@@ -154,7 +154,7 @@ def summary(found, references, estimates, path):
         if est.get("seconds"):
             ratios.append(ref["seconds"] / est["seconds"])
     if ratios:
-        lines.append(f"median ratio of reference session time to estimator time: {statistics.median(ratios):.0f}")
+        lines.append(f"median ratio of reference session time to estimator time: {statistics.median(ratios):.2f}")
     text = "\n".join(lines)
     Path(path).parent.mkdir(parents=True, exist_ok=True)
     Path(path).write_text(text + "\n")

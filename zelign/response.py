@@ -252,3 +252,59 @@ def crossing(times, values, level, which="first"):
     index = found[0] if which == "first" else found[-1]
     fraction = offset[index] / (offset[index] - offset[index + 1])
     return times[index] + fraction * (times[index + 1] - times[index])
+
+
+# TIME-VARYING DRIVERS
+
+@dataclasses.dataclass(frozen=True)
+class Trajectory:
+    """States of a reduced model under time-varying resistances, and its port voltages."""
+    times: np.ndarray
+    driven_node: np.ndarray
+    held_node: np.ndarray
+    driven_port: np.ndarray
+    held_port: np.ndarray
+
+    def at(self, output):
+        return getattr(self, output)
+
+
+def varying(model, source, r_sources, r_terms, times):
+    """A reduced model driven by `source` behind r_sources[k], its held port by r_terms[k].
+
+    Each resistance holds from times[k] to times[k + 1]. Each interval is solved in closed form
+    from the eigenvalues of its own system, with the source linear between samples, and hands its
+    state to the next. The state starts at the DC solution of the first source value.
+    """
+    times = _times(times)
+    r_sources, r_terms = (np.asarray(values, dtype=float) for values in (r_sources, r_terms))
+    for name, values in (("source", r_sources), ("terminating", r_terms)):
+        if values.shape != times.shape or not np.all(np.isfinite(values)) or np.any(values <= 0):
+            raise ResponseError(f"one positive finite {name} resistance is needed at each time")
+    breakpoints, values, _ = _pwl(source)
+    drive = np.interp(times, breakpoints, values)
+
+    # Systems of every interval at once
+    driven = 1.0 / (model.r_driven + r_sources)
+    held = 1.0 / (model.r_held + r_terms)
+    capacitance = np.array([[model.c_driven + model.c_coupling, -model.c_coupling],
+                            [-model.c_coupling, model.c_held + model.c_coupling]])
+    inverse = np.linalg.inv(capacitance)
+    A = -inverse[None, :, :] * np.stack([driven, held], axis=1)[:, None, :]
+    b = inverse[None, :, 0] * driven[:, None]
+    rates, vectors = np.linalg.eig(A)
+    steps = np.diff(times)
+    decays = np.einsum("kij,kj,kjl->kil", vectors[:-1], np.exp(rates[:-1] * steps[:, None]),
+                       np.linalg.inv(vectors[:-1])).real
+    slopes = np.diff(drive) / steps
+    ramps = -np.linalg.solve(A[:-1], (b[:-1] * slopes[:, None])[:, :, None])[:, :, 0]
+    offsets = np.linalg.solve(A[:-1], (ramps - b[:-1] * drive[:-1, None])[:, :, None])[:, :, 0]
+
+    states = np.empty((times.size, 2))
+    states[0] = [drive[0], 0.0]
+    for index in range(times.size - 1):
+        states[index + 1] = decays[index] @ (states[index] - offsets[index]) + offsets[index] + ramps[index] * steps[index]
+    if not np.all(np.isfinite(states)):
+        raise ResponseError("the time-varying response is not finite")
+    first, second = states[:, 0], states[:, 1]
+    return Trajectory(times, first, second, drive - (drive - first) * r_sources * driven, second * r_terms * held)

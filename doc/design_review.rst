@@ -1,0 +1,229 @@
+Design review findings
+======================
+
+The design review of the architecture worked concrete cases against the plan and found thirteen
+failures, R1 to R13, and a second review of the plan found three more. For each one the tables
+below give the case in our words, the fix as built or the reason there is none yet, and the test or
+run that covers it. Tests are named by their pytest id and runs by their command and stage. A part
+that is not built yet names the row of ``signoff/pending`` that holds it.
+
+Findings R1 to R13
+------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 27 7 33 28
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R1
+     - OpenSTA's ``write_path_spice`` takes the last word of every device line of an extracted
+       netlist as a subcircuit name, so it stops with Error 1605 and writes an empty deck. With
+       port-only stubs it writes the deck but grounds each coupling capacitor at full value, so an
+       added aggressor counts Cc twice.
+     - high
+     - Not built yet. The plan gives ``write_path_spice`` port-only stubs, includes the extracted
+       netlists in the ngspice run, and replaces the exported victim net by the structure's coupled
+       pair and aggressor.
+     - Not built yet, rows ``plan:models:path_spice`` and ``zelign:spec:path_spice``. The planned
+       test holds the rebuilt victim net to exactly its ground plus coupling capacitance.
+   * - R2
+     - With an alpha-power law that has no output conductance, Equation 4 gives a negative R_D
+       while the input ramps and an infinite one while the device is saturated. The quadratic
+       fitted to what remains gave 32.6 kOhm at the 50 % point of ``inv_2`` at 2000 um, where the
+       law gives 7.4 kOhm.
+     - high
+     - Fixed. The device fit in ``zelign/devices.py`` has a channel-length modulation term.
+       ``zelign/driver.py`` takes R_N and R_P as dV_DS/dI_DS of the solved pull networks at the
+       gate voltage of each moment, fits the quadratic over region B (20 % to 80 % of the victim
+       driving-point swing), and raises when fewer than 12 of its 41 points give a finite positive
+       value.
+     - ``tests/test_devices.py::test_inverter_output_resistance_matches_ngspice`` compares one
+       ``inv_2`` point (A at 1.2 V, Y at 0.6 V) with a perturbation of the extracted cell in
+       ngspice, within a ratio of 0.75 to 1.33. Run here, it gave 15918 Ohm from the fit and
+       17530 Ohm from ngspice (ratio 0.908). Also
+       ``tests/test_devices.py::test_output_conductance_is_finite_and_positive`` and
+       ``tests/test_devices.py::test_output_conductance_is_the_slope_of_the_current``. No test
+       yet covers the count of valid points in region B.
+   * - R3
+     - ``inv_2`` rising against ``inv_2`` at 2000 um with 100 ps ramps. With T_V read as the input
+       ramp, the bracket T_lower to T_lower + 2 T_V is 200 ps wide, while the far-end peak lies
+       about 2 ns later. Bisection then ends at the upper end with a delay near the quiet one.
+     - high
+     - Fixed. T_V is the transition time of the noise-free victim waveform at X
+       (``zelign/estimator.py``). ``zelign/alignment.py`` samples the bracket at 9 points, widens it
+       by T_V at most 4 times until the extreme lies inside and the curve falls at its upper end,
+       and fails when the extreme is still at a bracket end.
+     - ``tests/test_alignment.py::test_bracket_is_widened_for_a_late_peak``,
+       ``tests/test_alignment.py::test_peak_beyond_every_widening_fails`` and
+       ``tests/test_alignment.py::test_peak_at_the_lower_end_fails``. ``zelign run
+       configs/ci.toml``, reference and estimate stages, on the two 2000 um rising structures of
+       ``configs/ci.toml``. The reference puts their far-end peak at 2780 ps alignment, far beyond
+       2 x 100 ps.
+   * - R4
+     - ``mux2i_1`` A0 rising against ``buf_8`` at 2000 um. Two series hvt PMOS hold the victim
+       while ``buf_8`` falls, and the far-end glitch reaches 0.95 to 1.12 V, above VDD/2. The slow
+       delay then grows with alignment without a peak, and the fast case takes the glitch as its
+       crossing and would write a negative SDF minimum.
+     - high
+     - Partly built. Each reference session (``decks/xtalk_sweep.sp``) runs the quiet-victim
+       glitch before the sweep. Where it reaches VDD/2 at either node, ``zelign/reference.py``
+       reports a noise failure with both heights, the session runs no sweep, and no delay is
+       written. The case itself needs the ``mux2i_1`` victim and the ``buf_8`` aggressor, and the
+       SDF writer that refuses negative delays is not built yet.
+     - ``tests/test_reference.py::test_noise_failure_just_past_half_vdd`` (a glitch 1 mV either
+       side of VDD/2, and a log whose failure flag disagrees with its heights must raise). The
+       ``mux2i_1`` case is not built yet, row ``plan:noise:mux2i_1_a0_rise_buf_8``. The SDF
+       writer is row ``plan:models:sdf``.
+   * - R5
+     - In ``xor2_1`` with A switching and B at 1, the internal node stays at 0 V and A drives the
+       output stage directly, so the planned internal-node waveform does not exist. In ``buf_8`` an internal
+       node drives the output stage, and no stage produced its timing.
+     - high
+     - Not built yet. Until the logic evaluation and the internal-node tables exist,
+       ``zelign/driver.py`` raises for any output-stage gate on an internal node, so a two-stage
+       victim gets no figure rather than a wrong one.
+     - Not built yet, rows ``plan:cells:buf_8``, ``plan:cells:mux2i_1`` and
+       ``plan:cells:xor2_1``, with ``plan:cells:nand3_2`` and ``plan:cells:a21oi_2`` for the
+       other drivers. No test yet covers the raise in ``zelign/driver.py``.
+       ``tests/test_characterise.py::test_internal_nodes_are_gates_of_the_output_stage`` finds the
+       internal node that drives the output stage of a two-stage buffer.
+   * - R6
+     - On the 1200 um pair with resistor drivers superposition holds, but the victim waveform at X
+       is not a ramp. (VDD/2 - H_MAX)/S_V is then off by -48 %, +47 % or +7 %, depending on how
+       S_V is read, and the plan counted from the input 50 % point where the theorem counts from
+       the ramp start at X.
+     - high
+     - Not built yet. The plan tests the printed formula where its hypothesis holds, an ideal
+       victim ramp summed with noise from a linear network, counted from the ramp start at X.
+       Resistor-driven lines are held to the inverse form within 1 % or 1 ps.
+     - Not built yet, rows ``plan:superposition:study``, ``zelign:spec:theorem1``,
+       ``zelign:spec:corollary`` and ``zelign:spec:inverse_form``.
+   * - R7
+     - The doubled-length fault sets l = 0.30 um on the victim ``nfet_01v8``. With fits only at
+       l = 0.15 um the bench stops with an error, which the sign-off command counts as no catch.
+     - medium
+     - Partly built. The alpha-power fit in ``zelign/devices.py`` has an explicit W and L
+       dependence, fitted over lengths of 0.15, 0.18, 0.25 and 0.30 um and widths of 0.42 to
+       2 um. The fault entry comes with the ``xtalk_inv_2`` bench, which is not in
+       ``signoff/zelign.toml`` yet.
+     - ``tests/test_devices.py::test_doubled_length_lies_inside_the_fit`` (0.30 um lies in the
+       fitted range, and the fit is within 10 % of the sweep at W = 0.65 um, V_GS = VDD and
+       V_DS = VDD/2) and ``tests/test_devices.py::test_output_conductance_is_finite_and_positive``
+       (at 0.15 and 0.30 um). The patched copy printing an ``xtalk_inv_2`` figure above 10 is
+       not built yet.
+   * - R8
+     - The plan counted only reference and characterisation, 16 of its 25 minutes. The path
+       sweeps (24 sessions) and the benches that run again add 6 to 13 minutes each, which gives
+       46 to 70 minutes on two cores.
+     - high
+     - The architecture carries a budget line per stage, about 36 minutes in all. ``.ci/timed``
+       writes the wall time of apt, the virtual environment, pytest, ``zelign run``, ``signoff
+       run`` and the pending rules to ``build/stage-times.txt``, which ``.ci/run`` prints, and
+       ``zelign run`` prints the wall time of each of its own stages. The ``xtalk`` benches read
+       the reference sweeps through ``build/cache``. Path sweeps are not built yet.
+     - The CI run (``.ci/run``, "wall time by stage", and the stage table of ``zelign run
+       configs/ci.toml``). The figures come from the CI log and are not quoted here. Path sweeps
+       are row ``plan:models:path_spice``.
+   * - R9
+     - The near-end and far-end peaks of the ordinary case lie 284 ps apart in a window over
+       1 ns wide. One fine pass of 1 ps around one coarse extreme serves neither node, and
+       covering a coarse step at 1 ps costs over 70 transients.
+     - high
+     - Built, but short of its aim. ``decks/xtalk_sweep.sp`` runs a coarse pass of 30 alignments,
+       then 9 bisection steps on the sign of the slope for each node, two transients a step, so a
+       session runs 68 transients. Each step halves the bracket and adds half a picosecond for its
+       two slope points, so the width approaches 1 ps from above and never reaches it. The
+       measured bracket is 1.96 ps on the 2000 um structures, 1.38 to 1.46 ps at 1200 um and
+       1.15 ps at 400 um, which misses the 1 ps aim. Delay grows no faster than alignment, so the
+       delay error at a cusp is bounded by about the bracket width, 2 ps.
+     - ``zelign run configs/ci.toml``, reference stage, field "bracket" of each reference result.
+       ``tests/test_reference.py::test_short_structure_end_to_end`` (400 um, 68 transients,
+       bracket under 1.5 ps at both nodes),
+       ``tests/test_reference.py::test_parse_picks_the_extreme_of_the_case_in_both_orders`` and
+       ``tests/test_reference.py::test_window_edge_extreme_is_a_failure``.
+   * - R10
+     - A sign-off bench includes the sign-off command's header and netlists by their own paths,
+       so a key made of deck text never matches the run that ``zelign run`` made, and each of the
+       four fault copies runs its references again.
+     - high
+     - Fixed in ``zelign/spice.py``. ``cache_key`` replaces every included file by a digest of its
+       content (of its section, for ``.lib``), drops comments and paths, adds the ngspice
+       version, and raises for a missing include. The reference stage and the ``xtalk`` benches
+       share ``build/cache``. The fault copies are not written yet.
+     - ``tests/test_spice.py::test_cache_key_ignores_paths_and_comments``,
+       ``tests/test_spice.py::test_cache_key_follows_included_content``,
+       ``tests/test_spice.py::test_missing_include_fails`` and
+       ``tests/test_reference.py::test_cache_key_ignores_where_the_included_files_are`` (a whole
+       reference deck with its header and netlists copied elsewhere keeps its key, and a changed
+       netlist changes it).
+   * - R11
+     - 20 arc and side-state pairs by two edges, one session each, are 40 sessions and
+       360 core-seconds of model loading, half the stage's budget.
+     - medium
+     - Changed, and the case does not hold here. ``zelign/characterise.py`` runs one ngspice
+       session for each refinement round of a cell, covering all its arcs, edges and grid points,
+       not one session for the whole cell. ``inv_2`` takes 3 rounds and 686 transients. The
+       combined model library loads in 0.4 to 0.6 s a session on this machine, not the 9 s of the
+       plan, so loading is a small share of the stage.
+     - ``zelign run configs/ci.toml``, characterise stage (field "grid" of
+       ``build/tt/arcs/sky130_fd_sc_hd__inv_2.json``). The load time comes from three timed runs
+       of an operating point with the tt header and one ``nfet_01v8`` and one ``pfet_01v8_hvt``,
+       against 0.02 s without the library. No test covers it.
+   * - R12
+     - The study fields at modest density make 2,160 structures, 2.9 to 9 hours on eight cores.
+     - medium
+     - Not built yet. The plan fixes the study at about 240 structures, 30 minutes on eight cores,
+       and adds corners one at a time.
+     - Not built yet, row ``plan:study:matrix``. The corners are rows
+       ``plan:corners:ss_100C_1v60`` and ``plan:corners:ff_n40C_1v95``.
+   * - R13
+     - Against a 29 s sweep, 300 times faster means under 97 ms, so an estimator inside its 100 ms
+       line could still fail the ratio, the ratio moves with machine load, and a time bound breaks
+       the count rule.
+     - medium
+     - Fixed. The estimator is bounded by counts, with 10 passes of the R_D update
+       (``zelign/estimator.py``), and 9 bracket points, 4 widenings and 40 bisection steps
+       (``zelign/alignment.py``). Its speed is the ratio of the reference session time to the
+       estimator time, printed as a median by the summary of ``zelign run`` and never gated.
+     - ``tests/test_alignment.py::test_peak_beyond_every_widening_fails`` (the widenings run out
+       and the search fails). ``zelign run configs/ci.toml``, summary stage, for the ratio. No
+       test yet covers the pass count of ``zelign/estimator.py``.
+
+Second review of the plan
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 37 28
+
+   * - case
+     - failing case
+     - fix
+     - covered by
+   * - 1
+     - The fast-case delay becomes the SDF minimum, but no bound holds its error, so a poor fast
+       estimate would reach timing unchecked.
+     - Not built yet, since no SDF is written. The rule is a bound of 10 % on the fast-case error
+       at both nodes for each driver, and an SDF is written only when the slow and fast figures
+       are both within bound.
+     - Not built yet, row ``plan:models:fast_case_bound``.
+   * - 2
+     - A structure covers one victim edge, while an SDF triple applies to both edges of the net.
+     - Not built yet. Each victim net gets one SDF with separate rise and fall triples taken from
+       the results of its two edges, checked at the receiver pin with ``report_checks -rise_to``
+       and ``-fall_to``.
+     - Not built yet, row ``plan:models:sdf_edges``.
+   * - 3
+     - The slow-case glitch run held the victim input at its starting rail, so the aggressor
+       pushed the line away from VDD/2 instead of back towards it.
+     - Fixed in ``zelign/reference.py``. The slow case holds the victim input at its final rail
+       and the fast case at its starting rail, and the glitch height counts only towards VDD/2.
+     - ``tests/test_reference.py::test_short_structure_end_to_end`` checks the dip in ngspice.
+       On the 400 um rising structure the line is held at VDD, its lowest point lies between
+       VDD/2 and VDD, and the glitch equals that dip.
+       ``tests/test_reference.py::test_glitch_run_holds_the_victim_line_at_its_final_rail_when_slow``
+       checks the held rails of the deck in both cases.

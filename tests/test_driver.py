@@ -1,0 +1,98 @@
+import numpy as np
+import pytest
+
+from zelign import driver
+
+INVERTER = """* made-up inverter in the extracted form
+.subckt cell A VGND VNB VPB VPWR Y
+X0 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
+X1 VGND A Y VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+.ends cell
+"""
+
+
+class Linear:
+    """Device whose current is g (Vgs - 0.4) Vds above threshold, so every resistance is known."""
+
+    def __init__(self, scale):
+        self.scale = scale
+
+    def current(self, vgs, vds, vbs, w_um, l_um):
+        return self.scale * w_um * max(vgs - 0.4, 0.0) * vds
+
+
+MODELS = {"nfet_01v8": Linear(1e-3), "pfet_01v8_hvt": Linear(5e-4)}
+
+
+def devices(tmp_path, text=INVERTER):
+    path = tmp_path / "cell.spice"
+    path.write_text(text)
+    return driver.read_netlist(path, "cell")
+
+
+def test_netlist_gives_ports_and_devices(tmp_path):
+    ports, found = devices(tmp_path)
+    assert ports == ["A", "VGND", "VNB", "VPB", "VPWR", "Y"]
+    assert [(one.kind, one.w_um) for one in found] == [("p", 1.0), ("n", 0.65)]
+
+
+@pytest.mark.parametrize("text", ["", ".subckt cell A Y\nX0 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt l=0.15\n.ends\n",
+                                  ".subckt other A Y\n.ends\n"])
+def test_garbled_netlist_fails(tmp_path, text):
+    with pytest.raises(driver.DriverError):
+        devices(tmp_path, text)
+
+
+def test_missing_netlist_fails(tmp_path):
+    with pytest.raises(driver.DriverError):
+        driver.read_netlist(tmp_path / "none.spice", "cell")
+
+
+def test_holding_resistance_by_hand(tmp_path):
+    _, found = devices(tmp_path)
+
+    # Input high: only the NMOS conducts, R = 1 / (g w (Vgs - Vt))
+    held = driver.holding_resistance(found, MODELS, 1.8, "A", {}, 1.8, 0.0)
+    assert held == pytest.approx(1 / (1e-3 * 0.65 * 1.4), rel=1e-3)
+
+    # Input low: only the PMOS
+    held = driver.holding_resistance(found, MODELS, 1.8, "A", {}, 0.0, 1.8)
+    assert held == pytest.approx(1 / (5e-4 * 1.0 * 1.4), rel=1e-3)
+
+
+@pytest.mark.parametrize("noise", [0.2, -0.2])
+def test_secant_of_a_linear_device_is_its_resistance(tmp_path, noise):
+    _, found = devices(tmp_path)
+    tangent = driver.Sampled(np.array([0.0, 1.0]), np.array([123.0, 123.0]))
+    times = np.array([0.0, 1e-10])
+    result = driver.secant_resistance(found, MODELS, 1.8, "A", {}, lambda t: 1.8, lambda t: 0.5,
+                                      np.array([noise, 1e-5]), times, tangent)
+    assert result.values[0] == pytest.approx(1 / (1e-3 * 0.65 * 1.4), rel=1e-3)
+    assert result.values[1] == 123.0
+
+
+def test_gate_on_an_inner_node_fails(tmp_path):
+    text = INVERTER.replace("X1 VGND A Y", "X1 VGND inner Y")
+    _, found = devices(tmp_path, text)
+    with pytest.raises(driver.DriverError):
+        driver.conducting(found, {}, "Y", "A")
+
+
+def test_region_b_with_too_few_valid_points_fails(tmp_path):
+    _, found = devices(tmp_path)
+
+    # Input below both thresholds' reach: neither device conducts
+    with pytest.raises(driver.DriverError):
+        driver.output_resistance(found, {"nfet_01v8": Linear(1e-3), "pfet_01v8_hvt": Linear(0.0)}, 1.8, "A", {},
+                                 lambda t: 0.2, lambda t: 0.9, (0.0, 1e-10), (-1e-10, 2e-10))
+
+
+def test_region_b_fit_and_the_values_outside_it(tmp_path):
+    _, found = devices(tmp_path)
+    rising = lambda t: float(np.clip(1.8 * (t + 5e-11) / 1e-10, 0, 1.8))
+    falling = lambda t: float(np.clip(1.8 - 1.8 * t / 2e-10, 0, 1.8))
+    resistance = driver.output_resistance(found, MODELS, 1.8, "A", {}, rising, falling, (4e-11, 1.6e-10),
+                                          (-2e-10, 4e-10))
+    assert resistance.points == driver.POINTS
+    late = resistance.at(np.array([3.9e-10]))[0]
+    assert late == pytest.approx(1 / (1e-3 * 0.65 * 1.4), rel=1e-2)
