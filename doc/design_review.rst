@@ -46,8 +46,9 @@ Findings R1 to R13
        ngspice, within a ratio of 0.75 to 1.33. Run here, it gave 15918 Ohm from the fit and
        17530 Ohm from ngspice (ratio 0.908). Also
        ``tests/test_devices.py::test_output_conductance_is_finite_and_positive`` and
-       ``tests/test_devices.py::test_output_conductance_is_the_slope_of_the_current``. No test
-       yet covers the count of valid points in region B.
+       ``tests/test_devices.py::test_output_conductance_is_the_slope_of_the_current``.
+       ``tests/test_driver.py::test_region_b_with_too_few_valid_points_fails`` covers the count of
+       valid points in region B.
    * - R3
      - ``inv_2`` rising against ``inv_2`` at 2000 um with 100 ps ramps. With T_V read as the input
        ramp, the bracket T_lower to T_lower + 2 T_V is 200 ps wide, while the far-end peak lies
@@ -88,7 +89,8 @@ Findings R1 to R13
        victim gets no figure rather than a wrong one.
      - Not built yet, rows ``plan:cells:buf_8``, ``plan:cells:mux2i_1`` and
        ``plan:cells:xor2_1``, with ``plan:cells:nand3_2`` and ``plan:cells:a21oi_2`` for the
-       other drivers. No test yet covers the raise in ``zelign/driver.py``.
+       other drivers. ``tests/test_driver.py::test_gate_on_an_inner_node_fails`` covers the raise
+       in ``zelign/driver.py``.
        ``tests/test_characterise.py::test_internal_nodes_are_gates_of_the_output_stage`` finds the
        internal node that drives the output stage of a two-stage buffer.
    * - R6
@@ -227,3 +229,48 @@ Second review of the plan
        VDD/2 and VDD, and the glitch equals that dip.
        ``tests/test_reference.py::test_glitch_run_holds_the_victim_line_at_its_final_rail_when_slow``
        checks the held rails of the deck in both cases.
+
+Changes to the architecture
+---------------------------
+
+Three changes to the estimator of the architecture came from runs against the reference. Each got
+the same treatment as a finding. The design note ``doc/estimator.rst`` gives them in full.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 30 28
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - C1
+     - With the coupling capacitance grounded (switch factor 1) for the effective-capacitance load
+       of step 2, the quiet delays of the 400 um and 1200 um CI structures came out 11 to 17 %
+       slow, since the held aggressor line moves with the victim through its driver.
+     - high
+     - The load is the line with the other line held to ground by the other driver's holding
+       resistance (``zelign/estimator.py``, ``zelign/driver.py`` holding resistance).
+     - ``zelign run configs/ci.toml``, summary stage: quiet delays within 6 % of the reference
+       on every CI structure. ``tests/test_driver.py::test_holding_resistance_by_hand``.
+   * - C2
+     - A single R_D(T_X) for the whole noise pulse gave errors of 30 to 160 % on the 400 um and
+       1200 um structures, because the victim driver is at a few kOhm before its transition and
+       above 10 kOhm during it.
+     - high
+     - Both drivers are sources behind their time-varying resistances on both reduced models
+       (``zelign/response.py`` varying, ``zelign/estimator.py``).
+     - ``tests/test_varying.py::test_time_varying_termination_against_numerical_integration``
+       compares the closed-form steps with a numerical integration.
+       ``zelign run configs/ci.toml``, summary stage, for the errors.
+   * - C3
+     - Repeating the whole search with R_D from the previous worst alignment (step 6 as written)
+       drifted from one alignment to the next and cycled on the 2000 um structures.
+     - high
+     - Step 6 runs at each alignment of the search with the secant resistance of the driver
+       between its noise-free and noisy output, moving halfway on a log scale each pass. It still
+       does not settle at one alignment on two CI structures, which then get no figure.
+     - ``tests/test_driver.py::test_secant_of_a_linear_device_is_its_resistance``. ``zelign run
+       configs/ci.toml``, summary stage. The structures without a figure are rows
+       ``plan:xtalk:*`` of ``signoff/pending``.

@@ -139,7 +139,7 @@ def errors(reference_result, estimate_result):
 
 
 def summary(found, references, estimates, path):
-    lines = [f"{'structure':<52} {'node':<5} {'quiet ps':>9} {'ref ps':>9} {'est ps':>9} {'error %':>8}"]
+    lines = [f"{'structure':<52} {'node':<5} {'quiet ref':>9} {'quiet est':>9} {'ref ps':>9} {'est ps':>9} {'error %':>8}"]
     ratios = []
     for one in found:
         ref, est = references[one.name], estimates[one.name]
@@ -149,8 +149,8 @@ def summary(found, references, estimates, path):
                          f" estimate {est.get('status')} {est.get('reason') or ''}")
             continue
         for node in ("near", "far"):
-            lines.append(f"{one.name:<52} {node:<5} {ref['quiet'][node] * 1e12:9.1f} {ref['worst'][node] * 1e12:9.1f}"
-                         f" {est['worst'][node] * 1e12:9.1f} {err[node]:8.2f}")
+            lines.append(f"{one.name:<52} {node:<5} {ref['quiet'][node] * 1e12:9.1f} {est['quiet'][node] * 1e12:9.1f}"
+                         f" {ref['worst'][node] * 1e12:9.1f} {est['worst'][node] * 1e12:9.1f} {err[node]:8.2f}")
         if est.get("seconds"):
             ratios.append(ref["seconds"] / est["seconds"])
     if ratios:
