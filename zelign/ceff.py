@@ -71,31 +71,20 @@ def waveform(delay_table, slew_table, input_slew, pi, vdd, rising, ramp_of_slew,
             raise CeffError(f"table gives delay {delay} and slew {slew} at load {load}")
         return delay, ramp_of_slew(slew)
 
-    # First half
-    ceff1 = total
-    for _ in range(ITERATIONS):
-        _, duration = table(ceff1)
-        updated = _ramp_charge(c_near, r, c_far, vdd, duration, duration / 2) / half
-        if abs(updated - ceff1) <= 1e-4 * total:
-            ceff1 = updated
-            break
-        ceff1 = updated
-    else:
-        raise CeffError("Ceff of the first half did not settle")
-    middle, first = table(ceff1)
+    def settle(charge, which):
+        ceff = total
+        for _ in range(ITERATIONS):
+            _, duration = table(ceff)
+            updated = charge(duration) / half
+            if abs(updated - ceff) <= 1e-4 * total:
+                return updated
+            ceff = updated
+        raise CeffError(f"Ceff of the {which} half did not settle")
 
-    # Second half
-    ceff2 = total
-    for _ in range(ITERATIONS):
-        _, duration = table(ceff2)
-        whole = _ramp_charge(c_near, r, c_far, vdd, duration, duration)
-        updated = (whole - _ramp_charge(c_near, r, c_far, vdd, duration, duration / 2)) / half
-        if abs(updated - ceff2) <= 1e-4 * total:
-            ceff2 = updated
-            break
-        ceff2 = updated
-    else:
-        raise CeffError("Ceff of the second half did not settle")
+    ceff1 = settle(lambda duration: _ramp_charge(c_near, r, c_far, vdd, duration, duration / 2), "first")
+    ceff2 = settle(lambda duration: _ramp_charge(c_near, r, c_far, vdd, duration, duration)
+                   - _ramp_charge(c_near, r, c_far, vdd, duration, duration / 2), "second")
+    middle, first = table(ceff1)
     _, second = table(ceff2)
 
     initial, final = (0.0, vdd) if rising else (vdd, 0.0)
