@@ -18,7 +18,7 @@ class Linear:
         self.scale = scale
 
     def current(self, vgs, vds, vbs, w_um, l_um):
-        return self.scale * w_um * max(vgs - 0.4, 0.0) * vds
+        return self.scale * w_um * np.maximum(vgs - 0.4, 0.0) * vds
 
 
 MODELS = {"nfet_01v8": Linear(1e-3), "pfet_01v8_hvt": Linear(5e-4)}

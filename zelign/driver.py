@@ -73,20 +73,19 @@ class PullNetwork:
         self.guess = None
 
     def _currents(self, volts, gates):
-        """Current of each device from drain to source, in amperes, signed."""
+        """Current of each device from drain to source, in amperes, signed; voltages may be arrays."""
         found = []
         for device in self.devices:
-            drain, source = volts[device.drain], volts[device.source]
+            drain, source = np.asarray(volts[device.drain], float), np.asarray(volts[device.source], float)
             gate, bulk = gates[device.gate], volts[device.bulk]
             model = self.models[device.family]
+            low, high = np.minimum(drain, source), np.maximum(drain, source)
             if device.kind == "n":
-                low, high = min(drain, source), max(drain, source)
                 magnitude = model.current(gate - low, high - low, bulk - low, device.w_um, device.l_um)
-                found.append(magnitude if drain >= source else -magnitude)
+                found.append(np.where(drain >= source, magnitude, -magnitude))
             else:
-                low, high = min(drain, source), max(drain, source)
                 magnitude = model.current(high - gate, high - low, high - bulk, device.w_um, device.l_um)
-                found.append(-magnitude if drain <= source else magnitude)
+                found.append(np.where(drain <= source, -magnitude, magnitude))
         return np.array(found, float)
 
     def current(self, out_volts, gates, bulks):
@@ -231,6 +230,9 @@ def secant_resistance(cell_devices, models, vdd, switching, levels, input_wave, 
     Calculating the Worst-case Delay due to Crosstalk".
     """
     pull_down, pull_up, bulks = _stage(cell_devices, models, vdd, switching, levels)
+    if not pull_down.inner and not pull_up.inner:
+        return Sampled(np.asarray(times, float), _secant_at_once(pull_down, pull_up, bulks, vdd, switching, levels,
+                                                                 input_wave, quiet_wave, noise, times, tangent))
     found = []
     for time, shift in zip(times, noise):
         if abs(shift) < NOISE_FLOOR_V:
@@ -246,3 +248,46 @@ def secant_resistance(cell_devices, models, vdd, switching, levels, input_wave, 
         found.append(shift / change)
     return Sampled(np.asarray(times, float), np.array(found))
 
+
+def _secant_at_once(pull_down, pull_up, bulks, vdd, switching, levels, input_wave, quiet_wave, noise, times, tangent):
+    """secant_resistance for an output stage without inner nodes, all samples in one array."""
+    times, noise = np.asarray(times, float), np.asarray(noise, float)
+    gates = {pin: vdd * level for pin, level in levels.items()} | {switching: np.asarray(input_wave(times), float)}
+    quiet = np.asarray(quiet_wave(times), float)
+
+    def current(out):
+        volts = dict(bulks) | {"Y": out}
+        return sum(np.asarray(network._currents(volts | {network.rail: network.rail_volts}, gates)).T @
+                   np.array([(device.drain == "Y") - (device.source == "Y") for device in network.devices], float)
+                   for network in (pull_down, pull_up))
+
+    change = current(quiet + noise) - current(quiet)
+    small = np.abs(noise) < NOISE_FLOOR_V
+    bad = ~small & ~(np.isfinite(change) & (change * noise > 0))
+    if bad.any():
+        index = int(np.flatnonzero(bad)[0])
+        raise DriverError(f"the driver gives no positive resistance to {noise[index]:.3f} V of noise at "
+                          f"{times[index] * 1e12:.1f} ps")
+    return np.where(small, tangent.at(times), noise / np.where(small, 1.0, change))
+
+
+
+def rail_resistance(cell_devices, models, vdd, switching, levels, input_wave, output, times, final, tangent):
+    """Large-signal resistance from the output to the rail it is heading for, sample by sample.
+
+    It is the voltage still to go over the current that the driver gives at that output. Within
+    NOISE_FLOOR_V of the rail it is the tangent resistance, which is the same there.
+    """
+    pull_down, pull_up, bulks = _stage(cell_devices, models, vdd, switching, levels)
+    found = []
+    for time, volts in zip(times, output):
+        to_go = final - volts
+        if abs(to_go) < NOISE_FLOOR_V:
+            found.append(float(tangent.at(time)))
+            continue
+        gates = {pin: vdd * level for pin, level in levels.items()} | {switching: float(input_wave(time))}
+        given = -sum(network.current(float(volts), gates, bulks) for network in (pull_down, pull_up))
+        if not (np.isfinite(given) and to_go / given > 0):
+            raise DriverError(f"the driver moves its output away from the rail at {time * 1e12:.1f} ps")
+        found.append(to_go / given)
+    return np.array(found)

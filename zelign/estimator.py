@@ -14,6 +14,7 @@ NOISE_SHARE = 0.1
 SETTLE_SHARE = 0.01
 
 TINY_OHM = 1e-3
+SETTLE_V = 1e-3
 UPDATE_STRIDE = 4
 
 
@@ -216,6 +217,33 @@ def _port_current(model, values, r_other, times):
     return (forced.driven_port - forced.driven_node) / (model.r_driven + TINY_OHM)
 
 
+def _with_tail(context, model, times, wave, resistance, devices, pin, levels, input_wave, ramp, r_other):
+    """Noise-free driving point of one driver, with the driver's own tail.
+
+    Up to the 50 % point of the driving point, and while the input still moves, it is the two-piece
+    waveform of step 2. After that the driver is a resistance to its final rail, at the
+    large-signal value of its own output, found by count-limited passes. A straight second piece
+    misses the long tail that a resistive line gives the driving point.
+    """
+    inputs = context.inputs
+    late = times >= max(wave.middle, ramp / 2)
+    output = wave.at(times)
+    if not late.any():
+        return output
+    early = output + resistance.at(times) * _port_current(model, output, r_other, times)
+    held = np.full(times.size, r_other)
+    for _ in range(ITERATIONS):
+        drive = resistance.at(times)
+        drive[late] = driver.rail_resistance(devices, inputs.models, inputs.vdd, pin, levels, input_wave,
+                                             output[late], times[late], wave.final, resistance)
+        source = np.where(late, wave.final, early)
+        moved = response.varying(model, (times, source), drive, held, times).driven_port
+        if np.max(np.abs(moved - output)) < driver.NOISE_FLOOR_V:
+            return moved
+        output = moved
+    raise EstimateError(f"the noise-free driving point did not settle within {ITERATIONS} passes")
+
+
 def _node(context, node):
     inputs, structure = context.inputs, context.inputs.structure
     G, C, v, a = context.G, context.C, context.v, context.a
@@ -262,11 +290,15 @@ def _node(context, node):
     # Both drivers as sources behind their time-varying resistances
     latest = lower + (2 + alignment.WIDENINGS + 1) * transition + pulse_end + span
     master = np.linspace(min(times[0], lower + aggressor_times[0] - span), max(times[-1], latest), 6 * SAMPLES)
-    victim_quiet = victim_wave.at(master)
+    victim_quiet = _with_tail(context, victim_port, master, victim_wave, context.resistance, inputs.victim_devices,
+                              structure.victim_pin, context.levels, context.victim_input,
+                              structure.victim_ramp_ps * 1e-12, context.r_aggressor)
     victim_current = _port_current(victim_port, victim_quiet, context.r_aggressor, master)
     aggressor_axis = np.linspace(aggressor_times[0] - span - (master[-1] - master[0]), aggressor_times[-1] + 40 * span,
                                  8 * SAMPLES)
-    aggressor_quiet = aggressor_wave.at(aggressor_axis)
+    aggressor_quiet = _with_tail(context, aggressor_port, aggressor_axis, aggressor_wave,
+                                 context.aggressor_resistance, inputs.aggressor_devices, structure.aggressor_pin, {},
+                                 context.aggressor_input, structure.aggressor_ramp_ps * 1e-12, context.r_victim)
     aggressor_current = _port_current(aggressor_port, aggressor_quiet, context.r_victim, aggressor_axis)
     near_aggressor = reduction.aggressor_model(G, C, v, a, v)
 
@@ -289,30 +321,46 @@ def _node(context, node):
     passes = []
 
     def delay(shift):
-        """Steps 3 to 5 at one alignment, repeated with R_D taken along the noisy driving point (step 6).
+        """Steps 3 to 5 at one alignment, repeated with each driver's resistance taken along its noisy
+        driving point (step 6).
 
-        The update takes the geometric mean of the old and the new resistance, because a full step
-        swings between two values on lines whose victim is still moving when the noise arrives.
+        Each pass moves the resistances towards the new ones on a log scale, by half as much again
+        every time the delay turns back, because a full step swings between two values where the
+        victim is still moving when the noise arrives.
         """
         axis = axis_for(shift)
         samples = axis[::UPDATE_STRIDE]
         r_victim = context.resistance.at(axis)
         r_aggressor = context.aggressor_resistance.at(axis - shift)
-        previous = None
+        previous, previous_wave, change, weight = None, None, 0.0, 1.0
         for count in range(1, ITERATIONS + 1):
             own, noise, _ = parts(shift, axis, r_victim, r_aggressor, victim_model, aggressor_model)
-            found = response.crossing(axis, own.at(victim_model.output) + noise.at(aggressor_model.output),
-                                      context.threshold, which)
-            if previous is not None and abs(found - previous) <= max(AGREEMENT_S, AGREEMENT_SHARE * abs(previous)):
+            wave = own.at(victim_model.output) + noise.at(aggressor_model.output)
+            found = response.crossing(axis, wave, context.threshold, which)
+            if previous is not None and (abs(found - previous) <= max(AGREEMENT_S, AGREEMENT_SHARE * abs(previous))
+                                         or np.max(np.abs(wave - previous_wave)) < SETTLE_V):
                 passes.append(count)
                 return found
-            previous = found
+            if previous is not None:
+                if (found - previous) * change < 0:
+                    weight *= 0.5
+                change = found - previous
+            previous, previous_wave = found, wave
             own, noise, quiet_v = parts(shift, axis, r_victim, r_aggressor, victim_port, near_aggressor)
             off_victim = own.driven_port + noise.held_port - quiet_v
-            r_victim = np.sqrt(r_victim * driver.secant_resistance(
+            updated = driver.secant_resistance(
                 inputs.victim_devices, inputs.models, inputs.vdd, structure.victim_pin, context.levels,
                 context.victim_input, lambda at: np.interp(at, axis, quiet_v), off_victim[::UPDATE_STRIDE], samples,
-                context.resistance).at(axis))
+                context.resistance).at(axis)
+            r_victim = r_victim ** (1 - weight) * updated ** weight
+            quiet_a = np.interp(axis - shift, aggressor_axis, aggressor_quiet)
+            off_aggressor = own.held_port + noise.driven_port - quiet_a
+            updated = driver.secant_resistance(
+                inputs.aggressor_devices, inputs.models, inputs.vdd, structure.aggressor_pin, {},
+                lambda at: context.aggressor_input(at - shift), lambda at: np.interp(at, axis, quiet_a),
+                off_aggressor[::UPDATE_STRIDE], samples,
+                driver.Sampled(axis, context.aggressor_resistance.at(axis - shift))).at(axis)
+            r_aggressor = r_aggressor ** (1 - weight) * updated ** weight
         raise EstimateError(f"the delay at alignment {shift * 1e12:.1f} ps did not settle within {ITERATIONS} passes")
 
     found = alignment.search(delay, lower, transition, case)

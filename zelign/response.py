@@ -284,26 +284,52 @@ def varying(model, source, r_sources, r_terms, times):
     breakpoints, values, _ = _pwl(source)
     drive = np.interp(times, breakpoints, values)
 
-    # Systems of every interval at once
+    # Systems of every interval at once, 2 x 2 in closed form
     driven = 1.0 / (model.r_driven + r_sources)
     held = 1.0 / (model.r_held + r_terms)
     capacitance = np.array([[model.c_driven + model.c_coupling, -model.c_coupling],
                             [-model.c_coupling, model.c_held + model.c_coupling]])
     inverse = np.linalg.inv(capacitance)
-    A = -inverse[None, :, :] * np.stack([driven, held], axis=1)[:, None, :]
-    b = inverse[None, :, 0] * driven[:, None]
-    rates, vectors = np.linalg.eig(A)
+    a11, a12 = -inverse[0, 0] * driven, -inverse[0, 1] * held
+    a21, a22 = -inverse[1, 0] * driven, -inverse[1, 1] * held
+    b1, b2 = inverse[0, 0] * driven, inverse[1, 0] * driven
+    trace, determinant = a11 + a22, a11 * a22 - a12 * a21
+    root = np.sqrt(np.maximum(trace**2 / 4 - determinant, 0.0))
+    if np.any(root <= 0) or np.any(determinant <= 0):
+        raise ResponseError("a reduced model has no two distinct decaying modes")
+    fast, slow = trace / 2 - root, trace / 2 + root
+
     steps = np.diff(times)
-    decays = np.einsum("kij,kj,kjl->kil", vectors[:-1], np.exp(rates[:-1] * steps[:, None]),
-                       np.linalg.inv(vectors[:-1])).real
+    h = steps
+    first_exp, second_exp = np.exp(fast[:-1] * h), np.exp(slow[:-1] * h)
+    gap = fast[:-1] - slow[:-1]
+
+    # Sylvester's formula for exp(A h)
+    def exponential(entry, identity):
+        return (first_exp * (entry - identity * slow[:-1]) - second_exp * (entry - identity * fast[:-1])) / gap
+
+    m11, m12 = exponential(a11[:-1], 1.0), exponential(a12[:-1], 0.0)
+    m21, m22 = exponential(a21[:-1], 0.0), exponential(a22[:-1], 1.0)
+
+    # Particular solution of x' = A x + b u for u linear in the interval
+    det = determinant[:-1]
     slopes = np.diff(drive) / steps
-    ramps = -np.linalg.solve(A[:-1], (b[:-1] * slopes[:, None])[:, :, None])[:, :, 0]
-    offsets = np.linalg.solve(A[:-1], (ramps - b[:-1] * drive[:-1, None])[:, :, None])[:, :, 0]
+
+    def solve(first, second):
+        return ((a22[:-1] * first - a12[:-1] * second) / det, (-a21[:-1] * first + a11[:-1] * second) / det)
+
+    ramp1, ramp2 = solve(-b1[:-1] * slopes, -b2[:-1] * slopes)
+    offset1, offset2 = solve(ramp1 - b1[:-1] * drive[:-1], ramp2 - b2[:-1] * drive[:-1])
 
     states = np.empty((times.size, 2))
-    states[0] = [drive[0], 0.0]
-    for index in range(times.size - 1):
-        states[index + 1] = decays[index] @ (states[index] - offsets[index]) + offsets[index] + ramps[index] * steps[index]
+    x1, x2 = float(drive[0]), 0.0
+    states[0] = x1, x2
+    coefficients = zip(m11.tolist(), m12.tolist(), m21.tolist(), m22.tolist(), offset1.tolist(), offset2.tolist(),
+                       (ramp1 * h).tolist(), (ramp2 * h).tolist())
+    for index, (n11, n12, n21, n22, o1, o2, r1, r2) in enumerate(coefficients, 1):
+        d1, d2 = x1 - o1, x2 - o2
+        x1, x2 = n11 * d1 + n12 * d2 + o1 + r1, n21 * d1 + n22 * d2 + o2 + r2
+        states[index] = x1, x2
     if not np.all(np.isfinite(states)):
         raise ResponseError("the time-varying response is not finite")
     first, second = states[:, 0], states[:, 1]
