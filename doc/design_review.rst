@@ -108,15 +108,15 @@ Findings R1 to R13
      - The doubled-length fault sets l = 0.30 um on the victim ``nfet_01v8``. With fits only at
        l = 0.15 um the bench stops with an error, which the sign-off command counts as no catch.
      - medium
-     - Partly built. The alpha-power fit in ``zelign/devices.py`` has an explicit W and L
+     - Fixed. The alpha-power fit in ``zelign/devices.py`` has an explicit W and L
        dependence, fitted over lengths of 0.15, 0.18, 0.25 and 0.30 um and widths of 0.42 to
-       2 um. The fault entry comes with the ``xtalk_inv_2`` bench, which is not in
-       ``signoff/zelign.toml`` yet.
+       2 um. The fault ``victim_nmos_length`` of ``signoff/zelign.toml`` doubles the victim NMOS
+       length in step 3, and the patched copy runs.
      - ``tests/test_devices.py::test_doubled_length_lies_inside_the_fit`` (0.30 um lies in the
        fitted range, and the fit is within 10 % of the sweep at W = 0.65 um, V_GS = VDD and
        V_DS = VDD/2) and ``tests/test_devices.py::test_output_conductance_is_finite_and_positive``
-       (at 0.15 and 0.30 um). The patched copy printing an ``xtalk_inv_2`` figure above 10 is
-       not built yet.
+       (at 0.15 and 0.30 um). ``signoff run signoff/zelign.toml``, faults check: the patched copy
+       printed 51.3 % for ``xtalk_inv_2`` in a run of this change.
    * - R8
      - The plan counted only reference and characterisation, 16 of its 25 minutes. The path
        sweeps (24 sessions) and the benches that run again add 6 to 13 minutes each, which gives
@@ -141,7 +141,8 @@ Findings R1 to R13
        two slope points, so the width approaches 1 ps from above and never reaches it. The
        measured bracket is 1.96 ps on the 2000 um structures, 1.38 to 1.46 ps at 1200 um and
        1.15 ps at 400 um, which misses the 1 ps aim. Delay grows no faster than alignment, so the
-       delay error at a cusp is bounded by about the bracket width, 2 ps.
+       delay error at a cusp is bounded by about the bracket width, 2 ps. The miss is row
+       ``plan:reference:resolution``.
      - ``zelign run configs/ci.toml``, reference stage, field "bracket" of each reference result.
        ``tests/test_reference.py::test_short_structure_end_to_end`` (400 um, 68 transients,
        bracket under 1.5 ps at both nodes),
@@ -155,7 +156,8 @@ Findings R1 to R13
      - Fixed in ``zelign/spice.py``. ``cache_key`` replaces every included file by a digest of its
        content (of its section, for ``.lib``), drops comments and paths, adds the ngspice
        version, and raises for a missing include. The reference stage and the ``xtalk`` benches
-       share ``build/cache``. The fault copies are not written yet.
+       share ``build/cache``, and the four fault copies of ``signoff run`` carry ``build/`` and read
+       the references through it, since no fault patch touches a deck or a netlist.
      - ``tests/test_spice.py::test_cache_key_ignores_paths_and_comments``,
        ``tests/test_spice.py::test_cache_key_follows_included_content``,
        ``tests/test_spice.py::test_missing_include_fails`` and
@@ -233,8 +235,9 @@ Second review of the plan
 Changes to the architecture
 ---------------------------
 
-Three changes to the estimator of the architecture came from runs against the reference. Each got
-the same treatment as a finding. The design note ``doc/estimator.rst`` gives them in full.
+Four changes to the estimator of the architecture came from trial runs against the CI references.
+Each got the same treatment as a finding. The design note ``doc/estimator.rst`` gives them in full,
+and its figures come from ``zelign run configs/ci.toml``, summary stage.
 
 .. list-table::
    :header-rows: 1
@@ -251,26 +254,36 @@ the same treatment as a finding. The design note ``doc/estimator.rst`` gives the
        slow, since the held aggressor line moves with the victim through its driver.
      - high
      - The load is the line with the other line held to ground by the other driver's holding
-       resistance (``zelign/estimator.py``, ``zelign/driver.py`` holding resistance).
-     - ``zelign run configs/ci.toml``, summary stage: quiet delays within 6 % of the reference
-       on every CI structure. ``tests/test_driver.py::test_holding_resistance_by_hand``.
+       resistance (``zelign/estimator.py``, holding resistance in ``zelign/driver.py``).
+     - ``zelign run configs/ci.toml``, summary stage: quiet delays within 6 % of the reference at
+       every node. ``tests/test_driver.py::test_holding_resistance_by_hand``.
    * - C2
      - A single R_D(T_X) for the whole noise pulse gave errors of 30 to 160 % on the 400 um and
        1200 um structures, because the victim driver is at a few kOhm before its transition and
        above 10 kOhm during it.
      - high
      - Both drivers are sources behind their time-varying resistances on both reduced models
-       (``zelign/response.py`` varying, ``zelign/estimator.py``).
+       (``varying`` in ``zelign/response.py``, ``zelign/estimator.py``).
      - ``tests/test_varying.py::test_time_varying_termination_against_numerical_integration``
        compares the closed-form steps with a numerical integration.
-       ``zelign run configs/ci.toml``, summary stage, for the errors.
+       ``tests/test_varying.py::test_constant_resistances_match_the_closed_form``.
    * - C3
+     - The straight second piece of the two-piece waveform reaches the rail long before the tail of
+       a driving point on a resistive line. On the 2000 um rising structures, whose worst delay is a
+       late re-crossing on that tail, the estimates came out 12 to 34 % short.
+     - high
+     - After its 50 % point, and once its input has settled, each driver is a resistance to its
+       final rail at the large-signal value of its own output (``_with_tail`` in
+       ``zelign/estimator.py``, ``rail_resistance`` in ``zelign/driver.py``).
+     - ``zelign run configs/ci.toml``, summary stage: 3.08 and 7.19 % on the 2000 um, 100 ps
+       structure, 2.86 and 6.91 % on the 300 ps one. The ``xtalk_inv_2`` bench in ``signoff run``.
+   * - C4
      - Repeating the whole search with R_D from the previous worst alignment (step 6 as written)
        drifted from one alignment to the next and cycled on the 2000 um structures.
      - high
-     - Step 6 runs at each alignment of the search with the secant resistance of the driver
-       between its noise-free and noisy output, moving halfway on a log scale each pass. It still
-       does not settle at one alignment on two CI structures, which then get no figure.
+     - Step 6 runs at each alignment of the search and updates both drivers with the secant
+       resistance between the noise-free and the noisy output. Each pass moves halfway less every
+       time the delay turns back, and stops when the delay agrees within 0.1 ps or 0.1 % or the
+       waveform at X moves by less than 1 mV.
      - ``tests/test_driver.py::test_secant_of_a_linear_device_is_its_resistance``. ``zelign run
-       configs/ci.toml``, summary stage. The structures without a figure are rows
-       ``plan:xtalk:*`` of ``signoff/pending``.
+       configs/ci.toml``, summary stage, where every structure settles.

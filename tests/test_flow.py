@@ -1,3 +1,4 @@
+import numpy as np
 import pytest
 
 from zelign import flow
@@ -23,3 +24,16 @@ def test_reference_without_a_positive_delay_fails():
     with pytest.raises(ValueError):
         flow.errors({"status": "ok", "worst": {"near": 0.0, "far": 1e-10}},
                     {"status": "ok", "worst": {"near": 1e-10, "far": 1e-10}})
+
+
+def test_structure_whose_spef_lacks_the_aggressor_gets_no_figure():
+    import types
+
+    from zelign import estimator, structures
+    from tests.test_structures import ENTRY
+
+    network = types.SimpleNamespace(conductance=np.zeros((2, 2)), capacitance=np.zeros((2, 2)),
+                                    nets={"victim": [0, 1]}, drivers={"victim": 0}, loads={"victim": [1]})
+    inputs = estimator.Inputs(structures.structure(ENTRY), network, None, [], [], {}, 1.8, {}, {})
+    found = estimator.estimate(inputs)
+    assert found["status"] == "failed" and "aggressor" in found["reason"]

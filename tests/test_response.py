@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 from scipy.integrate import solve_ivp
 
-from test_reduction import AGGRESSOR, VICTIM, VICTIM_FAR, coupled_pair
+from tests.test_reduction import AGGRESSOR, VICTIM, VICTIM_FAR, coupled_pair
 from zelign import kit
 from zelign.reduction import aggressor_model, victim_model
 from zelign.response import (LinearSystem, ResponseError, crossing, model_response, network_system,

@@ -67,7 +67,6 @@ def search(delay, lower, width, worst):
             low = middle
         else:
             high = middle
-    candidates = [grid[best], low, high]
-    values = [score(point) for point in candidates]
+    values = [score(point) for point in (low, high)]
     chosen = int(np.argmax(values))
-    return Extreme(float(candidates[chosen]), float(sense * values[chosen]), count, widened)
+    return Extreme(float((low, high)[chosen]), float(sense * values[chosen]), count, widened)

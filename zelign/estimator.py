@@ -119,8 +119,22 @@ def _region_b(wave):
 
 # ESTIMATE
 
+FAILURES = (EstimateError, alignment.AlignmentError, ceff.CeffError, driver.DriverError, reduction.ReductionError,
+            response.ResponseError)
+
+
 def estimate(inputs):
+    """Result of one structure; a step that fails leaves it without a figure, with the reason."""
     began = time.perf_counter()
+    try:
+        result = _structure(inputs)
+    except FAILURES as error:
+        result = {"structure": inputs.structure.name, "status": "failed", "reason": str(error)}
+    result["seconds"] = time.perf_counter() - began
+    return result
+
+
+def _structure(inputs):
     structure = inputs.structure
     network = inputs.network
     G, C = network.conductance.copy(), network.capacitance.copy()
@@ -176,15 +190,10 @@ def estimate(inputs):
     context = Context(inputs, G, C, v, a, victim_wave, aggressor_wave, resistance, aggressor_resistance, r_aggressor,
                       r_victim, victim_input, aggressor_input, region, span, threshold, levels,
                       r_victim_final if structure.case == "slow" else r_victim)
-    try:
-        for name, node in (("near", v), ("far", far)):
-            found = _node(context, node)
-            for key in ("quiet", "worst", "alignment", "iterations", "glitch", "resistance"):
-                result[key][name] = found[key]
-    except (EstimateError, alignment.AlignmentError, driver.DriverError, reduction.ReductionError,
-            response.ResponseError) as error:
-        result.update(status="failed", reason=str(error), quiet={}, worst={}, alignment={})
-    result["seconds"] = time.perf_counter() - began
+    for name, node in (("near", v), ("far", far)):
+        found = _node(context, node)
+        for key in ("quiet", "worst", "alignment", "iterations", "glitch", "resistance"):
+            result[key][name] = found[key]
     return result
 
 
