@@ -179,8 +179,10 @@ def test_input_edge_follows_the_cell_sense():
     assert reference.input_edge("inv_2", "fall") == "rise"
     assert reference.input_edge("buf_8", "rise") == "rise"
     assert reference.input_edge("buf_8", "fall") == "fall"
-    with pytest.raises(reference.SweepError):
-        reference.input_edge("nand3_2", "rise")
+    assert reference.input_edge("nand3_2", "rise") == "fall"
+    for cell in ("xor2_1", "mux2i_1"):
+        with pytest.raises(reference.SweepError):
+            reference.input_edge(cell, "rise")
     with pytest.raises(reference.SweepError):
         reference.input_edge("inv_2", "up")
 

@@ -6,7 +6,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from zelign import (characterise, devices, driver, estimator, interconnect, kit, liberty, reference, spef, spice,
+from zelign import (cells, characterise, devices, driver, estimator, interconnect, kit, liberty, reference, spef, spice,
                     structures)
 
 LIBRARY = "zelign_hd_{corner}.lib"
@@ -25,10 +25,6 @@ def _write_json(path, data):
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(json.dumps(data, indent=1, sort_keys=True))
-
-
-def netlist_path(build, cell):
-    return Path(build) / "extracted" / f"{cell}.spice"
 
 
 def cells_of(found):
@@ -50,12 +46,12 @@ def kit_stage(corner_name, build):
 
 
 def netlist_stage(found, build):
-    cells = cells_of(found)
-    done = subprocess.run(["signoff", "extract", "signoff/zelign.toml", *cells, "--to",
+    names = cells_of(found)
+    done = subprocess.run(["signoff", "extract", "signoff/zelign.toml", *names, "--to",
                            str(Path(build) / "extracted")], capture_output=True, text=True)
     if done.returncode != 0:
         raise RuntimeError(f"signoff extract failed: {done.stdout}{done.stderr}")
-    missing = [cell for cell in cells if not netlist_path(build, cell).exists()]
+    missing = [cell for cell in names if not cells.netlist_path(build, cell).exists()]
     if missing:
         raise RuntimeError(f"signoff extract wrote no netlist for {', '.join(missing)}")
 
@@ -78,8 +74,7 @@ def structure_stage(setup, found, build):
 
 
 def write_spef(setup, one, path):
-    line = kit.line_data(one.layer, setup.corner.rc, spacing_um=one.spacing_um)
-    pair = interconnect.build_pair(one.length_um, line)
+    pair = interconnect.structure_pair(one, setup.corner.rc)
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(interconnect.spef_text(pair, one.name, victim_cell=one.cell("victim"),
                                            aggressor_cell=one.cell("aggressor")))
@@ -89,7 +84,7 @@ def write_spef(setup, one, path):
 def reference_stage(setup, found, build, pool):
     cache = spice.Cache(Path(build) / "cache")
     futures = {one.name: pool.submit(reference.run, one, setup.corner, build, setup.header,
-                                     [netlist_path(build, cell) for cell in cells_of([one])], cache)
+                                     [cells.netlist_path(build, cell) for cell in cells_of([one])], cache)
                for one in found}
     results = {name: future.result() for name, future in futures.items()}
     for name, result in results.items():
@@ -111,7 +106,7 @@ def inputs(setup, one, build, spef_path, netlists):
 
 
 def _estimate(setup, one, build):
-    netlists = {cell: netlist_path(build, cell) for cell in cells_of([one])}
+    netlists = {cell: cells.netlist_path(build, cell) for cell in cells_of([one])}
     found = estimator.estimate(inputs(setup, one, build, Path(build) / setup.corner.name / "spef" /
                                       f"{one.name}.spef", netlists))
     _write_json(Path(build) / setup.corner.name / "estimate" / f"{one.name}.json", found)
@@ -180,7 +175,7 @@ def bench(name, config, corner_name, build):
     cache = spice.Cache(Path(build) / "cache")
     worst, judged = None, 0
     for one in chosen:
-        netlists = {role: Path(shared) if shared else netlist_path(build, role) for role in cells_of([one])}
+        netlists = {role: Path(shared) if shared else cells.netlist_path(build, role) for role in cells_of([one])}
         result = reference.run(one, setup.corner, build, header, sorted(set(netlists.values())), cache)
         spef_path = write_spef(setup, one, work / f"{one.name}.spef")
         found = estimator.estimate(inputs(setup, one, build, spef_path, netlists))

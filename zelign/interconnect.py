@@ -1,5 +1,6 @@
 import dataclasses
 
+from zelign import kit
 from zelign.kit import Line
 
 SEGMENTS = 10
@@ -49,6 +50,11 @@ def build_pair(length_um, line, segments=SEGMENTS):
     segment_um = length_um / segments
     return Pair(length_um=length_um, segments=segments, r_segment_ohm=line.r_ohm_per_um * segment_um,
                 cg_segment_f=line.cg_f_per_um * segment_um, cc_segment_f=line.cc_f_per_um * segment_um, line=line)
+
+
+def structure_pair(structure, rc):
+    """The coupled pair of a structure, from the kit's line data of its layer and RC corner."""
+    return build_pair(structure.length_um, kit.line_data(structure.layer, rc, spacing_um=structure.spacing_um))
 
 
 # NGSPICE SUBCIRCUIT

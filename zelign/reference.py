@@ -3,7 +3,7 @@ import re
 import time
 from pathlib import Path
 
-from zelign import interconnect, kit, spice
+from zelign import cells, interconnect, spice
 
 TEMPLATE = Path(__file__).resolve().parent.parent / "decks" / "xtalk_sweep.sp"
 SUPPLIES = {"VPWR": "vpwr", "VPB": "vpwr", "VGND": "0", "VNB": "0"}
@@ -25,18 +25,16 @@ QUIET_STOP = 20e-9
 EDGE_FRACTION = 0.1
 NOISE_FRACTION = 0.1
 
-INVERTING = {"inv_2": True, "buf_8": False}
-
-
 class SweepError(RuntimeError):
     pass
 
 
 def inverting(cell):
-    """Whether the driver's output moves against its switching input."""
-    if cell not in INVERTING:
-        raise SweepError(f"the sense of {cell} is not settled for the reference")
-    return INVERTING[cell]
+    """Whether the driver's output moves against its switching input, for a cell of one sense."""
+    senses = {arc.sense for arc in cells.arcs(cells.driver(cell))}
+    if len(senses) != 1:
+        raise SweepError(f"{cell} has arcs of {len(senses)} senses, so the reference needs its pin and side state")
+    return senses == {"negative_unate"}
 
 
 def input_edge(cell, line_edge):
@@ -81,13 +79,13 @@ def header_vdd(header_path):
     return float(found.group(1))
 
 
-def _netlists(cells, netlist_paths):
+def _netlists(names, netlist_paths):
     paths = list(netlist_paths.values()) if isinstance(netlist_paths, dict) else list(netlist_paths)
     for path in paths:
         if not Path(path).exists():
             raise SweepError(f"netlist {path} does not exist")
     found = {}
-    for cell in cells:
+    for cell in names:
         for path in paths:
             order = ports(path, cell)
             if order:
@@ -123,7 +121,7 @@ def deck(structure, pair, header_path, netlist_paths, vdd):
     if abs(header_vdd(header_path) - vdd) > 1e-9:
         raise SweepError(f"{header_path} sets vdd to {header_vdd(header_path):g}, the deck is for {vdd:g}")
     victim, aggressor, receiver = (structure.cell(role) for role in ("victim", "aggressor", "receiver"))
-    cells = _netlists(dict.fromkeys((victim, aggressor, receiver)), netlist_paths)
+    included = _netlists(dict.fromkeys((victim, aggressor, receiver)), netlist_paths)
 
     # Input rails
     victim_from, victim_to = _rails(input_edge(structure.victim, structure.victim_edge), vdd)
@@ -142,12 +140,12 @@ def deck(structure, pair, header_path, netlist_paths, vdd):
     fields = {
         "STRUCTURE": structure.name,
         "HEADER": str(Path(header_path).resolve()),
-        "NETLISTS": "\n".join(f".include {path}" for path in dict.fromkeys(path for path, _ in cells.values())),
+        "NETLISTS": "\n".join(f".include {path}" for path in dict.fromkeys(path for path, _ in included.values())),
         "PAIR": interconnect.spice_subckt(pair, "coupled_pair").rstrip("\n"),
-        "VICTIM": _instance("victim", victim, cells[victim][1], {structure.victim_pin: "vin", **side}, "vn"),
-        "AGGRESSOR": _instance("aggressor", aggressor, cells[aggressor][1], {structure.aggressor_pin: "ain"}, "an"),
-        "VICTIM_RECEIVER": _instance("victim_receiver", receiver, cells[receiver][1], {"A": "vf"}, "victim_out"),
-        "AGGRESSOR_RECEIVER": _instance("aggressor_receiver", receiver, cells[receiver][1], {"A": "af"},
+        "VICTIM": _instance("victim", victim, included[victim][1], {structure.victim_pin: "vin", **side}, "vn"),
+        "AGGRESSOR": _instance("aggressor", aggressor, included[aggressor][1], {structure.aggressor_pin: "ain"}, "an"),
+        "VICTIM_RECEIVER": _instance("victim_receiver", receiver, included[receiver][1], {"A": "vf"}, "victim_out"),
+        "AGGRESSOR_RECEIVER": _instance("aggressor_receiver", receiver, included[receiver][1], {"A": "af"},
                                         "aggressor_out"),
         "VDD": f"{vdd:g}",
         "VICTIM_FROM": f"{victim_from:g}",
@@ -255,8 +253,7 @@ def run(structure, corner, build, header_path, netlist_paths, cache):
     """Reference result of a structure, from the cache or from one ngspice session."""
     build = Path(build)
     vdd = header_vdd(header_path)
-    pair = interconnect.build_pair(structure.length_um,
-                                   kit.line_data(structure.layer, corner.rc, spacing_um=structure.spacing_um))
+    pair = interconnect.structure_pair(structure, corner.rc)
     text = deck(structure, pair, header_path, netlist_paths, vdd)
     folder = build / "runs" / "reference" / corner.name / structure.name
     key = spice.cache_key(text, folder)
