@@ -48,9 +48,25 @@ def test_config_with_no_structure_fails(tmp_path):
 
 
 def test_ci_sample_covers_its_corners():
-    found = structures.load("configs/ci.toml")
-    slow = [one for one in found if one.case == "slow" and one.victim == "inv_2"]
-    assert len(slow) >= 3
-    assert {400, 2000} <= {one.length_um for one in slow}
-    assert {100, 300} <= {one.victim_ramp_ps for one in slow}
-    assert {"rise", "fall"} == {one.victim_edge for one in slow}
+    found = [one for one in structures.load("configs/ci.toml") if one.victim == "inv_2"]
+    for case, least in (("slow", 8), ("fast", 3)):
+        chosen = [one for one in found if one.case == case]
+        others = [one for one in chosen if not one.tuning]
+        assert len(chosen) >= least and others
+        assert {"rise", "fall"} == {one.victim_edge for one in chosen}
+        assert {"met1", "met2", "met3"} == {one.layer for one in chosen}
+    assert {400, 2000} <= {one.length_um for one in found}
+    assert {100, 300} <= {one.victim_ramp_ps for one in found}
+
+
+def test_misses_of_the_first_landing_are_tuning_structures():
+    tuning = {one.name for one in structures.load("configs/ci.toml") if one.tuning}
+    assert {"inv_2-A-rise_inv_2_slow_met1_500um_120ps_260ps", "inv_2-A-rise_inv_2_slow_met1_650um_150ps_300ps",
+            "inv_2-A-fall_inv_2_fast_met1_400um_300ps_100ps", "inv_2-A-rise_inv_2_fast_met3_1500um_200ps_150ps",
+            "inv_2-A-fall_inv_2_slow_met2_400um_100ps_100ps"} <= tuning
+
+
+@pytest.mark.parametrize("value", ["yes", 1])
+def test_tuning_that_is_not_a_boolean_fails(value):
+    with pytest.raises(structures.StructureError):
+        structures.structure(ENTRY | {"tuning": value})

@@ -31,6 +31,7 @@ class Structure:
     receiver: str
     side: tuple = ()
     spacing_um: float | None = None
+    tuning: bool = False
 
     @property
     def name(self):
@@ -62,7 +63,7 @@ def structure(entry):
     missing = [key for key in REQUIRED if key not in entry]
     if missing:
         raise StructureError(f"structure {entry!r} has no {', '.join(missing)}")
-    unknown = set(entry) - set(REQUIRED) - {"side", "spacing_um"}
+    unknown = set(entry) - set(REQUIRED) - {"side", "spacing_um", "tuning"}
     if unknown:
         raise StructureError(f"structure {entry!r} has unknown fields {', '.join(sorted(unknown))}")
     for key, allowed in (("victim", DRIVERS), ("aggressor", AGGRESSORS), ("receiver", ("inv_2",)),
@@ -72,6 +73,8 @@ def structure(entry):
     for key in ("length_um", "victim_ramp_ps", "aggressor_ramp_ps"):
         if not isinstance(entry[key], (int, float)) or entry[key] <= 0:
             raise StructureError(f"{key} = {entry[key]!r} is not a positive number")
+    if not isinstance(entry.get("tuning", False), bool):
+        raise StructureError(f"tuning = {entry['tuning']!r} is not true or false")
     side = entry.get("side", {})
     if not isinstance(side, dict) or any(level not in (0, 1) for level in side.values()):
         raise StructureError(f"side = {side!r} is not a table of pins at 0 or 1")
