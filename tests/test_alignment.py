@@ -58,3 +58,17 @@ def test_a_delay_that_is_not_a_number_fails():
 def test_unknown_case_fails():
     with pytest.raises(alignment.AlignmentError):
         alignment.search(curve(100e-12), lower=0.0, width=100e-12, worst="typical")
+
+
+@pytest.mark.parametrize("worst, sense", [("slow", 1.0), ("fast", -1.0)])
+def test_extreme_just_before_a_cliff_onto_a_flat_curve(worst, sense):
+    """Near end of inv_2-A-rise_inv_2_slow_met1_500um_120ps_260ps: the late crossing grows with
+    alignment until the noise no longer pulls the line back through vdd/2, then the delay falls to
+    the quiet one. Rounding noise on the flat part once steered the slope bisection past the cliff."""
+    def delay(shift):
+        if shift <= 430e-12:
+            return 290e-12 + sense * (440e-12 + 0.2 * (shift - 430e-12))
+        return 290e-12 + 1e-21 * np.sin(shift * 1e15)
+    found = alignment.search(delay, lower=-475e-12, width=660e-12, worst=worst)
+    assert found.alignment == pytest.approx(430e-12, abs=1.5e-12)
+    assert found.delay == pytest.approx(290e-12 + sense * 440e-12, abs=0.5e-12)

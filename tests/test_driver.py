@@ -63,12 +63,34 @@ def test_holding_resistance_by_hand(tmp_path):
 @pytest.mark.parametrize("noise", [0.2, -0.2])
 def test_secant_of_a_linear_device_is_its_resistance(tmp_path, noise):
     _, found = devices(tmp_path)
-    tangent = driver.Sampled(np.array([0.0, 1.0]), np.array([123.0, 123.0]))
     times = np.array([0.0, 1e-10])
     result = driver.secant_resistance(found, MODELS, 1.8, "A", {}, lambda t: 1.8, lambda t: 0.5,
-                                      np.array([noise, 1e-5]), times, tangent)
-    assert result.values[0] == pytest.approx(1 / (1e-3 * 0.65 * 1.4), rel=1e-3)
-    assert result.values[1] == 123.0
+                                      np.array([noise, 1e-5]), times)
+    assert result.values == pytest.approx([1 / (1e-3 * 0.65 * 1.4)] * 2, rel=1e-3)
+
+
+class Square:
+    """Device whose current is k Vds^2, so its secant over a noise n at Vds = v is 1 / (k (2 v + n))."""
+
+    def __init__(self, scale):
+        self.scale = scale
+
+    def current(self, vgs, vds, vbs, w_um, l_um):
+        return self.scale * vds**2
+
+
+def test_secant_has_no_step_at_the_noise_floor(tmp_path):
+    """inv_2-A-rise_inv_2_fast_met1_1800um_300ps_100ps did not settle in step 6 because the
+    resistance below the floor was the fitted R_D(T_X), not the device's own tangent."""
+    _, found = devices(tmp_path)
+    models = {"nfet_01v8": Square(1e-3), "pfet_01v8_hvt": Square(0.0)}
+    floor = driver.NOISE_FLOOR_V
+    noise = np.array([0.999 * floor, 1.001 * floor, -0.999 * floor, -1.001 * floor])
+    result = driver.secant_resistance(found, models, 1.8, "A", {}, lambda t: 1.8, lambda t: 0.5, noise,
+                                      np.arange(4) * 1e-12)
+    tangent = 1 / (1e-3 * 2 * 0.5)
+    assert result.values == pytest.approx([tangent] * 4, rel=2 * floor / 0.5)
+    assert result.values[1] == pytest.approx(1 / (1e-3 * (2 * 0.5 + noise[1])), rel=1e-9)
 
 
 def test_gate_on_an_inner_node_fails(tmp_path):

@@ -24,10 +24,11 @@ def search(delay, lower, width, worst):
     """Alignment of the peak (worst = "slow") or the valley ("fast") of a delay-change curve.
 
     Follows Section 4.5 of "An Efficient Algorithm for Calculating the Worst-case Delay due to
-    Crosstalk": the bracket runs from `lower` to lower + 2 width, is widened by `width` until the
-    curve falls at its upper end, and a bisection on the sign of the slope keeps the half that
-    holds the extreme. The bracket is good once the extreme of its samples lies inside it and the
-    curve does not rise at its upper end.
+    Crosstalk": the bracket runs from `lower` to lower + 2 width and is widened by `width` until the
+    extreme of its samples lies inside it and the curve does not rise at its upper end. A binary
+    search then halves the interval around the best sample, comparing delays and never slopes.
+    A delay-change curve can end in a cliff, where the last crossing falls back to the first one,
+    and a slope taken there over a picosecond is zero or rounding noise.
     """
     if worst not in ("slow", "fast"):
         raise AlignmentError(f"no search for case {worst!r}")
@@ -50,23 +51,25 @@ def search(delay, lower, width, worst):
         grid = np.linspace(lower, upper, BRACKET_POINTS)
         scores = np.array([score(point) for point in grid])
         best = int(np.argmax(scores))
-        if score(upper) - score(upper - RESOLUTION) <= 0 and 0 < best < BRACKET_POINTS - 1:
+        if 0 < best < BRACKET_POINTS - 1 and scores[-1] <= scores[-2]:
             break
         if widened == WIDENINGS:
             raise AlignmentError(f"the extreme lies at a bracket end ({grid[best] * 1e12:.1f} ps) after "
                                  f"{WIDENINGS} widenings")
         upper += width
 
-    # Bisection on the slope
-    low, high = grid[best - 1], grid[best + 1]
+    # Binary search around the best sample, ties kept at the best
+    low, middle, high = grid[best - 1], grid[best], grid[best + 1]
+    value = scores[best]
     for _ in range(BISECTIONS):
         if high - low <= RESOLUTION:
             break
-        middle = (low + high) / 2
-        if score(middle + RESOLUTION / 2) - score(middle - RESOLUTION / 2) > 0:
-            low = middle
+        left, right = (low + middle) / 2, (middle + high) / 2
+        left_value, right_value = score(left), score(right)
+        if left_value > value and left_value >= right_value:
+            low, middle, high, value = low, left, middle, left_value
+        elif right_value > value:
+            low, middle, high, value = middle, right, high, right_value
         else:
-            high = middle
-    values = [score(point) for point in (low, high)]
-    chosen = int(np.argmax(values))
-    return Extreme(float((low, high)[chosen]), float(sense * values[chosen]), count, widened)
+            low, high = left, right
+    return Extreme(float(middle), float(sense * value), count, widened)

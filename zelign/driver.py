@@ -220,28 +220,29 @@ class Sampled:
         return np.interp(times, self.times, self.values)
 
 
-def secant_resistance(cell_devices, models, vdd, switching, levels, input_wave, quiet_wave, noise, times,
-                      tangent):
+def secant_resistance(cell_devices, models, vdd, switching, levels, input_wave, quiet_wave, noise, times):
     """Resistance that the driver shows to the noise on its output, sample by sample.
 
     It is the noise voltage over the current change that it causes, between the noise-free and the
-    noisy output at the same input. Where the noise is under NOISE_FLOOR_V it is the tangent
-    resistance, which is the output resistance of Section 4.3 of "An Efficient Algorithm for
-    Calculating the Worst-case Delay due to Crosstalk".
+    noisy output at the same input. Where the noise is under NOISE_FLOOR_V it is the device's own
+    tangent, a central difference over the floor, which is the output resistance of Section 4.3 of
+    "An Efficient Algorithm for Calculating the Worst-case Delay due to Crosstalk". Taking the
+    fitted R_D(T_X) there instead made the resistance jump by the fit's residual wherever the noise
+    crossed the floor, and step 6 then never settled.
     """
     pull_down, pull_up, bulks = _stage(cell_devices, models, vdd, switching, levels)
     if not pull_down.inner and not pull_up.inner:
         return Sampled(np.asarray(times, float), _secant_at_once(pull_down, pull_up, bulks, vdd, switching, levels,
-                                                                 input_wave, quiet_wave, noise, times, tangent))
+                                                                 input_wave, quiet_wave, noise, times))
     found = []
     for time, shift in zip(times, noise):
-        if abs(shift) < NOISE_FLOOR_V:
-            found.append(float(tangent.at(time)))
-            continue
         gates = {pin: vdd * level for pin, level in levels.items()} | {switching: float(input_wave(time))}
         quiet = float(quiet_wave(time))
-        change = sum(network.current(quiet + shift, gates, bulks) - network.current(quiet, gates, bulks)
+        low, high = (quiet - NOISE_FLOOR_V, quiet + NOISE_FLOOR_V) if abs(shift) < NOISE_FLOOR_V else (quiet,
+                                                                                                      quiet + shift)
+        change = sum(network.current(high, gates, bulks) - network.current(low, gates, bulks)
                      for network in (pull_down, pull_up))
+        shift = high - low
         if not (np.isfinite(change) and change / shift > 0):
             raise DriverError(f"the driver gives no positive resistance to {shift:.3f} V of noise at "
                               f"{time * 1e12:.1f} ps")
@@ -249,26 +250,31 @@ def secant_resistance(cell_devices, models, vdd, switching, levels, input_wave, 
     return Sampled(np.asarray(times, float), np.array(found))
 
 
-def _secant_at_once(pull_down, pull_up, bulks, vdd, switching, levels, input_wave, quiet_wave, noise, times, tangent):
+def _stage_current(pull_down, pull_up, bulks, gates, out):
+    """Current into an output stage without inner nodes, all samples in one array."""
+    volts = dict(bulks) | {"Y": out}
+    return sum(np.asarray(network._currents(volts | {network.rail: network.rail_volts}, gates)).T @
+               np.array([(device.drain == "Y") - (device.source == "Y") for device in network.devices], float)
+               for network in (pull_down, pull_up))
+
+
+def _secant_at_once(pull_down, pull_up, bulks, vdd, switching, levels, input_wave, quiet_wave, noise, times):
     """secant_resistance for an output stage without inner nodes, all samples in one array."""
     times, noise = np.asarray(times, float), np.asarray(noise, float)
     gates = {pin: vdd * level for pin, level in levels.items()} | {switching: np.asarray(input_wave(times), float)}
     quiet = np.asarray(quiet_wave(times), float)
-
-    def current(out):
-        volts = dict(bulks) | {"Y": out}
-        return sum(np.asarray(network._currents(volts | {network.rail: network.rail_volts}, gates)).T @
-                   np.array([(device.drain == "Y") - (device.source == "Y") for device in network.devices], float)
-                   for network in (pull_down, pull_up))
-
-    change = current(quiet + noise) - current(quiet)
     small = np.abs(noise) < NOISE_FLOOR_V
-    bad = ~small & ~(np.isfinite(change) & (change * noise > 0))
+    low = np.where(small, quiet - NOISE_FLOOR_V, quiet)
+    high = np.where(small, quiet + NOISE_FLOOR_V, quiet + noise)
+    change = (_stage_current(pull_down, pull_up, bulks, gates, high)
+              - _stage_current(pull_down, pull_up, bulks, gates, low))
+    shift = high - low
+    bad = ~(np.isfinite(change) & (change * shift > 0))
     if bad.any():
         index = int(np.flatnonzero(bad)[0])
         raise DriverError(f"the driver gives no positive resistance to {noise[index]:.3f} V of noise at "
                           f"{times[index] * 1e12:.1f} ps")
-    return np.where(small, tangent.at(times), noise / np.where(small, 1.0, change))
+    return shift / change
 
 
 
