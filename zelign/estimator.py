@@ -17,6 +17,8 @@ TINY_OHM = 1e-3
 SETTLE_V = 1e-3
 UPDATE_STRIDE = 4
 
+METHODS = ("zelign", "paper")
+
 
 class EstimateError(RuntimeError):
     pass
@@ -123,13 +125,26 @@ FAILURES = (EstimateError, alignment.AlignmentError, ceff.CeffError, driver.Driv
             response.ResponseError)
 
 
-def estimate(inputs):
-    """Result of one structure; a step that fails leaves it without a figure, with the reason."""
+def estimate(inputs, method="zelign"):
+    """Result of one structure; a step that fails leaves it without a figure, with the reason.
+
+    method "zelign" is the estimator with the departures of the design notes, "paper" the method as
+    Section 4 of "An Efficient Algorithm for Calculating the Worst-case Delay due to Crosstalk"
+    states it.
+    """
+    if method not in METHODS:
+        raise EstimateError(f"no estimator method {method!r}")
     began = time.perf_counter()
     try:
-        result = _structure(inputs)
+        if method == "paper":
+            # Imported here since the paper method builds on this module
+            from zelign import paper
+            result = paper.structure(inputs)
+        else:
+            result = _structure(inputs)
     except FAILURES as error:
         result = {"structure": inputs.structure.name, "status": "failed", "reason": str(error)}
+    result["method"] = method
     result["seconds"] = time.perf_counter() - began
     return result
 
@@ -359,16 +374,15 @@ def _node(context, node):
             off_victim = own.driven_port + noise.held_port - quiet_v
             updated = driver.secant_resistance(
                 inputs.victim_devices, inputs.models, inputs.vdd, structure.victim_pin, context.levels,
-                context.victim_input, lambda at: np.interp(at, axis, quiet_v), off_victim[::UPDATE_STRIDE], samples,
-                context.resistance).at(axis)
+                context.victim_input, lambda at: np.interp(at, axis, quiet_v), off_victim[::UPDATE_STRIDE],
+                samples).at(axis)
             r_victim = r_victim ** (1 - weight) * updated ** weight
             quiet_a = np.interp(axis - shift, aggressor_axis, aggressor_quiet)
             off_aggressor = own.held_port + noise.driven_port - quiet_a
             updated = driver.secant_resistance(
                 inputs.aggressor_devices, inputs.models, inputs.vdd, structure.aggressor_pin, {},
                 lambda at: context.aggressor_input(at - shift), lambda at: np.interp(at, axis, quiet_a),
-                off_aggressor[::UPDATE_STRIDE], samples,
-                driver.Sampled(axis, context.aggressor_resistance.at(axis - shift))).at(axis)
+                off_aggressor[::UPDATE_STRIDE], samples).at(axis)
             r_aggressor = r_aggressor ** (1 - weight) * updated ** weight
         raise EstimateError(f"the delay at alignment {shift * 1e12:.1f} ps did not settle within {ITERATIONS} passes")
 
