@@ -1,7 +1,10 @@
+import types
+
 import numpy as np
 import pytest
 
-from zelign import flow
+from tests.test_structures import ENTRY
+from zelign import flow, structures
 
 REFERENCE = {"status": "ok", "worst": {"near": 200e-12, "far": 400e-12}}
 
@@ -27,13 +30,111 @@ def test_reference_without_a_positive_delay_fails():
 
 
 def test_structure_whose_spef_lacks_the_aggressor_gets_no_figure():
-    import types
 
-    from zelign import estimator, structures
-    from tests.test_structures import ENTRY
+    from zelign import estimator
 
     network = types.SimpleNamespace(conductance=np.zeros((2, 2)), capacitance=np.zeros((2, 2)),
                                     nets={"victim": [0, 1]}, drivers={"victim": 0}, loads={"victim": [1]})
     inputs = estimator.Inputs(structures.structure(ENTRY), network, None, [], [], {}, 1.8, {}, {})
     found = estimator.estimate(inputs)
     assert found["status"] == "failed" and "aggressor" in found["reason"]
+
+
+# BOUNDS AND MISSES
+
+def _result(near, far):
+    return {"status": "ok", "worst": {"near": near, "far": far}}
+
+
+@pytest.mark.parametrize("reference_ps, estimate_ps, over", [
+    (25.0, 27.6, True), (25.0, 22.4, True), (25.0, 27.4, False), (25.0, 22.6, False),
+    (20.0, 22.1, True), (20.0, 17.9, True), (20.0, 21.9, False), (20.0, 18.1, False),
+    (15.0, 17.1, True), (15.0, 12.9, True), (15.0, 16.9, False), (15.0, 13.1, False)])
+def test_fast_bound_is_10_percent_or_2_ps_whichever_is_larger(reference_ps, estimate_ps, over):
+    reference = _result(reference_ps * 1e-12, 100e-12)
+    ratios = flow.fast_ratios(reference, _result(estimate_ps * 1e-12, 100e-12))
+    assert (ratios["near"] > 1) == over
+    assert ratios["far"] == 0
+
+
+@pytest.mark.parametrize("case, near, far, expected", [
+    ("slow", 221e-12, 400e-12, True), ("slow", 200e-12, 441e-12, True), ("slow", 219e-12, 439e-12, False),
+    ("fast", 223e-12, 400e-12, True), ("fast", 200e-12, 443e-12, True), ("fast", 219e-12, 439e-12, False)])
+def test_a_structure_misses_at_either_node(case, near, far, expected):
+    one = structures.structure(ENTRY | {"case": case})
+    assert flow.misses(one, REFERENCE, _result(near, far)) is expected
+
+
+def test_miss_reasons_take_the_row_format():
+    slow, fast = structures.structure(ENTRY), structures.structure(ENTRY | {"case": "fast"})
+    reasons = [flow.miss_reason(slow, REFERENCE, _result(323.6e-12, 418.4e-12)),
+               flow.miss_reason(fast, REFERENCE, _result(237.4e-12, 406.4e-12)),
+               flow.miss_reason(slow, REFERENCE, {"status": "failed", "reason": "did not\n settle"}),
+               flow.miss_reason(slow, {"status": "noise_failure", "reason": "glitch"}, {"status": "ok"})]
+    assert reasons == ["slow-case error 61.8 % near end, 4.6 % far end",
+                       "fast-case error 18.7 % (37.4 ps) near end, 1.6 % (6.4 ps) far end",
+                       "no figure: estimate failed, did not settle",
+                       "no figure: reference noise failure, glitch"]
+    assert all(flow.MISS_REASON.fullmatch(reason) for reason in reasons)
+    assert flow.miss_reason(slow, REFERENCE, _result(219e-12, 400e-12)) is None
+
+
+@pytest.mark.parametrize("first, second", [(0, 1), (1, 0)])
+def test_tally_takes_the_worst_structure_and_node_in_either_order(first, second):
+    found = [structures.structure(ENTRY | {"length_um": length, "case": case})
+             for length in (400, 800) for case in ("slow", "fast")]
+    estimates = [{"slow": _result(210e-12, 400e-12), "fast": _result(206e-12, 400e-12)},
+                 {"slow": _result(200e-12, 460e-12), "fast": _result(200e-12, 460e-12)}]
+    order = (first, first, second, second)
+    results = {one.name: estimates[index][one.case] for one, index in zip(found, order)}
+    figures = flow.tally(found, {one.name: REFERENCE for one in found}, results)
+    assert figures == pytest.approx({"judged": 2, "worst_error_pct": 15.0, "fast_judged": 2,
+                                     "fast_error_ratio": 1.5})
+
+
+def test_tally_without_a_figure_counts_none():
+    one = structures.structure(ENTRY)
+    assert flow.tally([one], {one.name: REFERENCE}, {one.name: {"status": "failed"}}) == {"judged": 0,
+                                                                                        "fast_judged": 0}
+
+
+# BENCH
+
+def bench_structure(setup, one, build, header, netlists, spef_path):
+    """Stands in for the reference and estimate of a bench structure: the 800 um ones miss."""
+    near = 300e-12 if one.length_um == 800 else 202e-12
+    return REFERENCE, _result(near, 400e-12)
+
+
+@pytest.fixture
+def bench_project(tmp_path, monkeypatch):
+    from tests.test_pending import write_structures
+
+    monkeypatch.setattr(flow, "kit_stage", lambda corner, build: types.SimpleNamespace(header=tmp_path / "h.sp"))
+    monkeypatch.setattr(flow, "_bench_structure", bench_structure)
+    found = [structures.structure(ENTRY | {"length_um": length, "case": case})
+             for length in (400, 800) for case in ("slow", "fast")]
+    write_structures(tmp_path / "ci.toml", found)
+    return tmp_path, found
+
+
+def test_bench_leaves_out_exactly_the_listed_structures(bench_project, capsys):
+    root, found = bench_project
+    slow_miss = next(one for one in found if one.length_um == 800 and one.case == "slow")
+    (root / "pending").write_text(f"plan:xtalk:{slow_miss.name}  slow-case error 50.0 % near end, 0.0 % far end\n")
+    assert flow.bench("xtalk_inv_2", root / "ci.toml", "tt", root / "build", root / "pending") == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert printed == {"judged": "1", "worst_error_pct": "1.0000", "fast_judged": "2", "fast_error_ratio": "5.0000",
+                       "left_out": "1", "fast_left_out": "0"}
+
+
+def test_bench_that_judged_none_fails(bench_project, capsys):
+    root, found = bench_project
+    (root / "pending").write_text("".join(f"plan:xtalk:{one.name}  missed\n" for one in found))
+    assert flow.bench("xtalk_inv_2", root / "ci.toml", "tt", root / "build", root / "pending") == 1
+    assert "judged = 0" in capsys.readouterr().out
+
+
+def test_bench_without_its_pending_list_fails(bench_project):
+    root, _ = bench_project
+    assert flow.bench("xtalk_inv_2", root / "ci.toml", "tt", root / "build", root / "pending") == 1

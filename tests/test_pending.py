@@ -1,6 +1,9 @@
+import json
+
 import pytest
 
-from zelign import pending
+from tests.test_structures import ENTRY
+from zelign import pending, structures
 
 CONFIG = """include = "limits.toml"
 [[bench]]
@@ -20,12 +23,42 @@ max = 10
 """
 
 
+SLOW = structures.structure(ENTRY)
+SLOW_SHORT = structures.structure(ENTRY | {"length_um": 400})
+FAST = structures.structure(ENTRY | {"case": "fast"})
+MISS = "slow-case error 61.8 % near end, 4.6 % far end"
+
+
+def write_structures(path, found):
+    lines = []
+    for one in found:
+        entry = {key: getattr(one, key) for key in structures.REQUIRED} | {"tuning": one.tuning}
+        lines += ["[[structure]]", *(f"{key} = {json.dumps(value)}" for key, value in entry.items())]
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text("\n".join(lines) + "\n")
+
+
+def write_result(root, one, kind, **result):
+    folder = root / "build" / "tt" / ("reference" if kind == "reference" else "estimate/zelign")
+    folder.mkdir(parents=True, exist_ok=True)
+    extra = {} if kind == "reference" else {"method": "zelign"}
+    (folder / f"{one.name}.json").write_text(json.dumps({"structure": one.name, "reason": None} | extra | result))
+
+
+def write_estimate(root, one, near_ps, far_ps):
+    write_result(root, one, "estimate", status="ok", worst={"near": near_ps * 1e-12, "far": far_ps * 1e-12})
+
+
 @pytest.fixture
 def project(tmp_path, monkeypatch):
     monkeypatch.chdir(tmp_path)
     (tmp_path / "limits.toml").write_text(LIMITS)
     (tmp_path / "zelign.toml").write_text(CONFIG)
     (tmp_path / "out.txt").write_text("checks\nSIGNOFF OPEN zelign\n")
+    write_structures(tmp_path / "configs" / "ci.toml", [SLOW, SLOW_SHORT, FAST])
+    for one in (SLOW, SLOW_SHORT, FAST):
+        write_result(tmp_path, one, "reference", status="ok", worst={"near": 200e-12, "far": 400e-12})
+        write_estimate(tmp_path, one, 202, 404)
     return tmp_path
 
 
@@ -62,5 +95,80 @@ def test_fail_verdict_or_missing_verdict(project):
     (project / "out.txt").write_text("SIGNOFF FAIL zelign\n")
     assert check(project, "") == ["the sign-off verdict is FAIL"]
     (project / "out.txt").write_text("the run stopped\n")
+    with pytest.raises(pending.PendingError):
+        check(project, "")
+
+
+# LISTED MISSES
+
+def test_correct_list_of_misses_passes(project):
+    write_estimate(project, SLOW, 323.6, 418.4)
+    write_estimate(project, FAST, 237.4, 406.4)
+    write_result(project, SLOW_SHORT, "estimate", status="failed", reason="the delay did not settle")
+    assert check(project, f"plan:xtalk:{SLOW.name}  {MISS}\n"
+                          f"plan:xtalk:{FAST.name}  fast-case error 18.7 % (37.4 ps) near end, 1.6 % (6.4 ps) far end\n"
+                          f"plan:xtalk:{SLOW_SHORT.name}  no figure: estimate failed, the delay did not settle\n") == []
+
+
+def test_listed_structure_that_meets_its_bound_fails(project):
+    found = check(project, f"plan:xtalk:{SLOW.name}  {MISS}\n")
+    assert len(found) == 1 and "must go" in found[0]
+
+
+@pytest.mark.parametrize("reason", ["slow-case error 61.9 % near end, 4.6 % far end",
+                                    "slow-case error 61.8 % near end, 4.5 % far end",
+                                    "no figure: estimate failed, the delay did not settle"])
+def test_row_whose_error_disagrees_with_the_run_fails(project, reason):
+    write_estimate(project, SLOW, 323.6, 418.4)
+    found = check(project, f"plan:xtalk:{SLOW.name}  {reason}\n")
+    assert len(found) == 1 and "the run gives" in found[0]
+
+
+@pytest.mark.parametrize("result", [{"status": "ok", "worst": {"near": 323.6e-12, "far": 418.4e-12}},
+                                    {"status": "failed", "reason": "the delay did not settle"}])
+def test_unlisted_miss_fails(project, result):
+    write_result(project, SLOW, "estimate", **result)
+    found = check(project, "")
+    assert len(found) == 1 and "not listed" in found[0]
+
+
+@pytest.mark.parametrize("reason", ["slow-case error 61.8% near end, 4.6 % far end",
+                                    "slow-case error 61.80 % near end, 4.6 % far end",
+                                    f"{MISS}; tuned later", "slow-case error 61.8 % near end", "missed"])
+def test_garbled_row_fails(project, reason):
+    write_estimate(project, SLOW, 323.6, 418.4)
+    found = check(project, f"plan:xtalk:{SLOW.name}  {reason}\n")
+    assert len(found) == 1 and "not in the form" in found[0]
+
+
+def test_listed_structure_outside_the_set_fails(project):
+    other = structures.structure(ENTRY | {"length_um": 900})
+    found = check(project, f"plan:xtalk:{other.name}  {MISS}\n")
+    assert len(found) == 1 and "is not in" in found[0]
+
+
+@pytest.mark.parametrize("damage", ["reference missing", "estimate missing", "estimate not JSON",
+                                    "estimate of another method", "reference without its delays",
+                                    "reference with an unknown status"])
+def test_missing_or_garbled_result_fails(project, damage):
+    folder = project / "build" / "tt"
+    reference, estimate = folder / "reference" / f"{SLOW.name}.json", folder / "estimate/zelign" / f"{SLOW.name}.json"
+    if damage == "reference missing":
+        reference.unlink()
+    elif damage == "estimate missing":
+        estimate.unlink()
+    elif damage == "estimate not JSON":
+        estimate.write_text('{"structure": ')
+    elif damage == "estimate of another method":
+        write_result(project, SLOW, "estimate", status="ok", method="paper", worst={"near": 2e-10, "far": 4e-10})
+    elif damage == "reference without its delays":
+        write_result(project, SLOW, "reference", status="ok")
+    else:
+        write_result(project, SLOW, "reference", status="done", worst={"near": 2e-10, "far": 4e-10})
+    assert len(check(project, "")) == 1
+
+
+def test_missing_structure_set_cannot_be_checked(project):
+    (project / "configs" / "ci.toml").unlink()
     with pytest.raises(pending.PendingError):
         check(project, "")

@@ -62,12 +62,12 @@ def run(args):
 def bench(args):
     from zelign import flow
 
-    return flow.bench(args.name, args.config, args.corner, BUILD)
+    return flow.bench(args.name, args.config, args.corner, BUILD, args.pending)
 
 
 def check_pending(args):
     try:
-        found = pending.problems(args.pending, args.config, args.output)
+        found = pending.problems(args.pending, args.config, args.output, args.structures, args.build, args.corner)
     except pending.PendingError as error:
         print(f"pending rules cannot be checked: {error}")
         return 1
@@ -91,12 +91,16 @@ def main(argv=None):
     one.add_argument("name")
     one.add_argument("--config", default="configs/ci.toml")
     one.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
+    one.add_argument("--pending", default="signoff/pending", help="pending list whose plan:xtalk rows are left out")
     one.set_defaults(action=bench)
 
     one = commands.add_parser("pending", help="rules of the pending list after a sign-off run")
     one.add_argument("pending")
     one.add_argument("config")
     one.add_argument("output")
+    one.add_argument("--structures", default=str(pending.STRUCTURES), help="structure set of the run")
+    one.add_argument("--build", default=str(BUILD), help="build folder of the run")
+    one.add_argument("--corner", default=pending.CORNER)
     one.set_defaults(action=check_pending)
 
     args = parser.parse_args(argv)

@@ -1,11 +1,18 @@
+import json
 import re
 import tomllib
 from pathlib import Path
+
+from zelign import structures
 
 ACCURACY_ROWS = re.compile(r"^(xtalk_\w+|theorem1|corollary|inverse_form|path_spice|timed_paths)$")
 ACCURACY_CHECKS = ("reference", "arcs")
 VERDICT = re.compile(r"^SIGNOFF (PASS|OPEN|PARTIAL|FAIL|ERROR)\b")
 KEY = re.compile(r"^[\w*.-]+(:[\w*./-]+)+$")
+XTALK = "plan:xtalk:"
+STRUCTURES = Path("configs/ci.toml")
+BUILD = Path("build")
+CORNER = "tt"
 
 
 class PendingError(ValueError):
@@ -25,6 +32,11 @@ def rows(path):
             raise PendingError(f"{path}:{number}: a row is a key and its reason: '{line}'")
         found.append((parts[0], parts[1].strip()))
     return found
+
+
+def listed(path):
+    """Structures listed as misses on a pending list, by name, with their reasons."""
+    return {key[len(XTALK):]: reason for key, reason in rows(path) if key.startswith(XTALK)}
 
 
 def benches(config):
@@ -55,14 +67,98 @@ def verdict(output):
     return found.group(1)
 
 
-def problems(pending, config, output):
+# LISTED MISSES
+
+def _result(path, name):
+    """A result file of the run, or the problem that it is missing or garbled."""
+    if not path.exists():
+        return None, f"no result {path}"
+    try:
+        result = json.loads(path.read_text())
+    except (UnicodeDecodeError, json.JSONDecodeError) as error:
+        return None, f"{path} is not JSON ({error})"
+    if not isinstance(result, dict) or result.get("structure") != name:
+        return None, f"{path} is not a result of {name}"
+    return result, None
+
+
+def _measured(one, build, corner):
+    """Pending reason that the run's results give a structure (None where it meets its bound), and a problem."""
+    from zelign import flow
+
+    folder = Path(build) / corner
+    reference_result, problem = _result(folder / "reference" / f"{one.name}.json", one.name)
+    if problem:
+        return None, problem
+    estimate_path = folder / "estimate" / flow.OURS / f"{one.name}.json"
+    estimate_result, problem = _result(estimate_path, one.name)
+    if problem:
+        return None, problem
+    if estimate_result.get("method") != flow.OURS:
+        return None, f"{estimate_path} is not an estimate of the {flow.OURS} method"
+    try:
+        return flow.miss_reason(one, reference_result, estimate_result), None
+    except (KeyError, TypeError, ValueError) as error:
+        return None, f"the results of {one.name} are garbled ({type(error).__name__} {error})"
+
+
+def xtalk_problems(found_rows, structure_set, build, corner):
+    """Listed misses recomputed from the run's results, and misses of the structure set that are not listed."""
+    from zelign import flow
+
+    try:
+        found = structures.load(structure_set)
+    except structures.StructureError as error:
+        raise PendingError(str(error)) from error
+    by_name = {one.name: one for one in found}
+    problems, seen = [], set()
+    for key, reason in found_rows:
+        if not key.startswith(XTALK):
+            continue
+        name = key[len(XTALK):]
+        if name in seen:
+            problems.append(f"{key}: the structure is listed twice")
+            continue
+        seen.add(name)
+        if name not in by_name:
+            problems.append(f"{key}: {name} is not in {structure_set}")
+            continue
+        if not flow.MISS_REASON.fullmatch(reason):
+            problems.append(f"{key}: '{reason}' is not in the form of a listed miss")
+            continue
+        measured, problem = _measured(by_name[name], build, corner)
+        if problem:
+            problems.append(f"{key}: {problem}")
+        elif measured is None:
+            problems.append(f"{key}: the structure now meets its bound, so the row must go")
+        elif measured != reason:
+            problems.append(f"{key}: the row says '{reason}', the run gives '{measured}'")
+
+    # Misses not listed
+    for one in found:
+        if one.name in seen:
+            continue
+        measured, problem = _measured(one, build, corner)
+        if problem:
+            problems.append(f"{XTALK}{one.name}: {problem}")
+        elif measured is not None:
+            problems.append(f"{XTALK}{one.name}: a miss that is not listed, {measured}")
+    return problems
+
+
+# RULES
+
+def problems(pending, config, output, structure_set=STRUCTURES, build=BUILD, corner=CORNER):
     """Rows that break the rules of the pending list, as sentences."""
     names, specs = benches(config)
     design = Path(config).stem
     found = []
     if verdict(output) in ("FAIL", "ERROR"):
         found.append("the sign-off verdict is FAIL")
-    for key, reason in rows(pending):
+    found_rows = rows(pending)
+    for key, reason in found_rows:
+        if key.startswith(XTALK):
+            continue
         parts = key.split(":")
         if parts[0] not in (design, "plan"):
             found.append(f"{key}: a key starts with {design} or plan")
@@ -81,4 +177,4 @@ def problems(pending, config, output):
                 found.append(f"{key}: the bench {specs[row]} of an accuracy row is built")
             elif reason != "not built yet":
                 found.append(f"{key}: an accuracy row whose bench is missing says 'not built yet'")
-    return found
+    return found + xtalk_problems(found_rows, structure_set, build, corner)
