@@ -2,10 +2,12 @@ Design review findings
 ======================
 
 The design review of the architecture worked concrete cases against the plan and found thirteen
-failures, R1 to R13, and a second review of the plan found three more. For each one the tables
-below give the case in our words, the fix as built or the reason there is none yet, and the test or
-run that covers it. Tests are named by their pytest id and runs by their command and stage. A part
-that is not built yet names the row of ``signoff/pending`` that holds it.
+failures, R1 to R13, and a second review of the plan found three more. A third review read the
+changes of the first landing and found five more, R14 to R18. Two more changes to the estimator,
+C5 and C6, came from runs on the CI sample. For each one the tables below give the case in our
+words, the fix as built or the reason there is none yet, and the test or run that covers it. Tests
+are named by their pytest id and runs by their command and stage. A part that is not built yet
+names the row of ``signoff/pending`` that holds it.
 
 Findings R1 to R13
 ------------------
@@ -190,12 +192,95 @@ Findings R1 to R13
        the count rule.
      - medium
      - Fixed. The estimator is bounded by counts, with 10 passes of the R_D update
-       (``zelign/estimator.py``), and 9 bracket points, 4 widenings and 40 bisection steps
-       (``zelign/alignment.py``). Its speed is the ratio of the reference session time to the
+       (``zelign/estimator.py``), and 9 bracket points, 4 widenings and 40 steps of the binary
+       search (``BISECTIONS`` in ``zelign/alignment.py``), which compares delays (see C5). Its speed is the ratio of the reference session time to the
        estimator time, printed as a median by the summary of ``zelign run`` and never gated.
      - ``tests/test_alignment.py::test_peak_beyond_every_widening_fails`` (the widenings run out
        and the search fails). ``zelign run configs/ci.toml``, summary stage, for the ratio. No
        test yet covers the pass count of ``zelign/estimator.py``.
+
+Findings R14 to R18
+-------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 27 38 30
+
+   * - id
+     - failing case
+     - fix
+     - covered by
+   * - R14
+     - With exactly 8 slow ``inv_2`` structures in the sample, listing the two met1 misses of 61.8 %
+       and 63.0 % left 6 judged, so the row failed whatever was listed. The worst-error figure read
+       7.2 % for a class that holds a 63 % structure, since the locked rows were taken over the CI
+       structures and not over the ones delivered.
+     - Fixed. The locked rows ``xtalk_inv_2`` and ``xtalk_inv_2_fast`` of
+       ``signoff/zelign.limits.toml`` now leave listed misses out, and ``xtalk_inv_2_judged``
+       (at least 8) and ``xtalk_inv_2_fast_judged`` (at least 3) bound how many can be listed.
+       ``python -m zelign bench xtalk_inv_2`` (``bench`` in ``zelign/flow.py``) reads
+       ``signoff/pending``, leaves out exactly the structures of the ``plan:xtalk:STRUCTURE`` rows
+       and judges every other one. ``zelign pending`` (``xtalk_problems`` in
+       ``zelign/pending.py``) recomputes each listed miss from ``build/tt/reference`` and
+       ``build/tt/estimate/zelign``. It fails when a listed structure meets its bound, when the
+       printed error is not the measured one, and for a garbled row, a missing result or a miss
+       that is not listed. The four faults of ``signoff/zelign.toml`` fail ``spec:xtalk_inv_2``
+       over all judged structures, so no fault has a structure of its own on the list.
+     - ``tests/test_flow.py::test_bench_leaves_out_exactly_the_listed_structures``,
+       ``tests/test_flow.py::test_bench_that_judged_none_fails``,
+       ``tests/test_flow.py::test_bench_without_its_pending_list_fails``,
+       ``tests/test_flow.py::test_miss_reasons_take_the_row_format``,
+       ``tests/test_pending.py::test_correct_list_of_misses_passes``,
+       ``tests/test_pending.py::test_listed_structure_that_meets_its_bound_fails``,
+       ``tests/test_pending.py::test_row_whose_error_disagrees_with_the_run_fails``,
+       ``tests/test_pending.py::test_garbled_row_fails``,
+       ``tests/test_pending.py::test_missing_or_garbled_result_fails``,
+       ``tests/test_pending.py::test_unlisted_miss_fails`` and
+       ``tests/test_pending.py::test_listed_structure_outside_the_set_fails``. The CI run
+       (``.ci/run``, stage "pending rules") and ``signoff run signoff/zelign.toml``, faults check.
+   * - R15
+     - Listing the met1 500 um rising structure would have removed the A to Y rise arc of ``inv_2``
+       from the base library. Every rising ``inv_2`` victim, every ``inv_2`` receiver and the Yosys
+       mapping need that arc, and the sign-off checks arcs and rebuilt would then fail.
+     - Not built yet for the SDF. The base library ``lib/zelign_hd_tt.lib`` leaves out a cell or
+       arc only when its own tables miss, and a listed structure removes nothing from it. A listed
+       structure is to get no SDF. For now no structure gets one, since no SDF writer exists yet.
+     - ``signoff run signoff/zelign.toml``, checks liberty, arcs and rebuilt, which read the whole
+       library. The SDF writer is row ``plan:models:sdf``.
+   * - R16
+     - With 3 fast structures per driver against 8 slow ones, at least 5 slow structures would get
+       an SDF minimum from a fast estimate that no reference judged. The measured fast estimates
+       of the first landing missed by 15 % and 85 %.
+     - Not built yet, since it waits for the SDF writer. An SDF is to be written for a victim net
+       only where the slow and fast structures of its geometry, at both edges, are all judged and
+       within bound, with separate rise and fall triples. The fast-case bound itself is built as
+       the locked row ``xtalk_inv_2_fast``, with ``fast_bound`` in ``zelign/flow.py`` giving 10 %
+       or 2 ps, whichever is larger.
+     - Not built yet, rows ``plan:models:sdf`` and ``plan:models:fast_case_bound``.
+       ``tests/test_flow.py::test_fast_bound_is_10_percent_or_2_ps_whichever_is_larger`` covers
+       the bound.
+   * - R17
+     - The four structures that C1 to C4 were tuned on reached 7.2 %, and every structure measured
+       outside them missed. A gate made only of tuning structures measures the fit and not the
+       method.
+     - Fixed. ``configs/ci.toml`` marks each structure used to choose or adjust a change with
+       ``tuning = true``, 12 of its 20. The summary of ``zelign run configs/ci.toml``
+       (``build/tt/summary.txt``) prints the worst slow-case error and the worst fast-case ratio of
+       the tuning and the other structures apart, for both methods, ``zelign`` and ``paper``. The
+       figures are in ``doc/estimator.rst``.
+     - ``tests/test_structures.py::test_misses_of_the_first_landing_are_tuning_structures`` and
+       ``tests/test_structures.py::test_ci_sample_covers_its_corners`` (each case keeps structures
+       that are not tuning ones). ``zelign run configs/ci.toml``, summary stage.
+   * - R18
+     - 176 estimates at 6 s on two cores take 8.8 minutes, and the ``paper`` method adds 66 more.
+       With estimates of 10.6 to 13.8 s at the slowest sessions, CI takes 56 to 63 minutes, past
+       its limit. The study matrix as described is 360 structures, not 240.
+     - Not built yet. The estimate cache, keyed by the package source and the inputs so that the
+       benches reuse the estimates of ``zelign run``, belongs to the later issue "The estimator at
+       the paper's speed". Until then the bench runs the estimates of its structures in a process
+       pool.
+     - Not built yet, row ``plan:estimator:cache``. The CI run (``.ci/run``, "wall time by stage")
+       gives the time of each stage.
 
 Second review of the plan
 -------------------------
@@ -235,9 +320,10 @@ Second review of the plan
 Changes to the architecture
 ---------------------------
 
-Four changes to the estimator of the architecture came from trial runs against the CI references.
-Each got the same treatment as a finding. The design note ``doc/estimator.rst`` gives them in full,
-and its figures come from ``zelign run configs/ci.toml``, summary stage.
+Six changes to the estimator of the architecture came from runs against the CI references. C1 to
+C4 came from trial runs of the first landing, and C5 and C6 from runs on the CI sample of 20
+structures. Each got the same treatment as a finding. The design note ``doc/estimator.rst`` gives
+them in full, and its figures come from ``zelign run configs/ci.toml``, summary stage.
 
 .. list-table::
    :header-rows: 1
@@ -287,3 +373,25 @@ and its figures come from ``zelign run configs/ci.toml``, summary stage.
        waveform at X moves by less than 1 mV.
      - ``tests/test_driver.py::test_secant_of_a_linear_device_is_its_resistance``. ``zelign run
        configs/ci.toml``, summary stage, where every structure settles.
+   * - C5
+     - On ``inv_2-A-rise_inv_2_slow_met1_500um_120ps_260ps`` the near-end delay-change curve rises
+       to about 730 ps and then falls in a cliff to the quiet delay, since the last crossing falls
+       back to the first once the noise no longer pulls the line back through VDD/2. The slope over
+       1 ps past the cliff is zero or rounding noise, and the bisection on the sign of the slope
+       walked past the cliff to 292 ps.
+     - high
+     - The search of step 5 no longer bisects on the sign of the slope. ``zelign/alignment.py``
+       halves the interval around the best sample by comparing delays, and keeps ties at the best.
+     - ``tests/test_alignment.py::test_extreme_just_before_a_cliff_onto_a_flat_curve``. The fault
+       ``lower_half_search`` of ``signoff/zelign.toml``, rewritten for the new search, in
+       ``signoff run signoff/zelign.toml``, faults check.
+   * - C6
+     - Below the noise floor of 1 mV the secant resistance of step 6 was the fitted R_D(T_X), which
+       differs from the device's tangent by the fit's residual. The resistance jumped whenever the
+       noise of a sample crossed the floor, and step 6 did not settle within 10 passes on
+       ``inv_2-A-rise_inv_2_fast_met1_1800um_300ps_100ps`` (alignment -1475 ps) and
+       ``inv_2-A-rise_inv_2_fast_met3_1600um_150ps_200ps``.
+     - high
+     - ``secant_resistance`` in ``zelign/driver.py`` takes the device's own tangent below the
+       floor, a central difference over the floor.
+     - ``tests/test_driver.py::test_secant_has_no_step_at_the_noise_floor``.
