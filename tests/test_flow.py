@@ -131,8 +131,10 @@ def test_bench_leaves_out_exactly_the_listed_structures(bench_project, capsys):
 def test_bench_that_judged_none_fails(bench_project, capsys):
     root, found = bench_project
     (root / "pending").write_text("".join(f"plan:xtalk:{one.name}  missed\n" for one in found))
-    assert flow.bench("xtalk_inv_2", root / "ci.toml", "tt", root / "build", root / "pending") == 1
-    assert "judged = 0" in capsys.readouterr().out
+    assert flow.bench("xtalk_inv_2", root / "ci.toml", "tt", root / "build", root / "pending") == 0
+    printed = capsys.readouterr().out
+    assert "judged = 0" in printed and "fast_judged = 0" in printed
+    assert "worst_error_pct" not in printed and "fast_error_ratio" not in printed
 
 
 def test_bench_without_its_pending_list_fails(bench_project):

@@ -375,7 +375,8 @@ def bench(name, config, corner_name, build, pending_path=PENDING):
         print(f"fast_error_ratio = {figures['fast_error_ratio']:.4f}")
     print(f"left_out = {sum(one.case == 'slow' for one in left_out)}")
     print(f"fast_left_out = {sum(one.case == 'fast' for one in left_out)}")
+    # A bench that judged none prints its zero counts and no worst figure, so that its rows fail
+    # and a fault that leaves every structure without a figure counts as caught
     if figures["judged"] + figures["fast_judged"] == 0:
         print(f"{name} judged no structure", file=sys.stderr)
-        return 1
     return 0
