@@ -10,10 +10,15 @@ where we depart from the architecture, and the errors measured against the ngspi
 Normal operation
 ----------------
 
-``zelign run configs/ci.toml`` runs the estimator on every structure after the reference stage and
-writes ``build/tt/estimate/STRUCTURE.json`` and the table ``build/tt/summary.txt``. The bench
-``python -m zelign bench xtalk_inv_2`` runs it again with the sign-off command's header and netlist,
-reads the reference through the cache, and prints ``judged`` and ``worst_error_pct``.
+``zelign run configs/ci.toml`` runs the estimator on every structure after the reference stage, once
+with each method, and writes ``build/tt/estimate/METHOD/STRUCTURE.json`` and the table
+``build/tt/summary.txt``. The method ``zelign`` is ours, with the departures below. The method
+``paper`` (``zelign/paper.py``) is the method as Section 4 states it, with two-piece waveforms on a
+load of switch factor 1, one R_D(T_X) per alignment, the victim's noise-free waveform plus the noise
+of the aggressor model, and the update of Section 4.6. The bench ``python -m zelign bench
+xtalk_inv_2`` runs our method again with the sign-off command's header and netlist, reads the
+reference through the cache, leaves out the structures listed on ``signoff/pending``, and prints
+``judged``, ``worst_error_pct``, ``fast_judged`` and ``fast_error_ratio``.
 
 1. Step 1 reduces the SPEF network to the one-stage circuit of Equations 2 and 3 from exact
    admittance moments (``zelign/reduction.py``).
@@ -22,8 +27,8 @@ reads the reference through the cache, and prints ``judged`` and ``worst_error_p
 3. Step 3 evaluates the output resistance of each driver at its instantaneous bias along its
    noise-free waveform, and fits the quadratic R_D(T_X) over region B (``zelign/driver.py``).
 4. Step 4 builds the node-specific victim and aggressor models (``doc/reduced_models.rst``).
-5. Step 5 searches the delay-change curve with the widened bracket and the bisection on the sign of
-   the slope (``zelign/alignment.py``).
+5. Step 5 searches the delay-change curve with the widened bracket and a binary search that
+   compares delays around the best sample (``zelign/alignment.py``).
 6. Step 6 takes the driver resistances along the noisy driving points again until two delays agree
    within 0.1 ps or 0.1 %, or the waveform at X moves by less than 1 mV, ten passes at most.
 
@@ -33,130 +38,471 @@ the structure without a figure, with the reason in its result.
 Departures from the architecture
 --------------------------------
 
-Each of these came from trial runs of the estimator against the CI references while this change was
-made. The trial variants were not kept in the repository. Each departure is entered in
-``doc/design_review.rst``.
+Each departure is entered in ``doc/design_review.rst``. C1 to C4 came from trial runs of the first
+landing on its four slow structures, and those trial variants were not kept. C5 and C6 came from
+runs on the tuning structures of the CI sample.
 
-- The effective-capacitance load of a driver is its line with the other line held to ground by the
-  other driver's holding resistance, not the line with its coupling grounded. With the coupling
-  grounded (switch factor 1) the quiet delays of the 400 um and 1200 um CI structures came out 11 to
-  17 % slow, since the held line moves with the victim through its driver.
-- Both drivers are sources behind their time-varying resistances, on both reduced models at once.
+- C1. The effective-capacitance load of a driver is its line with the other line held to ground by
+  the other driver's holding resistance, not the line with its coupling grounded.
+- C2. Both drivers are sources behind their time-varying resistances, on both reduced models at once.
   The source of each driver is its noise-free driving-point waveform plus its resistance times the
-  current that the line draws along that waveform, so a quiet aggressor leaves the victim on its
-  noise-free waveform. One resistance per alignment (R_D at T_X) gave errors of 30 to 160 % on the
-  same structures, because the victim driver is at a few kOhm before its transition and above
-  10 kOhm during it, and a single value either drains the noise too early or holds it too long.
-- The noise-free driving point keeps the two-piece waveform up to its 50 % point and while the input
-  still moves. After that the driver is a resistance to its final rail at the large-signal value of
-  its own output. On the 2000 um rising structures the worst delay comes from a late re-crossing of
-  VDD/2 on the slow tail of the victim, and the straight second piece reached the rail long before
-  the real tail, so those estimates came out 12 to 34 % short. The same tail on the aggressor keeps
-  its late slope, and so its noise, from coming out too large.
-- Step 6 runs at each alignment of the search, not once after it, and it updates the resistance of
-  both drivers. Repeating the search with R_D taken from the previous worst alignment drifted from
-  one alignment to the next and cycled on the 2000 um structures. The resistance of step 6 is the
-  secant of the driver's current between its noise-free and its noisy output, which is the output
-  resistance of Section 4.3 for small noise. Each pass moves the resistances towards the new ones
-  on a log scale, by half as much again every time the delay turns back.
+  current that the line draws along that waveform.
+- C3. The noise-free driving point keeps the two-piece waveform up to its 50 % point and while the
+  input still moves. After that the driver is a resistance to its final rail at the large-signal
+  value of its own output.
+- C4. Step 6 runs at each alignment of the search, not once after it, and it updates the resistance
+  of both drivers with the secant between the noise-free and the noisy output. Each pass moves the
+  resistances towards the new ones on a log scale, by half as much again every time the delay turns
+  back.
+- C5. The search of step 5 compares delays and never takes a slope (see the first cause below).
+- C6. Below 1 mV of noise the resistance of step 6 is the device's own tangent and not the fitted
+  R_D(T_X) (see the third cause below).
+
+Only the whole set of departures and the ``paper`` method can be run today, so the table below
+compares the two and not each departure alone. That is row ``plan:estimator:departure_variants``.
+On the structures that are not tuning ones the ``paper`` method gives a figure for 3 of 6 slow
+structures, with a worst error of 144.5 %, and for none of the 4 fast ones, while ours judges all 10
+with the results below. Every departure therefore stays.
+
+Causes of the misses of the first landing
+------------------------------------------
+
+The first landing missed on four ``inv_2`` structures outside its tuning set and left a fast met3
+structure without a figure. We looked for the cause of each on the tuning structures of the CI
+sample. The runs named here were made with scripts outside the repository that call the estimator
+on the CI structures and read ``build/``.
+
+**Late crossing at the near end.** On ``inv_2-A-rise_inv_2_slow_met1_500um_120ps_260ps`` we
+evaluated our delay at the 30 coarse alignments of the reference session. The near-end curve follows
+the reference within 3 % up to its peak of about 730 ps at 348 ps alignment, and then falls in a
+cliff to the quiet delay of 292 ps. Past the cliff the last crossing is the first one again, because
+the noise no longer pulls the line back through VDD/2. The bisection on the sign of the slope took
+its slope over 1 ps on the flat part past the cliff, where it is zero up to rounding, and walked to
+444.8 ps, which gave the quiet delay. The far end has its cliff later and its bracket held it. The
+repair (C5) halves the interval around the best sample by comparing delays, keeping ties at the
+best. The near-end errors of the two met1 structures went from 61.8 % and 63.0 % to 4.1 % and 4.2 %.
+The case is ``tests/test_alignment.py::test_extreme_just_before_a_cliff_onto_a_flat_curve``.
+
+**Step 6 that did not settle.** On ``inv_2-A-rise_inv_2_fast_met1_1800um_300ps_100ps`` at -1475 ps
+alignment we printed the delay of each pass. The delay crept by 0.6 to 1.1 ps a pass after the
+damping had halved twice, and at pass 10 the waveform at X jumped by 11 mV. Below the 1 mV noise
+floor the secant resistance fell back to the fitted R_D(T_X), which differs from the device's tangent
+by the fit's residual, so the resistance of a sample jumped whenever its noise crossed the floor. The
+repair (C6) takes the device's own tangent there, a central difference over the floor, which joins
+the secant without a step. Both structures that had no figure for this reason now settle in 4 to 5
+passes. The case is ``tests/test_driver.py::test_secant_has_no_step_at_the_noise_floor``.
+
+**Fast-case error.** Not repaired. On ``inv_2-A-fall_inv_2_fast_met1_400um_300ps_100ps`` at -213.5 ps
+alignment we compared our near-end waveform with an ngspice transient of the structure at the same
+alignment. Ours holds a shelf at 0.94 V from 20 ps to 50 ps while ngspice falls through 0.9 V at
+27 ps. At 20 ps the victim input is at 57 % of its swing. The fitted device law then sinks 97 uA at
+0.95 V, while our linearised driver sources 24 uA. The driver is linearised around the two-piece
+waveform, which stays at its rail until 52 ps and so draws no current there, while the device at
+that input already sinks 121 uA at the rail. With the ngspice noise-free driving point put in place
+of the two-piece waveform, the near-end figure went from 40.8 ps to 18.0 ps against 22.1 ps of the
+reference, so the flat start of the two-piece waveform is the main cause. Three repairs were tried
+on the fast tuning structures and not kept.
+
+- A driver that follows the device law, with its input delayed so that its noise-free driving point
+  crosses 50 % at the two-piece time. The 1500 um met3 rising structure went to 0.0 % and 6.0 %, but
+  the falling met3 structures of 1600 um went from 1 to 7 % to 22 to 47 %, and the 400 um structure
+  did not settle.
+- The device law before the 20 % point of the two-piece waveform, moved in time to meet it there.
+  The 400 um structure went to 16.3 ps against 22.1 ps (26 %), and the 1200 um met2 structure stayed
+  at 22 %.
+- The same, joined at the 50 % point. Worse on both.
+
+The five fast structures that still miss are listed on ``signoff/pending`` with their errors.
 
 Measured errors
 ---------------
 
-From ``zelign run configs/ci.toml`` at the change that added this note, summary stage, against the
-reference sweep of each structure. Delays are from the victim input's 50 % crossing. The
-``xtalk_inv_2`` row takes the largest slow-case error, 7.19 % here, over four judged structures.
+From ``zelign run configs/ci.toml`` at commit ee1f1c4, summary stage, against the reference sweep of
+each structure. Delays are in ps from the victim input's 50 % crossing. Errors are in percent, and
+for a fast structure the error in ps and its ratio to the bound of 10 % or 2 ps follow. A ``paper``
+entry of none means that the method gave no figure, with the reasons in the summary (for the slow
+structures, step 6 did not settle in 10 passes, and for the fast ones, R_D(T_X) became negative).
 
 .. list-table::
    :header-rows: 1
 
    * - structure
+     - tuning
      - node
-     - quiet ref ps
-     - quiet est ps
-     - worst ref ps
-     - worst est ps
-     - error %
+     - reference
+     - ours
+     - error
+     - paper
+     - error
    * - inv_2-A-fall_inv_2_slow_met2_400um_100ps_100ps
+     - yes
      - near
-     - 108.0
-     - 105.6
      - 145.2
      - 142.7
-     - 1.68
+     - 1.7
+     - 210.8
+     - 45.2
    * - inv_2-A-fall_inv_2_slow_met2_400um_100ps_100ps
+     - yes
      - far
-     - 125.1
-     - 123.8
      - 160.8
      - 155.0
-     - 3.59
+     - 3.6
+     - 235.3
+     - 46.3
    * - inv_2-A-fall_inv_2_slow_met2_1200um_200ps_200ps
+     - yes
      - near
-     - 213.8
-     - 202.1
      - 325.6
-     - 333.4
-     - 2.40
+     - 333.5
+     - 2.4
+     - 484.3
+     - 48.7
    * - inv_2-A-fall_inv_2_slow_met2_1200um_200ps_200ps
+     - yes
      - far
-     - 343.1
-     - 333.6
      - 451.0
-     - 439.7
-     - 2.50
+     - 439.8
+     - 2.5
+     - 1174.2
+     - 160.4
    * - inv_2-A-rise_inv_2_slow_met2_2000um_100ps_100ps
+     - yes
      - near
-     - 724.7
-     - 682.1
      - 2443.8
-     - 2368.5
-     - 3.08
+     - 2366.4
+     - 3.2
+     - none
+     - 
    * - inv_2-A-rise_inv_2_slow_met2_2000um_100ps_100ps
+     - yes
      - far
-     - 1110.8
-     - 1054.7
      - 3652.3
-     - 3389.8
-     - 7.19
+     - 3388.0
+     - 7.2
+     - none
+     - 
    * - inv_2-A-rise_inv_2_slow_met2_2000um_300ps_300ps
+     - yes
      - near
-     - 780.3
-     - 737.6
      - 2499.7
-     - 2428.1
-     - 2.86
+     - 2427.6
+     - 2.9
+     - none
+     - 
    * - inv_2-A-rise_inv_2_slow_met2_2000um_300ps_300ps
+     - yes
      - far
-     - 1166.3
-     - 1110.2
      - 3706.9
-     - 3450.8
-     - 6.91
+     - 3449.6
+     - 6.9
+     - none
+     - 
    * - inv_2-A-fall_inv_2_fast_met2_1200um_200ps_200ps
+     - yes
      - near
-     - 194.8
-     - 206.0
      - 51.0
-     - 60.6
-     - 18.71
+     - 60.5
+     - 18.7 (9.5 ps, ratio 1.87)
+     - none
+     - 
    * - inv_2-A-fall_inv_2_fast_met2_1200um_200ps_200ps
+     - yes
      - far
-     - 298.9
-     - 312.7
      - 86.6
-     - 82.5
-     - 4.74
+     - 81.7
+     - 5.7 (4.9 ps, ratio 0.57)
+     - none
+     - 
+   * - inv_2-A-rise_inv_2_slow_met1_500um_120ps_260ps
+     - yes
+     - near
+     - 764.0
+     - 733.0
+     - 4.1
+     - none
+     - 
+   * - inv_2-A-rise_inv_2_slow_met1_500um_120ps_260ps
+     - yes
+     - far
+     - 824.5
+     - 785.8
+     - 4.7
+     - none
+     - 
+   * - inv_2-A-rise_inv_2_slow_met1_650um_150ps_300ps
+     - yes
+     - near
+     - 973.8
+     - 933.2
+     - 4.2
+     - none
+     - 
+   * - inv_2-A-rise_inv_2_slow_met1_650um_150ps_300ps
+     - yes
+     - far
+     - 1081.3
+     - 1026.5
+     - 5.1
+     - none
+     - 
+   * - inv_2-A-fall_inv_2_fast_met1_400um_300ps_100ps
+     - yes
+     - near
+     - 22.1
+     - 40.8
+     - 85.1 (18.8 ps, ratio 8.51)
+     - none
+     - 
+   * - inv_2-A-fall_inv_2_fast_met1_400um_300ps_100ps
+     - yes
+     - far
+     - 27.4
+     - 33.8
+     - 23.4 (6.4 ps, ratio 2.34)
+     - none
+     - 
+   * - inv_2-A-rise_inv_2_fast_met3_1500um_200ps_150ps
+     - yes
+     - near
+     - 324.8
+     - 261.5
+     - 19.5 (63.3 ps, ratio 1.95)
+     - none
+     - 
+   * - inv_2-A-rise_inv_2_fast_met3_1500um_200ps_150ps
+     - yes
+     - far
+     - 338.3
+     - 247.5
+     - 26.8 (90.7 ps, ratio 2.68)
+     - none
+     - 
+   * - inv_2-A-rise_inv_2_fast_met3_1600um_150ps_200ps
+     - yes
+     - near
+     - 335.8
+     - 185.7
+     - 44.7 (150.1 ps, ratio 4.47)
+     - none
+     - 
+   * - inv_2-A-rise_inv_2_fast_met3_1600um_150ps_200ps
+     - yes
+     - far
+     - 351.0
+     - 241.0
+     - 31.3 (110.0 ps, ratio 3.13)
+     - none
+     - 
+   * - inv_2-A-fall_inv_2_slow_met1_800um_150ps_200ps
+     - no
+     - near
+     - 250.5
+     - 248.8
+     - 0.7
+     - 371.1
+     - 48.2
+   * - inv_2-A-fall_inv_2_slow_met1_800um_150ps_200ps
+     - no
+     - far
+     - 310.3
+     - 297.6
+     - 4.1
+     - 466.6
+     - 50.4
+   * - inv_2-A-rise_inv_2_slow_met3_1600um_250ps_100ps
+     - no
+     - near
+     - 2625.8
+     - 2408.4
+     - 8.3
+     - none
+     - 
+   * - inv_2-A-rise_inv_2_slow_met3_1600um_250ps_100ps
+     - no
+     - far
+     - 2735.0
+     - 2478.4
+     - 9.4
+     - none
+     - 
+   * - inv_2-A-fall_inv_2_slow_met3_2000um_100ps_300ps
+     - no
+     - near
+     - 570.4
+     - 556.8
+     - 2.4
+     - 975.0
+     - 70.9
+   * - inv_2-A-fall_inv_2_slow_met3_2000um_100ps_300ps
+     - no
+     - far
+     - 619.6
+     - 595.7
+     - 3.8
+     - 1056.4
+     - 70.5
+   * - inv_2-A-rise_inv_2_slow_met2_800um_200ps_150ps
+     - no
+     - near
+     - 1173.9
+     - 1122.5
+     - 4.4
+     - none
+     - 
+   * - inv_2-A-rise_inv_2_slow_met2_800um_200ps_150ps
+     - no
+     - far
+     - 1352.6
+     - 1271.3
+     - 6.0
+     - none
+     - 
+   * - inv_2-A-fall_inv_2_slow_met1_1400um_300ps_250ps
+     - no
+     - near
+     - 397.4
+     - 411.6
+     - 3.6
+     - 557.3
+     - 40.3
+   * - inv_2-A-fall_inv_2_slow_met1_1400um_300ps_250ps
+     - no
+     - far
+     - 575.3
+     - 565.1
+     - 1.8
+     - 1406.8
+     - 144.5
+   * - inv_2-A-rise_inv_2_slow_met1_400um_100ps_200ps
+     - no
+     - near
+     - 620.5
+     - 594.5
+     - 4.2
+     - none
+     - 
+   * - inv_2-A-rise_inv_2_slow_met1_400um_100ps_200ps
+     - no
+     - far
+     - 657.6
+     - 627.0
+     - 4.6
+     - none
+     - 
+   * - inv_2-A-rise_inv_2_fast_met2_800um_150ps_250ps
+     - no
+     - near
+     - 168.3
+     - 165.2
+     - 1.9 (3.2 ps, ratio 0.19)
+     - none
+     - 
+   * - inv_2-A-rise_inv_2_fast_met2_800um_150ps_250ps
+     - no
+     - far
+     - 196.7
+     - 179.3
+     - 8.8 (17.4 ps, ratio 0.88)
+     - none
+     - 
+   * - inv_2-A-fall_inv_2_fast_met3_2000um_250ps_200ps
+     - no
+     - near
+     - 80.6
+     - 81.6
+     - 1.2 (1.0 ps, ratio 0.12)
+     - none
+     - 
+   * - inv_2-A-fall_inv_2_fast_met3_2000um_250ps_200ps
+     - no
+     - far
+     - 102.0
+     - 96.0
+     - 5.9 (6.0 ps, ratio 0.59)
+     - none
+     - 
+   * - inv_2-A-fall_inv_2_fast_met1_1000um_100ps_150ps
+     - no
+     - near
+     - 41.1
+     - 48.8
+     - 18.6 (7.7 ps, ratio 1.86)
+     - none
+     - 
+   * - inv_2-A-fall_inv_2_fast_met1_1000um_100ps_150ps
+     - no
+     - far
+     - 74.4
+     - 70.5
+     - 5.3 (4.0 ps, ratio 0.53)
+     - none
+     - 
+   * - inv_2-A-rise_inv_2_fast_met1_1800um_300ps_100ps
+     - yes
+     - near
+     - 315.5
+     - 336.6
+     - 6.7 (21.1 ps, ratio 0.67)
+     - none
+     - 
+   * - inv_2-A-rise_inv_2_fast_met1_1800um_300ps_100ps
+     - yes
+     - far
+     - 450.8
+     - 407.6
+     - 9.6 (43.2 ps, ratio 0.96)
+     - none
+     - 
 
-The same run gives a median ratio of reference session time to estimator time of 1.55. The
-estimator takes 10 to 15 s a structure, most of it in the passes of step 6 at each alignment, so it
-is hardly faster than the reference session yet. Its speed is reported and never gated.
+.. list-table:: Worst figures by group, same run
+   :header-rows: 1
+
+   * - group
+     - method
+     - slow judged
+     - worst slow %
+     - fast judged
+     - worst fast ratio
+   * - tuning
+     - zelign
+     - 6
+     - 7.2
+     - 5
+     - 8.51
+   * - tuning
+     - paper
+     - 2
+     - 160.4
+     - 0
+     - none
+   * - other
+     - zelign
+     - 6
+     - 9.4
+     - 3
+     - 1.86
+   * - other
+     - paper
+     - 3
+     - 144.5
+     - 0
+     - none
+
+With the five listed fast structures left out, ``signoff run signoff/zelign.toml`` in a run of the
+same code read ``xtalk_inv_2`` 9.383 %, ``xtalk_inv_2_judged`` 12, ``xtalk_inv_2_fast`` 0.9581 and
+``xtalk_inv_2_fast_judged`` 3. The median ratio of reference session time to our estimator's time was
+1.73 in the ``zelign run`` above. The estimator is hardly faster than ngspice yet, and its speed is
+reported and never gated.
 
 Known weaknesses
 ----------------
 
-- The fast-case near end of the 1200 um structure is 18.7 % off. No row bounds the fast case yet,
-  and ``signoff/pending`` lists it with the rule of the second review (case 1).
-- The quiet delays of the slow structures come out 1 to 6 % fast, and those of the fast structure 5
-  to 6 % slow. The error grows with the line, where a first half with one effective capacitance fits
-  the shielded driving point least well.
+- The fast case where the noise arrives while the victim input is still below its switching point
+  (the five listed structures), for the cause above.
+- Two figures lie close to their bounds, 9.4 % at the far end of the 1600 um met3 slow structure and
+  a ratio of 0.96 at the far end of the 1800 um met1 fast structure.
+- In the same run the quiet delays of the slow structures come out 1 to 6 % fast, and those of the
+  falling fast structures up to 6 % slow, since the fast case holds the aggressor at the other rail.
+  The error grows with the line, where a first half with one effective capacitance fits the
+  shielded driving point least well.
