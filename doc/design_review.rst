@@ -254,7 +254,7 @@ Findings R14 to R18
      - Not built yet, since it waits for the SDF writer. An SDF is to be written for a victim net
        only where the slow and fast structures of its geometry, at both edges, are all judged and
        within bound, with separate rise and fall triples. The fast-case bound itself is built as
-       the locked row ``xtalk_inv_2_fast``, with ``fast_bound`` in ``zelign/flow.py`` giving 10 %
+       the locked row ``xtalk_inv_2_fast``, with ``fast_bound`` in ``zelign/misses.py`` giving 10 %
        or 2 ps, whichever is larger.
      - Not built yet, rows ``plan:models:sdf`` and ``plan:models:fast_case_bound``.
        ``tests/test_flow.py::test_fast_bound_is_10_percent_or_2_ps_whichever_is_larger`` covers

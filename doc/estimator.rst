@@ -100,8 +100,11 @@ alignment. Ours holds a shelf at 0.94 V from 20 ps to 50 ps while ngspice falls 
 waveform, which stays at its rail until 52 ps and so draws no current there, while the device at
 that input already sinks 121 uA at the rail. With the ngspice noise-free driving point put in place
 of the two-piece waveform, the near-end figure went from 40.8 ps to 18.0 ps against 22.1 ps of the
-reference, so the flat start of the two-piece waveform is the main cause. Three repairs were tried
-on the fast tuning structures and not kept.
+reference, so the flat start of the two-piece waveform is the main cause. With the ngspice
+noise-free driving points of both drivers in place of their two-piece waveforms the figure was
+17.4 ps (21 %), so a better noise-free waveform alone would not bring this structure within its
+bound. The rest comes from the linearised drivers, the device fit and the reduced models together,
+and we have not separated it. Three repairs were tried on the fast tuning structures and not kept.
 
 - A driver that follows the device law, with its input delayed so that its noise-free driving point
   crosses 50 % at the two-piece time. The 1500 um met3 rising structure went to 0.0 % and 6.0 %, but
@@ -504,5 +507,6 @@ Known weaknesses
   a ratio of 0.96 at the far end of the 1800 um met1 fast structure.
 - In the same run the quiet delays of the slow structures come out 1 to 6 % fast, and those of the
   falling fast structures up to 6 % slow, since the fast case holds the aggressor at the other rail.
+  Those of the rising fast structures come out up to 7 % fast.
   The error grows with the line, where a first half with one effective capacitance fits the
   shielded driving point least well.

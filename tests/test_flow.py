@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from tests.test_structures import ENTRY
-from zelign import flow, structures
+from zelign import flow, misses, structures
 
 REFERENCE = {"status": "ok", "worst": {"near": 200e-12, "far": 400e-12}}
 
@@ -12,7 +12,7 @@ REFERENCE = {"status": "ok", "worst": {"near": 200e-12, "far": 400e-12}}
 @pytest.mark.parametrize("near, far, expected", [(210e-12, 400e-12, {"near": 5.0, "far": 0.0}),
                                                  (200e-12, 360e-12, {"near": 0.0, "far": 10.0})])
 def test_error_of_each_node_in_either_order(near, far, expected):
-    found = flow.errors(REFERENCE, {"status": "ok", "worst": {"near": near, "far": far}})
+    found = misses.errors(REFERENCE, {"status": "ok", "worst": {"near": near, "far": far}})
     assert found == pytest.approx(expected)
 
 
@@ -20,12 +20,12 @@ def test_error_of_each_node_in_either_order(near, far, expected):
                                                  (REFERENCE, {"status": "failed"}),
                                                  ({"status": "noise_failure"}, {"status": "ok"})])
 def test_no_error_without_both_figures(reference, estimate):
-    assert flow.errors(reference, estimate) is None
+    assert misses.errors(reference, estimate) is None
 
 
 def test_reference_without_a_positive_delay_fails():
     with pytest.raises(ValueError):
-        flow.errors({"status": "ok", "worst": {"near": 0.0, "far": 1e-10}},
+        misses.errors({"status": "ok", "worst": {"near": 0.0, "far": 1e-10}},
                     {"status": "ok", "worst": {"near": 1e-10, "far": 1e-10}})
 
 
@@ -52,7 +52,7 @@ def _result(near, far):
     (15.0, 17.1, True), (15.0, 12.9, True), (15.0, 16.9, False), (15.0, 13.1, False)])
 def test_fast_bound_is_10_percent_or_2_ps_whichever_is_larger(reference_ps, estimate_ps, over):
     reference = _result(reference_ps * 1e-12, 100e-12)
-    ratios = flow.fast_ratios(reference, _result(estimate_ps * 1e-12, 100e-12))
+    ratios = misses.fast_ratios(reference, _result(estimate_ps * 1e-12, 100e-12))
     assert (ratios["near"] > 1) == over
     assert ratios["far"] == 0
 
@@ -62,21 +62,21 @@ def test_fast_bound_is_10_percent_or_2_ps_whichever_is_larger(reference_ps, esti
     ("fast", 223e-12, 400e-12, True), ("fast", 200e-12, 443e-12, True), ("fast", 219e-12, 439e-12, False)])
 def test_a_structure_misses_at_either_node(case, near, far, expected):
     one = structures.structure(ENTRY | {"case": case})
-    assert flow.misses(one, REFERENCE, _result(near, far)) is expected
+    assert misses.is_miss(one, REFERENCE, _result(near, far)) is expected
 
 
 def test_miss_reasons_take_the_row_format():
     slow, fast = structures.structure(ENTRY), structures.structure(ENTRY | {"case": "fast"})
-    reasons = [flow.miss_reason(slow, REFERENCE, _result(323.6e-12, 418.4e-12)),
-               flow.miss_reason(fast, REFERENCE, _result(237.4e-12, 406.4e-12)),
-               flow.miss_reason(slow, REFERENCE, {"status": "failed", "reason": "did not\n settle"}),
-               flow.miss_reason(slow, {"status": "noise_failure", "reason": "glitch"}, {"status": "ok"})]
+    reasons = [misses.miss_reason(slow, REFERENCE, _result(323.6e-12, 418.4e-12)),
+               misses.miss_reason(fast, REFERENCE, _result(237.4e-12, 406.4e-12)),
+               misses.miss_reason(slow, REFERENCE, {"status": "failed", "reason": "did not\n settle"}),
+               misses.miss_reason(slow, {"status": "noise_failure", "reason": "glitch"}, {"status": "ok"})]
     assert reasons == ["slow-case error 61.8 % near end, 4.6 % far end",
                        "fast-case error 18.7 % (37.4 ps) near end, 1.6 % (6.4 ps) far end",
                        "no figure: estimate failed, did not settle",
                        "no figure: reference noise failure, glitch"]
-    assert all(flow.MISS_REASON.fullmatch(reason) for reason in reasons)
-    assert flow.miss_reason(slow, REFERENCE, _result(219e-12, 400e-12)) is None
+    assert all(misses.MISS_REASON.fullmatch(reason) for reason in reasons)
+    assert misses.miss_reason(slow, REFERENCE, _result(219e-12, 400e-12)) is None
 
 
 @pytest.mark.parametrize("first, second", [(0, 1), (1, 0)])
@@ -87,14 +87,14 @@ def test_tally_takes_the_worst_structure_and_node_in_either_order(first, second)
                  {"slow": _result(200e-12, 460e-12), "fast": _result(200e-12, 460e-12)}]
     order = (first, first, second, second)
     results = {one.name: estimates[index][one.case] for one, index in zip(found, order)}
-    figures = flow.tally(found, {one.name: REFERENCE for one in found}, results)
+    figures = misses.tally(found, {one.name: REFERENCE for one in found}, results)
     assert figures == pytest.approx({"judged": 2, "worst_error_pct": 15.0, "fast_judged": 2,
                                      "fast_error_ratio": 1.5})
 
 
 def test_tally_without_a_figure_counts_none():
     one = structures.structure(ENTRY)
-    assert flow.tally([one], {one.name: REFERENCE}, {one.name: {"status": "failed"}}) == {"judged": 0,
+    assert misses.tally([one], {one.name: REFERENCE}, {one.name: {"status": "failed"}}) == {"judged": 0,
                                                                                         "fast_judged": 0}
 
 

@@ -3,7 +3,7 @@ import re
 import tomllib
 from pathlib import Path
 
-from zelign import structures
+from zelign import misses, structures
 
 ACCURACY_ROWS = re.compile(r"^(xtalk_\w+|theorem1|corollary|inverse_form|path_spice|timed_paths)$")
 ACCURACY_CHECKS = ("reference", "arcs")
@@ -84,28 +84,24 @@ def _result(path, name):
 
 def _measured(one, build, corner):
     """Pending reason that the run's results give a structure (None where it meets its bound), and a problem."""
-    from zelign import flow
-
     folder = Path(build) / corner
     reference_result, problem = _result(folder / "reference" / f"{one.name}.json", one.name)
     if problem:
         return None, problem
-    estimate_path = folder / "estimate" / flow.OURS / f"{one.name}.json"
+    estimate_path = folder / "estimate" / misses.OURS / f"{one.name}.json"
     estimate_result, problem = _result(estimate_path, one.name)
     if problem:
         return None, problem
-    if estimate_result.get("method") != flow.OURS:
-        return None, f"{estimate_path} is not an estimate of the {flow.OURS} method"
+    if estimate_result.get("method") != misses.OURS:
+        return None, f"{estimate_path} is not an estimate of the {misses.OURS} method"
     try:
-        return flow.miss_reason(one, reference_result, estimate_result), None
+        return misses.miss_reason(one, reference_result, estimate_result), None
     except (KeyError, TypeError, ValueError) as error:
         return None, f"the results of {one.name} are garbled ({type(error).__name__} {error})"
 
 
 def xtalk_problems(found_rows, structure_set, build, corner):
     """Listed misses recomputed from the run's results, and misses of the structure set that are not listed."""
-    from zelign import flow
-
     try:
         found = structures.load(structure_set)
     except structures.StructureError as error:
@@ -123,7 +119,7 @@ def xtalk_problems(found_rows, structure_set, build, corner):
         if name not in by_name:
             problems.append(f"{key}: {name} is not in {structure_set}")
             continue
-        if not flow.MISS_REASON.fullmatch(reason):
+        if not misses.MISS_REASON.fullmatch(reason):
             problems.append(f"{key}: '{reason}' is not in the form of a listed miss")
             continue
         measured, problem = _measured(by_name[name], build, corner)
