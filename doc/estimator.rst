@@ -115,6 +115,18 @@ and we have not separated it. Three repairs were tried on the fast tuning struct
   at 22 %.
 - The same, joined at the 50 % point. Worse on both.
 
+A second part of the fast-case error on the falling structures is the quiet delay itself. The
+reference puts the near-end quiet delay of the 1200 um met2 falling structures at 213.8 ps in the
+slow case and 194.8 ps in the fast case, because the fast case holds the aggressor line high through
+the hvt PMOS of its driver, which lets that line follow the victim further. Ours gives 202.1 ps and
+206.0 ps. So the fast structure starts 11.2 ps slow before any noise, and its fast-case figure is
+9.5 ps slow. The same holds for the 1000 um met1 falling structure, 5.0 % slow when quiet. We tried,
+outside the repository, holding the other line by the secant resistance of its driver at the dip
+that the victim edge gives it, found by passes over the pi load. The dip came out at 0.69 V and the
+resistance at 3.3 kOhm against 2.1 kOhm at the rail, but the 50 % time of the two-piece waveform
+moved later, from 206.0 ps to 210.6 ps, not earlier, so the pi load of step 2 does not carry this
+effect. It was not kept.
+
 The five fast structures that still miss are listed on ``signoff/pending`` with their errors.
 
 Measured errors

@@ -30,7 +30,6 @@ def test_reference_without_a_positive_delay_fails():
 
 
 def test_structure_whose_spef_lacks_the_aggressor_gets_no_figure():
-
     from zelign import estimator
 
     network = types.SimpleNamespace(conductance=np.zeros((2, 2)), capacitance=np.zeros((2, 2)),
