@@ -91,12 +91,17 @@ def _driving_point(inputs, cell, pin, line_edge, ramp, G, C, driven, held, r_hel
     G_held[held, held] += 1.0 / r_held
     y1, y2, y3 = reduction.driving_point_moments(G_held, C, driven, 3)
     pi = reduction.pi_model(y1, y2, y3)
+    return two_piece(inputs, cell, pin, line_edge, ramp, pi), pi
+
+
+def two_piece(inputs, cell, pin, line_edge, ramp, pi):
+    """Two-piece driving-point waveform of a cell's arc into a pi load, from the Liberty tables."""
     timing = inputs.library.cells[cell].timing("Y", pin)
     delay = timing.tables[f"cell_{line_edge}"]
     slew = timing.tables[f"{line_edge}_transition"]
     input_slew, _ = _slews(inputs, _input_edge(inputs, cell.replace(structures.KIT_PREFIX, ""), line_edge))
     _, ramp_of_slew = _slews(inputs, line_edge)
-    return ceff.waveform(delay, slew, input_slew(ramp), pi, inputs.vdd, line_edge == "rise", ramp_of_slew), pi
+    return ceff.waveform(delay, slew, input_slew(ramp), pi, inputs.vdd, line_edge == "rise", ramp_of_slew)
 
 
 def _holding(inputs, devices, cell, pin, levels, line_edge, settled):

@@ -33,13 +33,8 @@ def _driving_point(inputs, role, line_edge, ramp, G, C, nodes, driven):
     """Two-piece noise-free driving-point waveform of one driver (Section 4.2)."""
     structure = inputs.structure
     pi = _load(G, C, nodes, driven)
-    timing = inputs.library.cells[structure.cell(role)].timing("Y", getattr(structure, f"{role}_pin"))
-    delay = timing.tables[f"cell_{line_edge}"]
-    slew = timing.tables[f"{line_edge}_transition"]
-    input_edge = estimator._input_edge(inputs, getattr(structure, role), line_edge)
-    input_slew, _ = estimator._slews(inputs, input_edge)
-    _, ramp_of_slew = estimator._slews(inputs, line_edge)
-    return ceff.waveform(delay, slew, input_slew(ramp), pi, inputs.vdd, line_edge == "rise", ramp_of_slew), pi
+    return estimator.two_piece(inputs, structure.cell(role), getattr(structure, f"{role}_pin"), line_edge, ramp,
+                               pi), pi
 
 
 # STEP 5
