@@ -13,7 +13,9 @@ On a fresh machine, from the repository's root:
 | `make run` | creates the virtual environment and runs `zelign run configs/ci.toml`, the main job on the CI structures |
 | `make test` | runs pytest, the main job and `signoff run signoff/zelign.toml` |
 
-`make run` writes everything under `build/`. Each stage reads and writes files there, and prints its wall time.
+`make run` writes everything under `build/`. Each stage reads and writes files there, and prints its wall time. The estimate stage runs our estimator (method `zelign`) and the method as the paper states it (method `paper`), and the summary in `build/tt/summary.txt` gives both against the reference for every structure, with the structures used for tuning apart from the others.
+
+`zelign pending signoff/pending signoff/zelign.toml build/signoff.out`, which `.ci/run` calls after the sign-off, checks the pending list against the run. Each structure that misses its bound stands there as a row `plan:xtalk:STRUCTURE` with its measured errors, and the command fails when a listed structure now meets its bound, when a row's error is not the measured one, or when a miss is not listed.
 
 ## Tools the project needs
 
