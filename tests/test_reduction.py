@@ -242,3 +242,10 @@ def test_unusable_terminations_raise(r_term, r_source):
     G, C = coupled_pair(400)
     with pytest.raises(ValueError):
         aggressor_model(G, C, VICTIM, AGGRESSOR, VICTIM_FAR).system(r_term, r_source)
+
+
+def test_floating_internal_node_leaves_the_structure_without_a_figure():
+    G = np.array([[1e-3, -1e-3, 0.0], [-1e-3, 1e-3, 0.0], [0.0, 0.0, 0.0]])
+    C = np.diag([1e-15, 1e-15, 1e-15])
+    with pytest.raises(ReductionError):
+        admittance_moments(G, C, [0], 2)

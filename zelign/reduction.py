@@ -84,7 +84,7 @@ def _moments(G, C, ports, order):
     ii, ip, pi = np.ix_(inner, inner), np.ix_(inner, ports), np.ix_(ports, inner)
     G_ii = G[ii]
     if np.linalg.cond(G_ii) > 1e12:
-        raise ValueError("an internal node has no DC path to a port or to ground")
+        raise ReductionError("an internal node has no DC path to a port or to ground")
 
     # Internal voltages for unit port voltages, order by order
     X = [np.linalg.solve(G_ii, -G[ip])]
