@@ -264,7 +264,7 @@ Findings R14 to R18
        outside them missed. A gate made only of tuning structures measures the fit and not the
        method.
      - Fixed. ``configs/ci.toml`` marks each structure used to choose or adjust a change with
-       ``tuning = true``, 12 of its 20. The summary of ``zelign run configs/ci.toml``
+       ``tuning = true``, 11 of its 20. The summary of ``zelign run configs/ci.toml``
        (``build/tt/summary.txt``) prints the worst slow-case error and the worst fast-case ratio of
        the tuning and the other structures apart, for both methods, ``zelign`` and ``paper``. The
        figures are in ``doc/estimator.rst``.

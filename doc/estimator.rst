@@ -54,15 +54,17 @@ runs on the tuning structures of the CI sample.
   of both drivers with the secant between the noise-free and the noisy output. Each pass moves the
   resistances towards the new ones on a log scale, by half as much again every time the delay turns
   back.
-- C5. The search of step 5 compares delays and never takes a slope (see the first cause below).
+- C5. The search of step 5 compares delays and never takes a slope (see the first cause below). It
+  is a binary search as Section 4.5 has it, and both methods use it.
 - C6. Below 1 mV of noise the resistance of step 6 is the device's own tangent and not the fitted
-  R_D(T_X) (see the third cause below).
+  R_D(T_X) (see the second cause below).
 
 Only the whole set of departures and the ``paper`` method can be run today, so the table below
 compares the two and not each departure alone. That is row ``plan:estimator:departure_variants``.
 On the structures that are not tuning ones the ``paper`` method gives a figure for 3 of 6 slow
-structures, with a worst error of 144.5 %, and for none of the 4 fast ones, while ours judges all 10
-with the results below. Every departure therefore stays.
+structures, with a worst error of 144.5 %, and for none of the 3 fast ones. Ours gives a figure for
+all 9, with a worst slow-case error of 9.4 % and a worst fast-case ratio of 1.86 (the listed 1000 um
+met1 structure). Every departure therefore stays.
 
 Causes of the misses of the first landing
 ------------------------------------------
