@@ -242,11 +242,10 @@ def secant_resistance(cell_devices, models, vdd, switching, levels, input_wave, 
                                                                                                       quiet + shift)
         change = sum(network.current(high, gates, bulks) - network.current(low, gates, bulks)
                      for network in (pull_down, pull_up))
-        shift = high - low
-        if not (np.isfinite(change) and change / shift > 0):
+        if not (np.isfinite(change) and change / (high - low) > 0):
             raise DriverError(f"the driver gives no positive resistance to {shift:.3f} V of noise at "
                               f"{time * 1e12:.1f} ps")
-        found.append(shift / change)
+        found.append((high - low) / change)
     return Sampled(np.asarray(times, float), np.array(found))
 
 
