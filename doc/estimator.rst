@@ -506,8 +506,8 @@ structures, step 6 did not settle in 10 passes, and for the fast ones, R_D(T_X) 
      - 0
      - none
 
-With the five listed fast structures left out, ``signoff run signoff/zelign.toml`` in a run of the
-same code read ``xtalk_inv_2`` 9.383 %, ``xtalk_inv_2_judged`` 12, ``xtalk_inv_2_fast`` 0.9581 and
+With the five listed fast structures left out, ``signoff run signoff/zelign.toml`` in ``.ci/run`` on a
+clean clone of commit 69e814b, whose estimates equal those of the table, read ``xtalk_inv_2`` 9.383 %, ``xtalk_inv_2_judged`` 12, ``xtalk_inv_2_fast`` 0.9581 and
 ``xtalk_inv_2_fast_judged`` 3. The median ratio of reference session time to our estimator's time was
 1.73 in the ``zelign run`` above. The estimator is hardly faster than ngspice yet, and its speed is
 reported and never gated.
