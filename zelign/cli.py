@@ -50,6 +50,10 @@ def run(args):
             references = flow.reference_stage(setup, found, BUILD, pool)
         with _stage("estimate", times):
             estimates = flow.estimate_stage(setup, found, BUILD, pool)
+        with _stage("superposition", times):
+            flow.superposition_stage(setup, BUILD, pool)
+        with _stage("regions", times):
+            flow.region_stage(setup, found, references, BUILD, pool)
     with _stage("summary", times):
         flow.summary(found, references, estimates, BUILD / corner / "summary.txt")
     print("wall time by stage")
@@ -57,6 +61,30 @@ def run(args):
         print(f"  {name:<14} {seconds:8.1f} s")
     print(f"  peak memory of one process {_memory_mb():.0f} MB")
     return 0
+
+
+def superposition(args):
+    from zelign import flow
+
+    times = []
+    found = [one for one in structures.load(args.config) if one.case == "slow" and one.victim == "inv_2"]
+    with _stage("kit", times):
+        setup = flow.kit_stage(args.corner, BUILD)
+    with _stage("netlists", times):
+        flow.netlist_stage(found, BUILD)
+    with _stage("devices", times):
+        flow.device_stage(setup, BUILD)
+    with concurrent.futures.ProcessPoolExecutor(max_workers=args.jobs) as pool:
+        with _stage("superposition", times):
+            results = flow.superposition_stage(setup, BUILD, pool)
+        with _stage("reference", times):
+            references = flow.reference_stage(setup, found, BUILD, pool)
+        with _stage("regions", times):
+            flow.region_stage(setup, found, references, BUILD, pool)
+    print("wall time by stage")
+    for name, seconds in times:
+        print(f"  {name:<14} {seconds:8.1f} s")
+    return 1 if any(result["status"] != "ok" for result in results) else 0
 
 
 def bench(args):
@@ -86,6 +114,13 @@ def main(argv=None):
     one.add_argument("-j", "--jobs", type=int, default=os.cpu_count())
     one.add_argument("--corner", default="tt")
     one.set_defaults(action=run)
+
+    one = commands.add_parser("superposition", help="the superposition checks and the region experiment")
+    one.add_argument("config", nargs="?", default="configs/ci.toml",
+                     help="structure set whose slow inv_2 structures the region experiment runs on")
+    one.add_argument("-j", "--jobs", type=int, default=os.cpu_count())
+    one.add_argument("--corner", default="tt")
+    one.set_defaults(action=superposition)
 
     one = commands.add_parser("bench", help="a sign-off bench; prints name = value lines")
     one.add_argument("name")

@@ -167,7 +167,7 @@ def _stage(cell_devices, models, vdd, switching, levels):
 
 
 def holding_resistance(cell_devices, models, vdd, switching, levels, input_volts, output_volts):
-    """Output resistance of a driver whose input has settled, at its output rail."""
+    """Output resistance R_N parallel R_P at one bias of input and output, the holding resistance at the rails."""
     pull_down, pull_up, bulks = _stage(cell_devices, models, vdd, switching, levels)
     gates = {pin: vdd * level for pin, level in levels.items()} | {switching: input_volts}
     conductance = pull_down.conductance(output_volts, gates, bulks) + pull_up.conductance(output_volts, gates, bulks)

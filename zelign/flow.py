@@ -8,7 +8,7 @@ import sys
 from pathlib import Path
 
 from zelign import (cells, characterise, devices, driver, estimator, interconnect, kit, liberty, pending, reference,
-                    spef, spice, structures)
+                    regions, spef, spice, structures, superposition)
 from zelign.misses import NODES, OURS, error_ps, errors, fast_ratios, miss_reason, no_figure, tally
 
 LIBRARY = "zelign_hd_{corner}.lib"
@@ -125,6 +125,47 @@ def estimate_stage(setup, found, build, pool):
     return results
 
 
+# SUPERPOSITION
+
+def superposition_results(setup, build, pool):
+    """The three checks of the superposition basis, each case through the cache."""
+    line = kit.line_data(superposition.LAYER, setup.corner.rc)
+    cache = spice.Cache(Path(build) / "cache")
+    futures = [pool.submit(superposition.run_case, case, interconnect.build_pair(case.length_um, line), setup.vdd,
+                           Path(build) / "runs" / "superposition" / case.name, cache)
+               for case in superposition.cases()]
+    return [future.result() for future in futures]
+
+
+def superposition_stage(setup, build, pool):
+    results = superposition_results(setup, build, pool)
+    text = superposition.report(results)
+    _write_json(Path(build) / "superposition" / "results.json", results)
+    (Path(build) / "superposition" / "summary.txt").write_text(text + "\n")
+    print(text)
+    return results
+
+
+def _region(setup, one, build, reference_result):
+    models = {device: devices.load(setup.corner, device, build) for device in devices.DEVICES}
+    netlists = [cells.netlist_path(build, cell) for cell in cells_of([one])]
+    return regions.run(one, setup.corner, build, setup.header, netlists, reference_result, models,
+                       spice.Cache(Path(build) / "cache"))
+
+
+def region_stage(setup, found, references, build, pool):
+    """Region experiment of Section 3.1 on every slow structure with an inv_2 victim."""
+    chosen = [one for one in found if one.case == "slow" and one.victim == regions.VICTIM]
+    futures = [pool.submit(_region, setup, one, build, references[one.name]) for one in chosen]
+    results = [future.result() for future in futures]
+    text = regions.table(results)
+    folder = Path(build) / setup.corner.name / "regions"
+    _write_json(folder / "results.json", results)
+    (folder / "summary.txt").write_text(text)
+    print(text, end="")
+    return results
+
+
 # SUMMARY
 
 def _figure(value, width, form):
@@ -205,9 +246,32 @@ def _bench_structure(setup, one, build, header, netlists, spef_path):
     return result, estimator.estimate(inputs(setup, one, build, spef_path, netlists), OURS)
 
 
+def superposition_bench(corner_name, build):
+    """superposition: the largest error ratio of each check, its judged nodes and those outside its hypothesis.
+
+    A check with a case that could not run prints no ratio, so its row fails, and the bench exits 1.
+    """
+    setup = kit_stage(corner_name, build)
+    with concurrent.futures.ProcessPoolExecutor(max_workers=os.cpu_count()) as pool:
+        results = superposition_results(setup, build, pool)
+    print(superposition.report(results), file=sys.stderr)
+    found = superposition.figures(results)
+    for check, entry in found.items():
+        if "ratio" in entry:
+            print(f"{superposition.FIGURES[check]} = {entry['ratio']:.4f}")
+        print(f"{check}_judged = {entry['judged']}")
+        print(f"{check}_outside = {entry['outside']}")
+    failed = sum(entry["failed"] for entry in found.values())
+    if failed:
+        print(f"{failed} superposition cases could not run", file=sys.stderr)
+    return 1 if failed else 0
+
+
 def bench(name, config, corner_name, build, pending_path=PENDING):
     """xtalk_CELL: worst slow-case error and fast-case ratio over the config's structures with that victim,
     structures listed as misses on the pending list left out."""
+    if name == "superposition":
+        return superposition_bench(corner_name, build)
     if not name.startswith("xtalk_"):
         print(f"no bench {name}", file=sys.stderr)
         return 2

@@ -79,7 +79,7 @@ def header_vdd(header_path):
     return float(found.group(1))
 
 
-def _netlists(names, netlist_paths):
+def netlists(names, netlist_paths):
     paths = list(netlist_paths.values()) if isinstance(netlist_paths, dict) else list(netlist_paths)
     for path in paths:
         if not Path(path).exists():
@@ -96,7 +96,7 @@ def _netlists(names, netlist_paths):
     return found
 
 
-def _instance(name, cell, order, inputs, output):
+def instance(name, cell, order, inputs, output):
     nodes = []
     for port in order:
         if port in SUPPLIES:
@@ -110,7 +110,7 @@ def _instance(name, cell, order, inputs, output):
     return f"X{name} {' '.join(nodes)} {cell}"
 
 
-def _rails(edge, vdd):
+def rails(edge, vdd):
     return (0.0, vdd) if edge == "rise" else (vdd, 0.0)
 
 
@@ -121,18 +121,18 @@ def deck(structure, pair, header_path, netlist_paths, vdd):
     if abs(header_vdd(header_path) - vdd) > 1e-9:
         raise SweepError(f"{header_path} sets vdd to {header_vdd(header_path):g}, the deck is for {vdd:g}")
     victim, aggressor, receiver = (structure.cell(role) for role in ("victim", "aggressor", "receiver"))
-    included = _netlists(dict.fromkeys((victim, aggressor, receiver)), netlist_paths)
+    included = netlists(dict.fromkeys((victim, aggressor, receiver)), netlist_paths)
 
     # Input rails
-    victim_from, victim_to = _rails(input_edge(structure.victim, structure.victim_edge), vdd)
-    aggressor_from, aggressor_to = _rails(input_edge(structure.aggressor, structure.aggressor_edge), vdd)
+    victim_from, victim_to = rails(input_edge(structure.victim, structure.victim_edge), vdd)
+    aggressor_from, aggressor_to = rails(input_edge(structure.aggressor, structure.aggressor_edge), vdd)
     side = {pin: "vpwr" if level else "0" for pin, level in structure.side}
     if structure.victim_pin in side:
         raise SweepError(f"{structure.name}: the switching pin {structure.victim_pin} is also a side input")
 
     # Held rails of the glitch run: the final input rail in the slow case, the starting one in the fast case
     hold = victim_to if structure.case == "slow" else victim_from
-    line_from, line_to = _rails(structure.victim_edge, vdd)
+    line_from, line_to = rails(structure.victim_edge, vdd)
     held = line_to if structure.case == "slow" else line_from
     start, end = (EDGE_FRACTION, 1 - EDGE_FRACTION) if structure.victim_edge == "rise" else \
         (1 - EDGE_FRACTION, EDGE_FRACTION)
@@ -142,10 +142,10 @@ def deck(structure, pair, header_path, netlist_paths, vdd):
         "HEADER": str(Path(header_path).resolve()),
         "NETLISTS": "\n".join(f".include {path}" for path in dict.fromkeys(path for path, _ in included.values())),
         "PAIR": interconnect.spice_subckt(pair, "coupled_pair").rstrip("\n"),
-        "VICTIM": _instance("victim", victim, included[victim][1], {structure.victim_pin: "vin", **side}, "vn"),
-        "AGGRESSOR": _instance("aggressor", aggressor, included[aggressor][1], {structure.aggressor_pin: "ain"}, "an"),
-        "VICTIM_RECEIVER": _instance("victim_receiver", receiver, included[receiver][1], {"A": "vf"}, "victim_out"),
-        "AGGRESSOR_RECEIVER": _instance("aggressor_receiver", receiver, included[receiver][1], {"A": "af"},
+        "VICTIM": instance("victim", victim, included[victim][1], {structure.victim_pin: "vin", **side}, "vn"),
+        "AGGRESSOR": instance("aggressor", aggressor, included[aggressor][1], {structure.aggressor_pin: "ain"}, "an"),
+        "VICTIM_RECEIVER": instance("victim_receiver", receiver, included[receiver][1], {"A": "vf"}, "victim_out"),
+        "AGGRESSOR_RECEIVER": instance("aggressor_receiver", receiver, included[receiver][1], {"A": "af"},
                                         "aggressor_out"),
         "VDD": f"{vdd:g}",
         "VICTIM_FROM": f"{victim_from:g}",
