@@ -101,11 +101,16 @@ Findings R1 to R13
        S_V is read, and the plan counted from the input 50 % point where the theorem counts from
        the ramp start at X.
      - high
-     - Not built yet. The plan tests the printed formula where its hypothesis holds, an ideal
-       victim ramp summed with noise from a linear network, counted from the ramp start at X.
-       Resistor-driven lines are held to the inverse form within 1 % or 1 ps.
-     - Not built yet, rows ``plan:superposition:study``, ``zelign:spec:theorem1``,
-       ``zelign:spec:corollary`` and ``zelign:spec:inverse_form``.
+     - The printed formula is tested where its hypothesis holds, an ideal victim ramp summed with
+       noise from a linear network, counted from the ramp start at X. Resistor-driven lines,
+       1200 um among them, are held to the inverse form within 1 % or 1 ps. Nodes where
+       VDD/2 - H_MAX lies beyond the ramp are reported as outside and not counted.
+     - Rows ``theorem1``, ``corollary`` and ``inverse_form`` of ``signoff run``, from the bench
+       ``superposition``, and the stage ``superposition`` of ``zelign run configs/ci.toml``.
+       ``tests/test_superposition.py::test_theorem_on_a_lumped_network_against_the_hand_calculation``
+       works one case by hand, and
+       ``tests/test_superposition.py::test_inside_the_hypothesis_just_either_side_of_the_ramp_end``
+       holds the hypothesis test.
    * - R7
      - The doubled-length fault sets l = 0.30 um on the victim ``nfet_01v8``. With fits only at
        l = 0.15 um the bench stops with an error, which the sign-off command counts as no catch.

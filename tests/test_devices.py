@@ -12,13 +12,6 @@ VDD, TEMP = devices.conditions("tt")
 
 
 @pytest.fixture(scope="module")
-def built(tmp_path_factory):
-    build = tmp_path_factory.mktemp("build")
-    reports = devices.run("tt", build, names=devices.USED)
-    return build, reports
-
-
-@pytest.fixture(scope="module")
 def nmos(built):
     return devices.load("tt", "nfet_01v8", built[0])
 

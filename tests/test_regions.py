@@ -3,7 +3,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from zelign import interconnect, kit, regions, structures
+from zelign import devices, interconnect, kit, reference, regions, spice, structures
 
 ROOT = Path(__file__).resolve().parent.parent
 EXTRACTED = ROOT / "build" / "extracted"
@@ -146,3 +146,30 @@ def test_decks_replace_one_driver_each(tmp_path, edge, held, final):
     assert f"Rvictim vn {final} 2.000000e+03" in noise
     assert "Xaggressor ain" in noise and "Xvictim " not in noise
     assert "foreach resistance 2.000000e+03 1.500000e+04" in noise
+
+
+# AGAINST A SECOND SIMULATION
+
+def test_region_runs_agree_with_the_reference_session(tmp_path, built):
+    """Circuit 1 against the reference's quiet delay, and the noise of region C against its glitch.
+
+    The reference holds the victim at its final rail by the real driver, and region C is that
+    driver's holding resistance there, so only the driver's nonlinearity parts them.
+    """
+    netlists = sorted(EXTRACTED.glob("sky130_fd_sc_hd__*.spice"))
+    assert netlists, f"no extracted netlists in {EXTRACTED}; run signoff extract signoff/zelign.toml"
+    header = tmp_path / "header.sp"
+    header.write_text(kit.header(kit.corner("tt"), VDD, 25))
+    one = structures.structure(SLOW)
+    corner = kit.corner("tt")
+    cache = spice.Cache(tmp_path / "cache")
+    measured = reference.run(one, corner, tmp_path, header, netlists, cache)
+    assert measured["status"] == "ok", measured.get("reason")
+    models = {device: devices.load(corner, device, built[0]) for device in devices.USED}
+
+    found = regions.run(one, corner, tmp_path, header, netlists, measured, models, cache)
+    assert found["status"] == "ok", found["reason"]
+    for node in regions.NODES:
+        assert found["quiet"][node] == pytest.approx(measured["quiet"][node], rel=0.01)
+        assert found["regions"]["C"]["glitch"][node] == pytest.approx(measured["glitch"][node], rel=0.2)
+        assert all(region["error_pct"][node] is not None for region in found["regions"].values())

@@ -178,6 +178,7 @@ def test_figures_give_no_ratio_for_a_check_with_a_failed_case():
     failed = {"check": "corollary", "status": "failed", "nodes": {}}
     found = superposition.figures([ok, other, failed, {**ok, "check": "corollary"}])
     assert found["theorem1"] == {"cases": 2, "failed": 0, "judged": 2, "outside": 1, "ratio": 0.7}
+    assert superposition.figures([other, ok])["theorem1"]["ratio"] == 0.7
     assert "ratio" not in found["corollary"]
     assert "ratio" not in found["inverse_form"]
 

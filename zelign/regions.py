@@ -383,9 +383,10 @@ def _experiment(structure, corner, header_path, netlist_paths, reference_result,
         aggressor_half = passing(noise["time"], noise["v(ain)"], *aggressor_input, [0.5])[0]
         region = {"r_victim": r_victim[label], "bias": list(bias[label]),
                   "moment": moments[label] - victim_half if label in moments else None,
-                  "worst": {}, "alignment": {}, "error_pct": {}, "reason": {}}
+                  "glitch": {}, "worst": {}, "alignment": {}, "error_pct": {}, "reason": {}}
         for node, net in NODES.items():
             pulse = uniform(noise["time"], noise[f"v({net})"] - victim_line[1])
+            region["glitch"][node] = float(np.max(np.abs(pulse)))
             try:
                 shifts = window(victims[node], pulse, *victim_line, half)
                 best, crossing = worst(victims[node], pulse, half, rising, shifts)

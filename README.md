@@ -15,6 +15,8 @@ On a fresh machine, from the repository's root:
 
 `make run` writes everything under `build/`. Each stage reads and writes files there, and prints its wall time. The estimate stage runs our estimator (method `zelign`) and the method as the paper states it (method `paper`), and the summary in `build/tt/summary.txt` gives both against the reference for every structure, with the structures used for tuning apart from the others.
 
+`zelign run` also checks the basis of the method. Theorem 1, its corollary and the inverse form run on linear networks, and the region experiment of Section 3.1 of the paper runs on the slow `inv_2` structures. `zelign superposition` runs those two stages alone. The note "Superposition basis" under `doc/` gives the method and the figures.
+
 `zelign pending signoff/pending signoff/zelign.toml build/signoff.out`, which `.ci/run` calls after the sign-off, checks the pending list against the run. Each structure that misses its bound stands there as a row `plan:xtalk:STRUCTURE` with its measured errors, and the command fails when a listed structure now meets its bound, when a row's error is not the measured one, or when a miss is not listed.
 
 ## Tools the project needs
