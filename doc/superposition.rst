@@ -95,7 +95,7 @@ measurement agree with both within 0.5 %.
 Results
 -------
 
-From ``zelign run configs/ci.toml -j 8`` at commit c4a5a6a, stage ``superposition``. The sign-off
+From ``zelign run configs/ci.toml -j 8`` at commit 8a727c6, stage ``superposition``. The sign-off
 run of the same build printed the same three ratios.
 
 .. list-table::
@@ -151,18 +151,18 @@ stage at one bias of its input and output, as in Figure 4.
 * Regions B20, B50 and B80 take the bias of circuit 1 at the moments its driving point passes 20 %,
   50 % and 80 % of its swing.
 
-Circuit 1's quiet delays agree with the reference's within 1 % on every structure, -0.97 to
-0.27 %. The noise of region C, whose resistance is the victim driver's holding resistance at the
-rail where the reference holds it, is 3.1 to 17.1 % below the reference's glitch, which its
-real driver lets grow. ``tests/test_regions.py::test_region_runs_agree_with_the_reference_session``
-holds both on the 400 um falling structure.
+In the run of the table below, circuit 1's quiet delays agree with the reference's within 1 % on
+every structure, -0.97 to 0.27 %. The noise of region C, whose resistance is the victim driver's
+holding resistance at the rail where the reference holds it, is 3.1 to 17.1 % below the
+reference's glitch, which the real driver lets grow.
+``tests/test_regions.py::test_region_runs_agree_with_the_reference_session`` holds both on the 400 um falling structure.
 
 The worst delay is the greatest last VDD/2 crossing of the sum of both waveforms over every shift
 of the noise on a 0.5 ps grid, from the victim input's 50 % point, against the reference's worst
 delay at the same node. A region whose noise takes the settled victim to VDD/2 has no figure,
 since its last crossing has no bound.
 
-Errors in % against the reference, from ``zelign run configs/ci.toml -j 8`` at commit c4a5a6a,
+Errors in % against the reference, from ``zelign run configs/ci.toml -j 8`` at commit 8a727c6,
 stage ``regions``. "none" marks a region without a figure.
 
 .. list-table::
