@@ -155,7 +155,8 @@ In the run of the table below, circuit 1's quiet delays agree with the reference
 every structure, -0.97 to 0.27 %. The noise of region C, whose resistance is the victim driver's
 holding resistance at the rail where the reference holds it, is 3.1 to 17.1 % below the
 reference's glitch, which the real driver lets grow.
-``tests/test_regions.py::test_region_runs_agree_with_the_reference_session`` holds both on the 400 um falling structure.
+``tests/test_regions.py::test_region_runs_agree_with_the_reference_session`` holds both on the
+400 um falling structure.
 
 The worst delay is the greatest last VDD/2 crossing of the sum of both waveforms over every shift
 of the noise on a 0.5 ps grid, from the victim input's 50 % point, against the reference's worst
@@ -314,8 +315,8 @@ stage ``regions``. "none" marks a region without a figure.
      - -26.1
 
 R_V was 2130, 13790 to 17850, 6969, 1544 and 691 Ohm for regions A, B20, B50, B80 and C of the
-falling structures, and 691, 22902, 11571, 3455 and 2130 Ohm for the rising ones. R_A was the
-other rail's value. B50 and B80 repeat across structures of one edge because the input ramp has
+falling structures, and 691, 22902, 11571, 3455 and 2130 Ohm for the rising ones. R_A was
+691 Ohm on the falling structures and 2130 Ohm on the rising ones. B50 and B80 repeat across structures of one edge because the input ramp has
 ended before the driving point passes 50 %, so their bias is the final input rail and 50 % or 80 %
 of the swing on every structure.
 
