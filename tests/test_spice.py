@@ -63,3 +63,16 @@ print current
     assert spice.value(found, "current") == pytest.approx(1e-3)
     with pytest.raises(spice.SpiceError):
         spice.value(found, "voltage")
+
+
+def test_fill_replaces_every_field(tmp_path):
+    template = tmp_path / "deck.sp"
+    template.write_text("* @NAME@\nalter @va[pulse] = [ 0 @VDD@ ]\n")
+    assert spice.fill(template, {"NAME": "pair", "VDD": "1.8"}) == "* pair\nalter @va[pulse] = [ 0 1.8 ]\n"
+
+
+def test_fill_fails_on_a_field_left_without_a_value(tmp_path):
+    template = tmp_path / "deck.sp"
+    template.write_text("* @NAME@\n.param vdd = @VDD@\n")
+    with pytest.raises(spice.SpiceError, match="@VDD@"):
+        spice.fill(template, {"NAME": "pair"})

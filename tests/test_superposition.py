@@ -117,16 +117,6 @@ def test_error_ratio_fails_on_a_value_that_is_not_finite():
         superposition.error_ratio(float("nan"), 300e-12)
 
 
-@pytest.mark.parametrize("values", [[1.0, 3.0, 2.0], [2.0, 3.0, 1.0]])
-def test_extreme_picks_the_greatest_when_slow_in_either_order(values):
-    assert superposition.extreme(values, "slow") == 1
-
-
-@pytest.mark.parametrize("values", [[3.0, 1.0, 2.0], [2.0, 1.0, 3.0]])
-def test_extreme_picks_the_least_when_fast_in_either_order(values):
-    assert superposition.extreme(values, "fast") == 1
-
-
 def test_level_time_first_and_last_of_a_double_crossing():
     times = np.array([0.0, 1.0, 2.0, 3.0, 4.0])
     values = np.array([0.0, 1.0, 0.0, 1.0, 2.0])

@@ -170,12 +170,7 @@ def deck(structure, pair, header_path, netlist_paths, vdd):
         "TAIL": f"{TAIL:g}",
         "QUIET_STOP": f"{QUIET_STOP:g}",
     }
-    text = TEMPLATE.read_text()
-    for name, value in fields.items():
-        text = text.replace(f"@{name}@", value)
-    if left := re.search(r"@[A-Z_]+@", text):
-        raise SweepError(f"{TEMPLATE} field {left.group(0)} has no value")
-    return text
+    return spice.fill(TEMPLATE, fields)
 
 
 # RESULTS

@@ -120,12 +120,7 @@ def deck(structure, pair, header_path, netlist_paths, vdd, circuit, resistances,
         "STOP": f"{stop:.6e}",
         "MAX_STEP": f"{MAX_STEP[circuit]:g}",
     }
-    text = TEMPLATE.read_text()
-    for name, value in fields.items():
-        text = text.replace(f"@{name}@", value)
-    if left := re.search(r"@[A-Z_]+@", text):
-        raise RegionError(f"{TEMPLATE} field {left.group(0)} has no value")
-    return text
+    return spice.fill(TEMPLATE, fields)
 
 
 # WAVEFORMS

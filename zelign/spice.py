@@ -47,6 +47,16 @@ def run(deck, folder, name):
     return text
 
 
+def fill(template, fields):
+    """Text of a deck template with each @NAME@ replaced, or SpiceError where a field is left without a value."""
+    text = Path(template).read_text()
+    for name, value in fields.items():
+        text = text.replace(f"@{name}@", value)
+    if left := re.search(r"@[A-Z_]+@", text):
+        raise SpiceError(f"{template} field {left.group(0)} has no value")
+    return text
+
+
 def values(text):
     """{name: [values in order]} of every 'name = number' line."""
     found = {}

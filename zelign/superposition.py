@@ -1,11 +1,10 @@
 import dataclasses
 import hashlib
-import re
 from pathlib import Path
 
 import numpy as np
 
-from zelign import interconnect, spice
+from zelign import interconnect, reference, spice
 
 DECKS = Path(__file__).resolve().parent.parent / "decks"
 PROBE = DECKS / "superposition_probe.sp"
@@ -234,20 +233,6 @@ def error_ratio(predicted, swept):
     return abs(predicted - swept) / max(BOUND_SHARE * abs(swept), BOUND_S)
 
 
-def extreme(values, case):
-    """Index of the greatest delay in the slow case and the least in the fast case, first of equals."""
-    if case not in ("slow", "fast"):
-        raise SuperpositionError(f"case {case!r} is neither slow nor fast")
-    if not len(values):
-        raise SuperpositionError("no delays to pick from")
-    sense = 1.0 if case == "slow" else -1.0
-    best = 0
-    for index, value in enumerate(values):
-        if sense * value > sense * values[best]:
-            best = index
-    return best
-
-
 # NETWORKS
 
 def triple_subckt(pair, name):
@@ -318,15 +303,6 @@ def _time_constant(case, pair):
 
 # PROBE
 
-def _fill(template, fields):
-    text = template.read_text()
-    for name, value in fields.items():
-        text = text.replace(f"@{name}@", value)
-    if left := re.search(r"@[A-Z_]+@", text):
-        raise SuperpositionError(f"{template} field {left.group(0)} has no value")
-    return text
-
-
 def probe_deck(case, pair, vdd):
     """Deck of the runs that measure the noise, the ramp and the noise-free victim, each alone."""
     victim = _victim_source(case)
@@ -337,7 +313,7 @@ def probe_deck(case, pair, vdd):
         SETTLE_TIME_CONSTANTS * _time_constant(case, pair)
     tran = f"tran {STEP:g} {_seconds(stop)} 0 {STEP:g}"
     runs = []
-    for index, source in enumerate(SOURCES[:len(case.aggressor_ramps_ps)]):
+    for source in SOURCES[:len(case.aggressor_ramps_ps)]:
         runs.append(f"* NOISE OF AGGRESSOR {source[1].upper()}")
         for other, other_ramp in zip(SOURCES, case.aggressor_ramps_ps):
             levels = aggressor_levels if other == source else held
@@ -351,7 +327,7 @@ def probe_deck(case, pair, vdd):
         runs.append(_pulse(SOURCES[0], held, _seconds(LEAD), case.aggressor_ramps_ps[0] * 1e-12))
         runs.append(_pulse(victim, (0.0, vdd), _seconds(LEAD), ramp))
         runs += [tran, "wrdata victim.txt v(vn) v(vf) v(vin)", "destroy all"]
-    return _fill(PROBE, {"CASE": case.name, "NETWORK": network(case, pair, vdd), "RUNS": "\n".join(runs)})
+    return spice.fill(PROBE, {"CASE": case.name, "NETWORK": network(case, pair, vdd), "RUNS": "\n".join(runs)})
 
 
 def measure(case, folder, vdd):
@@ -452,7 +428,7 @@ def sweep_deck(case, pair, vdd, probe, nodes, start, starts, measured):
               "ACTIVE": _pulse(_victim_source(case), (0.0, vdd), _seconds(start), case.victim_ramp_ps * 1e-12),
               "MOVES": "\n".join(moves), "STEP": f"{STEP:g}", "STOP": _seconds(stop),
               "MEASURES": "\n".join(measures), "PRINTS": "\n".join(prints)}
-    return _fill(SWEEP, fields)
+    return spice.fill(SWEEP, fields)
 
 
 def parse_sweep(text, shifts, nodes):
@@ -516,7 +492,7 @@ def _worst(case, pair, vdd, probe, folder, cache, counts):
     found = run(coarse, nodes, "coarse")
     worst = {}
     for node in nodes:
-        best = extreme(found[node], case.case)
+        best = reference.extreme(found[node], case.case)
         if best in (0, POINTS - 1):
             raise SuperpositionError(f"the {node}-end sweep has its extreme at the window's edge, so it is "
                                      "undecided")
@@ -525,10 +501,10 @@ def _worst(case, pair, vdd, probe, folder, cache, counts):
         for count in range(1, ROUNDS):
             alignments = np.linspace(*bracket, POINTS)
             got = run(alignments, (node,), f"{node}_{count}")[node]
-            best = extreme(got, case.case)
+            best = reference.extreme(got, case.case)
             samples.append((alignments[best], got[best]))
             bracket = (alignments[max(best - 1, 0)], alignments[min(best + 1, POINTS - 1)])
-        chosen = samples[extreme([value for _, value in samples], case.case)]
+        chosen = samples[reference.extreme([value for _, value in samples], case.case)]
         worst[node] = {"delay": chosen[1], "alignment": float(chosen[0])}
     return worst
 
@@ -544,7 +520,7 @@ def run_case(case, pair, vdd, folder, cache):
 
         probe = _session(deck, probe_folder, "probe", cache, lambda output: measure(case, probe_folder, vdd))
         worst = _worst(case, pair, vdd, probe, folder, cache, counts)
-    except (SuperpositionError, spice.SpiceError) as error:
+    except (SuperpositionError, reference.SweepError, spice.SpiceError) as error:
         return {**result, "status": "failed", "reason": str(error), "transients": sum(counts)}
 
     for node in case.nodes:
