@@ -86,9 +86,10 @@ under a key of the deck and the source of ``zelign/superposition.py``.
   larger. A check with a case that could not run prints no ratio, so its row fails.
 
 ``tests/test_superposition.py`` covers the measurements on waveforms with known answers in both
-signs, missing and garbled waveform files, the bound just past 1 % and just past 1 ps, the picks of
-the extreme in both orders, a damaged sweep log, and one lumped case worked by hand. In that case
-the victim node obeys C dv/dt = Cc k - v/R_V during the aggressor ramp, so H_MAX =
+signs, missing and garbled waveform files, the bound just past 1 % and just past 1 ps, the largest
+ratio taken in both orders, a damaged sweep log, and one lumped case worked by hand. The sweep picks
+its extreme with the reference's own pick, which ``tests/test_reference.py`` holds. In the lumped
+case the victim node obeys C dv/dt = Cc k - v/R_V during the aggressor ramp, so H_MAX =
 -R_V Cc k (1 - exp(-t_A/tau)) = -716.0 mV and the worst delay is 269.34 ps. ngspice and our
 measurement agree with both within 0.5 %.
 
