@@ -93,6 +93,30 @@ def bench(args):
     return flow.bench(args.name, args.config, args.corner, BUILD, args.pending)
 
 
+def profile(args):
+    from zelign import cells, estimator, flow
+    from zelign import profile as profiler
+
+    chosen = [one for one in structures.load(args.config) if one.name == args.structure]
+    if not chosen:
+        print(f"{args.config} holds no structure {args.structure}")
+        return 1
+    one = chosen[0]
+    setup = flow.kit_stage(args.corner, BUILD)
+    netlists = {cell: cells.netlist_path(BUILD, cell) for cell in flow.cells_of([one])}
+    spef_path = BUILD / args.corner / "spef" / f"{one.name}.spef"
+    if not spef_path.exists():
+        print(f"{spef_path} does not exist; zelign run makes it")
+        return 1
+    inputs = flow.inputs(setup, one, BUILD, spef_path, netlists)
+    try:
+        print(profiler.run(inputs, lambda given: estimator.estimate(given, args.method)))
+    except profiler.ProfileError as error:
+        print(f"no profile: {error}")
+        return 1
+    return 0
+
+
 def check_pending(args):
     try:
         found = pending.problems(args.pending, args.config, args.output, args.structures, args.build, args.corner)
@@ -128,6 +152,13 @@ def main(argv=None):
     one.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
     one.add_argument("--pending", default="signoff/pending", help="pending list whose plan:xtalk rows are left out")
     one.set_defaults(action=bench)
+
+    one = commands.add_parser("profile", help="where the estimate of one structure spends its time, after zelign run")
+    one.add_argument("structure")
+    one.add_argument("--config", default="configs/ci.toml")
+    one.add_argument("--corner", default="tt")
+    one.add_argument("--method", default="zelign", choices=("zelign",))
+    one.set_defaults(action=profile)
 
     one = commands.add_parser("pending", help="rules of the pending list after a sign-off run")
     one.add_argument("pending")

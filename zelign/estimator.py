@@ -205,14 +205,14 @@ def _structure(inputs):
               "ceff": {"victim": [victim_wave.ceff1, victim_wave.ceff2],
                        "aggressor": [aggressor_wave.ceff1, aggressor_wave.ceff2]},
               "victim_pi": list(victim_pi),
-              "quiet": {}, "worst": {}, "alignment": {}, "iterations": {}, "glitch": {},
+              "quiet": {}, "worst": {}, "alignment": {}, "iterations": {}, "passes": {}, "glitch": {},
               "resistance": {}}
     context = Context(inputs, G, C, v, a, victim_wave, aggressor_wave, resistance, aggressor_resistance, r_aggressor,
                       r_victim, victim_input, aggressor_input, region, span, threshold, levels,
                       r_victim_final if structure.case == "slow" else r_victim)
     for name, node in (("near", v), ("far", far)):
         found = _node(context, node)
-        for key in ("quiet", "worst", "alignment", "iterations", "glitch", "resistance"):
+        for key in ("quiet", "worst", "alignment", "iterations", "passes", "glitch", "resistance"):
             result[key][name] = found[key]
     return result
 
@@ -394,6 +394,6 @@ def _node(context, node):
     found = alignment.search(delay, lower, transition, case)
     resistance = context.resistance
     return {"quiet": quiet_delay, "worst": found.delay, "alignment": found.alignment, "iterations": max(passes),
-            "glitch": glitch,
+            "passes": passes, "glitch": glitch,
             "resistance": {"coefficients": list(resistance.coefficients), "residual": resistance.residual,
                            "points": resistance.points}}
