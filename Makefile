@@ -5,9 +5,15 @@ CONFIG ?= configs/ci.toml
 JOBS ?= $(shell nproc)
 TIMED := .ci/timed
 
+KERNEL := zelign/libvarying.so
+
 .PHONY: setup run test pytest signoff
 
-setup: $(VENV)/.installed
+setup: $(VENV)/.installed $(KERNEL)
+
+# Baseline x86-64 code, without -march=native, under which gcc 12.2 miscompiles on some hosts
+$(KERNEL): zelign/varying.c
+	cc -O2 -Wall -fPIC -shared -o $@ $< -lm
 
 $(VENV)/.installed: pyproject.toml
 	$(PYTHON311) -m venv $(VENV)

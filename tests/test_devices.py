@@ -87,6 +87,22 @@ def test_output_conductance_is_the_slope_of_the_current(nmos):
     assert nmos.output_conductance(vgs, vds, 0.0, 0.65, 0.15) == pytest.approx(slope, rel=1e-4)
 
 
+def test_current_alone_matches_the_full_law(nmos):
+    vgs, vds = np.meshgrid(np.linspace(0, VDD, 19), np.linspace(0, VDD, 19))
+    full = devices._terms(nmos.parameters, nmos.vt, vgs, vds, -0.3, 0.65, 0.15)
+    alone = devices._terms(nmos.parameters, nmos.vt, vgs, vds, -0.3, 0.65, 0.15, derivatives=False)
+    assert alone[1:4] == (None, None, None)
+    assert np.array_equal(alone[0], full[0]) and np.array_equal(alone[4], full[4])
+
+
+def test_sizes_as_a_column_give_one_row_per_device(pmos):
+    vgs, vds = np.linspace(0, VDD, 7), np.linspace(VDD, 0.1, 7)
+    rows = pmos.current(vgs, vds, -0.3, np.array([[0.42], [1.0]]), np.array([[0.15], [0.3]]))
+    # numpy's vector exp and log1p may round the last bit apart from their scalar tail loop
+    expected = [pmos.current(vgs, vds, -0.3, 0.42, 0.15), pmos.current(vgs, vds, -0.3, 1.0, 0.3)]
+    assert rows == pytest.approx(np.array(expected), rel=1e-14, abs=0)
+
+
 def test_negative_vds_raises(nmos):
     with pytest.raises(ValueError):
         nmos.current(1.0, -0.1, 0.0, 0.65, 0.15)

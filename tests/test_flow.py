@@ -97,12 +97,60 @@ def test_tally_without_a_figure_counts_none():
                                                                                         "fast_judged": 0}
 
 
+# SPEED
+
+TIMED = REFERENCE | {"seconds": 30.0}
+
+
+def _timed(seconds, near_passes, far_passes):
+    return _result(210e-12, 400e-12) | {"seconds": seconds, "passes": {"near": near_passes, "far": far_passes}}
+
+
+@pytest.mark.parametrize("first, second", [(0, 1), (1, 0)])
+def test_speed_figures_in_either_order_leave_out_a_structure_without_a_figure(first, second):
+    found = [structures.structure(ENTRY | {"length_um": length}) for length in (400, 800, 1600)]
+    timed = [_timed(10.0, [2] * 9, [6]), _timed(20.0, [3] * 9, [10])]
+    estimates = {found[0].name: timed[first], found[1].name: timed[second],
+                 found[2].name: _timed(0.1, [50], [50])}
+    references = {found[0].name: TIMED, found[1].name: TIMED, found[2].name: {"status": "failed"}}
+    assert misses.speed_ratio(found, references, estimates) == pytest.approx(2.25)
+    assert misses.iterations_p95(found, references, estimates) == 6
+
+
+def test_speed_figures_without_a_judged_structure_are_none():
+    one = structures.structure(ENTRY)
+    estimates = {one.name: {"status": "failed", "reason": "did not settle"}}
+    assert misses.speed_ratio([one], {one.name: REFERENCE}, estimates) is None
+    assert misses.iterations_p95([one], {one.name: REFERENCE}, estimates) is None
+
+
+@pytest.mark.parametrize("figure, reference, estimate", [
+    (misses.speed_ratio, REFERENCE, _timed(10.0, [2], [3])),
+    (misses.speed_ratio, TIMED, _result(210e-12, 400e-12) | {"passes": {"near": [2], "far": [3]}}),
+    (misses.speed_ratio, TIMED, _timed(0.0, [2], [3])),
+    (misses.iterations_p95, TIMED, _result(210e-12, 400e-12) | {"seconds": 10.0}),
+    (misses.iterations_p95, TIMED, _timed(10.0, [2], []))])
+def test_speed_figures_fail_on_a_missing_time_or_pass_count(figure, reference, estimate):
+    one = structures.structure(ENTRY)
+    with pytest.raises(ValueError, match=one.name):
+        figure([one], {one.name: reference}, {one.name: estimate})
+
+
+def test_summary_gives_the_speed_figures_by_case(tmp_path):
+    found = [structures.structure(ENTRY | {"case": case}) for case in ("slow", "fast")]
+    references = {one.name: TIMED | {"quiet": REFERENCE["worst"]} for one in found}
+    estimates = {found[0].name: _timed(10.0, [2, 3], [4]), found[1].name: _timed(60.0, [5], [6])}
+    flow.summary(found, references, {misses.OURS: estimates}, tmp_path / "summary.txt")
+    rows = [line.split() for line in (tmp_path / "summary.txt").read_text().splitlines()[-3:]]
+    assert rows == [["all", "1.75", "6"], ["slow", "3.00", "4"], ["fast", "0.50", "6"]]
+
+
 # BENCH
 
 def bench_structure(setup, one, build, header, netlists, spef_path):
-    """Stands in for the reference and estimate of a bench structure: the 800 um ones miss."""
-    near = 300e-12 if one.length_um == 800 else 202e-12
-    return REFERENCE, _result(near, 400e-12)
+    """Stands in for the reference and estimate of a bench structure: the 800 um ones miss and take longer."""
+    near, seconds = (300e-12, 20.0) if one.length_um == 800 else (202e-12, 10.0)
+    return TIMED, _result(near, 400e-12) | {"seconds": seconds, "passes": {"near": [2, 3], "far": [5]}}
 
 
 @pytest.fixture
@@ -124,7 +172,7 @@ def test_bench_leaves_out_exactly_the_listed_structures(bench_project, capsys):
     assert flow.bench("xtalk_inv_2", root / "ci.toml", "tt", root / "build", root / "pending") == 0
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert printed == {"judged": "1", "worst_error_pct": "1.0000", "fast_judged": "2", "fast_error_ratio": "5.0000",
-                       "left_out": "1", "fast_left_out": "0"}
+                       "left_out": "1", "fast_left_out": "0", "speed_ratio": "3.0000", "iterations_p95": "5"}
 
 
 def test_bench_that_judged_none_fails(bench_project, capsys):
@@ -133,7 +181,7 @@ def test_bench_that_judged_none_fails(bench_project, capsys):
     assert flow.bench("xtalk_inv_2", root / "ci.toml", "tt", root / "build", root / "pending") == 0
     printed = capsys.readouterr().out
     assert "judged = 0" in printed and "fast_judged = 0" in printed
-    assert "worst_error_pct" not in printed and "fast_error_ratio" not in printed
+    assert not any(name in printed for name in ("worst_error_pct", "fast_error_ratio", "speed_ratio", "iterations"))
 
 
 def test_bench_without_its_pending_list_fails(bench_project):

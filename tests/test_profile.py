@@ -24,8 +24,8 @@ def test_parts_add_the_functions_of_a_part_and_ignore_other_packages():
 
 
 def test_a_part_missing_from_the_profile_fails():
-    with pytest.raises(profile.ProfileError, match="varying"):
-        profile.parts(_stats(skip=("response", "varying")))
+    with pytest.raises(profile.ProfileError, match="joined"):
+        profile.parts(_stats(skip=("response", "joined")))
 
 
 def test_one_alignment_and_one_pass_divide_the_search_time():

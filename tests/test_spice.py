@@ -76,3 +76,19 @@ def test_fill_fails_on_a_field_left_without_a_value(tmp_path):
     template.write_text("* @NAME@\n.param vdd = @VDD@\n")
     with pytest.raises(spice.SpiceError, match="@VDD@"):
         spice.fill(template, {"NAME": "pair"})
+
+
+# CACHE
+
+def test_cache_returns_what_it_stored(tmp_path):
+    cache = spice.Cache(tmp_path / "cache")
+    assert cache.get("key") is None
+    cache.put("key", {"status": "ok", "seconds": 12.5})
+    assert cache.get("key") == {"status": "ok", "seconds": 12.5}
+
+
+@pytest.mark.parametrize("content", [b'{"status": "o', b"", b"not json", b"[1, 2]", b"\"\xc3\x28\""])
+def test_cache_entry_that_cannot_be_read_fails(tmp_path, content):
+    (tmp_path / "key.json").write_bytes(content)
+    with pytest.raises(spice.SpiceError, match="key.json"):
+        spice.Cache(tmp_path).get("key")

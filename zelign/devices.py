@@ -178,10 +178,13 @@ START = {
 }
 
 
-def _terms(p, vt, vgs, vds, vbs, w_um, l_um):
-    """Current and its derivatives gm, gds and gmb of the law, all arrays."""
-    vgs, vds, vbs, w_um, l_um = np.broadcast_arrays(*(np.asarray(v, float) for v in (vgs, vds, vbs, w_um, l_um)))
-    if np.any(vds < 0):
+def _terms(p, vt, vgs, vds, vbs, w_um, l_um, derivatives=True):
+    """Current, its derivatives gm, gds and gmb, and the threshold of the law, as arrays that broadcast.
+
+    Without derivatives gm, gds and gmb are None, which saves about a third of the time.
+    """
+    vgs, vds, vbs, w_um, l_um = (np.asarray(v, float) for v in (vgs, vds, vbs, w_um, l_um))
+    if (vds < 0).any():
         raise ValueError("vds must not be negative; take the terminal at the lower voltage as the source")
     scale = l_um / REFERENCE_L_UM
 
@@ -190,7 +193,6 @@ def _terms(p, vt, vgs, vds, vbs, w_um, l_um):
     knee = -p["phi"] / 2
     bent = np.maximum(reverse, knee)
     body = np.sqrt(p["phi"] + bent) - np.sqrt(p["phi"]) + (reverse - bent) / (2 * np.sqrt(p["phi"] + knee))
-    body_slope = 1 / (2 * np.sqrt(p["phi"] + bent))
 
     eta = p["eta0"] * scale ** -p["eta_l"]
     short = 1 / scale - 1
@@ -198,11 +200,11 @@ def _terms(p, vt, vgs, vds, vbs, w_um, l_um):
     vth = (p["vth0"] + p["vth_l"] * short + p["vth_l2"] * short ** 2 + p["vth_w"] * narrow
            + p["vth_wl"] * narrow * short + p["gamma"] * body - eta * vds)
 
-    # Overdrive through a softplus so that weak inversion keeps a small positive current
+    # Overdrive through a softplus so that weak inversion keeps a small positive current. It is
+    # written out, since np.logaddexp takes ten times as long on this machine for the same values.
     swing = p["n"] * vt
     u = (vgs - vth) / swing
-    overdrive = swing * np.logaddexp(0, u)
-    opening = special.expit(u)
+    overdrive = swing * (np.maximum(u, 0.0) + np.log1p(np.exp(-np.abs(u))))
 
     alpha = p["alpha0"] + p["alpha_l"] * (scale - 1)
     saturated = p["k"] * (w_um - p["dw_um"]) * scale ** -p["beta_l"] * overdrive ** alpha
@@ -213,10 +215,14 @@ def _terms(p, vt, vgs, vds, vbs, w_um, l_um):
     x = vds / vdsat
     q = 1 + x ** p["m"]
     blend = x * q ** (-1 / p["m"])
-    blend_slope = q ** (-1 / p["m"] - 1)
     modulation = 1 + lam * vds
 
     current = saturated * blend * modulation
+    if not derivatives:
+        return current, None, None, None, vth
+    body_slope = 1 / (2 * np.sqrt(p["phi"] + bent))
+    opening = special.expit(u)
+    blend_slope = q ** (-1 / p["m"] - 1)
     by_overdrive = modulation * saturated * alpha / overdrive * (blend - x * blend_slope / 2)
     gm = by_overdrive * opening
     gds = saturated * (blend_slope * modulation / vdsat + blend * lam) + gm * eta
@@ -246,7 +252,7 @@ class Model:
         return thermal_voltage(self.temp)
 
     def current(self, vgs, vds, vbs, w_um, l_um):
-        return _terms(self.parameters, self.vt, vgs, vds, vbs, w_um, l_um)[0]
+        return _terms(self.parameters, self.vt, vgs, vds, vbs, w_um, l_um, derivatives=False)[0]
 
     def output_conductance(self, vgs, vds, vbs, w_um, l_um):
         """dI/dVds at the instantaneous bias, analytic."""
@@ -257,7 +263,7 @@ class Model:
         return _terms(self.parameters, self.vt, vgs, vds, vbs, w_um, l_um)[:4]
 
     def threshold(self, vds, vbs, w_um, l_um):
-        return _terms(self.parameters, self.vt, 0.0, vds, vbs, w_um, l_um)[4]
+        return _terms(self.parameters, self.vt, 0.0, vds, vbs, w_um, l_um, derivatives=False)[4]
 
 
 # FIT
@@ -276,7 +282,7 @@ def fit(device, data):
         params.add(name, value=start, min=low, max=high)
 
     def residual(trial):
-        found = _terms(trial.valuesdict(), vt, *bias)[0]
+        found = _terms(trial.valuesdict(), vt, *bias, derivatives=False)[0]
         return (found - values) * weight
 
     result = lmfit.minimize(residual, params, method="least_squares", max_nfev=FIT_CALLS)
@@ -291,7 +297,8 @@ def fit(device, data):
 
 def errors(model, data):
     """Relative error of Id over the points above FLOOR_A, and over those of them with vgs above Vth."""
-    found, *_, vth = _terms(model.parameters, model.vt, data.vgs, data.vds, data.vbs, data.w_um, data.l_um)
+    found, *_, vth = _terms(model.parameters, model.vt, data.vgs, data.vds, data.vbs, data.w_um, data.l_um,
+                            derivatives=False)
     above = data.current > FLOOR_A
     if not np.any(above):
         raise DeviceError(f"{model.device}: no sweep point carries more than {FLOOR_A:g} A")

@@ -1,4 +1,5 @@
 import dataclasses
+import functools
 import re
 from pathlib import Path
 
@@ -33,7 +34,7 @@ class Device:
 
     @property
     def family(self):
-        return re.sub(r"^sky130_fd_pr__", "", self.model)
+        return self.model.removeprefix("sky130_fd_pr__")
 
 
 def read_netlist(path, cell):
@@ -63,40 +64,107 @@ def read_netlist(path, cell):
 
 # PULL NETWORKS
 
+@dataclasses.dataclass(frozen=True)
+class Group:
+    """Devices of one family in a pull network, evaluated in one call of their model."""
+    family: str
+    kind: str
+    indices: tuple
+    devices: tuple
+    w_um: np.ndarray
+    l_um: np.ndarray
+
+
+def _signed(kind, model, drain, source, gate, bulk, w_um, l_um):
+    """Drain-to-source current of a device, with the terminal at the lower voltage taken as the source."""
+    drain, source = np.asarray(drain, float), np.asarray(source, float)
+    low, high = np.minimum(drain, source), np.maximum(drain, source)
+    if kind == "n":
+        magnitude = model.current(gate - low, high - low, bulk - low, w_um, l_um)
+        return np.where(drain >= source, magnitude, -magnitude)
+    magnitude = model.current(high - gate, high - low, high - bulk, w_um, l_um)
+    return np.where(drain <= source, -magnitude, magnitude)
+
+
+@functools.lru_cache(maxsize=256)
+def _layout(devices, output, rail):
+    """Inner nodes, family groups and each device's sign at every node, all fixed for one network."""
+    nets = {net for device in devices for net in (device.drain, device.source)}
+    inner = sorted(nets - {output, rail})
+    # Fingers of one device, the same but for the order of drain and source, are evaluated once
+    families, first, copies = {}, {}, []
+    for index, device in enumerate(devices):
+        key = (device.family, device.gate, device.bulk, frozenset((device.drain, device.source)), device.w_um,
+               device.l_um)
+        if key in first:
+            copies.append((index, first[key], 1.0 if device.drain == devices[first[key]].drain else -1.0))
+            continue
+        first[key] = index
+        families.setdefault(device.family, []).append(index)
+    groups = tuple(Group(family, devices[indices[0]].kind, tuple(indices), tuple(devices[index] for index in indices),
+                         np.array([devices[index].w_um for index in indices]),
+                         np.array([devices[index].l_um for index in indices]))
+                   for family, indices in families.items())
+    signs = {node: tuple((device.drain == node) - (device.source == node) for device in devices)
+             for node in [output, *inner]}
+    return inner, groups, signs, tuple(copies)
+
+
 class PullNetwork:
     """Devices between the output and one rail, with inner nodes solved by Kirchhoff's current law."""
 
     def __init__(self, devices, output, rail, rail_volts, models):
         self.devices, self.output, self.rail, self.rail_volts, self.models = devices, output, rail, rail_volts, models
-        nets = {net for device in devices for net in (device.drain, device.source)}
-        self.inner = sorted(nets - {output, rail})
+        inner, self.groups, self.signs, self.copies = _layout(tuple(devices), output, rail)
+        self.inner = list(inner)
         self.guess = None
 
     def _currents(self, volts, gates):
-        """Current of each device from drain to source, in amperes, signed; voltages may be arrays."""
-        found = []
-        for device in self.devices:
-            drain, source = np.asarray(volts[device.drain], float), np.asarray(volts[device.source], float)
-            gate, bulk = gates[device.gate], volts[device.bulk]
-            model = self.models[device.family]
-            low, high = np.minimum(drain, source), np.maximum(drain, source)
-            if device.kind == "n":
-                magnitude = model.current(gate - low, high - low, bulk - low, device.w_um, device.l_um)
-                found.append(np.where(drain >= source, magnitude, -magnitude))
-            else:
-                magnitude = model.current(high - gate, high - low, high - bulk, device.w_um, device.l_um)
-                found.append(np.where(drain <= source, -magnitude, magnitude))
-        return np.array(found, float)
+        """Current of each device from drain to source, in amperes, signed; voltages may be arrays.
+
+        Without inner nodes the devices of one family go through their model in one call. With inner
+        nodes the solver passes scalars, and numpy's scalar arithmetic takes each device alone faster
+        than a small array of them all.
+        """
+        if self.inner:
+            return np.array([_signed(device.kind, self.models[device.family], volts[device.drain],
+                                     volts[device.source], gates[device.gate], volts[device.bulk], device.w_um,
+                                     device.l_um) for device in self.devices], float)
+        found = None
+        for group in self.groups:
+            values = ([volts[device.drain] for device in group.devices]
+                      + [volts[device.source] for device in group.devices]
+                      + [gates[device.gate] for device in group.devices]
+                      + [volts[device.bulk] for device in group.devices])
+            shape = np.broadcast_shapes(*(np.shape(value) for value in values))
+            terminals = np.empty((len(values), *shape))
+            for row, value in enumerate(values):
+                terminals[row] = value
+            column = (len(group.devices),) + (1,) * len(shape)
+            signed = _signed(group.kind, self.models[group.family],
+                             *terminals.reshape(4, len(group.devices), *shape),
+                             group.w_um.reshape(column), group.l_um.reshape(column))
+            if found is None:
+                found = np.empty((len(self.devices), *shape))
+            found[list(group.indices)] = signed
+        for index, same, sign in self.copies:
+            found[index] = sign * found[same]
+        return found
+
+    def _into(self, node, currents):
+        return sum(current * sign for current, sign in zip(currents, self.signs[node]))
 
     def current(self, out_volts, gates, bulks):
-        """Current into the network at the output node, with the inner nodes solved."""
+        """Current into the network at the output node, with the inner nodes solved.
+
+        Without inner nodes the output volts may be an array of any shape that broadcasts with the gates.
+        """
         volts = dict(bulks) | {self.output: out_volts, self.rail: self.rail_volts}
 
         def balance(inner):
             volts.update(zip(self.inner, inner))
             currents = self._currents(volts, gates)
-            return [sum(current * ((device.drain == node) - (device.source == node))
-                        for current, device in zip(currents, self.devices)) for node in self.inner]
+            return [self._into(node, currents) for node in self.inner]
 
         if self.inner:
             start = self.guess if self.guess is not None else np.full(len(self.inner), (out_volts + self.rail_volts) / 2)
@@ -105,14 +173,19 @@ class PullNetwork:
                 raise DriverError(f"inner nodes {self.inner} did not solve: {solved.message}")
             self.guess = solved.x
             volts.update(zip(self.inner, solved.x))
-        currents = self._currents(volts, gates)
-        return sum(current * ((device.drain == self.output) - (device.source == self.output))
-                   for current, device in zip(currents, self.devices))
+        return self._into(self.output, self._currents(volts, gates))
+
+    def pair(self, first, second, gates, bulks):
+        """Currents at two output volts, in one evaluation where there are no inner nodes."""
+        if self.inner:
+            return self.current(first, gates, bulks), self.current(second, gates, bulks)
+        shape = np.broadcast_shapes(np.shape(first), np.shape(second), *(np.shape(volts) for volts in gates.values()))
+        both = self.current(np.stack([np.broadcast_to(first, shape), np.broadcast_to(second, shape)]), gates, bulks)
+        return both[0], both[1]
 
     def conductance(self, out_volts, gates, bulks):
         """dI/dV at the output node, by a central difference of the solved network."""
-        ahead = self.current(out_volts + STEP_V, gates, bulks)
-        behind = self.current(out_volts - STEP_V, gates, bulks)
+        ahead, behind = self.pair(out_volts + STEP_V, out_volts - STEP_V, gates, bulks)
         return (ahead - behind) / (2 * STEP_V)
 
 
@@ -152,25 +225,82 @@ class Resistance:
     points: int
     samples: list
 
+    @functools.cached_property
+    def _table(self):
+        return np.array(self.samples)
+
     def at(self, times):
         times = np.asarray(times, float)
         inside = np.polyval(self.coefficients, np.clip(times, self.start, self.end) * 1e9)
-        found = np.array(self.samples)
-        outside = np.interp(times, found[:, 0], found[:, 1])
+        outside = np.interp(times, self._table[:, 0], self._table[:, 1])
         return np.where((times >= self.start) & (times <= self.end), inside, outside)
 
 
+@functools.lru_cache(maxsize=256)
+def _split(cell_devices, switching, levels):
+    down, up = conducting(cell_devices, dict(levels), "Y", switching)
+    return tuple(down), tuple(up)
+
+
+@dataclasses.dataclass
+class Stage:
+    """Output stage of one cell at one pin and side state, with the gate volts of its side inputs."""
+    pull_down: PullNetwork
+    pull_up: PullNetwork
+    bulks: dict
+    side: dict
+    switching: str
+
+    @property
+    def flat(self):
+        """True without inner nodes, where every evaluation takes whole arrays."""
+        return not self.pull_down.inner and not self.pull_up.inner
+
+    def gates(self, input_volts):
+        return self.side | {self.switching: input_volts}
+
+    def conductance(self, gates, out_volts):
+        return (self.pull_down.conductance(out_volts, gates, self.bulks)
+                + self.pull_up.conductance(out_volts, gates, self.bulks))
+
+    def given(self, gates, out_volts):
+        """Current that the stage drives out of the output."""
+        return -sum(network.current(out_volts, gates, self.bulks) for network in (self.pull_down, self.pull_up))
+
+    def change(self, gates, low, high):
+        """Rise of the current into the output from the low to the high output volts."""
+        return sum(np.subtract(*network.pair(high, low, gates, self.bulks))
+                   for network in (self.pull_down, self.pull_up))
+
+
 def _stage(cell_devices, models, vdd, switching, levels):
-    down, up = conducting(cell_devices, levels, "Y", switching)
+    down, up = _split(tuple(cell_devices), switching, tuple(sorted(levels.items())))
     bulks = {"VGND": 0.0, "VNB": 0.0, "VPWR": vdd, "VPB": vdd}
-    return PullNetwork(down, "Y", "VGND", 0.0, models), PullNetwork(up, "Y", "VPWR", vdd, models), bulks
+    return Stage(PullNetwork(down, "Y", "VGND", 0.0, models), PullNetwork(up, "Y", "VPWR", vdd, models), bulks,
+                 {pin: vdd * level for pin, level in levels.items()}, switching)
+
+
+def _along(wave, times):
+    """A wave at every sample time, broadcast where the wave is a constant."""
+    return np.broadcast_to(np.asarray(wave(times), float), times.shape)
+
+
+def _samples(*columns):
+    """Sample arrays of one nonzero length, as float arrays."""
+    columns = [np.atleast_1d(np.asarray(column, float)) for column in columns]
+    lengths = {column.shape for column in columns}
+    if len(lengths) > 1 or any(column.ndim != 1 for column in columns):
+        raise DriverError(f"the sample arrays have shapes {', '.join(str(column.shape) for column in columns)}, "
+                          "expected one length")
+    if columns[0].size == 0:
+        raise DriverError("no samples given")
+    return columns
 
 
 def holding_resistance(cell_devices, models, vdd, switching, levels, input_volts, output_volts):
     """Output resistance R_N parallel R_P at one bias of input and output, the holding resistance at the rails."""
-    pull_down, pull_up, bulks = _stage(cell_devices, models, vdd, switching, levels)
-    gates = {pin: vdd * level for pin, level in levels.items()} | {switching: input_volts}
-    conductance = pull_down.conductance(output_volts, gates, bulks) + pull_up.conductance(output_volts, gates, bulks)
+    stage = _stage(cell_devices, models, vdd, switching, levels)
+    conductance = stage.conductance(stage.gates(input_volts), output_volts)
     if not (np.isfinite(conductance) and conductance > 0):
         raise DriverError(f"the held output has conductance {conductance}")
     return 1.0 / conductance
@@ -186,28 +316,38 @@ def output_resistance(cell_devices, models, vdd, switching, levels, input_wave, 
     Efficient Algorithm for Calculating the Worst-case Delay due to Crosstalk" (Section 4.3) once
     the input has settled, and stays finite and positive while it moves.
     """
-    pull_down, pull_up, bulks = _stage(cell_devices, models, vdd, switching, levels)
+    stage = _stage(cell_devices, models, vdd, switching, levels)
     inside = np.linspace(region[0], region[1], POINTS)
     spread = np.linspace(span[0], span[1], outside)
     before, after = spread[spread < region[0]], spread[spread > region[1]]
-    samples = []
-    for time in np.concatenate([before, inside, after]):
-        gates = {pin: vdd * level for pin, level in levels.items()} | {switching: float(input_wave(time))}
-        out = float(output_wave(time))
+    times, values = _output_samples(stage, input_wave, output_wave, np.concatenate([before, inside, after]))
+    kept = (times >= region[0]) & (times <= region[1])
+    if kept.sum() < LEAST_VALID:
+        raise DriverError(f"only {kept.sum()} of {POINTS} points of region B give a finite positive R_D")
+    coefficients = np.polyfit(times[kept] * 1e9, values[kept], 2)
+    fitted = np.polyval(coefficients, times[kept] * 1e9)
+    residual = float(np.sqrt(np.mean((fitted - values[kept]) ** 2)) / np.mean(values[kept]))
+    return Resistance(tuple(coefficients), float(region[0]), float(region[1]), residual, int(kept.sum()),
+                      list(zip(times.tolist(), values.tolist())))
+
+
+def _output_samples(stage, input_wave, output_wave, times):
+    """Times and R_D of the samples that give a finite positive conductance."""
+    if stage.flat:
+        conductance = stage.conductance(stage.gates(_along(input_wave, times)), _along(output_wave, times))
+        good = np.isfinite(conductance) & (conductance > 0)
+        return times[good], 1.0 / conductance[good]
+    kept, values = [], []
+    for time in times:
+        gates = stage.gates(float(input_wave(time)))
         try:
-            conductance = pull_down.conductance(out, gates, bulks) + pull_up.conductance(out, gates, bulks)
+            conductance = stage.conductance(gates, float(output_wave(time)))
         except DriverError:
             continue
         if np.isfinite(conductance) and conductance > 0:
-            samples.append((float(time), 1.0 / conductance))
-    found = np.array(samples) if samples else np.zeros((0, 2))
-    fitted_points = found[(found[:, 0] >= region[0]) & (found[:, 0] <= region[1])] if samples else found
-    if len(fitted_points) < LEAST_VALID:
-        raise DriverError(f"only {len(fitted_points)} of {POINTS} points of region B give a finite positive R_D")
-    coefficients = np.polyfit(fitted_points[:, 0] * 1e9, fitted_points[:, 1], 2)
-    fitted = np.polyval(coefficients, fitted_points[:, 0] * 1e9)
-    residual = float(np.sqrt(np.mean((fitted - fitted_points[:, 1]) ** 2)) / np.mean(fitted_points[:, 1]))
-    return Resistance(tuple(coefficients), float(region[0]), float(region[1]), residual, len(fitted_points), samples)
+            kept.append(float(time))
+            values.append(1.0 / conductance)
+    return np.array(kept), np.array(values)
 
 
 @dataclasses.dataclass
@@ -230,51 +370,97 @@ def secant_resistance(cell_devices, models, vdd, switching, levels, input_wave, 
     fitted R_D(T_X) there instead made the resistance jump by the fit's residual wherever the noise
     crossed the floor, and step 6 then never settled.
     """
-    pull_down, pull_up, bulks = _stage(cell_devices, models, vdd, switching, levels)
-    if not pull_down.inner and not pull_up.inner:
-        return Sampled(np.asarray(times, float), _secant_at_once(pull_down, pull_up, bulks, vdd, switching, levels,
-                                                                 input_wave, quiet_wave, noise, times))
+    times, noise = _samples(times, noise)
+    stage = _stage(cell_devices, models, vdd, switching, levels)
+    values = _secant(stage, _along(input_wave, times), _along(quiet_wave, times), noise,
+                     lambda index: f"{times[index] * 1e12:.1f} ps")
+    return Sampled(times, values)
+
+
+def secant_values(cell_devices, models, vdd, switching, levels, input_volts, quiet_volts, noise):
+    """secant_resistance at samples given by their input volts, noise-free output volts and noise.
+
+    The samples need no time order, so those of several alignments may be joined end to end. A bad
+    sample is named by its index.
+    """
+    input_volts, quiet_volts, noise = _samples(input_volts, quiet_volts, noise)
+    stage = _stage(cell_devices, models, vdd, switching, levels)
+    return _secant(stage, input_volts, quiet_volts, noise, lambda index: f"sample {index}")
+
+
+def _secant(stage, input_volts, quiet_volts, noise, place):
+    if stage.flat:
+        small = np.abs(noise) < NOISE_FLOOR_V
+        low = np.where(small, quiet_volts - NOISE_FLOOR_V, quiet_volts)
+        high = np.where(small, quiet_volts + NOISE_FLOOR_V, quiet_volts + noise)
+        change = stage.change(stage.gates(input_volts), low, high)
+        with np.errstate(divide="ignore", invalid="ignore", over="ignore"):
+            bad = ~(np.isfinite(change) & (change / (high - low) > 0))
+        if bad.any():
+            index = int(np.flatnonzero(bad)[0])
+            raise DriverError(f"the driver gives no positive resistance to {noise[index]:.3f} V of noise at "
+                              f"{place(index)}")
+        return (high - low) / change
     found = []
-    for time, shift in zip(times, noise):
-        gates = {pin: vdd * level for pin, level in levels.items()} | {switching: float(input_wave(time))}
-        quiet = float(quiet_wave(time))
+    for index, (volts, quiet, shift) in enumerate(zip(input_volts, quiet_volts, noise)):
         low, high = (quiet - NOISE_FLOOR_V, quiet + NOISE_FLOOR_V) if abs(shift) < NOISE_FLOOR_V else (quiet,
                                                                                                       quiet + shift)
-        change = sum(network.current(high, gates, bulks) - network.current(low, gates, bulks)
-                     for network in (pull_down, pull_up))
+        change = stage.change(stage.gates(float(volts)), low, high)
         if not (np.isfinite(change) and change / (high - low) > 0):
-            raise DriverError(f"the driver gives no positive resistance to {shift:.3f} V of noise at "
-                              f"{time * 1e12:.1f} ps")
+            raise DriverError(f"the driver gives no positive resistance to {shift:.3f} V of noise at {place(index)}")
         found.append((high - low) / change)
-    return Sampled(np.asarray(times, float), np.array(found))
+    return np.array(found)
 
 
-def _stage_current(pull_down, pull_up, bulks, gates, out):
-    """Current into an output stage without inner nodes, all samples in one array."""
-    volts = dict(bulks) | {"Y": out}
-    return sum(np.asarray(network._currents(volts | {network.rail: network.rail_volts}, gates)).T @
-               np.array([(device.drain == "Y") - (device.source == "Y") for device in network.devices], float)
-               for network in (pull_down, pull_up))
+def quiet_secants(cell_devices, models, vdd, switching, levels, input_volts, quiet_volts):
+    """Secants of one driver at a fixed set of samples, with their noise-free currents found."""
+    return Secants(cell_devices, models, vdd, switching, levels, input_volts, quiet_volts)
 
 
-def _secant_at_once(pull_down, pull_up, bulks, vdd, switching, levels, input_wave, quiet_wave, noise, times):
-    """secant_resistance for an output stage without inner nodes, all samples in one array."""
-    times, noise = np.asarray(times, float), np.asarray(noise, float)
-    gates = {pin: vdd * level for pin, level in levels.items()} | {switching: np.asarray(input_wave(times), float)}
-    quiet = np.asarray(quiet_wave(times), float)
-    small = np.abs(noise) < NOISE_FLOOR_V
-    low = np.where(small, quiet - NOISE_FLOOR_V, quiet)
-    high = np.where(small, quiet + NOISE_FLOOR_V, quiet + noise)
-    change = (_stage_current(pull_down, pull_up, bulks, gates, high)
-              - _stage_current(pull_down, pull_up, bulks, gates, low))
-    shift = high - low
-    bad = ~(np.isfinite(change) & (change * shift > 0))
-    if bad.any():
-        index = int(np.flatnonzero(bad)[0])
-        raise DriverError(f"the driver gives no positive resistance to {noise[index]:.3f} V of noise at "
-                          f"{times[index] * 1e12:.1f} ps")
-    return shift / change
+class Secants:
+    """secant_values of one driver at a fixed set of samples, for noise that changes from call to call.
 
+    For an output stage without inner nodes, the current at each noise-free output and the tangent
+    resistance below the noise floor are found once, so that a call evaluates the devices only at
+    the noisy output of the samples whose noise reaches the floor.
+    """
+
+    def __init__(self, cell_devices, models, vdd, switching, levels, input_volts, quiet_volts):
+        self.arguments = (cell_devices, models, vdd, switching, levels)
+        self.input_volts, self.quiet_volts = _samples(input_volts, quiet_volts)
+        self.stage = _stage(cell_devices, models, vdd, switching, levels)
+        if self.stage.flat:
+            gates = self.stage.gates(self.input_volts)
+            self.quiet_current = self._into(gates, self.quiet_volts)
+            self.floor = _secant(self.stage, self.input_volts, self.quiet_volts, np.zeros(self.quiet_volts.size),
+                                 lambda index: f"sample {index}")
+
+    def _into(self, gates, volts):
+        return sum(network.current(volts, gates, self.stage.bulks) for network in
+                   (self.stage.pull_down, self.stage.pull_up))
+
+    def resistances(self, chosen, noise):
+        """Secant resistances at the samples chosen (indices) for their noise."""
+        noise = np.asarray(noise, float)
+        if not self.stage.flat:
+            return secant_values(*self.arguments, self.input_volts[chosen], self.quiet_volts[chosen], noise)
+        if noise.shape != np.shape(chosen) or not np.all(np.isfinite(noise)):
+            raise DriverError("one finite noise value is needed at each chosen sample")
+        found = self.floor[chosen].copy()
+        large = np.flatnonzero(np.abs(noise) >= NOISE_FLOOR_V)
+        if large.size:
+            picked = np.asarray(chosen)[large]
+            quiet = self.quiet_volts[picked]
+            change = (self._into(self.stage.gates(self.input_volts[picked]), quiet + noise[large])
+                      - self.quiet_current[picked])
+            with np.errstate(divide="ignore", invalid="ignore", over="ignore"):
+                bad = ~(np.isfinite(change) & (change / noise[large] > 0))
+            if bad.any():
+                index = int(large[np.flatnonzero(bad)[0]])
+                raise DriverError(f"the driver gives no positive resistance to {noise[index]:.3f} V of noise at "
+                                  f"sample {int(np.asarray(chosen)[index])}")
+            found[large] = noise[large] / change
+        return found
 
 
 def rail_resistance(cell_devices, models, vdd, switching, levels, input_wave, output, times, final, tangent):
@@ -283,16 +469,28 @@ def rail_resistance(cell_devices, models, vdd, switching, levels, input_wave, ou
     It is the voltage still to go over the current that the driver gives at that output. Within
     NOISE_FLOOR_V of the rail it is the tangent resistance, which is the same there.
     """
-    pull_down, pull_up, bulks = _stage(cell_devices, models, vdd, switching, levels)
+    times, output = _samples(times, output)
+    stage = _stage(cell_devices, models, vdd, switching, levels)
+    to_go = final - output
+    near = np.abs(to_go) < NOISE_FLOOR_V
+    if stage.flat:
+        given = stage.given(stage.gates(_along(input_wave, times)), output)
+        with np.errstate(divide="ignore", invalid="ignore", over="ignore"):
+            found = to_go / given
+            bad = ~near & ~(np.isfinite(given) & (found > 0))
+        if bad.any():
+            index = int(np.flatnonzero(bad)[0])
+            raise DriverError(f"the driver moves its output away from the rail at {times[index] * 1e12:.1f} ps")
+        if near.any():
+            found[near] = tangent.at(times[near])
+        return found
     found = []
-    for time, volts in zip(times, output):
-        to_go = final - volts
-        if abs(to_go) < NOISE_FLOOR_V:
+    for time, volts, going, close in zip(times, output, to_go, near):
+        if close:
             found.append(float(tangent.at(time)))
             continue
-        gates = {pin: vdd * level for pin, level in levels.items()} | {switching: float(input_wave(time))}
-        given = -sum(network.current(float(volts), gates, bulks) for network in (pull_down, pull_up))
-        if not (np.isfinite(given) and to_go / given > 0):
+        given = stage.given(stage.gates(float(input_wave(time))), float(volts))
+        if not (np.isfinite(given) and going / given > 0):
             raise DriverError(f"the driver moves its output away from the rail at {time * 1e12:.1f} ps")
-        found.append(to_go / given)
+        found.append(going / given)
     return np.array(found)

@@ -3,7 +3,7 @@ import time
 
 import numpy as np
 
-from zelign import alignment, ceff, driver, reduction, response, structures
+from zelign import alignment, ceff, driver, kernel, reduction, response, structures
 
 ITERATIONS = 10
 AGREEMENT_S = 0.1e-12
@@ -14,10 +14,14 @@ NOISE_SHARE = 0.1
 SETTLE_SHARE = 0.01
 
 TINY_OHM = 1e-3
+LEAD_CURRENT = 1e-15
 SETTLE_V = 1e-3
 UPDATE_STRIDE = 4
 
 METHODS = ("zelign", "paper")
+
+# Reduced models of an alignment as the step 6 passes read them
+MODELS = ("victim_model", "aggressor_model", "victim_port", "near_aggressor")
 
 
 class EstimateError(RuntimeError):
@@ -210,10 +214,15 @@ def _structure(inputs):
     context = Context(inputs, G, C, v, a, victim_wave, aggressor_wave, resistance, aggressor_resistance, r_aggressor,
                       r_victim, victim_input, aggressor_input, region, span, threshold, levels,
                       r_victim_final if structure.case == "slow" else r_victim)
-    for name, node in (("near", v), ("far", far)):
-        found = _node(context, node)
-        for key in ("quiet", "worst", "alignment", "iterations", "passes", "glitch", "resistance"):
-            result[key][name] = found[key]
+    nodes = _prepare(context, (("near", v), ("far", far)))
+    for node, found in zip(nodes, _search(context, nodes)):
+        passes = found["passes"]
+        figures = {"quiet": node.quiet_delay, "worst": found["extreme"].delay, "alignment": found["extreme"].alignment,
+                   "iterations": max(passes), "passes": passes, "glitch": node.glitch,
+                   "resistance": {"coefficients": list(resistance.coefficients), "residual": resistance.residual,
+                                  "points": resistance.points}}
+        for key, value in figures.items():
+            result[key][node.name] = value
     return result
 
 
@@ -239,49 +248,165 @@ class Context:
     r_held: float
 
 
-def _port_current(model, values, r_other, times):
-    """Current into the line at a driving point forced to `values`, the other line held by r_other."""
-    tiny = np.full(times.size, TINY_OHM)
-    forced = response.varying(model, (times, values), tiny, np.full(times.size, r_other), times)
-    return (forced.driven_port - forced.driven_node) / (model.r_driven + TINY_OHM)
+@dataclasses.dataclass(frozen=True)
+class Tail:
+    """One noise-free driving point to be given its driver's own tail."""
+    model: reduction.ReducedModel
+    times: np.ndarray
+    wave: ceff.TwoPiece
+    resistance: driver.Resistance
+    devices: list
+    pin: str
+    levels: dict
+    input_wave: object
+    ramp: float
+    r_other: float
 
 
-def _with_tail(context, model, times, wave, resistance, devices, pin, levels, input_wave, ramp, r_other):
-    """Noise-free driving point of one driver, with the driver's own tail.
+def _joined(models, drives, r_sources, r_terms, times):
+    """Trajectories of several reduced models, each over its own samples, in one joined solve."""
+    lengths = [len(one) for one in times]
+    starts = np.concatenate([[0], np.cumsum(lengths)[:-1]])
+    found = response.joined(response.constants(models, lengths), np.concatenate(drives), np.concatenate(r_sources),
+                            np.concatenate(r_terms), np.concatenate(times), starts)
+    return [{name: getattr(found, name)[start:start + length] for name in ("driven_node", "driven_port")}
+            for start, length in zip(starts, lengths)]
+
+
+def _port_currents(models, values, r_others, times):
+    """Current into the line at each driving point forced to its values, the other line held by r_other."""
+    forced = _joined(models, values, [np.full(one.size, TINY_OHM) for one in times],
+                     [np.full(one.size, r_other) for r_other, one in zip(r_others, times)], times)
+    return [(found["driven_port"] - found["driven_node"]) / (model.r_driven + TINY_OHM)
+            for model, found in zip(models, forced)]
+
+
+def _with_tails(context, tails):
+    """Noise-free driving points of the drivers, each with its driver's own tail.
 
     Up to the 50 % point of the driving point, and while the input still moves, it is the two-piece
     waveform of step 2. After that the driver is a resistance to its final rail, at the
     large-signal value of its own output, found by count-limited passes. A straight second piece
-    misses the long tail that a resistive line gives the driving point.
+    misses the long tail that a resistive line gives the driving point. The tails are solved side
+    by side, and each stops at its own pass.
     """
     inputs = context.inputs
-    late = times >= max(wave.middle, ramp / 2)
-    output = wave.at(times)
-    if not late.any():
-        return output
-    early = output + resistance.at(times) * _port_current(model, output, r_other, times)
-    held = np.full(times.size, r_other)
+    late = [one.times >= max(one.wave.middle, one.ramp / 2) for one in tails]
+    outputs = [one.wave.at(one.times) for one in tails]
+    live = [index for index in range(len(tails)) if late[index].any()]
+    currents = _port_currents([tails[index].model for index in live], [outputs[index] for index in live],
+                              [tails[index].r_other for index in live], [tails[index].times for index in live])
+    early = {index: outputs[index] + tails[index].resistance.at(tails[index].times) * current
+             for index, current in zip(live, currents)}
     for _ in range(ITERATIONS):
-        drive = resistance.at(times)
-        drive[late] = driver.rail_resistance(devices, inputs.models, inputs.vdd, pin, levels, input_wave,
-                                             output[late], times[late], wave.final, resistance)
-        source = np.where(late, wave.final, early)
-        moved = response.varying(model, (times, source), drive, held, times).driven_port
-        if np.max(np.abs(moved - output)) < driver.NOISE_FLOOR_V:
-            return moved
-        output = moved
-    raise EstimateError(f"the noise-free driving point did not settle within {ITERATIONS} passes")
+        if not live:
+            return outputs
+        drives = {index: tails[index].resistance.at(tails[index].times) for index in live}
+
+        # One device evaluation for the tails of each driver
+        groups = {}
+        for index in live:
+            groups.setdefault(id(tails[index].resistance), []).append(index)
+        for members in groups.values():
+            one = tails[members[0]]
+            found = driver.rail_resistance(one.devices, inputs.models, inputs.vdd, one.pin, one.levels,
+                                           one.input_wave,
+                                           np.concatenate([outputs[index][late[index]] for index in members]),
+                                           np.concatenate([tails[index].times[late[index]] for index in members]),
+                                           one.wave.final, one.resistance)
+            offset = 0
+            for index in members:
+                count = int(late[index].sum())
+                drives[index][late[index]] = found[offset:offset + count]
+                offset += count
+
+        moved = _joined([tails[index].model for index in live],
+                        [np.where(late[index], tails[index].wave.final, early[index]) for index in live],
+                        [drives[index] for index in live],
+                        [np.full(tails[index].times.size, tails[index].r_other) for index in live],
+                        [tails[index].times for index in live])
+        still = []
+        for index, found in zip(live, moved):
+            settled = np.max(np.abs(found["driven_port"] - outputs[index])) < driver.NOISE_FLOOR_V
+            outputs[index] = found["driven_port"]
+            if not settled:
+                still.append(index)
+        live = still
+    if live:
+        raise EstimateError(f"the noise-free driving point did not settle within {ITERATIONS} passes")
+    return outputs
 
 
-def _node(context, node):
+@dataclasses.dataclass(frozen=True)
+class Node:
+    """What the search at one node X needs: its models, its quiet victim and the noise-free driving points."""
+    name: str
+    victim_model: reduction.ReducedModel
+    aggressor_model: reduction.ReducedModel
+    victim_port: reduction.ReducedModel
+    near_aggressor: reduction.ReducedModel
+    quiet_delay: float
+    lower: float
+    transition: float
+    glitch: float
+    times: np.ndarray
+    pulse_end: float
+    aggressor_start: float
+    span: float
+    master: np.ndarray
+    victim_quiet: np.ndarray
+    victim_current: np.ndarray
+    aggressor_axis: np.ndarray
+    aggressor_quiet: np.ndarray
+    aggressor_current: np.ndarray
+    edge_end: float
+    victim_secants: driver.Secants
+
+    @property
+    def near(self):
+        return self.victim_model == self.victim_port
+
+    def window(self, shift):
+        """Indices of the master axis that the victim edge and the shifted noise need, the same at every
+        alignment, so that the quiet part of the curve does not move with the sampling."""
+        first = min(self.times[0], shift + self.aggressor_start - self.span)
+        last = max(self.edge_end + self.span, shift + self.pulse_end + self.span)
+        return int(np.searchsorted(self.master, first, "left")), int(np.searchsorted(self.master, last, "right"))
+
+
+def _prepare(context, names):
+    """The node of each (name, node index), with the noise-free driving points of all of them solved at once."""
     inputs, structure = context.inputs, context.inputs.structure
+    found = [_edges(context, name, node) for name, node in names]
+    victim_port = reduction.victim_model(context.G, context.C, context.v, context.a, context.v)
+    aggressor_port = reduction.victim_model(context.G, context.C, context.a, context.v, context.a)
+    tails = []
+    for one in found:
+        tails.append(Tail(victim_port, one["master"], context.victim_wave, context.resistance, inputs.victim_devices,
+                          structure.victim_pin, context.levels, context.victim_input,
+                          structure.victim_ramp_ps * 1e-12, context.r_aggressor))
+        tails.append(Tail(aggressor_port, one["aggressor_axis"], context.aggressor_wave, context.aggressor_resistance,
+                          inputs.aggressor_devices, structure.aggressor_pin, {}, context.aggressor_input,
+                          structure.aggressor_ramp_ps * 1e-12, context.r_victim))
+    quiet = _with_tails(context, tails)
+    currents = _port_currents([one.model for one in tails], quiet, [one.r_other for one in tails],
+                              [one.times for one in tails])
+    near_aggressor = reduction.aggressor_model(context.G, context.C, context.v, context.a, context.v)
+    secants = [driver.quiet_secants(inputs.victim_devices, inputs.models, inputs.vdd, structure.victim_pin, context.levels,
+                              context.victim_input(one["master"]), quiet[2 * index])
+               for index, one in enumerate(found)]
+    return [Node(victim_port=victim_port, near_aggressor=near_aggressor, victim_quiet=quiet[2 * index],
+                 victim_current=currents[2 * index], aggressor_quiet=quiet[2 * index + 1],
+                 aggressor_current=currents[2 * index + 1], victim_secants=secants[index], **one)
+            for index, one in enumerate(found)]
+
+
+def _edges(context, name, node):
+    """The quiet victim, the noise pulse and the time axes of one node."""
     G, C, v, a = context.G, context.C, context.v, context.a
     victim_wave, aggressor_wave = context.victim_wave, context.aggressor_wave
-    case = structure.case
     victim_model = reduction.victim_model(G, C, v, a, node)
     aggressor_model = reduction.aggressor_model(G, C, v, a, node)
-    victim_port = reduction.victim_model(G, C, v, a, v)
-    aggressor_port = reduction.victim_model(G, C, a, v, a)
 
     # Time axis over the victim transition at X
     span = victim_wave.end - victim_wave.start
@@ -310,90 +435,207 @@ def _node(context, node):
         raise EstimateError("the noise pulse does not end within the time axis")
     pulse_end = wide[peak + after[0]]
     lower = start - pulse_end
-    which = "last" if case == "slow" else "first"
 
     # Held victim: the quiet-victim glitch at the rail the case holds
     glitch = float(np.max(np.abs(response.model_response(aggressor_model, context.r_held,
                                                          [(aggressor_times, aggressor_values)], wide))))
 
-    # Both drivers as sources behind their time-varying resistances
+    # Time axes of both drivers as sources behind their time-varying resistances
     latest = lower + (2 + alignment.WIDENINGS + 1) * transition + pulse_end + span
     master = np.linspace(min(times[0], lower + aggressor_times[0] - span), max(times[-1], latest), 6 * SAMPLES)
-    victim_quiet = _with_tail(context, victim_port, master, victim_wave, context.resistance, inputs.victim_devices,
-                              structure.victim_pin, context.levels, context.victim_input,
-                              structure.victim_ramp_ps * 1e-12, context.r_aggressor)
-    victim_current = _port_current(victim_port, victim_quiet, context.r_aggressor, master)
     aggressor_axis = np.linspace(aggressor_times[0] - span - (master[-1] - master[0]), aggressor_times[-1] + 40 * span,
                                  8 * SAMPLES)
-    aggressor_quiet = _with_tail(context, aggressor_port, aggressor_axis, aggressor_wave,
-                                 context.aggressor_resistance, inputs.aggressor_devices, structure.aggressor_pin, {},
-                                 context.aggressor_input, structure.aggressor_ramp_ps * 1e-12, context.r_victim)
-    aggressor_current = _port_current(aggressor_port, aggressor_quiet, context.r_victim, aggressor_axis)
-    near_aggressor = reduction.aggressor_model(G, C, v, a, v)
+    return {"name": name, "victim_model": victim_model, "aggressor_model": aggressor_model,
+            "quiet_delay": quiet_delay, "lower": lower, "transition": transition, "glitch": glitch, "times": times,
+            "pulse_end": pulse_end, "aggressor_start": aggressor_times[0], "span": span, "edge_end": end,
+            "master": master, "aggressor_axis": aggressor_axis}
 
-    def axis_for(shift):
-        """Samples of the master axis that the victim edge and the shifted noise need, the same at every
-        alignment, so that the quiet part of the curve does not move with the sampling."""
-        first = min(times[0], shift + aggressor_times[0] - span)
-        last = max(times[-1], shift + pulse_end + span)
-        return master[(master >= first) & (master <= last)]
 
-    def parts(shift, axis, r_victim, r_aggressor, model_v, model_a):
-        quiet_v = np.interp(axis, master, victim_quiet)
-        quiet_a = np.interp(axis - shift, aggressor_axis, aggressor_quiet)
-        source_v = quiet_v + r_victim * np.interp(axis, master, victim_current)
-        source_a = quiet_a + r_aggressor * np.interp(axis - shift, aggressor_axis, aggressor_current)
-        own = response.varying(model_v, (axis, source_v), r_victim, r_aggressor, axis)
-        noise = response.varying(model_a, (axis, source_a), r_aggressor, r_victim, axis)
-        return own, noise, quiet_v
+# SEARCH
 
-    passes = []
+def _search(context, nodes):
+    """Steps 5 and 6 at every node at once: the searches run side by side, and the alignments that they
+    ask for in one round are evaluated together."""
+    case = context.inputs.structure.case
+    walks = [alignment.steps(node.lower, node.transition, case, (AGREEMENT_S, AGREEMENT_SHARE)) for node in nodes]
+    asked = [next(walk) for walk in walks]
+    done = [None] * len(nodes)
+    passes = [[] for _ in nodes]
+    settled = [{} for _ in nodes]
+    while any(found is None for found in done):
+        requests = [(index, shift) for index, found in enumerate(done) if found is None for shift in asked[index]]
+        batch = Batch(context, [(nodes[index], shift, _nearest(settled[index], shift)) for index, shift in requests])
+        delays, counts = batch.settle()
+        for (index, shift), delay, count, state in zip(requests, delays, counts, batch.states()):
+            passes[index].append(int(count))
+            settled[index][float(shift)] = state
+        for index in {index for index, _ in requests}:
+            mine = [delay for (owner, _), delay in zip(requests, delays) if owner == index]
+            try:
+                asked[index] = walks[index].send(mine)
+            except StopIteration as stop:
+                done[index] = stop.value
+    return [{"extreme": found, "passes": count} for found, count in zip(done, passes)]
 
-    def delay(shift):
-        """Steps 3 to 5 at one alignment, repeated with each driver's resistance taken along its noisy
-        driving point (step 6).
 
-        Each pass moves the resistances towards the new ones on a log scale, by half as much again
-        every time the delay turns back, because a full step swings between two values where the
-        victim is still moving when the noise arrives.
+def _nearest(settled, shift):
+    """Settled resistances of the alignment nearest to `shift`, or None before any has settled."""
+    if not settled:
+        return None
+    closest = min(settled, key=lambda known: (abs(known - shift), known))
+    return closest, settled[closest]
+
+
+class Batch:
+    """Steps 3 to 5 at a set of alignments, repeated with each driver's resistance taken along its noisy
+    driving point (step 6), with the alignments' samples joined end to end.
+
+    Each pass moves the resistances towards the new ones on a log scale, by half as much again every
+    time the delay turns back, because a full step swings between two values where the victim is
+    still moving when the noise arrives. An alignment starts from the settled resistances of the
+    nearest alignment already evaluated at its node, where there is one.
+    """
+
+    def __init__(self, context, members):
+        self.context = context
+        self.members = members
+        self.count = len(members)
+        windows = [self._window(node, shift) for node, shift, _ in members]
+        self.lengths = np.array([high - low for low, high in windows], dtype=np.int64)
+        self.starts = np.concatenate([[0], np.cumsum(self.lengths)[:-1]]).astype(np.int64)
+
+        def gather(name):
+            return np.concatenate([getattr(node, name)[low:high] for (node, _, _), (low, high) in zip(members, windows)])
+
+        self.times = gather("master")
+        self.master_index = np.concatenate([np.arange(low, high) for low, high in windows])
+        self.quiet_v, self.current_v = gather("victim_quiet"), gather("victim_current")
+        self.shifts = np.repeat([shift for _, shift, _ in members], self.lengths)
+        late = self.times - self.shifts
+        self.quiet_a = np.concatenate([np.interp(late[self._part(index)], node.aggressor_axis, node.aggressor_quiet)
+                                       for index, (node, _, _) in enumerate(members)])
+        self.current_a = np.concatenate([np.interp(late[self._part(index)], node.aggressor_axis,
+                                                   node.aggressor_current) for index, (node, _, _) in enumerate(members)])
+        self.r_victim = context.resistance.at(self.times)
+        self.r_aggressor = context.aggressor_resistance.at(late)
+        for index, (_, shift, warm) in enumerate(members):
+            if warm is not None:
+                self._warm(index, shift, *warm)
+
+        # Four reduced models an alignment, and the update samples, every UPDATE_STRIDE-th from its first
+        nodes = [node for node, _, _ in members]
+        self.near = np.array([node.near for node in nodes], dtype=np.uint8)
+        self.models = np.ascontiguousarray([[getattr(getattr(node, name), element) for name in MODELS
+                                             for element in kernel.ELEMENTS] for node in nodes], dtype=float)
+        self.sample_counts = (self.lengths + UPDATE_STRIDE - 1) // UPDATE_STRIDE
+        self.sample_starts = np.concatenate([[0], np.cumsum(self.sample_counts)[:-1]]).astype(np.int64)
+        self.sampled = np.concatenate([start + np.arange(0, length, UPDATE_STRIDE)
+                                       for start, length in zip(self.starts, self.lengths)])
+        at = self.times[self.sampled]
+        self.sample_owner = np.repeat(np.arange(self.count), self.sample_counts)
+        self.aggressor_secants = driver.quiet_secants(context.inputs.aggressor_devices, context.inputs.models,
+                                                context.inputs.vdd, context.inputs.structure.aggressor_pin, {},
+                                                context.aggressor_input(at - self.shifts[self.sampled]),
+                                                self.quiet_a[self.sampled])
+
+    @staticmethod
+    def _window(node, shift):
+        """The alignment's window of the master axis, without the lead-in before any source moves.
+
+        Both sources are flat there, so the state is the DC state whatever the resistances, and the
+        window starts on the same update sample as before so that the resistances interpolate alike.
         """
-        axis = axis_for(shift)
-        samples = axis[::UPDATE_STRIDE]
-        r_victim = context.resistance.at(axis)
-        r_aggressor = context.aggressor_resistance.at(axis - shift)
-        previous, previous_wave, change, weight = None, None, 0.0, 1.0
-        for count in range(1, ITERATIONS + 1):
-            own, noise, _ = parts(shift, axis, r_victim, r_aggressor, victim_model, aggressor_model)
-            wave = own.at(victim_model.output) + noise.at(aggressor_model.output)
-            found = response.crossing(axis, wave, context.threshold, which)
-            if previous is not None and (abs(found - previous) <= max(AGREEMENT_S, AGREEMENT_SHARE * abs(previous))
-                                         or np.max(np.abs(wave - previous_wave)) < SETTLE_V):
-                passes.append(count)
-                return found
-            if previous is not None:
-                if (found - previous) * change < 0:
-                    weight *= 0.5
-                change = found - previous
-            previous, previous_wave = found, wave
-            own, noise, quiet_v = parts(shift, axis, r_victim, r_aggressor, victim_port, near_aggressor)
-            off_victim = own.driven_port + noise.held_port - quiet_v
-            updated = driver.secant_resistance(
-                inputs.victim_devices, inputs.models, inputs.vdd, structure.victim_pin, context.levels,
-                context.victim_input, lambda at: np.interp(at, axis, quiet_v), off_victim[::UPDATE_STRIDE],
-                samples).at(axis)
-            r_victim = r_victim ** (1 - weight) * updated ** weight
-            quiet_a = np.interp(axis - shift, aggressor_axis, aggressor_quiet)
-            off_aggressor = own.held_port + noise.driven_port - quiet_a
-            updated = driver.secant_resistance(
-                inputs.aggressor_devices, inputs.models, inputs.vdd, structure.aggressor_pin, {},
-                lambda at: context.aggressor_input(at - shift), lambda at: np.interp(at, axis, quiet_a),
-                off_aggressor[::UPDATE_STRIDE], samples).at(axis)
-            r_aggressor = r_aggressor ** (1 - weight) * updated ** weight
+        low, high = node.window(shift)
+        moving = ((node.victim_quiet[low:high] != node.victim_quiet[low])
+                  | (np.abs(node.victim_current[low:high]) > LEAD_CURRENT))
+        late = node.master[low:high] - shift
+        inside = (late > node.aggressor_axis[0]) & (late < node.aggressor_axis[-1])
+        aggressor = np.interp(late, node.aggressor_axis, node.aggressor_quiet)
+        moving |= (aggressor != aggressor[0]) | inside & (np.abs(np.interp(late, node.aggressor_axis,
+                                                                           node.aggressor_current)) > LEAD_CURRENT)
+        first = int(np.argmax(moving)) if moving.any() else high - low
+        lead = max(0, (first - 1) // UPDATE_STRIDE * UPDATE_STRIDE)
+        return low + min(lead, max(0, high - low - 2 * UPDATE_STRIDE)), high
+
+    def _part(self, index):
+        return slice(self.starts[index], self.starts[index] + self.lengths[index])
+
+    def _warm(self, index, shift, known, state):
+        """Start from the settled resistances of alignment `known`, where its samples reach."""
+        times, r_victim, r_aggressor = state
+        part = self._part(index)
+        here = self.times[part]
+        inside = (here >= times[0]) & (here <= times[-1])
+        self.r_victim[part] = np.where(inside, np.interp(here, times, r_victim), self.r_victim[part])
+        moved = here - shift + known
+        inside = (moved >= times[0]) & (moved <= times[-1])
+        self.r_aggressor[part] = np.where(inside, np.interp(moved, times, r_aggressor), self.r_aggressor[part])
+
+    def states(self):
+        return [(self.times[self._part(index)], self.r_victim[self._part(index)],
+                 self.r_aggressor[self._part(index)]) for index in range(self.count)]
+
+    def settle(self):
+        """Delay at X and the count of passes of every alignment."""
+        structure = self.context.inputs.structure
+        last = structure.case == "slow"
+        previous = np.full(self.count, np.nan)
+        change = np.zeros(self.count)
+        weight = np.ones(self.count)
+        delays = np.full(self.count, np.nan)
+        passes = np.zeros(self.count, dtype=int)
+        size = self.times.size
+        wave, previous_wave, off_victim, off_aggressor = (np.zeros(size) for _ in range(4))
+        found, moved = np.zeros(self.count), np.zeros(self.count)
+        live = np.ones(self.count, dtype=np.uint8)
+        sources = (self.times, self.quiet_v, self.current_v, self.quiet_a, self.current_a, self.r_victim,
+                   self.r_aggressor)
+        for number in range(1, ITERATIONS + 1):
+            self._check(kernel.pass_waves(self.count, self.starts, self.lengths, live, self.near, self.models,
+                                          *sources, self.context.threshold, int(last), wave, previous_wave, found,
+                                          moved, off_victim, off_aggressor))
+            known = (live == 1) & ~np.isnan(previous)
+            agree = known & ((np.abs(found - previous) <= np.maximum(AGREEMENT_S, AGREEMENT_SHARE * np.abs(previous)))
+                             | (moved < SETTLE_V))
+            delays[agree], passes[agree] = found[agree], number
+            moving = known & ~agree
+            weight[moving & ((found - previous) * change < 0)] *= 0.5
+            change[moving] = (found - previous)[moving]
+            still = (live == 1) & ~agree
+            previous[still] = found[still]
+            if not still.any():
+                return delays, passes
+            self._update(still, weight, off_victim, off_aggressor)
+            live = still.astype(np.uint8)
+        shift = self.members[int(np.flatnonzero(live)[0])][1]
         raise EstimateError(f"the delay at alignment {shift * 1e12:.1f} ps did not settle within {ITERATIONS} passes")
 
-    found = alignment.search(delay, lower, transition, case)
-    resistance = context.resistance
-    return {"quiet": quiet_delay, "worst": found.delay, "alignment": found.alignment, "iterations": max(passes),
-            "passes": passes, "glitch": glitch,
-            "resistance": {"coefficients": list(resistance.coefficients), "residual": resistance.residual,
-                           "points": resistance.points}}
+    def _check(self, failed):
+        if failed > 0:
+            raise response.ResponseError(f"a reduced model has no two distinct decaying modes at "
+                                         f"{self.times[failed - 1]:g} s")
+        if failed < 0:
+            index = -1 - failed
+            start, length = self.starts[index], self.lengths[index]
+            raise response.ResponseError(f"no crossing of {self.context.threshold:g} between "
+                                         f"{self.times[start]:g} and {self.times[start + length - 1]:g}")
+
+    def _update(self, still, weight, off_victim, off_aggressor):
+        """Step 6: each driver's secant resistance along its noisy driving point, on the alignments not
+        yet settled. At the near end the driving points were solved with X, so only the far end is solved again."""
+        inputs, structure, context = self.context.inputs, self.context.inputs.structure, self.context
+        far = (still & (self.near == 0)).astype(np.uint8)
+        if far.any():
+            self._check(kernel.pass_ports(self.count, self.starts, self.lengths, far, self.models, self.times,
+                                          self.quiet_v, self.current_v, self.quiet_a, self.current_a,
+                                          self.r_victim, self.r_aggressor, off_victim, off_aggressor))
+        chosen = np.flatnonzero(np.repeat(still, self.sample_counts))
+        sampled = self.sampled[chosen]
+        victim, aggressor = np.ones(self.sampled.size), np.ones(self.sampled.size)
+        owners = self.sample_owner[chosen]
+        for node in {id(node): node for node, _, _ in self.members}.values():
+            mine = np.array([self.members[owner][0] is node for owner in range(self.count)])[owners]
+            victim[chosen[mine]] = node.victim_secants.resistances(self.master_index[sampled[mine]], off_victim[sampled[mine]])
+        aggressor[chosen] = self.aggressor_secants.resistances(chosen, off_aggressor[sampled])
+        kernel.pass_update(self.count, self.starts, self.lengths, still.astype(np.uint8), self.sample_starts,
+                           UPDATE_STRIDE, self.times, victim, aggressor, weight, self.r_victim, self.r_aggressor)

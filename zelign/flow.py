@@ -1,18 +1,21 @@
 import concurrent.futures
 import dataclasses
+import functools
+import hashlib
 import json
 import os
-import statistics
 import subprocess
 import sys
 from pathlib import Path
 
 from zelign import (cells, characterise, devices, driver, estimator, interconnect, kit, liberty, pending, reference,
                     regions, spef, spice, structures, superposition)
-from zelign.misses import NODES, OURS, error_ps, errors, fast_ratios, miss_reason, no_figure, tally
+from zelign.misses import (NODES, OURS, error_ps, errors, fast_ratios, iterations_p95, miss_reason, no_figure,
+                           speed_ratio, tally)
 
 LIBRARY = "zelign_hd_{corner}.lib"
 PENDING = Path("signoff/pending")
+PACKAGE = Path(__file__).resolve().parent
 
 
 @dataclasses.dataclass(frozen=True)
@@ -95,23 +98,72 @@ def reference_stage(setup, found, build, pool):
     return results
 
 
-def inputs(setup, one, build, spef_path, netlists):
-    """Estimator inputs of a structure; netlists maps each cell to the file that holds it."""
-    network = spef.read(spef_path)
-    library = liberty.read(Path(build) / "lib" / setup.corner.name / LIBRARY.format(corner=setup.corner.name))
+def library_path(setup, build):
+    return Path(build) / "lib" / setup.corner.name / LIBRARY.format(corner=setup.corner.name)
+
+
+def _loaded(setup, one, build, netlists):
+    """Estimator inputs other than the SPEF network and the library, by field of estimator.Inputs."""
     _, victim_devices = driver.read_netlist(netlists[one.cell("victim")], one.cell("victim"))
     _, aggressor_devices = driver.read_netlist(netlists[one.cell("aggressor")], one.cell("aggressor"))
-    models = {device: devices.load(setup.corner, device, build) for device in devices.DEVICES}
-    thresholds = {key: float(setup.facts[key]) for key in liberty.THRESHOLDS}
-    inverting = {cell: reference.inverting(cell) for cell in (one.victim, one.aggressor)}
-    return estimator.Inputs(one, network, library, victim_devices, aggressor_devices, models, setup.vdd,
-                            thresholds, inverting)
+    return {"victim_devices": victim_devices, "aggressor_devices": aggressor_devices,
+            "models": {device: devices.load(setup.corner, device, build) for device in devices.DEVICES},
+            "vdd": setup.vdd, "thresholds": {key: float(setup.facts[key]) for key in liberty.THRESHOLDS},
+            "inverting": {cell: reference.inverting(cell) for cell in (one.victim, one.aggressor)}}
+
+
+def inputs(setup, one, build, spef_path, netlists):
+    """Estimator inputs of a structure; netlists maps each cell to the file that holds it."""
+    return estimator.Inputs(one, spef.read(spef_path), liberty.read(library_path(setup, build)),
+                            **_loaded(setup, one, build, netlists))
+
+
+# ESTIMATE CACHE
+
+@functools.cache
+def source_digest(package=PACKAGE):
+    """Digest of every Python and C source file of a package folder, by path and content."""
+    package = Path(package)
+    files = {path.relative_to(package).as_posix(): hashlib.sha256(path.read_bytes()).hexdigest()
+             for pattern in ("*.py", "*.c") for path in package.rglob(pattern)}
+    return hashlib.sha256(json.dumps(files, sort_keys=True).encode()).hexdigest()
+
+
+def _plain(value):
+    if dataclasses.is_dataclass(value):
+        return dataclasses.asdict(value)
+    raise TypeError(f"no key form for {type(value).__name__}")
+
+
+def estimate_key(setup, one, build, spef_path, netlists, method, source=None):
+    """Key of an estimate: the package source, the method and every input that the estimator reads.
+
+    The cells enter as their parsed devices, not as netlist files, so that a bench given another
+    netlist file that holds the same cells finds the estimate of zelign run.
+    """
+    content = {"source": source or source_digest(), "method": method, "structure": one,
+               "spef": hashlib.sha256(Path(spef_path).read_bytes()).hexdigest(),
+               "liberty": hashlib.sha256(library_path(setup, build).read_bytes()).hexdigest(),
+               **_loaded(setup, one, build, netlists)}
+    return hashlib.sha256(json.dumps(content, sort_keys=True, default=_plain).encode()).hexdigest()[:32]
+
+
+def cached_estimate(setup, one, build, spef_path, netlists, method):
+    """Estimate of a structure from build/cache, or from the estimator; a failed estimate is kept too,
+    since the estimator is deterministic. A cached result keeps the seconds of the run that made it."""
+    cache = spice.Cache(Path(build) / "cache")
+    key = estimate_key(setup, one, build, spef_path, netlists, method)
+    found = cache.get(key)
+    if found is None:
+        found = estimator.estimate(inputs(setup, one, build, spef_path, netlists), method)
+        cache.put(key, found)
+    return found
 
 
 def _estimate(setup, one, build, method):
     netlists = {cell: cells.netlist_path(build, cell) for cell in cells_of([one])}
-    found = estimator.estimate(inputs(setup, one, build, Path(build) / setup.corner.name / "spef" /
-                                      f"{one.name}.spef", netlists), method)
+    found = cached_estimate(setup, one, build, Path(build) / setup.corner.name / "spef" / f"{one.name}.spef",
+                            netlists, method)
     _write_json(Path(build) / setup.corner.name / "estimate" / method / f"{one.name}.json", found)
     return found
 
@@ -225,12 +277,13 @@ def summary(found, references, estimates, path):
             if (reason := miss_reason(one, references[one.name], estimates[OURS][one.name]))]
     lines += rows or ["none"]
 
-    ours = estimates[OURS]
-    ratios = [references[one.name]["seconds"] / ours[one.name]["seconds"] for one in found
-              if errors(references[one.name], ours[one.name]) is not None and ours[one.name].get("seconds")]
-    if ratios:
-        lines += ["", f"median ratio of reference session time to {OURS} estimator time: "
-                      f"{statistics.median(ratios):.2f}"]
+    # Speed of our method
+    lines += ["", f"speed of the {OURS} method over the structures with a figure",
+              f"{'group':<8} {'speed_ratio':>11} {'iterations_p95':>14}"]
+    for group, members in (("all", found), ("slow", [one for one in found if one.case == "slow"]),
+                           ("fast", [one for one in found if one.case == "fast"])):
+        lines.append(f"{group:<8} {_figure(speed_ratio(members, references, estimates[OURS]), 11, '.2f')}"
+                     f" {_figure(iterations_p95(members, references, estimates[OURS]), 14, 'd')}")
     text = "\n".join(line.rstrip() for line in lines)
     Path(path).parent.mkdir(parents=True, exist_ok=True)
     Path(path).write_text(text + "\n")
@@ -243,7 +296,7 @@ def _bench_structure(setup, one, build, header, netlists, spef_path):
     result = reference.run(one, setup.corner, build, header, sorted(set(netlists.values())),
                            spice.Cache(Path(build) / "cache"))
     write_spef(setup, one, spef_path)
-    return result, estimator.estimate(inputs(setup, one, build, spef_path, netlists), OURS)
+    return result, cached_estimate(setup, one, build, spef_path, netlists, OURS)
 
 
 def superposition_bench(corner_name, build):
@@ -316,6 +369,14 @@ def bench(name, config, corner_name, build, pending_path=PENDING):
         print(f"fast_error_ratio = {figures['fast_error_ratio']:.4f}")
     print(f"left_out = {sum(one.case == 'slow' for one in left_out)}")
     print(f"fast_left_out = {sum(one.case == 'fast' for one in left_out)}")
+
+    # Speed figures, reported and never gated
+    ratio, passes = speed_ratio(kept, references, estimates), iterations_p95(kept, references, estimates)
+    if ratio is not None:
+        print(f"speed_ratio = {ratio:.4f}")
+    if passes is not None:
+        print(f"iterations_p95 = {passes}")
+
     # A bench that judged none prints its zero counts and no worst figure, so that its rows fail
     # and a fault that leaves every structure without a figure counts as caught
     if figures["judged"] + figures["fast_judged"] == 0:

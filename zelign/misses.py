@@ -1,5 +1,8 @@
 import math
 import re
+import statistics
+
+import numpy as np
 
 NODES = ("near", "far")
 OURS = "zelign"
@@ -76,6 +79,40 @@ def tally(found, references, estimates):
         figures[count] += 1
         figures[worst] = max(figures.get(worst, 0.0), *values.values())
     return figures
+
+
+# SPEED
+
+def _seconds(result, source, name):
+    seconds = result.get("seconds")
+    if not isinstance(seconds, (int, float)) or not (math.isfinite(seconds) and seconds > 0):
+        raise ValueError(f"the {source} result of {name} has no positive time in seconds ({seconds!r})")
+    return seconds
+
+
+def _judged(found, references, estimates):
+    return [one for one in found if errors(references[one.name], estimates[one.name]) is not None]
+
+
+def speed_ratio(found, references, estimates):
+    """Median of reference session time over estimate time, over the structures with a figure, or None where
+    none has one."""
+    ratios = [_seconds(references[one.name], "reference", one.name)
+              / _seconds(estimates[one.name], "estimate", one.name) for one in _judged(found, references, estimates)]
+    return statistics.median(ratios) if ratios else None
+
+
+def iterations_p95(found, references, estimates):
+    """95th percentile, nearest rank, of the step-6 pass counts of every alignment at both nodes, over the
+    structures with a figure, or None where none has one."""
+    counts = []
+    for one in _judged(found, references, estimates):
+        passes = estimates[one.name].get("passes")
+        for node in NODES:
+            if not isinstance(passes, dict) or not passes.get(node):
+                raise ValueError(f"the estimate of {one.name} holds no pass counts at the {node} end")
+            counts += passes[node]
+    return int(np.percentile(counts, 95, method="inverted_cdf")) if counts else None
 
 
 # PENDING ROWS

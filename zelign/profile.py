@@ -12,10 +12,10 @@ PARTS = (
     ("step 3, R_D(T_X) fits", (("driver", "output_resistance"),)),
     ("step 4, node-specific models", (("reduction", "victim_model"), ("reduction", "aggressor_model"))),
     ("quiet victim and noise pulse", (("response", "model_response"),)),
-    ("noise-free tails", (("estimator", "_with_tail"),)),
-    ("steps 5 and 6, alignment search", (("alignment", "search"),)),
-    ("reduced models under varying resistances", (("response", "varying"),)),
-    ("device currents of step 6", (("driver", "secant_resistance"),)),
+    ("noise-free tails", (("estimator", "_with_tails"),)),
+    ("steps 5 and 6, alignment search", (("estimator", "_search"),)),
+    ("reduced models under varying resistances", (("response", "joined"),)),
+    ("device currents of step 6", (("driver", "quiet_secants"), ("driver", "resistances"))),
     ("device currents of the tails", (("driver", "rail_resistance"),)),
 )
 SEARCH = "steps 5 and 6, alignment search"

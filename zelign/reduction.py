@@ -245,14 +245,18 @@ def matched_moments(G, C, victim, aggressor, node):
     y_vv1, y_va1, y_aa1, y_vv2, y_aa2: port admittance moments, ports victim and aggressor.
     m1_x_v, m1_x_a: m_1 of V_X for a step at the victim or the aggressor port, the other shorted.
     """
-    Y1, Y2 = admittance_moments(G, C, [victim, aggressor], 2)
-    Y0, _, _ = _moments(G, C, [victim, aggressor], 1)
-    if np.abs(Y0[0]).max() > DC_LEAK * np.abs(np.asarray(G, dtype=float)).max():
+    Y, X, inner = _moments(G, C, [victim, aggressor], 2)
+    if np.abs(Y[0]).max() > DC_LEAK * np.abs(np.asarray(G, dtype=float)).max():
         raise ReductionError("a port has a DC path to ground or to the other port")
-    from_victim = transfer_moments(G, C, [victim, aggressor], victim, node, 1)
-    from_aggressor = transfer_moments(G, C, [victim, aggressor], aggressor, node, 1)
+    node = _node(node, len(G), "node")
+    if node in (victim, aggressor):
+        from_victim, from_aggressor = np.array([float(node == victim), 0.0]), np.array([float(node == aggressor), 0.0])
+    else:
+        row = inner.index(node)
+        from_victim, from_aggressor = (np.array([X[k][row, column] for k in range(2)]) for column in (0, 1))
     if node == aggressor or from_victim[0] < 0.5 or from_aggressor[0] > 0.5:
         raise ReductionError(f"node {node} is not on the victim side")
+    Y1, Y2 = Y[1], Y[2]
     return {"y_vv1": Y1[0, 0], "y_va1": Y1[0, 1], "y_aa1": Y1[1, 1],
             "y_vv2": Y2[0, 0], "y_aa2": Y2[1, 1],
             "m1_x_v": from_victim[1], "m1_x_a": from_aggressor[1]}

@@ -3,6 +3,8 @@ import math
 
 import numpy as np
 
+from zelign import kernel
+
 CHUNK = 1_000_000
 
 
@@ -254,6 +256,38 @@ def crossing(times, values, level, which="first"):
     return times[index] + fraction * (times[index + 1] - times[index])
 
 
+def crossings(times, values, level, starts, which="first"):
+    """crossing() of each segment of samples joined end to end, segments beginning at `starts`."""
+    if which not in ("first", "last"):
+        raise ValueError(f"which = {which!r} is not 'first' or 'last'")
+    times = _times(times)
+    values = np.asarray(values, dtype=float)
+    starts = np.asarray(starts, dtype=int)
+    if values.shape != times.shape or not np.all(np.isfinite(values)) or not np.isfinite(level):
+        raise ResponseError("times and values need equal lengths, and every value and the level must be finite")
+    ends = np.append(starts[1:], times.size)
+    if starts.size == 0 or starts[0] != 0 or np.any(ends - starts < 2):
+        raise ResponseError("each segment needs at least two samples, the first starting at 0")
+
+    offset = values - level
+    before, after = offset[:-1], offset[1:]
+    step = ((before < 0) & (after >= 0)) | ((before > 0) & (after <= 0))
+    step[ends[:-1] - 1] = False
+    found = np.flatnonzero(step)
+    owner = np.searchsorted(starts, found, "right") - 1
+    index = np.full(starts.size, -1)
+    if found.size:
+        change = owner[1:] != owner[:-1]
+        chosen = np.concatenate([[True], change]) if which == "first" else np.concatenate([change, [True]])
+        index[owner[chosen]] = found[chosen]
+    if np.any(index < 0):
+        missing = int(np.flatnonzero(index < 0)[0])
+        raise ResponseError(f"no crossing of {level:g} between {times[starts[missing]]:g} and "
+                            f"{times[ends[missing] - 1]:g}")
+    fraction = offset[index] / (offset[index] - offset[index + 1])
+    return times[index] + fraction * (times[index + 1] - times[index])
+
+
 # TIME-VARYING DRIVERS
 
 @dataclasses.dataclass(frozen=True)
@@ -277,60 +311,53 @@ def varying(model, source, r_sources, r_terms, times):
     state to the next. The state starts at the DC solution of the first source value.
     """
     times = _times(times)
-    r_sources, r_terms = (np.asarray(values, dtype=float) for values in (r_sources, r_terms))
+    breakpoints, values, _ = _pwl(source)
+    return joined(constants([model], [times.size]), np.interp(times, breakpoints, values), r_sources, r_terms, times,
+                  [0])
+
+
+def constants(models, counts):
+    """Element values of reduced models at each sample, for models whose samples are joined end to end."""
+    return {name: np.repeat([getattr(model, name) for model in models], counts) for name in kernel.ELEMENTS}
+
+
+def joined(elements, drive, r_sources, r_terms, times, starts):
+    """Trajectories of reduced models over segments of samples joined end to end.
+
+    elements holds r_driven, c_driven, c_coupling, c_held and r_held at each sample, so that the
+    segments may belong to different models. A segment begins at each index of `starts` in its DC
+    state for its first drive value. Each interval is solved in closed form from the eigenvalues of
+    its own system, with the source linear between samples, and hands its state to the next. The
+    loop over the intervals runs in zelign/varying.c, because in numpy each of the 60 operations of
+    an interval costs about 3 ns a sample on 10,000 samples, ten times the compiled loop.
+    """
+    times = _times(times)
+    drive, r_sources, r_terms = (np.ascontiguousarray(values, dtype=float) for values in (drive, r_sources, r_terms))
     for name, values in (("source", r_sources), ("terminating", r_terms)):
         if values.shape != times.shape or not np.all(np.isfinite(values)) or np.any(values <= 0):
             raise ResponseError(f"one positive finite {name} resistance is needed at each time")
-    breakpoints, values, _ = _pwl(source)
-    drive = np.interp(times, breakpoints, values)
+    if drive.shape != times.shape or not np.all(np.isfinite(drive)):
+        raise ResponseError("one finite source value is needed at each time")
+    starts = np.asarray(starts, dtype=int)
+    if starts.ndim != 1 or starts.size == 0 or starts[0] != 0 or np.any(np.diff(starts) <= 0) or \
+            starts[-1] >= times.size:
+        raise ResponseError("segment starts are not increasing indices from 0 within the times")
+    restart = np.zeros(times.size, dtype=np.uint8)
+    restart[starts] = 1
+    if np.any(np.diff(times)[restart[1:] == 0] <= 0):
+        raise ResponseError("times are not strictly increasing within a segment")
+    values = {name: np.ascontiguousarray(np.broadcast_to(np.asarray(elements[name], dtype=float), times.shape))
+              for name in kernel.ELEMENTS}
 
-    # Systems of every interval at once, 2 x 2 in closed form
-    driven = 1.0 / (model.r_driven + r_sources)
-    held = 1.0 / (model.r_held + r_terms)
-    capacitance = np.array([[model.c_driven + model.c_coupling, -model.c_coupling],
-                            [-model.c_coupling, model.c_held + model.c_coupling]])
-    inverse = np.linalg.inv(capacitance)
-    a11, a12 = -inverse[0, 0] * driven, -inverse[0, 1] * held
-    a21, a22 = -inverse[1, 0] * driven, -inverse[1, 1] * held
-    b1, b2 = inverse[0, 0] * driven, inverse[1, 0] * driven
-    trace, determinant = a11 + a22, a11 * a22 - a12 * a21
-    root = np.sqrt(np.maximum(trace**2 / 4 - determinant, 0.0))
-    if np.any(root <= 0) or np.any(determinant <= 0):
-        raise ResponseError("a reduced model has no two distinct decaying modes")
-    fast, slow = trace / 2 - root, trace / 2 + root
-
-    steps = np.diff(times)
-    h = steps
-    first_exp, second_exp = np.exp(fast[:-1] * h), np.exp(slow[:-1] * h)
-    gap = fast[:-1] - slow[:-1]
-
-    # Sylvester's formula for exp(A h)
-    def exponential(entry, identity):
-        return (first_exp * (entry - identity * slow[:-1]) - second_exp * (entry - identity * fast[:-1])) / gap
-
-    m11, m12 = exponential(a11[:-1], 1.0), exponential(a12[:-1], 0.0)
-    m21, m22 = exponential(a21[:-1], 0.0), exponential(a22[:-1], 1.0)
-
-    # Particular solution of x' = A x + b u for u linear in the interval
-    det = determinant[:-1]
-    slopes = np.diff(drive) / steps
-
-    def solve(first, second):
-        return ((a22[:-1] * first - a12[:-1] * second) / det, (-a21[:-1] * first + a11[:-1] * second) / det)
-
-    ramp1, ramp2 = solve(-b1[:-1] * slopes, -b2[:-1] * slopes)
-    offset1, offset2 = solve(ramp1 - b1[:-1] * drive[:-1], ramp2 - b2[:-1] * drive[:-1])
-
-    states = np.empty((times.size, 2))
-    x1, x2 = float(drive[0]), 0.0
-    states[0] = x1, x2
-    coefficients = zip(m11.tolist(), m12.tolist(), m21.tolist(), m22.tolist(), offset1.tolist(), offset2.tolist(),
-                       (ramp1 * h).tolist(), (ramp2 * h).tolist())
-    for index, (n11, n12, n21, n22, o1, o2, r1, r2) in enumerate(coefficients, 1):
-        d1, d2 = x1 - o1, x2 - o2
-        x1, x2 = n11 * d1 + n12 * d2 + o1 + r1, n21 * d1 + n22 * d2 + o2 + r2
-        states[index] = x1, x2
-    if not np.all(np.isfinite(states)):
+    driven_node, held_node = np.empty(times.size), np.empty(times.size)
+    failed = kernel.varying(times.size, values["r_driven"], values["c_driven"], values["c_coupling"], values["c_held"],
+                        values["r_held"], drive, r_sources, r_terms, np.ascontiguousarray(times), restart,
+                        driven_node, held_node)
+    if failed:
+        raise ResponseError(f"a reduced model has no two distinct decaying modes at {times[failed - 1]:g} s")
+    if not (np.all(np.isfinite(driven_node)) and np.all(np.isfinite(held_node))):
         raise ResponseError("the time-varying response is not finite")
-    first, second = states[:, 0], states[:, 1]
-    return Trajectory(times, first, second, drive - (drive - first) * r_sources * driven, second * r_terms * held)
+    driven = 1.0 / (values["r_driven"] + r_sources)
+    held = 1.0 / (values["r_held"] + r_terms)
+    return Trajectory(times, driven_node, held_node, drive - (drive - driven_node) * r_sources * driven,
+                      held_node * r_terms * held)

@@ -119,8 +119,17 @@ class Cache:
         self.folder = Path(folder)
 
     def get(self, key):
+        """The stored result of a key, None where there is none, or SpiceError for an entry that cannot be read."""
         path = self.folder / f"{key}.json"
-        return json.loads(path.read_text()) if path.exists() else None
+        if not path.exists():
+            return None
+        try:
+            found = json.loads(path.read_bytes())
+        except ValueError as error:
+            raise SpiceError(f"cache entry {path} cannot be read ({error}); delete it to run again") from None
+        if not isinstance(found, dict):
+            raise SpiceError(f"cache entry {path} holds a {type(found).__name__}, not a result")
+        return found
 
     def put(self, key, result):
         self.folder.mkdir(parents=True, exist_ok=True)

@@ -1,0 +1,225 @@
+#include <math.h>
+
+/* Element values of one reduced model, in the order of response.ELEMENTS */
+typedef struct {
+    double r_driven, c_driven, c_coupling, c_held, r_held;
+} Model;
+
+typedef struct {
+    double driven_node, held_node;
+} State;
+
+/* One interval of a reduced model from times[k] to times[k + 1], its resistances held at their
+   values of sample k and its source linear between the two samples. Returns 0, or 1 where the
+   system has no two distinct decaying modes. */
+static int step(const Model *model, double r_source, double r_term, double drive, double next_drive, double h,
+                State *state)
+{
+    double driven = 1.0 / (model->r_driven + r_source);
+    double held = 1.0 / (model->r_held + r_term);
+    double first = model->c_driven + model->c_coupling, second = model->c_held + model->c_coupling;
+    double inverse = 1.0 / (first * second - model->c_coupling * model->c_coupling);
+    double i11 = second * inverse, i12 = model->c_coupling * inverse, i22 = first * inverse;
+    double a11 = -i11 * driven, a12 = -i12 * held, a21 = -i12 * driven, a22 = -i22 * held;
+    double b1 = i11 * driven, b2 = i12 * driven;
+    double trace = a11 + a22, determinant = a11 * a22 - a12 * a21;
+    double spread = trace * trace / 4 - determinant;
+    double root = sqrt(spread > 0.0 ? spread : 0.0);
+    if (!(root > 0.0) || !(determinant > 0.0))
+        return 1;
+    double fast = trace / 2 - root, slow = trace / 2 + root;
+
+    /* Sylvester's formula for exp(A h) */
+    double first_exp = exp(fast * h), second_exp = exp(slow * h), gap = 1.0 / (fast - slow);
+    double m11 = (first_exp * (a11 - slow) - second_exp * (a11 - fast)) * gap;
+    double m12 = (first_exp - second_exp) * a12 * gap;
+    double m21 = (first_exp - second_exp) * a21 * gap;
+    double m22 = (first_exp * (a22 - slow) - second_exp * (a22 - fast)) * gap;
+
+    /* Particular solution for a source linear in the interval */
+    double slope = (next_drive - drive) / h, reciprocal = 1.0 / determinant;
+    double u1 = -b1 * slope, u2 = -b2 * slope;
+    double ramp1 = (a22 * u1 - a12 * u2) * reciprocal, ramp2 = (-a21 * u1 + a11 * u2) * reciprocal;
+    double v1 = ramp1 - b1 * drive, v2 = ramp2 - b2 * drive;
+    double offset1 = (a22 * v1 - a12 * v2) * reciprocal, offset2 = (-a21 * v1 + a11 * v2) * reciprocal;
+
+    double d1 = state->driven_node - offset1, d2 = state->held_node - offset2;
+    state->driven_node = m11 * d1 + m12 * d2 + offset1 + ramp1 * h;
+    state->held_node = m21 * d1 + m22 * d2 + offset2 + ramp2 * h;
+    return 0;
+}
+
+static double driven_port(const Model *model, double drive, double r_source, double node)
+{
+    return drive - (drive - node) * r_source / (model->r_driven + r_source);
+}
+
+static double held_port(const Model *model, double r_term, double node)
+{
+    return node * r_term / (model->r_held + r_term);
+}
+
+/* Reduced models under resistances that change at every sample, over segments joined end to end,
+   each restarting at its DC state where restart is set. Returns 0, or 1 + the index of the first
+   interval whose system has no two distinct decaying modes. */
+long varying(long count, const double *r_driven, const double *c_driven, const double *c_coupling,
+             const double *c_held, const double *r_held, const double *drive, const double *r_source,
+             const double *r_term, const double *times, const unsigned char *restart, double *driven_node,
+             double *held_node)
+{
+    State state = {drive[0], 0.0};
+    driven_node[0] = state.driven_node;
+    held_node[0] = state.held_node;
+    for (long k = 0; k + 1 < count; k++) {
+        if (restart[k + 1]) {
+            state.driven_node = drive[k + 1];
+            state.held_node = 0.0;
+        } else {
+            Model model = {r_driven[k], c_driven[k], c_coupling[k], c_held[k], r_held[k]};
+            if (step(&model, r_source[k], r_term[k], drive[k], drive[k + 1], times[k + 1] - times[k], &state))
+                return k + 1;
+        }
+        driven_node[k + 1] = state.driven_node;
+        held_node[k + 1] = state.held_node;
+    }
+    return 0;
+}
+
+/* STEP 6 PASSES */
+
+/* The victim's own response and the aggressor's noise of one alignment, both drivers behind their
+   resistances. models holds the victim model first, then the aggressor model. Writes the waveform
+   at X where wave is given, and the noise at both driving points where off_victim is given, which
+   for the port models is read at the ports and for the models of X at their outputs. */
+static long alignment(const Model *models, int near, long start, long length, const double *times,
+                      const double *quiet_v, const double *current_v, const double *quiet_a,
+                      const double *current_a, const double *r_v, const double *r_a, double *wave,
+                      double *off_victim, double *off_aggressor)
+{
+    const Model *own = &models[0], *noise = &models[1];
+    long k = start;
+    double own_drive = quiet_v[k] + r_v[k] * current_v[k], noise_drive = quiet_a[k] + r_a[k] * current_a[k];
+    State mine = {own_drive, 0.0}, theirs = {noise_drive, 0.0};
+    for (long index = 0;; index++) {
+        k = start + index;
+        if (wave)
+            wave[k] = (near ? driven_port(own, own_drive, r_v[k], mine.driven_node) : mine.driven_node)
+                      + (near ? held_port(noise, r_v[k], theirs.held_node) : theirs.held_node);
+        if (off_victim) {
+            off_victim[k] = driven_port(own, own_drive, r_v[k], mine.driven_node)
+                            + held_port(noise, r_v[k], theirs.held_node) - quiet_v[k];
+            off_aggressor[k] = held_port(own, r_a[k], mine.held_node)
+                               + driven_port(noise, noise_drive, r_a[k], theirs.driven_node) - quiet_a[k];
+        }
+        if (index + 1 == length)
+            return 0;
+        double own_next = quiet_v[k + 1] + r_v[k + 1] * current_v[k + 1];
+        double noise_next = quiet_a[k + 1] + r_a[k + 1] * current_a[k + 1];
+        double h = times[k + 1] - times[k];
+        if (step(own, r_v[k], r_a[k], own_drive, own_next, h, &mine)
+            || step(noise, r_a[k], r_v[k], noise_drive, noise_next, h, &theirs))
+            return k + 1;
+        own_drive = own_next;
+        noise_drive = noise_next;
+    }
+}
+
+/* Crossing of level by linear interpolation between samples, the first or the last; NAN for none */
+static double crossing(const double *times, const double *values, long start, long length, double level, int last)
+{
+    double found = NAN;
+    for (long k = start; k + 1 < start + length; k++) {
+        double before = values[k] - level, after = values[k + 1] - level;
+        if ((before < 0 && after >= 0) || (before > 0 && after <= 0)) {
+            found = times[k] + before / (before - after) * (times[k + 1] - times[k]);
+            if (!last)
+                return found;
+        }
+    }
+    return found;
+}
+
+/* Waveform at X of every live alignment, its crossing of level and how far it moved from previous,
+   which takes the new waveform. At the near end X is the driving point, so the noise at both
+   driving points is written there too. models holds four models an alignment: the victim and the
+   aggressor model of X, then of the driving points. Returns 0, or 1 + the sample where a system
+   has no two distinct decaying modes, or -1 - the alignment without a crossing. */
+long pass_waves(long count, const long *starts, const long *lengths, const unsigned char *live,
+                const unsigned char *near, const double *models, const double *times, const double *quiet_v,
+                const double *current_v, const double *quiet_a, const double *current_a, const double *r_v,
+                const double *r_a, double level, int last, double *wave, double *previous, double *found,
+                double *moved, double *off_victim, double *off_aggressor)
+{
+    for (long segment = 0; segment < count; segment++) {
+        if (!live[segment])
+            continue;
+        long start = starts[segment], length = lengths[segment];
+        long failed = alignment((const Model *)(models + 20 * segment), near[segment], start, length, times,
+                                quiet_v, current_v, quiet_a, current_a, r_v, r_a, wave,
+                                near[segment] ? off_victim : 0, near[segment] ? off_aggressor : 0);
+        if (failed)
+            return failed;
+        found[segment] = crossing(times, wave, start, length, level, last);
+        if (isnan(found[segment]))
+            return -1 - segment;
+        double most = 0.0;
+        for (long k = start; k < start + length; k++) {
+            double change = fabs(wave[k] - previous[k]);
+            most = change > most ? change : most;
+            previous[k] = wave[k];
+        }
+        moved[segment] = most;
+    }
+    return 0;
+}
+
+/* Noise at both driving points of every chosen alignment at the far end, from the port models */
+long pass_ports(long count, const long *starts, const long *lengths, const unsigned char *chosen,
+                const double *models, const double *times, const double *quiet_v, const double *current_v,
+                const double *quiet_a, const double *current_a, const double *r_v, const double *r_a,
+                double *off_victim, double *off_aggressor)
+{
+    for (long segment = 0; segment < count; segment++) {
+        if (!chosen[segment])
+            continue;
+        long failed = alignment((const Model *)(models + 20 * segment) + 2, 0, starts[segment], lengths[segment],
+                                times, quiet_v, current_v, quiet_a, current_a, r_v, r_a, 0, off_victim,
+                                off_aggressor);
+        if (failed)
+            return failed;
+    }
+    return 0;
+}
+
+/* Step 6 update of the chosen alignments: each resistance moves towards the secant resistance,
+   interpolated between the update samples (every stride-th sample of an alignment from its first),
+   by the share weight on a log scale */
+void pass_update(long count, const long *starts, const long *lengths, const unsigned char *chosen,
+                 const long *sample_starts, long stride, const double *times, const double *secant_v,
+                 const double *secant_a, const double *weight, double *r_v, double *r_a)
+{
+    for (long segment = 0; segment < count; segment++) {
+        if (!chosen[segment])
+            continue;
+        long start = starts[segment], length = lengths[segment], samples = (length + stride - 1) / stride;
+        const double *victim = secant_v + sample_starts[segment], *aggressor = secant_a + sample_starts[segment];
+        double share = weight[segment];
+        for (long index = 0; index < length; index++) {
+            long below = index / stride, above = below + 1 < samples ? below + 1 : below;
+            double fraction = 0.0;
+            if (above > below)
+                fraction = (times[start + index] - times[start + below * stride])
+                           / (times[start + above * stride] - times[start + below * stride]);
+            double new_v = victim[below] + fraction * (victim[above] - victim[below]);
+            double new_a = aggressor[below] + fraction * (aggressor[above] - aggressor[below]);
+            long k = start + index;
+            if (share == 1.0) {
+                r_v[k] = new_v;
+                r_a[k] = new_a;
+            } else {
+                r_v[k] = pow(r_v[k], 1.0 - share) * pow(new_v, share);
+                r_a[k] = pow(r_a[k], 1.0 - share) * pow(new_a, share);
+            }
+        }
+    }
+}
