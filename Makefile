@@ -13,7 +13,7 @@ setup: $(VENV)/.installed $(KERNEL)
 
 # Baseline x86-64 code, without -march=native, under which gcc 12.2 miscompiles on some hosts
 $(KERNEL): zelign/varying.c
-	cc -O2 -Wall -fPIC -shared -o $@ $< -lm
+	cc -O2 -Wall -fPIC -shared -DSOURCE_DIGEST='"'$$(sha256sum $< | cut -d' ' -f1)'"' -o $@ $< -lm
 
 $(VENV)/.installed: pyproject.toml
 	$(PYTHON311) -m venv $(VENV)

@@ -230,6 +230,60 @@ def _terms(p, vt, vgs, vds, vbs, w_um, l_um, derivatives=True):
     return current, gm, gds, gmb, vth
 
 
+@dataclasses.dataclass(frozen=True)
+class Sized:
+    """The law of one device size with its size terms found once, for evaluations on many samples."""
+    phi: float
+    root: float
+    knee: float
+    bend: float
+    eta: float
+    threshold: float
+    gamma: float
+    swing: float
+    alpha: float
+    gain: float
+    saturation: float
+    lam: float
+    m: float
+
+    def current(self, vgs, vds, vbs):
+        """_terms' current for vgs, vds (not negative) and vbs arrays.
+
+        Each power of a sample is taken as exp(b log a), since numpy's power takes one scalar call an
+        element and costs four times the vector exp and log here. It agrees with _terms to 1e-13.
+        """
+        reverse = -np.asarray(vbs, float)
+        bent = np.maximum(reverse, self.knee)
+        body = np.sqrt(self.phi + bent) - self.root + (reverse - bent) / self.bend
+        u = (vgs - (self.threshold + self.gamma * body - self.eta * vds)) / self.swing
+        logarithm = np.log(self.swing * (np.maximum(u, 0.0) + np.log1p(np.exp(-np.abs(u)))))
+        with np.errstate(divide="ignore"):
+            x = np.log(vds) - np.log(self.saturation) - self.alpha / 2 * logarithm
+        blend = np.exp(x - np.log1p(np.exp(self.m * x)) / self.m)
+        return self.gain * np.exp(self.alpha * logarithm) * blend * (1 + self.lam * vds)
+
+
+def stacked(laws, shape):
+    """One Sized law whose terms are arrays of the given shape, a row each of the laws given."""
+    return Sized(**{field.name: np.array([getattr(law, field.name) for law in laws]).reshape(shape)
+                    for field in dataclasses.fields(Sized)})
+
+
+def sized(p, vt, w_um, l_um):
+    """Sized law of one device from the parameters of its type."""
+    scale = l_um / REFERENCE_L_UM
+    short = 1 / scale - 1
+    narrow = REFERENCE_W_UM / w_um - 1
+    return Sized(phi=p["phi"], root=np.sqrt(p["phi"]), knee=-p["phi"] / 2, bend=2 * np.sqrt(p["phi"] - p["phi"] / 2),
+                 eta=p["eta0"] * scale ** -p["eta_l"],
+                 threshold=(p["vth0"] + p["vth_l"] * short + p["vth_l2"] * short ** 2 + p["vth_w"] * narrow
+                            + p["vth_wl"] * narrow * short),
+                 gamma=p["gamma"], swing=p["n"] * vt, alpha=p["alpha0"] + p["alpha_l"] * (scale - 1),
+                 gain=p["k"] * (w_um - p["dw_um"]) * scale ** -p["beta_l"], saturation=p["kv"] * scale ** p["v_l"],
+                 lam=p["lam0"] * scale ** -p["lam_l"], m=p["m"])
+
+
 def thermal_voltage(temp):
     return constants.k * (temp + constants.zero_Celsius) / constants.e
 
@@ -261,6 +315,9 @@ class Model:
     def derivatives(self, vgs, vds, vbs, w_um, l_um):
         """(current, gm, gds, gmb) at the bias."""
         return _terms(self.parameters, self.vt, vgs, vds, vbs, w_um, l_um)[:4]
+
+    def sized(self, w_um, l_um):
+        return sized(self.parameters, self.vt, w_um, l_um)
 
     def threshold(self, vds, vbs, w_um, l_um):
         return _terms(self.parameters, self.vt, 0.0, vds, vbs, w_um, l_um, derivatives=False)[4]

@@ -6,11 +6,15 @@ from pathlib import Path
 import numpy as np
 from scipy import optimize
 
+from zelign.devices import stacked
+
+
 POINTS = 41
 LEAST_VALID = 12
 STEP_V = 1e-3
 SOLVER_CALLS = 200
 NOISE_FLOOR_V = 1e-3
+STAGES_KEPT = 64
 
 
 class DriverError(RuntimeError):
@@ -250,6 +254,7 @@ class Stage:
     bulks: dict
     side: dict
     switching: str
+    _sized: list = None
 
     @property
     def flat(self):
@@ -272,12 +277,83 @@ class Stage:
         return sum(np.subtract(*network.pair(high, low, gates, self.bulks))
                    for network in (self.pull_down, self.pull_up))
 
+    def into(self, input_volts, out_volts):
+        """Current into the output at each input and output volts. Without inner nodes every device goes
+        through one evaluation of the law, with its size terms found once, and fingers of one device,
+        the same but for the order of drain and source, are taken once and counted twice."""
+        if not self.flat:
+            gates = self.gates(input_volts)
+            return sum(network.current(out_volts, gates, self.bulks) for network in (self.pull_down, self.pull_up))
+        if self._sized is None:
+            self._sized = self._size()
+        law, counts, mirrored, terminals = self._sized
+        input_volts, out_volts = np.asarray(input_volts, float), np.asarray(out_volts, float)
+        shape = np.broadcast_shapes(input_volts.shape, out_volts.shape)
+        volts = np.empty((4, counts.size, *shape))
+        for row, (drain, source, gate, bulk) in enumerate(terminals):
+            for column, (net, fixed) in enumerate((drain, source, gate, bulk)):
+                volts[column, row] = out_volts if net == "Y" else input_volts if net == self.switching else fixed
+        drain, source, gate, bulk = volts
+        low, high = np.minimum(drain, source), np.maximum(drain, source)
+
+        # A PMOS takes its volts from the higher terminal, mirrored
+        reference = np.where(mirrored, high, low)
+        sign = np.where(mirrored, -1.0, 1.0)
+        magnitude = law.current(sign * (gate - reference), high - low, sign * (bulk - reference))
+        return np.sum(counts * np.where(drain >= source, magnitude, -magnitude), axis=0)
+
+    def _size(self):
+        """Sized law of every device, as one law with a row each, and each device's count into the output."""
+        found, first = [], {}
+        for network in (self.pull_down, self.pull_up):
+            for device in network.devices:
+                into = (device.drain == "Y") - (device.source == "Y")
+                key = (device.family, device.gate, device.bulk, frozenset((device.drain, device.source)),
+                       device.w_um, device.l_um)
+                if key in first:
+                    row = found[first[key]]
+                    row[2] += into if device.drain == row[3][0][0] else -into
+                    continue
+                first[key] = len(found)
+                terminals = tuple((net, self._volts(net)) for net in (device.drain, device.source, device.gate,
+                                                                     device.bulk))
+                found.append([device.kind, network.models[device.family].sized(device.w_um, device.l_um), into,
+                              terminals])
+        column = (len(found),) + (1,)
+        law = stacked([row[1] for row in found], column)
+        counts = np.array([row[2] for row in found], float).reshape(column)
+        mirrored = np.array([row[0] == "p" for row in found]).reshape(column)
+        return law, counts, mirrored, [row[3] for row in found]
+
+    def _volts(self, net):
+        if net in ("Y", self.switching):
+            return None
+        volts = self.side.get(net, self.bulks.get(net))
+        if volts is None:
+            raise DriverError(f"net {net} of the output stage is neither the output, the input, a side input "
+                              "nor a rail")
+        return float(volts)
+
+
+_stages = {}
+
 
 def _stage(cell_devices, models, vdd, switching, levels):
+    """The output stage. One without inner nodes is kept for the models dictionary that it was built
+    with, which the entry holds; one with inner nodes is built afresh, since its solver starts from
+    the inner volts of its last call."""
+    key = (tuple(cell_devices), id(models), vdd, switching, tuple(sorted(levels.items())))
+    if key in _stages and _stages[key][0] is models:
+        return _stages[key][1]
     down, up = _split(tuple(cell_devices), switching, tuple(sorted(levels.items())))
     bulks = {"VGND": 0.0, "VNB": 0.0, "VPWR": vdd, "VPB": vdd}
-    return Stage(PullNetwork(down, "Y", "VGND", 0.0, models), PullNetwork(up, "Y", "VPWR", vdd, models), bulks,
-                 {pin: vdd * level for pin, level in levels.items()}, switching)
+    stage = Stage(PullNetwork(down, "Y", "VGND", 0.0, models), PullNetwork(up, "Y", "VPWR", vdd, models), bulks,
+                  {pin: vdd * level for pin, level in levels.items()}, switching)
+    if stage.flat:
+        if len(_stages) >= STAGES_KEPT:
+            _stages.clear()
+        _stages[key] = (models, stage)
+    return stage
 
 
 def _along(wave, times):
@@ -413,53 +489,58 @@ def _secant(stage, input_volts, quiet_volts, noise, place):
 
 
 def quiet_secants(cell_devices, models, vdd, switching, levels, input_volts, quiet_volts):
-    """Secants of one driver at a fixed set of samples, with their noise-free currents found."""
+    """Secants of one driver at a fixed set of samples, for noise that changes from call to call."""
     return Secants(cell_devices, models, vdd, switching, levels, input_volts, quiet_volts)
 
 
 class Secants:
     """secant_values of one driver at a fixed set of samples, for noise that changes from call to call.
 
-    For an output stage without inner nodes, the current at each noise-free output and the tangent
-    resistance below the noise floor are found once, so that a call evaluates the devices only at
-    the noisy output of the samples whose noise reaches the floor.
+    For an output stage without inner nodes, the current at a sample's noise-free output and its
+    tangent resistance below the noise floor are found the first time a call needs them and kept,
+    so that later calls evaluate the devices only at the noisy output of the samples whose noise
+    reaches the floor.
     """
 
     def __init__(self, cell_devices, models, vdd, switching, levels, input_volts, quiet_volts):
         self.arguments = (cell_devices, models, vdd, switching, levels)
         self.input_volts, self.quiet_volts = _samples(input_volts, quiet_volts)
         self.stage = _stage(cell_devices, models, vdd, switching, levels)
-        if self.stage.flat:
-            gates = self.stage.gates(self.input_volts)
-            self.quiet_current = self._into(gates, self.quiet_volts)
-            self.floor = _secant(self.stage, self.input_volts, self.quiet_volts, np.zeros(self.quiet_volts.size),
-                                 lambda index: f"sample {index}")
+        self.quiet_current = np.full(self.quiet_volts.size, np.nan)
+        self.floor = np.full(self.quiet_volts.size, np.nan)
 
-    def _into(self, gates, volts):
-        return sum(network.current(volts, gates, self.stage.bulks) for network in
-                   (self.stage.pull_down, self.stage.pull_up))
 
     def resistances(self, chosen, noise):
         """Secant resistances at the samples chosen (indices) for their noise."""
-        noise = np.asarray(noise, float)
+        chosen, noise = np.asarray(chosen, dtype=int), np.asarray(noise, float)
+        if noise.shape != chosen.shape or chosen.ndim != 1 or not np.all(np.isfinite(noise)):
+            raise DriverError("one finite noise value is needed at each chosen sample")
         if not self.stage.flat:
             return secant_values(*self.arguments, self.input_volts[chosen], self.quiet_volts[chosen], noise)
-        if noise.shape != np.shape(chosen) or not np.all(np.isfinite(noise)):
-            raise DriverError("one finite noise value is needed at each chosen sample")
-        found = self.floor[chosen].copy()
-        large = np.flatnonzero(np.abs(noise) >= NOISE_FLOOR_V)
-        if large.size:
-            picked = np.asarray(chosen)[large]
-            quiet = self.quiet_volts[picked]
-            change = (self._into(self.stage.gates(self.input_volts[picked]), quiet + noise[large])
-                      - self.quiet_current[picked])
-            with np.errstate(divide="ignore", invalid="ignore", over="ignore"):
-                bad = ~(np.isfinite(change) & (change / noise[large] > 0))
-            if bad.any():
-                index = int(large[np.flatnonzero(bad)[0]])
-                raise DriverError(f"the driver gives no positive resistance to {noise[index]:.3f} V of noise at "
-                                  f"sample {int(np.asarray(chosen)[index])}")
-            found[large] = noise[large] / change
+        large = np.abs(noise) >= NOISE_FLOOR_V
+        picked, shift = chosen[large], noise[large]
+        quiet = np.unique(picked[np.isnan(self.quiet_current[picked])])
+        small = chosen[~large]
+        floor = np.unique(small[np.isnan(self.floor[small])])
+
+        # One evaluation for the noisy outputs, and for the noise-free ones and the floor not found before
+        where = np.concatenate([picked, quiet, floor, floor])
+        volts = np.concatenate([self.quiet_volts[picked] + shift, self.quiet_volts[quiet],
+                                self.quiet_volts[floor] - NOISE_FLOOR_V, self.quiet_volts[floor] + NOISE_FLOOR_V])
+        current = self.stage.into(self.input_volts[where], volts)
+        noisy, current = current[:picked.size], current[picked.size:]
+        self.quiet_current[quiet], current = current[:quiet.size], current[quiet.size:]
+        self.floor[floor] = 2 * NOISE_FLOOR_V / (current[floor.size:] - current[:floor.size])
+
+        found = np.empty(chosen.size)
+        found[~large] = self.floor[small]
+        with np.errstate(divide="ignore", invalid="ignore", over="ignore"):
+            found[large] = shift / (noisy - self.quiet_current[picked])
+        bad = ~(np.isfinite(found) & (found > 0))
+        if bad.any():
+            index = int(np.flatnonzero(bad)[0])
+            raise DriverError(f"the driver gives no positive resistance to {noise[index]:.3f} V of noise at "
+                              f"sample {int(chosen[index])}")
         return found
 
 
@@ -474,12 +555,14 @@ def rail_resistance(cell_devices, models, vdd, switching, levels, input_wave, ou
     to_go = final - output
     near = np.abs(to_go) < NOISE_FLOOR_V
     if stage.flat:
-        given = stage.given(stage.gates(_along(input_wave, times)), output)
+        found = np.empty(times.size)
+        away = ~near
+        given = -stage.into(_along(input_wave, times[away]), output[away])
         with np.errstate(divide="ignore", invalid="ignore", over="ignore"):
-            found = to_go / given
-            bad = ~near & ~(np.isfinite(given) & (found > 0))
+            found[away] = to_go[away] / given
+            bad = ~(np.isfinite(given) & (found[away] > 0))
         if bad.any():
-            index = int(np.flatnonzero(bad)[0])
+            index = int(np.flatnonzero(away)[np.flatnonzero(bad)[0]])
             raise DriverError(f"the driver moves its output away from the rail at {times[index] * 1e12:.1f} ps")
         if near.any():
             found[near] = tangent.at(times[near])

@@ -15,10 +15,14 @@ SETTLE_SHARE = 0.01
 
 TINY_OHM = 1e-3
 LEAD_CURRENT = 1e-15
+STOP_SHARE = 0.1
 SETTLE_V = 1e-3
 UPDATE_STRIDE = 4
 
 METHODS = ("zelign", "paper")
+
+# Arrays of a batch that the passes read in this order
+SOURCES = ("times", "quiet_v", "current_v", "quiet_a", "current_a", "r_victim", "r_aggressor")
 
 # Reduced models of an alignment as the step 6 passes read them
 MODELS = ("victim_model", "aggressor_model", "victim_port", "near_aggressor")
@@ -281,27 +285,33 @@ def _port_currents(models, values, r_others, times):
             for model, found in zip(models, forced)]
 
 
-def _with_tails(context, tails):
+def _with_tails(context, tails, starts=None):
     """Noise-free driving points of the drivers, each with its driver's own tail.
 
     Up to the 50 % point of the driving point, and while the input still moves, it is the two-piece
     waveform of step 2. After that the driver is a resistance to its final rail, at the
     large-signal value of its own output, found by count-limited passes. A straight second piece
     misses the long tail that a resistive line gives the driving point. The tails are solved side
-    by side, and each stops at its own pass.
+    by side, and each stops at its own pass. starts holds an output to begin the passes from for
+    any tail, in place of the two-piece waveform.
     """
     inputs = context.inputs
     late = [one.times >= max(one.wave.middle, one.ramp / 2) for one in tails]
-    outputs = [one.wave.at(one.times) for one in tails]
+    two_piece = [one.wave.at(one.times) for one in tails]
+    outputs = [starts[index] if starts and starts[index] is not None else two_piece[index]
+               for index in range(len(tails))]
     live = [index for index in range(len(tails)) if late[index].any()]
-    currents = _port_currents([tails[index].model for index in live], [outputs[index] for index in live],
+    currents = _port_currents([tails[index].model for index in live], [two_piece[index] for index in live],
                               [tails[index].r_other for index in live], [tails[index].times for index in live])
-    early = {index: outputs[index] + tails[index].resistance.at(tails[index].times) * current
+    early = {index: two_piece[index] + tails[index].resistance.at(tails[index].times) * current
              for index, current in zip(live, currents)}
+    sources = {index: np.where(late[index], tails[index].wave.final, early[index]) for index in live}
+    fitted = {index: tails[index].resistance.at(tails[index].times) for index in live}
+    held = {index: np.full(tails[index].times.size, tails[index].r_other) for index in live}
     for _ in range(ITERATIONS):
         if not live:
             return outputs
-        drives = {index: tails[index].resistance.at(tails[index].times) for index in live}
+        drives = {index: fitted[index].copy() for index in live}
 
         # One device evaluation for the tails of each driver
         groups = {}
@@ -320,10 +330,8 @@ def _with_tails(context, tails):
                 drives[index][late[index]] = found[offset:offset + count]
                 offset += count
 
-        moved = _joined([tails[index].model for index in live],
-                        [np.where(late[index], tails[index].wave.final, early[index]) for index in live],
-                        [drives[index] for index in live],
-                        [np.full(tails[index].times.size, tails[index].r_other) for index in live],
+        moved = _joined([tails[index].model for index in live], [sources[index] for index in live],
+                        [drives[index] for index in live], [held[index] for index in live],
                         [tails[index].times for index in live])
         still = []
         for index, found in zip(live, moved):
@@ -360,7 +368,11 @@ class Node:
     aggressor_quiet: np.ndarray
     aggressor_current: np.ndarray
     edge_end: float
+    noise_peak: float
     victim_secants: driver.Secants
+    victim_offset: int
+    victim_moves: int
+    aggressor_flat: float
 
     @property
     def near(self):
@@ -388,17 +400,39 @@ def _prepare(context, names):
         tails.append(Tail(aggressor_port, one["aggressor_axis"], context.aggressor_wave, context.aggressor_resistance,
                           inputs.aggressor_devices, structure.aggressor_pin, {}, context.aggressor_input,
                           structure.aggressor_ramp_ps * 1e-12, context.r_victim))
-    quiet = _with_tails(context, tails)
+    # The first node's driving points, then the others' from them on their own time axes
+    quiet = _with_tails(context, tails[:2])
+    quiet += _with_tails(context, tails[2:], [np.interp(one.times, tails[index % 2].times, quiet[index % 2])
+                                              for index, one in enumerate(tails[2:])])
     currents = _port_currents([one.model for one in tails], quiet, [one.r_other for one in tails],
                               [one.times for one in tails])
     near_aggressor = reduction.aggressor_model(context.G, context.C, context.v, context.a, context.v)
-    secants = [driver.quiet_secants(inputs.victim_devices, inputs.models, inputs.vdd, structure.victim_pin, context.levels,
-                              context.victim_input(one["master"]), quiet[2 * index])
-               for index, one in enumerate(found)]
+    # One set of victim secants for the samples of every node, each node's after the one before
+    offsets = np.concatenate([[0], np.cumsum([one["master"].size for one in found])[:-1]])
+    secants = driver.quiet_secants(inputs.victim_devices, inputs.models, inputs.vdd, structure.victim_pin,
+                                   context.levels, context.victim_input(np.concatenate([one["master"] for one in found])),
+                                   np.concatenate(quiet[0::2]))
     return [Node(victim_port=victim_port, near_aggressor=near_aggressor, victim_quiet=quiet[2 * index],
                  victim_current=currents[2 * index], aggressor_quiet=quiet[2 * index + 1],
-                 aggressor_current=currents[2 * index + 1], victim_secants=secants[index], **one)
-            for index, one in enumerate(found)]
+                 aggressor_current=currents[2 * index + 1], victim_secants=secants, victim_offset=int(offset),
+                 victim_moves=_moves(quiet[2 * index], currents[2 * index]),
+                 aggressor_flat=_flat_until(one["aggressor_axis"], quiet[2 * index + 1], currents[2 * index + 1]),
+                 **one)
+            for index, (one, offset) in enumerate(zip(found, offsets))]
+
+
+def _moves(quiet, current):
+    """Index of the first sample where a noise-free source leaves its first value, or the count of samples."""
+    moving = (quiet != quiet[0]) | (np.abs(current) > LEAD_CURRENT)
+    return int(np.argmax(moving)) if moving.any() else quiet.size
+
+
+def _flat_until(times, quiet, current):
+    """Time up to which a source, linear between its samples, stays at its first value."""
+    moves = _moves(quiet, current)
+    if moves == quiet.size:
+        return np.inf
+    return times[moves - 1] if moves > 0 else -np.inf
 
 
 def _edges(context, name, node):
@@ -448,6 +482,7 @@ def _edges(context, name, node):
     return {"name": name, "victim_model": victim_model, "aggressor_model": aggressor_model,
             "quiet_delay": quiet_delay, "lower": lower, "transition": transition, "glitch": glitch, "times": times,
             "pulse_end": pulse_end, "aggressor_start": aggressor_times[0], "span": span, "edge_end": end,
+            "noise_peak": wide[peak],
             "master": master, "aggressor_axis": aggressor_axis}
 
 
@@ -455,7 +490,11 @@ def _edges(context, name, node):
 
 def _search(context, nodes):
     """Steps 5 and 6 at every node at once: the searches run side by side, and the alignments that they
-    ask for in one round are evaluated together."""
+    ask for in one round are evaluated together.
+
+    The first bracket starts cold. Warm starts there took the 2000 um rising structures of the CI
+    sample onto another settled delay on the far side of their cliff, and the bracket end.
+    """
     case = context.inputs.structure.case
     walks = [alignment.steps(node.lower, node.transition, case, (AGREEMENT_S, AGREEMENT_SHARE)) for node in nodes]
     asked = [next(walk) for walk in walks]
@@ -464,7 +503,7 @@ def _search(context, nodes):
     settled = [{} for _ in nodes]
     while any(found is None for found in done):
         requests = [(index, shift) for index, found in enumerate(done) if found is None for shift in asked[index]]
-        batch = Batch(context, [(nodes[index], shift, _nearest(settled[index], shift)) for index, shift in requests])
+        batch = Batch(context, [(nodes[index], shift, _neighbours(settled[index], shift)) for index, shift in requests])
         delays, counts = batch.settle()
         for (index, shift), delay, count, state in zip(requests, delays, counts, batch.states()):
             passes[index].append(int(count))
@@ -478,12 +517,18 @@ def _search(context, nodes):
     return [{"extreme": found, "passes": count} for found, count in zip(done, passes)]
 
 
-def _nearest(settled, shift):
-    """Settled resistances of the alignment nearest to `shift`, or None before any has settled."""
-    if not settled:
-        return None
-    closest = min(settled, key=lambda known: (abs(known - shift), known))
-    return closest, settled[closest]
+def _neighbours(settled, shift):
+    """Settled alignments to start `shift` from, with their weights: the nearest on each side, weighted
+    by nearness, or the nearest alone where only one side has one. Empty before any has settled."""
+    known = np.array(sorted(settled))
+    if known.size == 0:
+        return []
+    below, above = known[known <= shift], known[known >= shift]
+    if below.size and above.size and above[0] > below[-1]:
+        share = (shift - below[-1]) / (above[0] - below[-1])
+        return [(below[-1], settled[below[-1]], 1 - share), (above[0], settled[above[0]], share)]
+    closest = min(known, key=lambda one: (abs(one - shift), one))
+    return [(closest, settled[closest], 1.0)]
 
 
 class Batch:
@@ -493,7 +538,7 @@ class Batch:
     Each pass moves the resistances towards the new ones on a log scale, by half as much again every
     time the delay turns back, because a full step swings between two values where the victim is
     still moving when the noise arrives. An alignment starts from the settled resistances of the
-    nearest alignment already evaluated at its node, where there is one.
+    neighbouring alignments already evaluated at its node, where there are any.
     """
 
     def __init__(self, context, members):
@@ -508,19 +553,24 @@ class Batch:
             return np.concatenate([getattr(node, name)[low:high] for (node, _, _), (low, high) in zip(members, windows)])
 
         self.times = gather("master")
-        self.master_index = np.concatenate([np.arange(low, high) for low, high in windows])
+        self.master_index = np.concatenate([node.victim_offset + np.arange(low, high)
+                                            for (node, _, _), (low, high) in zip(members, windows)])
         self.quiet_v, self.current_v = gather("victim_quiet"), gather("victim_current")
         self.shifts = np.repeat([shift for _, shift, _ in members], self.lengths)
         late = self.times - self.shifts
-        self.quiet_a = np.concatenate([np.interp(late[self._part(index)], node.aggressor_axis, node.aggressor_quiet)
-                                       for index, (node, _, _) in enumerate(members)])
-        self.current_a = np.concatenate([np.interp(late[self._part(index)], node.aggressor_axis,
-                                                   node.aggressor_current) for index, (node, _, _) in enumerate(members)])
+
+        # The aggressor's sources at the shifted times, a node at a time
+        self.quiet_a, self.current_a = np.empty(self.times.size), np.empty(self.times.size)
+        owner = np.repeat(np.arange(self.count), self.lengths)
+        for node in {id(node): node for node, _, _ in members}.values():
+            mine = np.array([member is node for member, _, _ in members])[owner]
+            self.quiet_a[mine] = np.interp(late[mine], node.aggressor_axis, node.aggressor_quiet)
+            self.current_a[mine] = np.interp(late[mine], node.aggressor_axis, node.aggressor_current)
         self.r_victim = context.resistance.at(self.times)
         self.r_aggressor = context.aggressor_resistance.at(late)
-        for index, (_, shift, warm) in enumerate(members):
-            if warm is not None:
-                self._warm(index, shift, *warm)
+        for index, (_, shift, neighbours) in enumerate(members):
+            if neighbours:
+                self._warm(index, shift, neighbours)
 
         # Four reduced models an alignment, and the update samples, every UPDATE_STRIDE-th from its first
         nodes = [node for node, _, _ in members]
@@ -529,10 +579,11 @@ class Batch:
                                              for element in kernel.ELEMENTS] for node in nodes], dtype=float)
         self.sample_counts = (self.lengths + UPDATE_STRIDE - 1) // UPDATE_STRIDE
         self.sample_starts = np.concatenate([[0], np.cumsum(self.sample_counts)[:-1]]).astype(np.int64)
-        self.sampled = np.concatenate([start + np.arange(0, length, UPDATE_STRIDE)
-                                       for start, length in zip(self.starts, self.lengths)])
+        self.sampled = (np.repeat(self.starts, self.sample_counts)
+                        + UPDATE_STRIDE * (np.arange(self.sample_counts.sum())
+                                           - np.repeat(self.sample_starts, self.sample_counts)))
+        self.after = np.array([shift + node.noise_peak for node, shift, _ in members])
         at = self.times[self.sampled]
-        self.sample_owner = np.repeat(np.arange(self.count), self.sample_counts)
         self.aggressor_secants = driver.quiet_secants(context.inputs.aggressor_devices, context.inputs.models,
                                                 context.inputs.vdd, context.inputs.structure.aggressor_pin, {},
                                                 context.aggressor_input(at - self.shifts[self.sampled]),
@@ -546,30 +597,28 @@ class Batch:
         window starts on the same update sample as before so that the resistances interpolate alike.
         """
         low, high = node.window(shift)
-        moving = ((node.victim_quiet[low:high] != node.victim_quiet[low])
-                  | (np.abs(node.victim_current[low:high]) > LEAD_CURRENT))
-        late = node.master[low:high] - shift
-        inside = (late > node.aggressor_axis[0]) & (late < node.aggressor_axis[-1])
-        aggressor = np.interp(late, node.aggressor_axis, node.aggressor_quiet)
-        moving |= (aggressor != aggressor[0]) | inside & (np.abs(np.interp(late, node.aggressor_axis,
-                                                                           node.aggressor_current)) > LEAD_CURRENT)
-        first = int(np.argmax(moving)) if moving.any() else high - low
+        first = min(max(node.victim_moves - low, 0),
+                    int(np.searchsorted(node.master[low:high], shift + node.aggressor_flat, "right")))
         lead = max(0, (first - 1) // UPDATE_STRIDE * UPDATE_STRIDE)
         return low + min(lead, max(0, high - low - 2 * UPDATE_STRIDE)), high
 
     def _part(self, index):
         return slice(self.starts[index], self.starts[index] + self.lengths[index])
 
-    def _warm(self, index, shift, known, state):
-        """Start from the settled resistances of alignment `known`, where its samples reach."""
-        times, r_victim, r_aggressor = state
+    def _warm(self, index, shift, neighbours):
+        """Start from the settled resistances of the neighbouring alignments, where their samples reach,
+        each taken by its weight on a log scale."""
         part = self._part(index)
         here = self.times[part]
-        inside = (here >= times[0]) & (here <= times[-1])
-        self.r_victim[part] = np.where(inside, np.interp(here, times, r_victim), self.r_victim[part])
-        moved = here - shift + known
-        inside = (moved >= times[0]) & (moved <= times[-1])
-        self.r_aggressor[part] = np.where(inside, np.interp(moved, times, r_aggressor), self.r_aggressor[part])
+        victim, aggressor = np.zeros(here.size), np.zeros(here.size)
+        for known, (times, r_victim, r_aggressor), weight in neighbours:
+            inside = (here >= times[0]) & (here <= times[-1])
+            victim += weight * np.log(np.where(inside, np.interp(here, times, r_victim), self.r_victim[part]))
+            moved = here - shift + known
+            inside = (moved >= times[0]) & (moved <= times[-1])
+            aggressor += weight * np.log(np.where(inside, np.interp(moved, times, r_aggressor),
+                                                  self.r_aggressor[part]))
+        self.r_victim[part], self.r_aggressor[part] = np.exp(victim), np.exp(aggressor)
 
     def states(self):
         return [(self.times[self._part(index)], self.r_victim[self._part(index)],
@@ -585,15 +634,22 @@ class Batch:
         delays = np.full(self.count, np.nan)
         passes = np.zeros(self.count, dtype=int)
         size = self.times.size
-        wave, previous_wave, off_victim, off_aggressor = (np.zeros(size) for _ in range(4))
+        self.wave, previous_wave, self.off_victim, self.off_aggressor = (np.zeros(size) for _ in range(4))
         found, moved = np.zeros(self.count), np.zeros(self.count)
+        self.solved = np.zeros(self.count, dtype=np.int64)
         live = np.ones(self.count, dtype=np.uint8)
-        sources = (self.times, self.quiet_v, self.current_v, self.quiet_a, self.current_a, self.r_victim,
-                   self.r_aggressor)
+        self.weight = weight
+        address = self._addresses(found, moved, previous_wave)
+        wave_at_x = self.context.victim_wave
+        direction = 1.0 if wave_at_x.final > wave_at_x.initial else -1.0
+        margin = STOP_SHARE * abs(wave_at_x.final - wave_at_x.initial)
         for number in range(1, ITERATIONS + 1):
-            self._check(kernel.pass_waves(self.count, self.starts, self.lengths, live, self.near, self.models,
-                                          *sources, self.context.threshold, int(last), wave, previous_wave, found,
-                                          moved, off_victim, off_aggressor))
+            self._check(kernel.pass_waves(
+                self.count, address["starts"], address["lengths"], kernel.pointer(live, np.uint8), address["near"],
+                address["models"], *(address[name] for name in SOURCES), self.context.threshold, int(last),
+                direction, margin, UPDATE_STRIDE, address["after"], address["wave"], address["previous_wave"],
+                address["found"], address["moved"], address["off_victim"], address["off_aggressor"],
+                address["solved"]))
             known = (live == 1) & ~np.isnan(previous)
             agree = known & ((np.abs(found - previous) <= np.maximum(AGREEMENT_S, AGREEMENT_SHARE * np.abs(previous)))
                              | (moved < SETTLE_V))
@@ -605,7 +661,7 @@ class Batch:
             previous[still] = found[still]
             if not still.any():
                 return delays, passes
-            self._update(still, weight, off_victim, off_aggressor)
+            self._update(still, address)
             live = still.astype(np.uint8)
         shift = self.members[int(np.flatnonzero(live)[0])][1]
         raise EstimateError(f"the delay at alignment {shift * 1e12:.1f} ps did not settle within {ITERATIONS} passes")
@@ -620,22 +676,37 @@ class Batch:
             raise response.ResponseError(f"no crossing of {self.context.threshold:g} between "
                                          f"{self.times[start]:g} and {self.times[start + length - 1]:g}")
 
-    def _update(self, still, weight, off_victim, off_aggressor):
+    def _addresses(self, found, moved, previous_wave):
+        arrays = {"starts": self.starts, "lengths": self.lengths, "near": self.near, "models": self.models,
+                  "after": self.after, "wave": self.wave, "previous_wave": previous_wave, "found": found,
+                  "moved": moved, "off_victim": self.off_victim, "off_aggressor": self.off_aggressor,
+                  "solved": self.solved, "sample_starts": self.sample_starts, "weight": self.weight,
+                  **{name: getattr(self, name) for name in SOURCES}}
+        kinds = {"starts": np.int64, "lengths": np.int64, "solved": np.int64, "sample_starts": np.int64,
+                 "near": np.uint8}
+        return {name: kernel.pointer(array, kinds.get(name, np.float64)) for name, array in arrays.items()}
+
+    def _update(self, still, address):
         """Step 6: each driver's secant resistance along its noisy driving point, on the alignments not
-        yet settled. At the near end the driving points were solved with X, so only the far end is solved again."""
-        inputs, structure, context = self.context.inputs, self.context.inputs.structure, self.context
+        yet settled and over the samples that their pass solved. At the near end the driving points
+        were solved with X, so only the far end is solved again."""
         far = (still & (self.near == 0)).astype(np.uint8)
         if far.any():
-            self._check(kernel.pass_ports(self.count, self.starts, self.lengths, far, self.models, self.times,
-                                          self.quiet_v, self.current_v, self.quiet_a, self.current_a,
-                                          self.r_victim, self.r_aggressor, off_victim, off_aggressor))
-        chosen = np.flatnonzero(np.repeat(still, self.sample_counts))
+            self._check(kernel.pass_ports(self.count, address["starts"], address["solved"],
+                                          kernel.pointer(far, np.uint8), address["models"],
+                                          *(address[name] for name in SOURCES), address["off_victim"],
+                                          address["off_aggressor"]))
+        local = np.arange(self.sampled.size) - np.repeat(self.sample_starts, self.sample_counts)
+        chosen = np.flatnonzero(np.repeat(still, self.sample_counts)
+                                & (local * UPDATE_STRIDE < np.repeat(self.solved, self.sample_counts)))
         sampled = self.sampled[chosen]
         victim, aggressor = np.ones(self.sampled.size), np.ones(self.sampled.size)
-        owners = self.sample_owner[chosen]
-        for node in {id(node): node for node, _, _ in self.members}.values():
-            mine = np.array([self.members[owner][0] is node for owner in range(self.count)])[owners]
-            victim[chosen[mine]] = node.victim_secants.resistances(self.master_index[sampled[mine]], off_victim[sampled[mine]])
-        aggressor[chosen] = self.aggressor_secants.resistances(chosen, off_aggressor[sampled])
-        kernel.pass_update(self.count, self.starts, self.lengths, still.astype(np.uint8), self.sample_starts,
-                           UPDATE_STRIDE, self.times, victim, aggressor, weight, self.r_victim, self.r_aggressor)
+        victim[chosen] = self.members[0][0].victim_secants.resistances(self.master_index[sampled],
+                                                                       self.off_victim[sampled])
+        aggressor[chosen] = self.aggressor_secants.resistances(chosen, self.off_aggressor[sampled])
+        # The flags are held in a name, so that they outlive the call that reads their address
+        chosen_flags = still.astype(np.uint8)
+        kernel.pass_update(self.count, address["starts"], address["solved"],
+                           kernel.pointer(chosen_flags, np.uint8), address["sample_starts"], UPDATE_STRIDE,
+                           address["times"], kernel.pointer(victim, np.float64), kernel.pointer(aggressor, np.float64),
+                           address["weight"], address["r_victim"], address["r_aggressor"])

@@ -1,4 +1,5 @@
 import ctypes
+import hashlib
 from pathlib import Path
 
 import numpy as np
@@ -23,24 +24,33 @@ def _library():
         return _loaded
     if not LIBRARY.exists():
         raise KernelError(f"{LIBRARY} does not exist; make setup compiles it from {SOURCE}")
-    if LIBRARY.stat().st_mtime < SOURCE.stat().st_mtime:
-        raise KernelError(f"{LIBRARY} is older than {SOURCE}; make setup compiles it again")
     library = ctypes.CDLL(str(LIBRARY))
+    library.source_digest.restype = ctypes.c_char_p
+    if library.source_digest().decode() != hashlib.sha256(SOURCE.read_bytes()).hexdigest():
+        raise KernelError(f"{LIBRARY} was compiled from another {SOURCE.name}; make setup compiles it again")
     numbers = np.ctypeslib.ndpointer(dtype=np.float64, flags="C_CONTIGUOUS")
-    indices = np.ctypeslib.ndpointer(dtype=np.int64, flags="C_CONTIGUOUS")
     flags = np.ctypeslib.ndpointer(dtype=np.uint8, flags="C_CONTIGUOUS")
-    count, level, choice = ctypes.c_long, ctypes.c_double, ctypes.c_int
+    count, level, choice, address = ctypes.c_long, ctypes.c_double, ctypes.c_int, ctypes.c_void_p
     library.varying.restype = ctypes.c_long
     library.varying.argtypes = [count] + [numbers] * 9 + [flags] + [numbers] * 2
+
+    # The passes take addresses from pointer(), which checked each array once for the whole batch
     library.pass_waves.restype = ctypes.c_long
-    library.pass_waves.argtypes = ([count, indices, indices, flags, flags] + [numbers] * 8 + [level, choice]
-                                   + [numbers] * 6)
+    library.pass_waves.argtypes = [count] + [address] * 12 + [level, choice, level, level, count] + [address] * 8
     library.pass_ports.restype = ctypes.c_long
-    library.pass_ports.argtypes = [count, indices, indices, flags] + [numbers] * 10
+    library.pass_ports.argtypes = [count] + [address] * 13
     library.pass_update.restype = None
-    library.pass_update.argtypes = [count, indices, indices, flags, indices, count] + [numbers] * 6
+    library.pass_update.argtypes = [count] + [address] * 4 + [count] + [address] * 6
     _loaded = library
     return library
+
+
+def pointer(array, dtype):
+    """Address of an array for the passes, which must be C-contiguous and of the type the source reads."""
+    if not isinstance(array, np.ndarray) or array.dtype != dtype or not array.flags["C_CONTIGUOUS"]:
+        raise KernelError(f"an array of {getattr(array, 'dtype', type(array))} where the passes read a "
+                          f"contiguous {np.dtype(dtype)} array")
+    return array.ctypes.data
 
 
 def varying(*arguments):

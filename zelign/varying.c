@@ -1,5 +1,11 @@
 #include <math.h>
 
+/* The build passes the SHA-256 of this file, which the loader compares with the file it finds */
+const char *source_digest(void)
+{
+    return SOURCE_DIGEST;
+}
+
 /* Element values of one reduced model, in the order of response.ELEMENTS */
 typedef struct {
     double r_driven, c_driven, c_coupling, c_held, r_held;
@@ -87,32 +93,60 @@ long varying(long count, const double *r_driven, const double *c_driven, const d
 
 /* STEP 6 PASSES */
 
+/* When an alignment's solve may stop: the first crossing of level and then stride samples more, or
+   for the last crossing, once the waveform at X is past the noise peak (after), margin beyond level
+   on the side it is heading for (direction) and moving that way, and then stride samples more. */
+typedef struct {
+    double level, direction, after, margin;
+    int last;
+    long stride;
+} Stop;
+
 /* The victim's own response and the aggressor's noise of one alignment, both drivers behind their
    resistances. models holds the victim model first, then the aggressor model. Writes the waveform
-   at X where wave is given, and the noise at both driving points where off_victim is given, which
-   for the port models is read at the ports and for the models of X at their outputs. */
+   at X and its crossing where stop is given, and the noise at both driving points where
+   off_victim is given, which for the port models is read at the ports and for the models of X at
+   their outputs. Returns 0 with the count of samples solved, or 1 + the sample where a system has
+   no two distinct decaying modes. */
 static long alignment(const Model *models, int near, long start, long length, const double *times,
                       const double *quiet_v, const double *current_v, const double *quiet_a,
-                      const double *current_a, const double *r_v, const double *r_a, double *wave,
-                      double *off_victim, double *off_aggressor)
+                      const double *current_a, const double *r_v, const double *r_a, const Stop *stop,
+                      double *wave, double *found, double *off_victim, double *off_aggressor, long *solved)
 {
     const Model *own = &models[0], *noise = &models[1];
-    long k = start;
+    long k = start, cut = -1;
     double own_drive = quiet_v[k] + r_v[k] * current_v[k], noise_drive = quiet_a[k] + r_a[k] * current_a[k];
     State mine = {own_drive, 0.0}, theirs = {noise_drive, 0.0};
+    if (found)
+        *found = NAN;
     for (long index = 0;; index++) {
         k = start + index;
-        if (wave)
+        if (stop) {
             wave[k] = (near ? driven_port(own, own_drive, r_v[k], mine.driven_node) : mine.driven_node)
                       + (near ? held_port(noise, r_v[k], theirs.held_node) : theirs.held_node);
+            if (index > 0) {
+                double before = wave[k - 1] - stop->level, after = wave[k] - stop->level;
+                if ((before < 0 && after >= 0) || (before > 0 && after <= 0)) {
+                    if (stop->last || isnan(*found))
+                        *found = times[k - 1] + before / (before - after) * (times[k] - times[k - 1]);
+                    if (!stop->last && cut < 0)
+                        cut = index + stop->stride + 1;
+                }
+                if (stop->last && cut < 0 && !isnan(*found) && times[k] >= stop->after
+                    && after * stop->direction >= stop->margin && (after - before) * stop->direction > 0)
+                    cut = index + stop->stride + 1;
+            }
+        }
         if (off_victim) {
             off_victim[k] = driven_port(own, own_drive, r_v[k], mine.driven_node)
                             + held_port(noise, r_v[k], theirs.held_node) - quiet_v[k];
             off_aggressor[k] = held_port(own, r_a[k], mine.held_node)
                                + driven_port(noise, noise_drive, r_a[k], theirs.driven_node) - quiet_a[k];
         }
-        if (index + 1 == length)
+        if (index + 1 == length || index + 1 == cut) {
+            *solved = index + 1;
             return 0;
+        }
         double own_next = quiet_v[k + 1] + r_v[k + 1] * current_v[k + 1];
         double noise_next = quiet_a[k + 1] + r_a[k + 1] * current_a[k + 1];
         double h = times[k + 1] - times[k];
@@ -124,46 +158,35 @@ static long alignment(const Model *models, int near, long start, long length, co
     }
 }
 
-/* Crossing of level by linear interpolation between samples, the first or the last; NAN for none */
-static double crossing(const double *times, const double *values, long start, long length, double level, int last)
-{
-    double found = NAN;
-    for (long k = start; k + 1 < start + length; k++) {
-        double before = values[k] - level, after = values[k + 1] - level;
-        if ((before < 0 && after >= 0) || (before > 0 && after <= 0)) {
-            found = times[k] + before / (before - after) * (times[k + 1] - times[k]);
-            if (!last)
-                return found;
-        }
-    }
-    return found;
-}
-
-/* Waveform at X of every live alignment, its crossing of level and how far it moved from previous,
-   which takes the new waveform. At the near end X is the driving point, so the noise at both
-   driving points is written there too. models holds four models an alignment: the victim and the
-   aggressor model of X, then of the driving points. Returns 0, or 1 + the sample where a system
-   has no two distinct decaying modes, or -1 - the alignment without a crossing. */
+/* Waveform at X of every live alignment until it may stop (see Stop), its crossing of level, how
+   far it moved from previous over the samples solved, which take the new waveform, and the count
+   of samples solved. At the near end X is the driving point, so the noise at both driving points
+   is written there too. models holds four models an alignment: the victim and the aggressor model
+   of X, then of the driving points. after holds the noise peak of each alignment. Returns 0, or
+   1 + the sample where a system has no two distinct decaying modes, or -1 - the alignment without
+   a crossing. */
 long pass_waves(long count, const long *starts, const long *lengths, const unsigned char *live,
                 const unsigned char *near, const double *models, const double *times, const double *quiet_v,
                 const double *current_v, const double *quiet_a, const double *current_a, const double *r_v,
-                const double *r_a, double level, int last, double *wave, double *previous, double *found,
-                double *moved, double *off_victim, double *off_aggressor)
+                const double *r_a, double level, int last, double direction, double margin, long stride,
+                const double *after, double *wave, double *previous, double *found, double *moved,
+                double *off_victim, double *off_aggressor, long *solved)
 {
     for (long segment = 0; segment < count; segment++) {
         if (!live[segment])
             continue;
-        long start = starts[segment], length = lengths[segment];
-        long failed = alignment((const Model *)(models + 20 * segment), near[segment], start, length, times,
-                                quiet_v, current_v, quiet_a, current_a, r_v, r_a, wave,
-                                near[segment] ? off_victim : 0, near[segment] ? off_aggressor : 0);
+        long start = starts[segment];
+        Stop stop = {level, direction, after[segment], margin, last, stride};
+        long failed = alignment((const Model *)(models + 20 * segment), near[segment], start, lengths[segment],
+                                times, quiet_v, current_v, quiet_a, current_a, r_v, r_a, &stop, wave,
+                                &found[segment], near[segment] ? off_victim : 0, near[segment] ? off_aggressor : 0,
+                                &solved[segment]);
         if (failed)
             return failed;
-        found[segment] = crossing(times, wave, start, length, level, last);
         if (isnan(found[segment]))
             return -1 - segment;
         double most = 0.0;
-        for (long k = start; k < start + length; k++) {
+        for (long k = start; k < start + solved[segment]; k++) {
             double change = fabs(wave[k] - previous[k]);
             most = change > most ? change : most;
             previous[k] = wave[k];
@@ -173,8 +196,9 @@ long pass_waves(long count, const long *starts, const long *lengths, const unsig
     return 0;
 }
 
-/* Noise at both driving points of every chosen alignment at the far end, from the port models */
-long pass_ports(long count, const long *starts, const long *lengths, const unsigned char *chosen,
+/* Noise at both driving points of every chosen alignment at the far end, over its samples solved,
+   from the port models */
+long pass_ports(long count, const long *starts, const long *solved, const unsigned char *chosen,
                 const double *models, const double *times, const double *quiet_v, const double *current_v,
                 const double *quiet_a, const double *current_a, const double *r_v, const double *r_a,
                 double *off_victim, double *off_aggressor)
@@ -182,26 +206,27 @@ long pass_ports(long count, const long *starts, const long *lengths, const unsig
     for (long segment = 0; segment < count; segment++) {
         if (!chosen[segment])
             continue;
-        long failed = alignment((const Model *)(models + 20 * segment) + 2, 0, starts[segment], lengths[segment],
-                                times, quiet_v, current_v, quiet_a, current_a, r_v, r_a, 0, off_victim,
-                                off_aggressor);
+        long done;
+        long failed = alignment((const Model *)(models + 20 * segment) + 2, 0, starts[segment], solved[segment],
+                                times, quiet_v, current_v, quiet_a, current_a, r_v, r_a, 0, 0, 0, off_victim,
+                                off_aggressor, &done);
         if (failed)
             return failed;
     }
     return 0;
 }
 
-/* Step 6 update of the chosen alignments: each resistance moves towards the secant resistance,
-   interpolated between the update samples (every stride-th sample of an alignment from its first),
-   by the share weight on a log scale */
-void pass_update(long count, const long *starts, const long *lengths, const unsigned char *chosen,
+/* Step 6 update of the chosen alignments over their samples solved: each resistance moves towards
+   the secant resistance, interpolated between the update samples (every stride-th sample of an
+   alignment from its first, held after the last), by the share weight on a log scale */
+void pass_update(long count, const long *starts, const long *solved, const unsigned char *chosen,
                  const long *sample_starts, long stride, const double *times, const double *secant_v,
                  const double *secant_a, const double *weight, double *r_v, double *r_a)
 {
     for (long segment = 0; segment < count; segment++) {
         if (!chosen[segment])
             continue;
-        long start = starts[segment], length = lengths[segment], samples = (length + stride - 1) / stride;
+        long start = starts[segment], length = solved[segment], samples = (length + stride - 1) / stride;
         const double *victim = secant_v + sample_starts[segment], *aggressor = secant_a + sample_starts[segment];
         double share = weight[segment];
         for (long index = 0; index < length; index++) {
