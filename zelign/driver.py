@@ -512,36 +512,61 @@ class Secants:
 
     def resistances(self, chosen, noise):
         """Secant resistances at the samples chosen (indices) for their noise."""
+        return resistances([(self, chosen, noise)])[0]
+
+    def _asked(self, chosen, noise):
+        """Input and output volts that a call needs the current at: the noisy outputs, and the
+        noise-free ones and the floor of samples not found before."""
         chosen, noise = np.asarray(chosen, dtype=int), np.asarray(noise, float)
         if noise.shape != chosen.shape or chosen.ndim != 1 or not np.all(np.isfinite(noise)):
             raise DriverError("one finite noise value is needed at each chosen sample")
-        if not self.stage.flat:
-            return secant_values(*self.arguments, self.input_volts[chosen], self.quiet_volts[chosen], noise)
         large = np.abs(noise) >= NOISE_FLOOR_V
         picked, shift = chosen[large], noise[large]
-        quiet = np.unique(picked[np.isnan(self.quiet_current[picked])])
+        quiet = picked[np.isnan(self.quiet_current[picked])]
         small = chosen[~large]
-        floor = np.unique(small[np.isnan(self.floor[small])])
-
-        # One evaluation for the noisy outputs, and for the noise-free ones and the floor not found before
+        floor = small[np.isnan(self.floor[small])]
         where = np.concatenate([picked, quiet, floor, floor])
         volts = np.concatenate([self.quiet_volts[picked] + shift, self.quiet_volts[quiet],
                                 self.quiet_volts[floor] - NOISE_FLOOR_V, self.quiet_volts[floor] + NOISE_FLOOR_V])
-        current = self.stage.into(self.input_volts[where], volts)
+        return self.input_volts[where], volts, (chosen, noise, large, picked, quiet, small, floor)
+
+    def _found(self, current, asked):
+        chosen, noise, large, picked, quiet, small, floor = asked
         noisy, current = current[:picked.size], current[picked.size:]
         self.quiet_current[quiet], current = current[:quiet.size], current[quiet.size:]
         self.floor[floor] = 2 * NOISE_FLOOR_V / (current[floor.size:] - current[:floor.size])
-
         found = np.empty(chosen.size)
         found[~large] = self.floor[small]
         with np.errstate(divide="ignore", invalid="ignore", over="ignore"):
-            found[large] = shift / (noisy - self.quiet_current[picked])
+            found[large] = noise[large] / (noisy - self.quiet_current[picked])
         bad = ~(np.isfinite(found) & (found > 0))
         if bad.any():
             index = int(np.flatnonzero(bad)[0])
             raise DriverError(f"the driver gives no positive resistance to {noise[index]:.3f} V of noise at "
                               f"sample {int(chosen[index])}")
         return found
+
+
+def resistances(requests):
+    """Secant resistances of several (Secants, chosen, noise) at once, with one evaluation of the devices
+    for all the requests whose output stage is the same."""
+    found = [None] * len(requests)
+    groups = {}
+    for index, (secants, chosen, noise) in enumerate(requests):
+        if not secants.stage.flat:
+            found[index] = secant_values(*secants.arguments, secants.input_volts[chosen], secants.quiet_volts[chosen],
+                                         np.asarray(noise, float))
+            continue
+        groups.setdefault(id(secants.stage), []).append(index)
+    for members in groups.values():
+        asked = [requests[index][0]._asked(*requests[index][1:]) for index in members]
+        current = requests[members[0]][0].stage.into(np.concatenate([one[0] for one in asked]),
+                                                     np.concatenate([one[1] for one in asked]))
+        offset = 0
+        for index, (inputs, _, bookkeeping) in zip(members, asked):
+            found[index] = requests[index][0]._found(current[offset:offset + inputs.size], bookkeeping)
+            offset += inputs.size
+    return found
 
 
 def rail_resistance(cell_devices, models, vdd, switching, levels, input_wave, output, times, final, tangent):

@@ -701,9 +701,9 @@ class Batch:
                                 & (local * UPDATE_STRIDE < np.repeat(self.solved, self.sample_counts)))
         sampled = self.sampled[chosen]
         victim, aggressor = np.ones(self.sampled.size), np.ones(self.sampled.size)
-        victim[chosen] = self.members[0][0].victim_secants.resistances(self.master_index[sampled],
-                                                                       self.off_victim[sampled])
-        aggressor[chosen] = self.aggressor_secants.resistances(chosen, self.off_aggressor[sampled])
+        victim[chosen], aggressor[chosen] = driver.resistances(
+            [(self.members[0][0].victim_secants, self.master_index[sampled], self.off_victim[sampled]),
+             (self.aggressor_secants, chosen, self.off_aggressor[sampled])])
         # The flags are held in a name, so that they outlive the call that reads their address
         chosen_flags = still.astype(np.uint8)
         kernel.pass_update(self.count, address["starts"], address["solved"],

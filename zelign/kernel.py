@@ -28,13 +28,11 @@ def _library():
     library.source_digest.restype = ctypes.c_char_p
     if library.source_digest().decode() != hashlib.sha256(SOURCE.read_bytes()).hexdigest():
         raise KernelError(f"{LIBRARY} was compiled from another {SOURCE.name}; make setup compiles it again")
-    numbers = np.ctypeslib.ndpointer(dtype=np.float64, flags="C_CONTIGUOUS")
-    flags = np.ctypeslib.ndpointer(dtype=np.uint8, flags="C_CONTIGUOUS")
+    # Every array goes as an address from pointer(), which checks it, since numpy's own ctypes
+    # conversion costs 30 us an array here
     count, level, choice, address = ctypes.c_long, ctypes.c_double, ctypes.c_int, ctypes.c_void_p
     library.varying.restype = ctypes.c_long
-    library.varying.argtypes = [count] + [numbers] * 9 + [flags] + [numbers] * 2
-
-    # The passes take addresses from pointer(), which checked each array once for the whole batch
+    library.varying.argtypes = [count] + [address] * 12
     library.pass_waves.restype = ctypes.c_long
     library.pass_waves.argtypes = [count] + [address] * 12 + [level, choice, level, level, count] + [address] * 8
     library.pass_ports.restype = ctypes.c_long
@@ -53,8 +51,12 @@ def pointer(array, dtype):
     return array.ctypes.data
 
 
-def varying(*arguments):
-    return _library().varying(*arguments)
+def varying(count, *arrays):
+    """The solver over segments joined end to end (see the source); the arrays in its order, restart as uint8."""
+    kinds = [np.float64] * 9 + [np.uint8] + [np.float64] * 2
+    if len(arrays) != len(kinds) or any(np.size(array) != count for array in arrays):
+        raise KernelError(f"varying takes {len(kinds)} arrays of {count} samples")
+    return _library().varying(count, *(pointer(array, kind) for array, kind in zip(arrays, kinds)))
 
 
 def pass_waves(*arguments):

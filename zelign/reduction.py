@@ -7,6 +7,9 @@ from zelign.response import LinearSystem
 
 OUTPUTS = ("driven_port", "driven_node", "held_node", "held_port")
 
+KEPT = 16
+_kept = {}
+
 # Y0 of a port with no DC path to ground or to another port is zero up to rounding
 DC_LEAK = 1e-9
 
@@ -71,15 +74,31 @@ def _order(order):
 # MOMENTS
 
 def _moments(G, C, ports, order):
-    """Port admittance moments Y_0..Y_order and internal node moments X_0..X_order (internal x port)."""
+    """Port admittance moments Y_0..Y_order and internal node moments X_0..X_order (internal x port).
+
+    The last few results are kept, read-only, since the models of every node of a structure ask for
+    the same ones.
+    """
     G, C = _matrices(G, C)
     ports = _ports(ports, len(G))
     order = _order(order)
+    key = (G.tobytes(), C.tobytes(), G.shape, tuple(ports), order)
+    if key not in _kept:
+        if len(_kept) >= KEPT:
+            _kept.clear()
+        _kept[key] = _solved(G, C, ports, order)
+    return _kept[key]
+
+
+def _solved(G, C, ports, order):
     inner = [node for node in range(len(G)) if node not in ports]
     pp = np.ix_(ports, ports)
     if not inner:
-        Y = [G[pp], C[pp]] + [np.zeros((len(ports), len(ports)))] * (order - 1)
-        return Y, [np.zeros((0, len(ports)))] * (order + 1), inner
+        Y = [G[pp], C[pp]] + [np.zeros((len(ports), len(ports))) for _ in range(order - 1)]
+        X = [np.zeros((0, len(ports))) for _ in range(order + 1)]
+        for matrix in Y + X:
+            matrix.setflags(write=False)
+        return Y, X, inner
 
     ii, ip, pi = np.ix_(inner, inner), np.ix_(inner, ports), np.ix_(ports, inner)
     G_ii = G[ii]
@@ -95,6 +114,8 @@ def _moments(G, C, ports, order):
     Y = [G[pp] + G[pi] @ X[0], C[pp] + G[pi] @ X[1] + C[pi] @ X[0]]
     for k in range(2, order + 1):
         Y.append(G[pi] @ X[k] + C[pi] @ X[k - 1])
+    for matrix in Y + X:
+        matrix.setflags(write=False)
     return Y, X, inner
 
 

@@ -15,19 +15,30 @@ typedef struct {
     double driven_node, held_node;
 } State;
 
+/* Terms of a reduced model that do not change with its resistances */
+typedef struct {
+    Model model;
+    double i11, i12, i22;
+} Prepared;
+
+static Prepared prepare(const Model *model)
+{
+    double first = model->c_driven + model->c_coupling, second = model->c_held + model->c_coupling;
+    double inverse = 1.0 / (first * second - model->c_coupling * model->c_coupling);
+    Prepared found = {*model, second * inverse, model->c_coupling * inverse, first * inverse};
+    return found;
+}
+
 /* One interval of a reduced model from times[k] to times[k + 1], its resistances held at their
    values of sample k and its source linear between the two samples. Returns 0, or 1 where the
    system has no two distinct decaying modes. */
-static int step(const Model *model, double r_source, double r_term, double drive, double next_drive, double h,
+static int step(const Prepared *p, double r_source, double r_term, double drive, double next_drive, double h,
                 State *state)
 {
-    double driven = 1.0 / (model->r_driven + r_source);
-    double held = 1.0 / (model->r_held + r_term);
-    double first = model->c_driven + model->c_coupling, second = model->c_held + model->c_coupling;
-    double inverse = 1.0 / (first * second - model->c_coupling * model->c_coupling);
-    double i11 = second * inverse, i12 = model->c_coupling * inverse, i22 = first * inverse;
-    double a11 = -i11 * driven, a12 = -i12 * held, a21 = -i12 * driven, a22 = -i22 * held;
-    double b1 = i11 * driven, b2 = i12 * driven;
+    double driven = 1.0 / (p->model.r_driven + r_source);
+    double held = 1.0 / (p->model.r_held + r_term);
+    double a11 = -p->i11 * driven, a12 = -p->i12 * held, a21 = -p->i12 * driven, a22 = -p->i22 * held;
+    double b1 = p->i11 * driven, b2 = p->i12 * driven;
     double trace = a11 + a22, determinant = a11 * a22 - a12 * a21;
     double spread = trace * trace / 4 - determinant;
     double root = sqrt(spread > 0.0 ? spread : 0.0);
@@ -82,7 +93,8 @@ long varying(long count, const double *r_driven, const double *c_driven, const d
             state.held_node = 0.0;
         } else {
             Model model = {r_driven[k], c_driven[k], c_coupling[k], c_held[k], r_held[k]};
-            if (step(&model, r_source[k], r_term[k], drive[k], drive[k + 1], times[k + 1] - times[k], &state))
+            Prepared prepared = prepare(&model);
+            if (step(&prepared, r_source[k], r_term[k], drive[k], drive[k + 1], times[k + 1] - times[k], &state))
                 return k + 1;
         }
         driven_node[k + 1] = state.driven_node;
@@ -114,6 +126,7 @@ static long alignment(const Model *models, int near, long start, long length, co
                       double *wave, double *found, double *off_victim, double *off_aggressor, long *solved)
 {
     const Model *own = &models[0], *noise = &models[1];
+    Prepared own_prepared = prepare(own), noise_prepared = prepare(noise);
     long k = start, cut = -1;
     double own_drive = quiet_v[k] + r_v[k] * current_v[k], noise_drive = quiet_a[k] + r_a[k] * current_a[k];
     State mine = {own_drive, 0.0}, theirs = {noise_drive, 0.0};
@@ -150,8 +163,8 @@ static long alignment(const Model *models, int near, long start, long length, co
         double own_next = quiet_v[k + 1] + r_v[k + 1] * current_v[k + 1];
         double noise_next = quiet_a[k + 1] + r_a[k + 1] * current_a[k + 1];
         double h = times[k + 1] - times[k];
-        if (step(own, r_v[k], r_a[k], own_drive, own_next, h, &mine)
-            || step(noise, r_a[k], r_v[k], noise_drive, noise_next, h, &theirs))
+        if (step(&own_prepared, r_v[k], r_a[k], own_drive, own_next, h, &mine)
+            || step(&noise_prepared, r_a[k], r_v[k], noise_drive, noise_next, h, &theirs))
             return k + 1;
         own_drive = own_next;
         noise_drive = noise_next;
