@@ -164,8 +164,11 @@ def test_output_resistance_on_arrays(tmp_path, fitted, monkeypatch):
         found, fitted, 1.8, "A", {}, RISING, output, (0.0, 1.6e-10), (-1e-10, 4e-10), outside=120))
     times, values = np.array(at_once.samples).T
     assert times.min() >= -5e-11 and len(times) > driver.POINTS
-    assert np.array(alone.samples) == pytest.approx(np.array(at_once.samples), rel=1e-12)
-    assert alone.coefficients == pytest.approx(at_once.coefficients, rel=1e-12)
+
+    # The array path differences the stage's total current over 1 mV, the loop each network's, and the
+    # difference magnifies the rounding of the currents by up to 1e4
+    assert np.array(alone.samples) == pytest.approx(np.array(at_once.samples), rel=1e-11)
+    assert alone.coefficients == pytest.approx(at_once.coefficients, rel=1e-11)
 
 
 def test_rail_resistance_on_arrays(tmp_path, fitted, monkeypatch):

@@ -268,6 +268,16 @@ class Stage:
         return (self.pull_down.conductance(out_volts, gates, self.bulks)
                 + self.pull_up.conductance(out_volts, gates, self.bulks))
 
+    def slope(self, input_volts, out_volts):
+        """dI/dV at the output by the central difference of conductance(), in one evaluation where there
+        are no inner nodes."""
+        if not self.flat:
+            return self.conductance(self.gates(input_volts), out_volts)
+        input_volts, out_volts = np.broadcast_arrays(np.asarray(input_volts, float), np.asarray(out_volts, float))
+        both = self.into(np.concatenate([input_volts.ravel(), input_volts.ravel()]),
+                         np.concatenate([out_volts.ravel() + STEP_V, out_volts.ravel() - STEP_V]))
+        return ((both[:out_volts.size] - both[out_volts.size:]) / (2 * STEP_V)).reshape(out_volts.shape)
+
     def given(self, gates, out_volts):
         """Current that the stage drives out of the output."""
         return -sum(network.current(out_volts, gates, self.bulks) for network in (self.pull_down, self.pull_up))
@@ -278,10 +288,13 @@ class Stage:
                    for network in (self.pull_down, self.pull_up))
 
     def into(self, input_volts, out_volts):
-        """Current into the output at each input and output volts. Without inner nodes every device goes
-        through one evaluation of the law, with its size terms found once, and fingers of one device,
-        the same but for the order of drain and source, are taken once and counted twice."""
-        if not self.flat:
+        """Current into the output at each input and output volts. Without inner nodes, and with models
+        that size their law, every device goes through one evaluation of the law, with its size terms
+        found once, and fingers of one device, the same but for the order of drain and source, are
+        taken once and counted twice."""
+        sizable = all(hasattr(network.models[device.family], "sized")
+                      for network in (self.pull_down, self.pull_up) for device in network.devices)
+        if not self.flat or not sizable:
             gates = self.gates(input_volts)
             return sum(network.current(out_volts, gates, self.bulks) for network in (self.pull_down, self.pull_up))
         if self._sized is None:
@@ -376,7 +389,7 @@ def _samples(*columns):
 def holding_resistance(cell_devices, models, vdd, switching, levels, input_volts, output_volts):
     """Output resistance R_N parallel R_P at one bias of input and output, the holding resistance at the rails."""
     stage = _stage(cell_devices, models, vdd, switching, levels)
-    conductance = stage.conductance(stage.gates(input_volts), output_volts)
+    conductance = float(stage.slope(input_volts, output_volts))
     if not (np.isfinite(conductance) and conductance > 0):
         raise DriverError(f"the held output has conductance {conductance}")
     return 1.0 / conductance
@@ -410,7 +423,7 @@ def output_resistance(cell_devices, models, vdd, switching, levels, input_wave, 
 def _output_samples(stage, input_wave, output_wave, times):
     """Times and R_D of the samples that give a finite positive conductance."""
     if stage.flat:
-        conductance = stage.conductance(stage.gates(_along(input_wave, times)), _along(output_wave, times))
+        conductance = stage.slope(_along(input_wave, times), _along(output_wave, times))
         good = np.isfinite(conductance) & (conductance > 0)
         return times[good], 1.0 / conductance[good]
     kept, values = [], []

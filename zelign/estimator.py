@@ -293,7 +293,8 @@ def _with_tails(context, tails, starts=None):
     large-signal value of its own output, found by count-limited passes. A straight second piece
     misses the long tail that a resistive line gives the driving point. The tails are solved side
     by side, and each stops at its own pass. starts holds an output to begin the passes from for
-    any tail, in place of the two-piece waveform.
+    any tail, in place of the two-piece waveform. Nothing before a tail's first late sample changes
+    from pass to pass, so each pass after the first starts there from the state it left.
     """
     inputs = context.inputs
     late = [one.times >= max(one.wave.middle, one.ramp / 2) for one in tails]
@@ -307,7 +308,8 @@ def _with_tails(context, tails, starts=None):
              for index, current in zip(live, currents)}
     sources = {index: np.where(late[index], tails[index].wave.final, early[index]) for index in live}
     fitted = {index: tails[index].resistance.at(tails[index].times) for index in live}
-    held = {index: np.full(tails[index].times.size, tails[index].r_other) for index in live}
+    resume = {index: max(int(np.argmax(late[index])) - 1, 0) for index in live}
+    states = {}
     for _ in range(ITERATIONS):
         if not live:
             return outputs
@@ -330,13 +332,26 @@ def _with_tails(context, tails, starts=None):
                 drives[index][late[index]] = found[offset:offset + count]
                 offset += count
 
-        moved = _joined([tails[index].model for index in live], [sources[index] for index in live],
-                        [drives[index] for index in live], [held[index] for index in live],
-                        [tails[index].times for index in live])
+        # Each tail from its resume sample where an earlier pass reached it, else from its first
+        first = {index: resume[index] if index in states else 0 for index in live}
+        parts = [slice(first[index], None) for index in live]
+        lengths = [tails[index].times.size - first[index] for index in live]
+        begins = np.concatenate([[0], np.cumsum(lengths)[:-1]])
+        solved = response.joined(
+            response.constants([tails[index].model for index in live], lengths),
+            np.concatenate([sources[index][part] for index, part in zip(live, parts)]),
+            np.concatenate([drives[index][part] for index, part in zip(live, parts)]),
+            np.concatenate([np.full(length, tails[index].r_other) for index, length in zip(live, lengths)]),
+            np.concatenate([tails[index].times[part] for index, part in zip(live, parts)]), begins,
+            [states.get(index, (sources[index][0], 0.0)) for index in live] if states else None)
         still = []
-        for index, found in zip(live, moved):
-            settled = np.max(np.abs(found["driven_port"] - outputs[index])) < driver.NOISE_FLOOR_V
-            outputs[index] = found["driven_port"]
+        for index, begin, length in zip(live, begins, lengths):
+            moved = outputs[index].copy() if index in states else np.array(two_piece[index])
+            moved[first[index]:] = solved.driven_port[begin:begin + length]
+            at = resume[index] - first[index]
+            states[index] = (solved.driven_node[begin + at], solved.held_node[begin + at])
+            settled = np.max(np.abs(moved - outputs[index])) < driver.NOISE_FLOOR_V
+            outputs[index] = moved
             if not settled:
                 still.append(index)
         live = still

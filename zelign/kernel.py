@@ -45,10 +45,10 @@ def _library():
 
 def pointer(array, dtype):
     """Address of an array for the passes, which must be C-contiguous and of the type the source reads."""
-    if not isinstance(array, np.ndarray) or array.dtype != dtype or not array.flags["C_CONTIGUOUS"]:
+    if type(array) is not np.ndarray or array.dtype != dtype or not array.flags.c_contiguous:
         raise KernelError(f"an array of {getattr(array, 'dtype', type(array))} where the passes read a "
                           f"contiguous {np.dtype(dtype)} array")
-    return array.ctypes.data
+    return array.__array_interface__["data"][0]
 
 
 def varying(count, *arrays):

@@ -321,12 +321,12 @@ def constants(models, counts):
     return {name: np.repeat([getattr(model, name) for model in models], counts) for name in kernel.ELEMENTS}
 
 
-def joined(elements, drive, r_sources, r_terms, times, starts):
+def joined(elements, drive, r_sources, r_terms, times, starts, states=None):
     """Trajectories of reduced models over segments of samples joined end to end.
 
     elements holds r_driven, c_driven, c_coupling, c_held and r_held at each sample, so that the
     segments may belong to different models. A segment begins at each index of `starts` in its DC
-    state for its first drive value. Each interval is solved in closed form from the eigenvalues of
+    state for its first drive value, or in the state (driven node, held node) that `states` gives it. Each interval is solved in closed form from the eigenvalues of
     its own system, with the source linear between samples, and hands its state to the next. The
     loop over the intervals runs in zelign/varying.c, because in numpy each of the 60 operations of
     an interval costs about 3 ns a sample on 10,000 samples, ten times the compiled loop.
@@ -344,12 +344,18 @@ def joined(elements, drive, r_sources, r_terms, times, starts):
         raise ResponseError("segment starts are not increasing indices from 0 within the times")
     restart = np.zeros(times.size, dtype=np.uint8)
     restart[starts] = 1
+    driven_node, held_node = np.empty(times.size), np.empty(times.size)
+    if states is not None:
+        given = np.asarray(states, dtype=float)
+        if given.shape != (starts.size, 2) or not np.all(np.isfinite(given)):
+            raise ResponseError("states need a finite driven and held node value for each segment")
+        restart[starts] = 2
+        driven_node[starts], held_node[starts] = given[:, 0], given[:, 1]
     if np.any(np.diff(times)[restart[1:] == 0] <= 0):
         raise ResponseError("times are not strictly increasing within a segment")
     values = {name: np.ascontiguousarray(np.broadcast_to(np.asarray(elements[name], dtype=float), times.shape))
               for name in kernel.ELEMENTS}
 
-    driven_node, held_node = np.empty(times.size), np.empty(times.size)
     failed = kernel.varying(times.size, values["r_driven"], values["c_driven"], values["c_coupling"], values["c_held"],
                         values["r_held"], drive, r_sources, r_terms, np.ascontiguousarray(times), restart,
                         driven_node, held_node)

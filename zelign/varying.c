@@ -76,29 +76,32 @@ static double held_port(const Model *model, double r_term, double node)
     return node * r_term / (model->r_held + r_term);
 }
 
-/* Reduced models under resistances that change at every sample, over segments joined end to end,
-   each restarting at its DC state where restart is set. Returns 0, or 1 + the index of the first
-   interval whose system has no two distinct decaying modes. */
+/* Reduced models under resistances that change at every sample, over segments joined end to end.
+   A segment starts where restart is 1 at its DC state, or where restart is 2 at the state already
+   in driven_node and held_node. Returns 0, or 1 + the index of the first interval whose system has
+   no two distinct decaying modes. */
 long varying(long count, const double *r_driven, const double *c_driven, const double *c_coupling,
              const double *c_held, const double *r_held, const double *drive, const double *r_source,
              const double *r_term, const double *times, const unsigned char *restart, double *driven_node,
              double *held_node)
 {
     State state = {drive[0], 0.0};
-    driven_node[0] = state.driven_node;
-    held_node[0] = state.held_node;
-    for (long k = 0; k + 1 < count; k++) {
-        if (restart[k + 1]) {
-            state.driven_node = drive[k + 1];
+    for (long k = 0; k < count; k++) {
+        if (restart[k] == 1) {
+            state.driven_node = drive[k];
             state.held_node = 0.0;
+        } else if (restart[k] == 2) {
+            state.driven_node = driven_node[k];
+            state.held_node = held_node[k];
         } else {
-            Model model = {r_driven[k], c_driven[k], c_coupling[k], c_held[k], r_held[k]};
+            Model model = {r_driven[k - 1], c_driven[k - 1], c_coupling[k - 1], c_held[k - 1], r_held[k - 1]};
             Prepared prepared = prepare(&model);
-            if (step(&prepared, r_source[k], r_term[k], drive[k], drive[k + 1], times[k + 1] - times[k], &state))
-                return k + 1;
+            if (step(&prepared, r_source[k - 1], r_term[k - 1], drive[k - 1], drive[k], times[k] - times[k - 1],
+                     &state))
+                return k;
         }
-        driven_node[k + 1] = state.driven_node;
-        held_node[k + 1] = state.held_node;
+        driven_node[k] = state.driven_node;
+        held_node[k] = state.held_node;
     }
     return 0;
 }
