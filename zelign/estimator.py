@@ -622,22 +622,23 @@ class Batch:
 
     def _warm(self, index, shift, neighbours):
         """Start from the settled resistances of the neighbouring alignments, where their samples reach,
-        each taken by its weight on a log scale."""
+        each taken by its weight on a log scale. A state holds its resistances as logarithms."""
         part = self._part(index)
         here = self.times[part]
+        cold = (np.log(self.r_victim[part]), np.log(self.r_aggressor[part]))
         victim, aggressor = np.zeros(here.size), np.zeros(here.size)
-        for known, (times, r_victim, r_aggressor), weight in neighbours:
-            inside = (here >= times[0]) & (here <= times[-1])
-            victim += weight * np.log(np.where(inside, np.interp(here, times, r_victim), self.r_victim[part]))
+        for known, (times, log_victim, log_aggressor), weight in neighbours:
+            victim += weight * np.where((here >= times[0]) & (here <= times[-1]), np.interp(here, times, log_victim),
+                                        cold[0])
             moved = here - shift + known
-            inside = (moved >= times[0]) & (moved <= times[-1])
-            aggressor += weight * np.log(np.where(inside, np.interp(moved, times, r_aggressor),
-                                                  self.r_aggressor[part]))
+            aggressor += weight * np.where((moved >= times[0]) & (moved <= times[-1]),
+                                           np.interp(moved, times, log_aggressor), cold[1])
         self.r_victim[part], self.r_aggressor[part] = np.exp(victim), np.exp(aggressor)
 
     def states(self):
-        return [(self.times[self._part(index)], self.r_victim[self._part(index)],
-                 self.r_aggressor[self._part(index)]) for index in range(self.count)]
+        log_victim, log_aggressor = np.log(self.r_victim), np.log(self.r_aggressor)
+        return [(self.times[self._part(index)], log_victim[self._part(index)], log_aggressor[self._part(index)])
+                for index in range(self.count)]
 
     def settle(self):
         """Delay at X and the count of passes of every alignment."""
