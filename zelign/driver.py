@@ -254,7 +254,7 @@ class Stage:
     bulks: dict
     side: dict
     switching: str
-    _sized: list = None
+    _sized: object = None
 
     @property
     def flat(self):
@@ -292,20 +292,22 @@ class Stage:
         that size their law, every device goes through one evaluation of the law, with its size terms
         found once, and fingers of one device, the same but for the order of drain and source, are
         taken once and counted twice."""
-        sizable = all(hasattr(network.models[device.family], "sized")
-                      for network in (self.pull_down, self.pull_up) for device in network.devices)
-        if not self.flat or not sizable:
+        if self._sized is None:
+            sizable = all(hasattr(network.models[device.family], "sized")
+                          for network in (self.pull_down, self.pull_up) for device in network.devices)
+            self._sized = self._size() if self.flat and sizable else False
+        if self._sized is False:
             gates = self.gates(input_volts)
             return sum(network.current(out_volts, gates, self.bulks) for network in (self.pull_down, self.pull_up))
-        if self._sized is None:
-            self._sized = self._size()
-        law, counts, mirrored, terminals = self._sized
+        law, counts, mirrored, table, fixed = self._sized
         input_volts, out_volts = np.asarray(input_volts, float), np.asarray(out_volts, float)
         shape = np.broadcast_shapes(input_volts.shape, out_volts.shape)
-        volts = np.empty((4, counts.size, *shape))
-        for row, (drain, source, gate, bulk) in enumerate(terminals):
-            for column, (net, fixed) in enumerate((drain, source, gate, bulk)):
-                volts[column, row] = out_volts if net == "Y" else input_volts if net == self.switching else fixed
+
+        # Rows of the output, the input and each fixed volts, picked for every terminal in one step
+        rows = np.empty((2 + fixed.size, *shape))
+        rows[0], rows[1] = out_volts, input_volts
+        rows[2:] = fixed.reshape((fixed.size,) + (1,) * len(shape))
+        volts = rows[table]
         drain, source, gate, bulk = volts
         low, high = np.minimum(drain, source), np.maximum(drain, source)
 
@@ -336,7 +338,10 @@ class Stage:
         law = stacked([row[1] for row in found], column)
         counts = np.array([row[2] for row in found], float).reshape(column)
         mirrored = np.array([row[0] == "p" for row in found]).reshape(column)
-        return law, counts, mirrored, [row[3] for row in found]
+        fixed = sorted({volts for row in found for _, volts in row[3] if volts is not None})
+        table = np.array([[0 if net == "Y" else 1 if net == self.switching else 2 + fixed.index(volts)
+                           for net, volts in row[3]] for row in found]).T
+        return law, counts, mirrored, table, np.array(fixed, float)
 
     def _volts(self, net):
         if net in ("Y", self.switching):

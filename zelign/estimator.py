@@ -1,4 +1,5 @@
 import dataclasses
+import functools
 import time
 
 import numpy as np
@@ -360,7 +361,7 @@ def _with_tails(context, tails, starts=None):
     return outputs
 
 
-@dataclasses.dataclass(frozen=True)
+@dataclasses.dataclass(frozen=True, eq=False)
 class Node:
     """What the search at one node X needs: its models, its quiet victim and the noise-free driving points."""
     name: str
@@ -392,6 +393,11 @@ class Node:
     @property
     def near(self):
         return self.victim_model == self.victim_port
+
+    @functools.cached_property
+    def elements(self):
+        """Element values of the four models of an alignment, in the order the passes read them."""
+        return [getattr(getattr(self, name), element) for name in MODELS for element in kernel.ELEMENTS]
 
     def window(self, shift):
         """Indices of the master axis that the victim edge and the shifted noise need, the same at every
@@ -590,13 +596,11 @@ class Batch:
         # Four reduced models an alignment, and the update samples, every UPDATE_STRIDE-th from its first
         nodes = [node for node, _, _ in members]
         self.near = np.array([node.near for node in nodes], dtype=np.uint8)
-        self.models = np.ascontiguousarray([[getattr(getattr(node, name), element) for name in MODELS
-                                             for element in kernel.ELEMENTS] for node in nodes], dtype=float)
+        self.models = np.ascontiguousarray([node.elements for node in nodes], dtype=float)
         self.sample_counts = (self.lengths + UPDATE_STRIDE - 1) // UPDATE_STRIDE
         self.sample_starts = np.concatenate([[0], np.cumsum(self.sample_counts)[:-1]]).astype(np.int64)
-        self.sampled = (np.repeat(self.starts, self.sample_counts)
-                        + UPDATE_STRIDE * (np.arange(self.sample_counts.sum())
-                                           - np.repeat(self.sample_starts, self.sample_counts)))
+        self.sample_local = np.arange(self.sample_counts.sum()) - np.repeat(self.sample_starts, self.sample_counts)
+        self.sampled = np.repeat(self.starts, self.sample_counts) + UPDATE_STRIDE * self.sample_local
         self.after = np.array([shift + node.noise_peak for node, shift, _ in members])
         at = self.times[self.sampled]
         self.aggressor_secants = driver.quiet_secants(context.inputs.aggressor_devices, context.inputs.models,
@@ -712,9 +716,8 @@ class Batch:
                                           kernel.pointer(far, np.uint8), address["models"],
                                           *(address[name] for name in SOURCES), address["off_victim"],
                                           address["off_aggressor"]))
-        local = np.arange(self.sampled.size) - np.repeat(self.sample_starts, self.sample_counts)
         chosen = np.flatnonzero(np.repeat(still, self.sample_counts)
-                                & (local * UPDATE_STRIDE < np.repeat(self.solved, self.sample_counts)))
+                                & (self.sample_local * UPDATE_STRIDE < np.repeat(self.solved, self.sample_counts)))
         sampled = self.sampled[chosen]
         victim, aggressor = np.ones(self.sampled.size), np.ones(self.sampled.size)
         victim[chosen], aggressor[chosen] = driver.resistances(
