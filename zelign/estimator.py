@@ -389,6 +389,7 @@ class Node:
     victim_offset: int
     victim_moves: int
     aggressor_flat: float
+    cold_victim: np.ndarray
 
     @property
     def near(self):
@@ -437,6 +438,7 @@ def _prepare(context, names):
                  victim_current=currents[2 * index], aggressor_quiet=quiet[2 * index + 1],
                  aggressor_current=currents[2 * index + 1], victim_secants=secants, victim_offset=int(offset),
                  victim_moves=_moves(quiet[2 * index], currents[2 * index]),
+                 cold_victim=context.resistance.at(one["master"]),
                  aggressor_flat=_flat_until(one["aggressor_axis"], quiet[2 * index + 1], currents[2 * index + 1]),
                  **one)
             for index, (one, offset) in enumerate(zip(found, offsets))]
@@ -587,8 +589,9 @@ class Batch:
             mine = np.array([member is node for member, _, _ in members])[owner]
             self.quiet_a[mine] = np.interp(late[mine], node.aggressor_axis, node.aggressor_quiet)
             self.current_a[mine] = np.interp(late[mine], node.aggressor_axis, node.aggressor_current)
-        self.r_victim = context.resistance.at(self.times)
+        self.r_victim = gather("cold_victim")
         self.r_aggressor = context.aggressor_resistance.at(late)
+        self.windows = windows
         for index, (_, shift, neighbours) in enumerate(members):
             if neighbours:
                 self._warm(index, shift, neighbours)
@@ -626,14 +629,19 @@ class Batch:
 
     def _warm(self, index, shift, neighbours):
         """Start from the settled resistances of the neighbouring alignments, where their samples reach,
-        each taken by its weight on a log scale. A state holds its resistances as logarithms."""
+        each taken by its weight on a log scale. A state holds its window of the master axis and its
+        resistances as logarithms, so that the victim's, which share the axis, are taken by index."""
         part = self._part(index)
         here = self.times[part]
+        low, high = self.windows[index]
         cold = (np.log(self.r_victim[part]), np.log(self.r_aggressor[part]))
         victim, aggressor = np.zeros(here.size), np.zeros(here.size)
-        for known, (times, log_victim, log_aggressor), weight in neighbours:
-            victim += weight * np.where((here >= times[0]) & (here <= times[-1]), np.interp(here, times, log_victim),
-                                        cold[0])
+        for known, ((first, last), times, log_victim, log_aggressor), weight in neighbours:
+            found = cold[0].copy()
+            begin, end = max(low, first), min(high, last)
+            if end > begin:
+                found[begin - low:end - low] = log_victim[begin - first:end - first]
+            victim += weight * found
             moved = here - shift + known
             aggressor += weight * np.where((moved >= times[0]) & (moved <= times[-1]),
                                            np.interp(moved, times, log_aggressor), cold[1])
@@ -641,8 +649,8 @@ class Batch:
 
     def states(self):
         log_victim, log_aggressor = np.log(self.r_victim), np.log(self.r_aggressor)
-        return [(self.times[self._part(index)], log_victim[self._part(index)], log_aggressor[self._part(index)])
-                for index in range(self.count)]
+        return [(self.windows[index], self.times[self._part(index)], log_victim[self._part(index)],
+                 log_aggressor[self._part(index)]) for index in range(self.count)]
 
     def settle(self):
         """Delay at X and the count of passes of every alignment."""
