@@ -86,6 +86,7 @@ long varying(long count, const double *r_driven, const double *c_driven, const d
              double *held_node)
 {
     State state = {drive[0], 0.0};
+    Prepared prepared = {{NAN, NAN, NAN, NAN, NAN}, NAN, NAN, NAN};
     for (long k = 0; k < count; k++) {
         if (restart[k] == 1) {
             state.driven_node = drive[k];
@@ -94,8 +95,12 @@ long varying(long count, const double *r_driven, const double *c_driven, const d
             state.driven_node = driven_node[k];
             state.held_node = held_node[k];
         } else {
+            /* A segment's samples share their model, which is prepared again only where it changes */
             Model model = {r_driven[k - 1], c_driven[k - 1], c_coupling[k - 1], c_held[k - 1], r_held[k - 1]};
-            Prepared prepared = prepare(&model);
+            if (model.r_driven != prepared.model.r_driven || model.c_driven != prepared.model.c_driven
+                || model.c_coupling != prepared.model.c_coupling || model.c_held != prepared.model.c_held
+                || model.r_held != prepared.model.r_held)
+                prepared = prepare(&model);
             if (step(&prepared, r_source[k - 1], r_term[k - 1], drive[k - 1], drive[k], times[k] - times[k - 1],
                      &state))
                 return k;
