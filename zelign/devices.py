@@ -253,15 +253,21 @@ class Sized:
         Each power of a sample is taken as exp(b log a), since numpy's power takes one scalar call an
         element and costs four times the vector exp and log here. It agrees with _terms to 1e-13.
         """
-        reverse = -np.asarray(vbs, float)
-        bent = np.maximum(reverse, self.knee)
-        body = np.sqrt(self.phi + bent) - self.root + (reverse - bent) / self.bend
-        u = (vgs - (self.threshold + self.gamma * body - self.eta * vds)) / self.swing
+        vbs = np.asarray(vbs, float)
+        threshold = self.threshold - self.eta * vds
+
+        # Body term, zero without body bias, which most samples of a stage tied to its rails have
+        if vbs.any():
+            reverse = -vbs
+            bent = np.maximum(reverse, self.knee)
+            threshold = threshold + self.gamma * (np.sqrt(self.phi + bent) - self.root + (reverse - bent) / self.bend)
+
+        u = (vgs - threshold) / self.swing
         logarithm = np.log(self.swing * (np.maximum(u, 0.0) + np.log1p(np.exp(-np.abs(u)))))
         with np.errstate(divide="ignore"):
             x = np.log(vds) - np.log(self.saturation) - self.alpha / 2 * logarithm
-        blend = np.exp(x - np.log1p(np.exp(self.m * x)) / self.m)
-        return self.gain * np.exp(self.alpha * logarithm) * blend * (1 + self.lam * vds)
+        blended = self.alpha * logarithm + x - np.log1p(np.exp(self.m * x)) / self.m
+        return self.gain * np.exp(blended) * (1 + self.lam * vds)
 
 
 def stacked(laws, shape):
