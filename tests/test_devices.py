@@ -293,3 +293,62 @@ def test_garbled_fit_raises(built, tmp_path):
 def test_unknown_device_raises():
     with pytest.raises(devices.DeviceError):
         devices.family("nfet_01v8_lvt")
+
+
+# SIZED LAW
+
+GRID = np.meshgrid(np.linspace(-0.3, 2.1, 25), np.linspace(0.0, 2.1, 22), indexing="ij")
+
+
+def body(kind, shape):
+    """Body bias of every sample: none, reverse, forward inside and past the knee, or on one sample only."""
+    if kind == "one":
+        found = np.zeros(shape)
+        found[10, 10] = -0.3
+        return found
+    return np.full(shape, {"none": 0.0, "reverse": -0.6, "forward": 0.2, "past knee": 0.9}[kind])
+
+
+@pytest.mark.parametrize("kind", ["none", "reverse", "forward", "past knee", "one"])
+@pytest.mark.parametrize("w_um, l_um", [(0.42, 0.15), (1.0, 0.30), (2.0, 0.18)])
+def test_sized_law_matches_the_full_law(nmos, pmos, kind, w_um, l_um):
+    vgs, vds = GRID
+    vbs = body(kind, vgs.shape)
+    for model in (nmos, pmos):
+        found = model.sized(w_um, l_um).current(vgs, vds, vbs)
+        expected = devices._terms(model.parameters, model.vt, vgs, vds, vbs, w_um, l_um, derivatives=False)[0]
+        above = expected > 1e-12
+        assert above.sum() > 300
+        assert found[above] == pytest.approx(expected[above], rel=1e-12, abs=0)
+        assert found[~above] == pytest.approx(expected[~above], rel=0, abs=1e-24)
+
+        # The first column is vds = 0
+        assert np.all(found[:, 0] == 0) and np.all(expected[:, 0] == 0)
+
+
+def test_sized_law_without_body_bias_takes_a_scalar(nmos):
+    law = nmos.sized(0.65, 0.15)
+    assert law.current(1.2, 0.6, 0.0) == pytest.approx(nmos.current(1.2, 0.6, 0.0, 0.65, 0.15), rel=1e-12)
+
+
+def test_sized_law_gives_no_number_for_negative_vds(nmos):
+    # The law trusts its caller to take the lower terminal as the source, as Stage.into does
+    with np.errstate(invalid="ignore"):
+        assert not np.isfinite(nmos.sized(0.65, 0.15).current(1.2, -0.1, 0.0))
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_stacked_laws_give_one_row_each(nmos, pmos, reverse):
+    laws = [nmos.sized(0.42, 0.15), pmos.sized(2.0, 0.30)]
+    laws = laws[::-1] if reverse else laws
+    vgs, vds, vbs = np.linspace(0.2, 1.8, 9), np.linspace(1.8, 0.0, 9), np.linspace(0.0, -0.6, 9)
+    rows = devices.stacked(laws, (2, 1)).current(vgs, vds, vbs)
+    assert rows.shape == (2, 9)
+    for row, law in zip(rows, laws):
+        assert row == pytest.approx(law.current(vgs, vds, vbs), rel=1e-14, abs=0)
+    assert rows[0, 0] != rows[1, 0]
+
+
+def test_stacked_laws_refuse_a_shape_of_another_count(nmos):
+    with pytest.raises(ValueError):
+        devices.stacked([nmos.sized(0.42, 0.15), nmos.sized(1.0, 0.15)], (3, 1))

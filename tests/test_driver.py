@@ -228,3 +228,246 @@ def test_rail_resistance_refuses_unequal_samples(tmp_path):
     _, found = devices(tmp_path)
     with pytest.raises(driver.DriverError, match="one length"):
         driver.rail_resistance(found, MODELS, 1.8, "A", {}, lambda t: 1.8 + 0 * t, [0.5, 0.4], [0.0], 0.0, None)
+
+
+# SIZED LAWS AGAINST THE PER-DEVICE PATH
+
+INPUTS, OUTPUTS = (volts.ravel() for volts in np.meshgrid(np.linspace(0.0, 1.8, 19), np.linspace(-0.3, 2.1, 25)))
+SAME_ORDER = INV_2.replace("X2 Y A VGND", "X2 VGND A Y").replace("X3 VPWR A Y", "X3 Y A VPWR")
+NARROWER = INV_2.replace("A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65", "A VGND VNB sky130_fd_pr__nfet_01v8 w=0.64")
+
+
+def per_device(stage, input_volts, out_volts):
+    gates = stage.gates(input_volts)
+    return [network.current(out_volts, gates, stage.bulks) for network in (stage.pull_down, stage.pull_up)]
+
+
+def close(found, down, up, share=1e-12):
+    """Agreement to a share of the larger pull current, since the two cancel near the switching point."""
+    return np.all(np.abs(found - down - up) <= share * np.maximum(np.abs(down), np.abs(up)))
+
+
+def test_sized_stage_matches_the_per_device_path(tmp_path, fitted):
+    _, found = devices(tmp_path, INV_2)
+    stage = driver._stage(found, fitted, 1.8, "A", {})
+    into = stage.into(INPUTS, OUTPUTS)
+    assert stage._sized is not False
+    assert OUTPUTS.min() < 0 and OUTPUTS.max() > 1.8
+    assert close(into, *per_device(stage, INPUTS, OUTPUTS))
+
+
+def test_sized_slope_matches_the_conductance(tmp_path, fitted):
+    _, found = devices(tmp_path, INV_2)
+    stage = driver._stage(found, fitted, 1.8, "A", {})
+    conductance = stage.conductance(stage.gates(INPUTS), OUTPUTS)
+    assert np.all(conductance > 0)
+    assert stage.slope(INPUTS, OUTPUTS) == pytest.approx(conductance, rel=1e-10)
+
+
+@pytest.mark.parametrize("shape", [(), (3, 2)])
+def test_sized_stage_takes_volts_of_any_shape(tmp_path, fitted, shape):
+    _, found = devices(tmp_path, INV_2)
+    stage = driver._stage(found, fitted, 1.8, "A", {})
+    input_volts, out_volts = np.full(shape, 1.2), np.full(shape, 0.6)
+    down, up = per_device(stage, input_volts, out_volts)
+    into = stage.into(input_volts, out_volts)
+    assert np.shape(into) == shape and close(into, down, up)
+
+
+def test_models_without_a_sized_law_take_the_per_device_path(tmp_path):
+    _, found = devices(tmp_path)
+    stage = driver._stage(found, MODELS, 1.8, "A", {})
+    into = stage.into(np.array([1.8, 0.0, 1.8, 0.0]), np.array([0.5, 0.5, -0.2, 2.0]))
+    assert stage._sized is False
+
+    # The NMOS sinks g w (Vgs - 0.4) Vds and the PMOS sources it, with Vgs from the lower terminal
+    assert into == pytest.approx([1e-3 * 0.65 * 1.4 * 0.5, -5e-4 * 1.0 * 1.4 * 1.3, -1e-3 * 0.65 * 1.6 * 0.2,
+                                  5e-4 * 1.0 * 1.6 * 0.2], rel=1e-12)
+
+
+def test_one_model_without_a_sized_law_takes_the_per_device_path(tmp_path, fitted):
+    _, found = devices(tmp_path, INV_2)
+    stage = driver._stage(found, {"nfet_01v8": fitted["nfet_01v8"], "pfet_01v8_hvt": Linear(5e-4)}, 1.8, "A", {})
+    into = stage.into(INPUTS, OUTPUTS)
+    assert stage._sized is False
+    assert np.array_equal(into, sum(per_device(stage, INPUTS, OUTPUTS)))
+
+
+@pytest.mark.parametrize("text", [INV_2, SAME_ORDER])
+def test_fingers_of_one_device_count_twice(tmp_path, fitted, text):
+    _, single = devices(tmp_path)
+    one = driver._stage(single, fitted, 1.8, "A", {}).into(INPUTS, OUTPUTS)
+    _, found = devices(tmp_path, text)
+    stage = driver._stage(found, fitted, 1.8, "A", {})
+    into = stage.into(INPUTS, OUTPUTS)
+    assert np.abs(stage._sized[1]).ravel().tolist() == [2, 2]
+    assert into == pytest.approx(2 * one, rel=1e-15, abs=0)
+
+
+def test_fingers_of_another_width_are_taken_apart(tmp_path, fitted):
+    _, found = devices(tmp_path, NARROWER)
+    stage = driver._stage(found, fitted, 1.8, "A", {})
+    into = stage.into(INPUTS, OUTPUTS)
+    assert np.abs(stage._sized[1]).ravel().tolist() == [1, 1, 2]
+    assert close(into, *per_device(stage, INPUTS, OUTPUTS))
+
+
+# SECANTS KEPT ACROSS CALLS
+
+TIMES = np.linspace(-5e-11, 2e-10, 8)
+NOISE = np.array([0.999 * FLOOR, 1.001 * FLOOR, -0.999 * FLOOR, -1.001 * FLOOR, 0.2, -0.3, 0.05, 0.0])
+CHOSEN = np.array([5, 0, 2, 7, 1, 3, 6, 4])
+
+
+def spy(monkeypatch):
+    """Sample count of every call of Stage.into."""
+    sizes, into = [], driver.Stage.into
+
+    def counted(stage, input_volts, out_volts):
+        sizes.append(np.size(out_volts))
+        return into(stage, input_volts, out_volts)
+
+    monkeypatch.setattr(driver.Stage, "into", counted)
+    return sizes
+
+
+def expected(found, fitted, chosen, noise, shift=0.0):
+    return driver.secant_values(found, fitted, 1.8, "A", {}, RISING(TIMES)[chosen], FALLING(TIMES + shift)[chosen],
+                                noise)
+
+
+def test_kept_secants_match_secant_values(tmp_path, fitted, monkeypatch):
+    _, found = devices(tmp_path, INV_2)
+    secants = driver.quiet_secants(found, fitted, 1.8, "A", {}, RISING(TIMES), FALLING(TIMES))
+    sizes = spy(monkeypatch)
+    first = secants.resistances(CHOSEN, NOISE)
+    assert first == pytest.approx(expected(found, fitted, CHOSEN, NOISE), rel=1e-11)
+
+    # Again the noise-free currents and the tangents are kept, so only the five noisy outputs are evaluated
+    again = secants.resistances(CHOSEN, NOISE)
+    assert sizes == [5 + 5 + 2 * 3, 5]
+    assert np.array_equal(again, first)
+
+
+def test_kept_secants_change_at_the_noise_floor(tmp_path, fitted):
+    _, found = devices(tmp_path, INV_2)
+    secants = driver.quiet_secants(found, fitted, 1.8, "A", {}, RISING(TIMES), FALLING(TIMES))
+    under = secants.resistances([4, 4], [0.999 * FLOOR, -0.999 * FLOOR])
+    over = secants.resistances([4, 4], [1.001 * FLOOR, -1.001 * FLOOR])
+    assert under[0] == under[1]
+    assert over[0] != over[1]
+    assert over == pytest.approx(under, rel=1e-2)
+
+
+def test_two_requests_on_one_stage_take_one_evaluation(tmp_path, fitted, monkeypatch):
+    _, found = devices(tmp_path, INV_2)
+    first = driver.quiet_secants(found, fitted, 1.8, "A", {}, RISING(TIMES), FALLING(TIMES))
+    second = driver.quiet_secants(found, fitted, 1.8, "A", {}, RISING(TIMES), FALLING(TIMES + 2e-11))
+    assert first.stage is second.stage
+    sizes = spy(monkeypatch)
+    chosen, noise = np.array([6, 1, 3]), np.array([0.1, -0.999 * FLOOR, 1.001 * FLOOR])
+    found_first, found_second = driver.resistances([(first, CHOSEN, NOISE), (second, chosen, noise)])
+    assert len(sizes) == 1
+    assert found_first == pytest.approx(expected(found, fitted, CHOSEN, NOISE), rel=1e-11)
+    assert found_second == pytest.approx(expected(found, fitted, chosen, noise, 2e-11), rel=1e-11)
+
+
+@pytest.mark.parametrize("noise", [[0.1, 0.1], [0.1, 0.1, 0.1, 0.1], [[0.1, 0.1, 0.1]], [0.1, np.nan, 0.1],
+                                   [0.1, 0.1, -np.inf]])
+def test_kept_secants_refuse_bad_noise(tmp_path, fitted, noise):
+    _, found = devices(tmp_path, INV_2)
+    secants = driver.quiet_secants(found, fitted, 1.8, "A", {}, RISING(TIMES), FALLING(TIMES))
+    with pytest.raises(driver.DriverError, match="one finite noise value"):
+        secants.resistances(np.array([0, 1, 2]), noise)
+    with pytest.raises(driver.DriverError, match="one finite noise value"):
+        driver.resistances([(secants, np.array([3, 4, 5]), [0.1, 0.1, 0.1]), (secants, np.array([0, 1, 2]), noise)])
+
+
+class Bend:
+    """Device whose current k Vds (1.2 - Vds) peaks at 0.6 V, past which its resistance is negative."""
+
+    def __init__(self, scale):
+        self.scale = scale
+
+    def current(self, vgs, vds, vbs, w_um, l_um):
+        return self.scale * vds * (1.2 - vds)
+
+
+@pytest.mark.parametrize("chosen, noise, named", [([1, 0, 2], [0.19, 0.21, 0.4], "0.210 V of noise at sample 0"),
+                                                  ([2, 0, 1], [0.4, 0.21, 0.19], "0.400 V of noise at sample 2")])
+def test_kept_secants_name_the_first_sample_without_a_positive_resistance(tmp_path, chosen, noise, named):
+    # From 0.5 V the secant k n (0.2 - n) turns negative for noise n past 0.2 V
+    _, found = devices(tmp_path)
+    models = {"nfet_01v8": Bend(1e-3), "pfet_01v8_hvt": Bend(0.0)}
+    secants = driver.quiet_secants(found, models, 1.8, "A", {}, np.full(3, 1.8), np.full(3, 0.5))
+    with pytest.raises(driver.DriverError, match=f"{named}$"):
+        secants.resistances(np.array(chosen), np.array(noise))
+    assert secants.resistances(np.array([0]), np.array([0.19])) == pytest.approx([1 / (1e-3 * 0.01)], rel=1e-9)
+
+
+# KEPT STAGES
+
+NAND2 = """* two-input NAND with a series pull-down
+.subckt cell A B VGND VNB VPB VPWR Y
+X0 Y A inner VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+X1 inner B VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+X2 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
+X3 VPWR B Y VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
+.ends cell
+"""
+
+
+def test_flat_stage_is_kept_for_its_models(tmp_path, monkeypatch):
+    monkeypatch.setattr(driver, "_stages", {})
+    _, found = devices(tmp_path)
+    stage = driver._stage(found, MODELS, 1.8, "A", {})
+    assert driver._stage(found, MODELS, 1.8, "A", {}) is stage
+    other = driver._stage(found, dict(MODELS), 1.8, "A", {})
+    assert other is not stage and other.pull_down.models is not MODELS
+    assert driver._stage(found, MODELS, 1.8, "A", {}) is stage
+
+
+def test_kept_stage_of_another_models_dictionary_is_not_taken(tmp_path, monkeypatch):
+    # An entry under the id of a dictionary that is gone, now taken by a new one
+    monkeypatch.setattr(driver, "_stages", {})
+    _, found = devices(tmp_path)
+    models = dict(MODELS)
+    key = (tuple(found), id(models), 1.8, "A", ())
+    driver._stages[key] = (MODELS, "stale")
+    stage = driver._stage(found, models, 1.8, "A", {})
+    assert isinstance(stage, driver.Stage) and stage.pull_up.models is models
+
+
+@pytest.mark.parametrize("kept, same", [(3, True), (2, False)])
+def test_kept_stages_are_dropped_past_their_count(tmp_path, monkeypatch, kept, same):
+    monkeypatch.setattr(driver, "_stages", {})
+    monkeypatch.setattr(driver, "STAGES_KEPT", kept)
+    _, found = devices(tmp_path)
+    dictionaries = [dict(MODELS) for _ in range(3)]
+    stages = [driver._stage(found, models, 1.8, "A", {}) for models in dictionaries]
+    assert (driver._stage(found, dictionaries[0], 1.8, "A", {}) is stages[0]) == same
+
+
+def test_stage_with_inner_nodes_is_built_every_call(tmp_path, monkeypatch):
+    monkeypatch.setattr(driver, "_stages", {})
+    _, found = devices(tmp_path, NAND2)
+    stage = driver._stage(found, MODELS, 1.8, "A", {"B": 1})
+    assert stage.pull_down.inner == ["inner"] and not stage.flat
+    assert driver._stage(found, MODELS, 1.8, "A", {"B": 1}) is not stage
+    assert driver._stages == {}
+
+
+@pytest.mark.parametrize("chosen", [[-1, 0], [0, 16], [0.0, 1.0]], ids=["negative", "past the end", "float"])
+def test_kept_secants_refuse_indices_that_name_no_sample(tmp_path, fitted, chosen):
+    _, found = devices(tmp_path, INV_2)
+    secants = driver.quiet_secants(found, fitted, 1.8, "A", {}, RISING(TIMES), FALLING(TIMES))
+    with pytest.raises(driver.DriverError, match="indices"):
+        secants.resistances(np.array(chosen), np.array([0.01, 0.01]))
+
+
+def test_kept_secants_refuse_noise_free_volts_that_are_not_finite(tmp_path, fitted):
+    _, found = devices(tmp_path, INV_2)
+    quiet = FALLING(TIMES)
+    quiet[3] = np.nan
+    with pytest.raises(driver.DriverError, match="not finite"):
+        driver.quiet_secants(found, fitted, 1.8, "A", {}, RISING(TIMES), quiet)

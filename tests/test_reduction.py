@@ -1,6 +1,7 @@
 import numpy as np
 import pytest
 
+from zelign import reduction
 from zelign.reduction import (DC_LEAK, ReducedModel, ReductionError, admittance_moments, aggressor_model,
                               driving_point_moments, matched_moments, one_stage, pi_model, transfer_moments,
                               victim_model)
@@ -249,3 +250,65 @@ def test_floating_internal_node_leaves_the_structure_without_a_figure():
     C = np.diag([1e-15, 1e-15, 1e-15])
     with pytest.raises(ReductionError):
         admittance_moments(G, C, [0], 2)
+
+
+# KEPT MOMENTS
+
+def small_pair():
+    """Victim port 0 through nodes 1 and 2, aggressor port 3 through node 4, coupled at nodes 2 and 4."""
+    G, C = np.zeros((5, 5)), np.zeros((5, 5))
+    for first, second, resistance in ((0, 1, 200.0), (1, 2, 300.0), (3, 4, 250.0)):
+        G[np.ix_([first, second], [first, second])] += np.array([[1, -1], [-1, 1]]) / resistance
+    C[np.diag_indices(5)] = [0.0, 10e-15, 20e-15, 0.0, 15e-15]
+    C[np.ix_([2, 4], [2, 4])] += np.array([[1, -1], [-1, 1]]) * 8e-15
+    return G, C
+
+
+def test_equal_matrices_take_the_kept_moments(monkeypatch):
+    monkeypatch.setattr(reduction, "_kept", {})
+    G, C = small_pair()
+    first = reduction._moments(G, C, [0, 3], 2)
+    assert reduction._moments(G.copy(), C.copy(), [0, 3], 2) is first
+    Y, X, _ = first
+    for matrix in Y + X:
+        with pytest.raises(ValueError, match="read-only"):
+            matrix[0, 0] = 1.0
+
+
+@pytest.mark.parametrize("change", ["G", "C", "ports", "order"])
+def test_another_network_is_solved_again(monkeypatch, change):
+    monkeypatch.setattr(reduction, "_kept", {})
+    G, C = small_pair()
+    first = reduction._moments(G, C, [0, 3], 2)
+    ports, order = ([3, 0], 2) if change == "ports" else ([0, 3], 3 if change == "order" else 2)
+
+    # One unit in the last place of one diagonal entry
+    changed = {"G": G.copy(), "C": C.copy()}
+    if change in changed:
+        changed[change][2, 2] = np.nextafter(changed[change][2, 2], np.inf)
+    again = reduction._moments(changed["G"], changed["C"], ports, order)
+    assert again is not first
+    assert len(again[0]) == order + 1
+    swapped = [1, 0] if change == "ports" else [0, 1]
+    assert again[0][1] == pytest.approx(first[0][1][np.ix_(swapped, swapped)], rel=1e-12)
+
+
+@pytest.mark.parametrize("kept, same", [(3, True), (2, False)])
+def test_kept_moments_are_dropped_past_their_count(monkeypatch, kept, same):
+    monkeypatch.setattr(reduction, "_kept", {})
+    monkeypatch.setattr(reduction, "KEPT", kept)
+    G, C = small_pair()
+    found = [reduction._moments(G, C * scale, [0, 3], 2) for scale in (1.0, 2.0, 3.0)]
+    assert (reduction._moments(G, C, [0, 3], 2) is found[0]) == same
+
+
+@pytest.mark.parametrize("node", [0, 1, 2])
+def test_matched_moments_agree_with_the_moments_of_the_network(node):
+    G, C = small_pair()
+    found = matched_moments(G, C, 0, 3, node)
+    Y1, Y2 = admittance_moments(G, C, [0, 3], 2)
+    assert [found[name] for name in ("y_vv1", "y_va1", "y_aa1", "y_vv2", "y_aa2")] == pytest.approx(
+        [Y1[0, 0], Y1[0, 1], Y1[1, 1], Y2[0, 0], Y2[1, 1]], rel=1e-12)
+    assert found["m1_x_v"] == pytest.approx(transfer_moments(G, C, [0, 3], 0, node, 1)[1], rel=1e-12)
+    assert found["m1_x_a"] == pytest.approx(transfer_moments(G, C, [0, 3], 3, node, 1)[1], rel=1e-12)
+    assert (found["m1_x_v"] < 0 < found["m1_x_a"]) == (node != 0)

@@ -5,8 +5,8 @@ from scipy.integrate import solve_ivp
 from tests.test_reduction import AGGRESSOR, VICTIM, VICTIM_FAR, coupled_pair
 from zelign import kit
 from zelign.reduction import aggressor_model, victim_model
-from zelign.response import (LinearSystem, ResponseError, crossing, model_response, network_system,
-                             response)
+from zelign.response import (LinearSystem, ResponseError, crossing, crossings, model_response,
+                             network_system, response)
 
 PS = 1e-12
 AGGRESSOR_RAMP = (np.array([100, 300]) * PS, np.array([0.0, 1.8]))
@@ -168,6 +168,68 @@ def test_no_crossing_raises(values):
 def test_garbled_crossing_input_raises(times, values, which):
     with pytest.raises(ValueError):
         crossing(times, values, 1.0, which)
+
+
+
+# CROSSINGS OF JOINED SEGMENTS
+
+SEGMENTS = [[0, 2, 2, 0, 0, 0], [2, 0, 0, 2, 2, 2], [0, 0.5, 2, 2, 0, 0], [2, 2, 0, 1.5, 2, 0], [0.5, 3]]
+
+
+def joined_segments(segments):
+    times = np.concatenate([np.arange(len(values)) * (index + 1) + 100 * index
+                            for index, values in enumerate(segments)])
+    starts = np.cumsum([0] + [len(values) for values in segments[:-1]])
+    return times, np.concatenate(segments).astype(float), starts
+
+
+@pytest.mark.parametrize("which", ["first", "last"])
+@pytest.mark.parametrize("order", [[0, 1, 2, 3, 4], [4, 3, 2, 1, 0]])
+def test_crossings_match_each_segment(which, order):
+    # The steps across segment starts cross the level too, and must count for neither segment
+    times, values, starts = joined_segments([SEGMENTS[index] for index in order])
+    ends = np.append(starts[1:], times.size)
+    expected = [crossing(times[start:end], values[start:end], 1.0, which) for start, end in zip(starts, ends)]
+    assert crossings(times, values, 1.0, starts, which) == pytest.approx(expected, rel=1e-15)
+
+
+def test_crossings_on_a_sample_count_once():
+    times, values, starts = joined_segments([[0, 1, 1, 1, 2, 2], [2, 1, 1, 0, 0]])
+    expected = [times[1], times[7]]
+    assert list(crossings(times, values, 1.0, starts, "first")) == expected
+    assert list(crossings(times, values, 1.0, starts, "last")) == expected
+
+
+@pytest.mark.parametrize("segments", [[SEGMENTS[0], [0, 0.5, 0.9, 0.99, 0.5, 0]],
+                                      [[0, 0.5, 0.9, 0.99, 0.5, 0], SEGMENTS[0]],
+                                      [[0, 0, 0], [2, 2, 2]]])
+def test_segment_without_crossing_fails(segments):
+    times, values, starts = joined_segments(segments)
+    with pytest.raises(ResponseError):
+        crossings(times, values, 1.0, starts)
+
+
+@pytest.mark.parametrize("starts", [[0, 6, 7], [0, 6, 11], [1, 6], [], [0, 12, 6]])
+def test_garbled_segment_starts_fail(starts):
+    times, values, _ = joined_segments(SEGMENTS[:2])
+    with pytest.raises(ResponseError):
+        crossings(times, values, 1.0, starts)
+
+
+@pytest.mark.parametrize("change", ["short values", "not finite", "which", "repeated time", "time going back"])
+def test_garbled_crossings_input_fails(change):
+    times, values, starts = joined_segments(SEGMENTS[:2])
+    which = "middle" if change == "which" else "first"
+    if change == "short values":
+        values = values[:-1]
+    elif change == "not finite":
+        values[3] = np.nan
+    elif change == "repeated time":
+        times[1] = times[0]
+    elif change == "time going back":
+        times[1] = times[0] - 0.5
+    with pytest.raises(ValueError):
+        crossings(times, values, 1.0, starts, which)
 
 
 # COST OF THE 2-MOMENT AGGRESSOR MODEL

@@ -52,6 +52,9 @@ def steps(lower, width, worst, agreement=None):
         raise AlignmentError(f"no search for case {worst!r}")
     if not width > 0:
         raise AlignmentError(f"bracket width {width} is not positive")
+    if agreement is not None and (np.shape(agreement) != (2,) or not all(np.isfinite(agreement))
+                                  or min(agreement) < 0):
+        raise AlignmentError(f"agreement {agreement!r} is not a pair of seconds and share, neither negative")
     sense = 1.0 if worst == "slow" else -1.0
     count = 0
 

@@ -200,11 +200,10 @@ def _terms(p, vt, vgs, vds, vbs, w_um, l_um, derivatives=True):
     vth = (p["vth0"] + p["vth_l"] * short + p["vth_l2"] * short ** 2 + p["vth_w"] * narrow
            + p["vth_wl"] * narrow * short + p["gamma"] * body - eta * vds)
 
-    # Overdrive through a softplus so that weak inversion keeps a small positive current. It is
-    # written out, since np.logaddexp takes ten times as long on this machine for the same values.
+    # Overdrive through a softplus so that weak inversion keeps a small positive current
     swing = p["n"] * vt
     u = (vgs - vth) / swing
-    overdrive = swing * (np.maximum(u, 0.0) + np.log1p(np.exp(-np.abs(u))))
+    overdrive = swing * np.logaddexp(0, u)
 
     alpha = p["alpha0"] + p["alpha_l"] * (scale - 1)
     saturated = p["k"] * (w_um - p["dw_um"]) * scale ** -p["beta_l"] * overdrive ** alpha

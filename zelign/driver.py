@@ -300,13 +300,14 @@ class Stage:
             gates = self.gates(input_volts)
             return sum(network.current(out_volts, gates, self.bulks) for network in (self.pull_down, self.pull_up))
         law, counts, mirrored, table, fixed = self._sized
-        input_volts, out_volts = np.asarray(input_volts, float), np.asarray(out_volts, float)
-        shape = np.broadcast_shapes(input_volts.shape, out_volts.shape)
+        input_volts, out_volts = np.broadcast_arrays(np.asarray(input_volts, float), np.asarray(out_volts, float))
+        shape = out_volts.shape
+        input_volts, out_volts = input_volts.ravel(), out_volts.ravel()
 
         # Rows of the output, the input and each fixed volts, picked for every terminal in one step
-        rows = np.empty((2 + fixed.size, *shape))
+        rows = np.empty((2 + fixed.size, out_volts.size))
         rows[0], rows[1] = out_volts, input_volts
-        rows[2:] = fixed.reshape((fixed.size,) + (1,) * len(shape))
+        rows[2:] = fixed[:, None]
         volts = rows[table]
         drain, source, gate, bulk = volts
         low, high = np.minimum(drain, source), np.maximum(drain, source)
@@ -315,7 +316,7 @@ class Stage:
         reference = np.where(mirrored, high, low)
         sign = np.where(mirrored, -1.0, 1.0)
         magnitude = law.current(sign * (gate - reference), high - low, sign * (bulk - reference))
-        return np.sum(counts * np.where(drain >= source, magnitude, -magnitude), axis=0)
+        return np.sum(counts * np.where(drain >= source, magnitude, -magnitude), axis=0).reshape(shape)
 
     def _size(self):
         """Sized law of every device, as one law with a row each, and each device's count into the output."""
@@ -523,6 +524,8 @@ class Secants:
     def __init__(self, cell_devices, models, vdd, switching, levels, input_volts, quiet_volts):
         self.arguments = (cell_devices, models, vdd, switching, levels)
         self.input_volts, self.quiet_volts = _samples(input_volts, quiet_volts)
+        if not (np.all(np.isfinite(self.input_volts)) and np.all(np.isfinite(self.quiet_volts))):
+            raise DriverError("an input or noise-free output volts of the secants is not finite")
         self.stage = _stage(cell_devices, models, vdd, switching, levels)
         self.quiet_current = np.full(self.quiet_volts.size, np.nan)
         self.floor = np.full(self.quiet_volts.size, np.nan)
@@ -535,9 +538,11 @@ class Secants:
     def _asked(self, chosen, noise):
         """Input and output volts that a call needs the current at: the noisy outputs, and the
         noise-free ones and the floor of samples not found before."""
-        chosen, noise = np.asarray(chosen, dtype=int), np.asarray(noise, float)
+        chosen, noise = np.asarray(chosen), np.asarray(noise, float)
         if noise.shape != chosen.shape or chosen.ndim != 1 or not np.all(np.isfinite(noise)):
             raise DriverError("one finite noise value is needed at each chosen sample")
+        if chosen.size and (chosen.dtype.kind not in "iu" or chosen.min() < 0 or chosen.max() >= self.quiet_volts.size):
+            raise DriverError(f"chosen samples are not indices of the {self.quiet_volts.size} samples")
         large = np.abs(noise) >= NOISE_FLOOR_V
         picked, shift = chosen[large], noise[large]
         quiet = picked[np.isnan(self.quiet_current[picked])]

@@ -164,6 +164,22 @@ def estimate(inputs, method="zelign"):
 
 
 def _structure(inputs):
+    context, result, far = _setup(inputs)
+    resistance = context.resistance
+    nodes = _prepare(context, (("near", context.v), ("far", far)))
+    for node, found in zip(nodes, _search(context, nodes)):
+        passes = found["passes"]
+        figures = {"quiet": node.quiet_delay, "worst": found["extreme"].delay, "alignment": found["extreme"].alignment,
+                   "iterations": max(passes), "passes": passes, "glitch": node.glitch,
+                   "resistance": {"coefficients": list(resistance.coefficients), "residual": resistance.residual,
+                                  "points": resistance.points}}
+        for key, value in figures.items():
+            result[key][node.name] = value
+    return result
+
+
+def _setup(inputs):
+    """Steps 1 to 3 of a structure: its context, the result so far and the far end's node index."""
     structure = inputs.structure
     network = inputs.network
     G, C = network.conductance.copy(), network.capacitance.copy()
@@ -219,16 +235,7 @@ def _structure(inputs):
     context = Context(inputs, G, C, v, a, victim_wave, aggressor_wave, resistance, aggressor_resistance, r_aggressor,
                       r_victim, victim_input, aggressor_input, region, span, threshold, levels,
                       r_victim_final if structure.case == "slow" else r_victim)
-    nodes = _prepare(context, (("near", v), ("far", far)))
-    for node, found in zip(nodes, _search(context, nodes)):
-        passes = found["passes"]
-        figures = {"quiet": node.quiet_delay, "worst": found["extreme"].delay, "alignment": found["extreme"].alignment,
-                   "iterations": max(passes), "passes": passes, "glitch": node.glitch,
-                   "resistance": {"coefficients": list(resistance.coefficients), "residual": resistance.residual,
-                                  "points": resistance.points}}
-        for key, value in figures.items():
-            result[key][node.name] = value
-    return result
+    return context, result, far
 
 
 @dataclasses.dataclass(frozen=True)

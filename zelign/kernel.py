@@ -56,6 +56,8 @@ def varying(count, *arrays):
     kinds = [np.float64] * 9 + [np.uint8] + [np.float64] * 2
     if len(arrays) != len(kinds) or any(np.size(array) != count for array in arrays):
         raise KernelError(f"varying takes {len(kinds)} arrays of {count} samples")
+    if count == 0 or arrays[9][0] == 0:
+        raise KernelError("the first sample of varying must start a segment")
     return _library().varying(count, *(pointer(array, kind) for array, kind in zip(arrays, kinds)))
 
 

@@ -268,6 +268,10 @@ def crossings(times, values, level, starts, which="first"):
     ends = np.append(starts[1:], times.size)
     if starts.size == 0 or starts[0] != 0 or np.any(ends - starts < 2):
         raise ResponseError("each segment needs at least two samples, the first starting at 0")
+    inside = np.ones(times.size - 1, dtype=bool)
+    inside[ends[:-1] - 1] = False
+    if np.any(np.diff(times)[inside] <= 0):
+        raise ResponseError("times are not strictly increasing within a segment")
 
     offset = values - level
     before, after = offset[:-1], offset[1:]
@@ -355,6 +359,8 @@ def joined(elements, drive, r_sources, r_terms, times, starts, states=None):
         raise ResponseError("times are not strictly increasing within a segment")
     values = {name: np.ascontiguousarray(np.broadcast_to(np.asarray(elements[name], dtype=float), times.shape))
               for name in kernel.ELEMENTS}
+    if not all(np.all(np.isfinite(value)) for value in values.values()):
+        raise ResponseError("a reduced model's element value is not finite")
 
     failed = kernel.varying(times.size, values["r_driven"], values["c_driven"], values["c_coupling"], values["c_held"],
                         values["r_held"], drive, r_sources, r_terms, np.ascontiguousarray(times), restart,

@@ -1,0 +1,128 @@
+import numpy as np
+import pytest
+
+from zelign import alignment, estimator, interconnect, kit, liberty, response, spef, structures
+from zelign.devices import USED, load
+from zelign.driver import read_netlist
+from zelign.liberty import THRESHOLDS
+
+CELL = "sky130_fd_sc_hd__inv_2"
+NETLIST = f""".subckt {CELL} A VGND VNB VPB VPWR Y
+X0 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
+X1 VGND A Y VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+X2 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+X3 VPWR A Y VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
+.ends {CELL}
+"""
+SLOW = {"victim": "inv_2", "victim_pin": "A", "aggressor": "inv_2", "aggressor_pin": "A", "victim_edge": "fall",
+        "case": "slow", "length_um": 400, "layer": "met2", "victim_ramp_ps": 100, "aggressor_ramp_ps": 100,
+        "receiver": "inv_2"}
+FAST = SLOW | {"victim_edge": "rise", "case": "fast", "length_um": 800, "victim_ramp_ps": 150, "aggressor_ramp_ps": 250}
+
+
+def _inputs(entry, built, folder):
+    one = structures.structure(entry)
+    corner = kit.corner("tt")
+    path = folder / f"{one.name}.spef"
+    path.write_text(interconnect.spef_text(interconnect.structure_pair(one, corner.rc), one.name,
+                                           victim_cell=one.cell("victim"), aggressor_cell=one.cell("aggressor")))
+    netlist = folder / "inv_2.spice"
+    netlist.write_text(NETLIST)
+    _, found = read_netlist(netlist, CELL)
+    facts = kit.liberty_facts(corner)
+    models = {name: load("tt", name, built[0]) for name in USED}
+    return estimator.Inputs(one, spef.read(path), liberty.read("lib/zelign_hd_tt.lib"), found, found, models,
+                            float(facts["nom_voltage"]), {key: float(facts[key]) for key in THRESHOLDS},
+                            {"inv_2": True})
+
+
+@pytest.fixture(scope="module", params=[SLOW, FAST], ids=["slow", "fast"])
+def prepared(request, built, tmp_path_factory):
+    inputs = _inputs(request.param, built, tmp_path_factory.mktemp("estimator"))
+    context, _, far = estimator._setup(inputs)
+    return context, estimator._prepare(context, (("near", context.v), ("far", far)))
+
+
+def _grid(node):
+    return np.linspace(node.lower, node.lower + 2 * node.transition, 9)
+
+
+# BATCHES
+
+def test_a_bracket_at_once_equals_its_alignments_one_by_one(prepared):
+    context, nodes = prepared
+    members = [(nodes[0], shift, []) for shift in _grid(nodes[0])[[2, 4, 6]]] + [(nodes[1], _grid(nodes[1])[5], [])]
+    together = estimator.Batch(context, members).settle()
+    alone = [estimator.Batch(context, [member]).settle() for member in members]
+    assert together[0] == pytest.approx([delays[0] for delays, _ in alone], rel=1e-9)
+    assert list(together[1]) == [int(passes[0]) for _, passes in alone]
+
+
+def _first_pass(context, member, monkeypatch):
+    """Waveform at X, noise at the driving points and samples solved of one alignment's first pass."""
+    batch = estimator.Batch(context, [member])
+    r_victim, r_aggressor = batch.r_victim.copy(), batch.r_aggressor.copy()
+    monkeypatch.setattr(estimator, "ITERATIONS", 1)
+    with pytest.raises(estimator.EstimateError, match="did not settle"):
+        batch.settle()
+    return batch, r_victim, r_aggressor
+
+
+def _solve(model, source, r_source, r_term, times):
+    return response.varying(model, (times, source), r_source, r_term, times)
+
+
+@pytest.mark.parametrize("which", [0, 1], ids=["near", "far"])
+def test_a_pass_agrees_with_the_time_varying_solve_of_each_model(prepared, which, monkeypatch):
+    context, nodes = prepared
+    node = nodes[which]
+    batch, r_victim, r_aggressor = _first_pass(context, (node, _grid(node)[4], []), monkeypatch)
+    solved = int(batch.solved[0])
+    times = batch.times[:solved]
+    source_v = (batch.quiet_v + r_victim * batch.current_v)[:solved]
+    source_a = (batch.quiet_a + r_aggressor * batch.current_a)[:solved]
+    r_v, r_a = r_victim[:solved], r_aggressor[:solved]
+
+    # Second solve: each reduced model on its own, read at X and at the driving points
+    own = _solve(node.victim_model, source_v, r_v, r_a, times)
+    noise = _solve(node.aggressor_model, source_a, r_a, r_v, times)
+    wave = own.at(node.victim_model.output) + noise.at(node.aggressor_model.output)
+    assert batch.wave[:solved] == pytest.approx(wave, abs=1e-9 * context.inputs.vdd)
+    own = _solve(node.victim_port, source_v, r_v, r_a, times)
+    noise = _solve(node.near_aggressor, source_a, r_a, r_v, times)
+    assert batch.off_victim[:solved] == pytest.approx(own.driven_port + noise.held_port - batch.quiet_v[:solved],
+                                                      abs=1e-9 * context.inputs.vdd)
+    assert batch.off_aggressor[:solved] == pytest.approx(own.held_port + noise.driven_port - batch.quiet_a[:solved],
+                                                         abs=1e-9 * context.inputs.vdd)
+
+
+def test_a_pass_stops_only_once_its_crossing_is_decided(prepared, monkeypatch):
+    context, nodes = prepared
+    node = nodes[1]
+    shift = _grid(node)[4]
+    batch, r_victim, r_aggressor = _first_pass(context, (node, shift, []), monkeypatch)
+    solved, length = int(batch.solved[0]), int(batch.lengths[0])
+    times = batch.times[:length]
+    own = _solve(node.victim_model, batch.quiet_v + r_victim * batch.current_v, r_victim, r_aggressor, times)
+    noise = _solve(node.aggressor_model, batch.quiet_a + r_aggressor * batch.current_a, r_aggressor, r_victim, times)
+    wave = own.at(node.victim_model.output) + noise.at(node.aggressor_model.output)
+    which = "last" if context.inputs.structure.case == "slow" else "first"
+    found = response.crossing(times, wave, context.threshold, which)
+    cut = batch.times[:solved]
+    assert solved < length
+    assert response.crossing(cut, batch.wave[:solved], context.threshold, which) == pytest.approx(found, abs=1e-15)
+    if which == "first":
+        assert solved == np.searchsorted(times, found) + estimator.UPDATE_STRIDE + 1
+    else:
+        assert cut[-1] >= shift + node.noise_peak
+
+
+# ESTIMATE
+
+def test_an_estimate_counts_the_passes_of_each_alignment(built, tmp_path):
+    found = estimator.estimate(_inputs(SLOW, built, tmp_path))
+    assert found["status"] == "ok"
+    for name in ("near", "far"):
+        assert found["iterations"][name] == max(found["passes"][name])
+        assert all(2 <= count <= estimator.ITERATIONS for count in found["passes"][name])
+        assert len(found["passes"][name]) >= alignment.BRACKET_POINTS
