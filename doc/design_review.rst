@@ -3,8 +3,8 @@ Design review findings
 
 The design review of the architecture worked concrete cases against the plan and found thirteen
 failures, R1 to R13, and a second review of the plan found three more. A third review read the
-changes of the first landing and found five more, R14 to R18. Two more changes to the estimator,
-C5 and C6, came from runs on the CI sample. For each one the tables below give the case in our
+changes of the first landing and found five more, R14 to R18. Three more changes to the estimator,
+C5 to C7, came from runs on the CI sample. For each one the tables below give the case in our
 words, the fix as built or the reason there is none yet, and the test or run that covers it. Tests
 are named by their pytest id and runs by their command and stage. A part that is not built yet
 names the row of ``signoff/pending`` that holds it.
@@ -198,11 +198,15 @@ Findings R1 to R13
      - medium
      - Fixed. The estimator is bounded by counts, with 10 passes of the R_D update
        (``zelign/estimator.py``), and 9 bracket points, 4 widenings and 40 steps of the binary
-       search (``BISECTIONS`` in ``zelign/alignment.py``), which compares delays (see C5). Its speed is the ratio of the reference session time to the
-       estimator time, printed as a median by the summary of ``zelign run`` and never gated.
+       search (``BISECTIONS`` in ``zelign/alignment.py``), which compares delays (see C5). Its
+       speed is ``speed_ratio``, the median of the reference session time over the estimator time,
+       both from one ``zelign run``, with ``iterations_p95`` for the passes. The ``xtalk_CELL``
+       benches and the summary of ``zelign run`` print both, and neither is gated.
      - ``tests/test_alignment.py::test_peak_beyond_every_widening_fails`` (the widenings run out
-       and the search fails). ``zelign run configs/ci.toml``, summary stage, for the ratio. No
-       test yet covers the pass count of ``zelign/estimator.py``.
+       and the search fails), ``tests/test_alignment.py::test_widening_just_past_the_last_one``.
+       ``tests/test_flow.py::test_speed_figures_in_either_order_leave_out_a_structure_without_a_figure``
+       and the tests after it for the two figures. ``tests/test_estimator.py`` for the pass counts.
+       ``zelign run configs/ci.toml``, summary stage, for the ratio.
 
 Findings R14 to R18
 -------------------
@@ -280,12 +284,14 @@ Findings R14 to R18
      - 176 estimates at 6 s on two cores take 8.8 minutes, and the ``paper`` method adds 66 more.
        With estimates of 10.6 to 13.8 s at the slowest sessions, CI takes 56 to 63 minutes, past
        its limit. The study matrix as described is 360 structures, not 240.
-     - Not built yet. The estimate cache, keyed by the package source and the inputs so that the
-       benches reuse the estimates of ``zelign run``, belongs to the later issue "The estimator at
-       the paper's speed". Until then the bench runs the estimates of its structures in a process
-       pool.
-     - Not built yet, row ``plan:estimator:cache``. The CI run (``.ci/run``, "wall time by stage")
-       gives the time of each stage.
+     - Fixed for the estimates. They are cached like references, under a key of the package's
+       Python and C source and every input of the estimate (``flow.estimate_key``), so the benches
+       read the estimates of ``zelign run`` and a fault copy computes its own. An estimate of the
+       CI sample takes 46 to 72 ms in ``zelign run`` at commit 2ec12f1. The study matrix stays a
+       later issue's.
+     - ``tests/test_estimate_cache.py`` (a changed source file or input misses the cache, an
+       unchanged one hits it, a truncated entry fails). The CI run (``.ci/run``, "wall time by
+       stage") gives the time of each stage. Study not built yet, row ``plan:study:matrix``.
 
 Second review of the plan
 -------------------------
@@ -325,9 +331,10 @@ Second review of the plan
 Changes to the architecture
 ---------------------------
 
-Six changes to the estimator of the architecture came from runs against the CI references. C1 to
-C4 came from trial runs of the first landing, and C5 and C6 from runs on the CI sample of 20
-structures. Each got the same treatment as a finding. The design note ``doc/estimator.rst`` gives
+Seven changes to the estimator of the architecture came from runs against the CI references. C1 to
+C4 came from trial runs of the first landing, C5 and C6 from runs on the CI sample of 20
+structures, and C7 from profiles and runs of the CI sample for speed. Each got the same treatment
+as a finding. The design note ``doc/estimator.rst`` gives
 them in full, and its figures come from ``zelign run configs/ci.toml``, summary stage.
 
 .. list-table::
@@ -400,3 +407,21 @@ them in full, and its figures come from ``zelign run configs/ci.toml``, summary 
      - ``secant_resistance`` in ``zelign/driver.py`` takes the device's own tangent below the
        floor, a central difference over the floor.
      - ``tests/test_driver.py::test_secant_has_no_step_at_the_noise_floor``.
+   * - C7
+     - The estimator took 4.5 to 7.5 s a structure, only 1.3 to 1.7 times less than the reference
+       session, so a user gained nothing over ngspice. Most of it went into per-sample Python loops
+       of the time-varying solve and the device law.
+     - high
+     - The searches of both nodes run side by side, with the alignments of a round solved together
+       in ``zelign/varying.c``. A pass stops solving an alignment once its crossing is decided,
+       later alignments start from their settled neighbours, a widening keeps the bracket's
+       samples, and the halving stops once both new samples agree with the best within the
+       agreement of step 6. The ``paper`` method keeps the fresh bracket and the halving to 1 ps.
+       No CI estimate moved by more than 0.39 % or 0.16 ps. The ratio is 208, short of 300, row
+       ``plan:estimator:speed``.
+     - ``tests/test_estimator.py::test_a_bracket_at_once_equals_its_alignments_one_by_one``,
+       ``tests/test_estimator.py::test_a_pass_agrees_with_the_time_varying_solve_of_each_model``,
+       ``tests/test_estimator.py::test_a_pass_stops_only_once_its_crossing_is_decided``,
+       ``tests/test_varying.py::test_compiled_solver_matches_the_loop``,
+       ``tests/test_alignment.py::test_halving_stops_once_both_samples_agree``,
+       ``tests/test_alignment.py::test_widening_adds_samples_at_the_bracket_spacing``.

@@ -509,8 +509,244 @@ structures, step 6 did not settle in 10 passes, and for the fast ones, R_D(T_X) 
 With the five listed fast structures left out, ``signoff run signoff/zelign.toml`` in ``.ci/run`` on a
 clean clone of commit 69e814b, whose estimates equal those of the table, read ``xtalk_inv_2`` 9.383 %, ``xtalk_inv_2_judged`` 12, ``xtalk_inv_2_fast`` 0.9581 and
 ``xtalk_inv_2_fast_judged`` 3. The median ratio of reference session time to our estimator's time was
-1.73 in the ``zelign run`` above. The estimator is hardly faster than ngspice yet, and its speed is
-reported and never gated.
+1.73 in the ``zelign run`` above. That estimator was hardly faster than ngspice. The section on speed
+below gives the present code and its figures, which are reported and never gated.
+
+Speed
+-----
+
+The method exists to avoid simulating the nonlinear drivers, so an estimate has to cost far less
+than the reference session of the same structure. ``zelign profile STRUCTURE`` runs one estimate
+under Python's profiler on the build of a ``zelign run`` and prints the time of each part, of one
+alignment of the search and of one pass of step 6. The benches ``xtalk_CELL`` print
+``speed_ratio``, the median over the judged structures of the reference session's time over the
+estimator's, both measured in the same ``zelign run``, and ``iterations_p95``, the 95th percentile
+of the step 6 passes of every alignment that the search evaluated. The summary of ``zelign run``
+prints both for all structures, the slow ones and the fast ones. No test compares a time.
+
+Estimates are cached like references, under a key of the package's Python and C source and every
+input of the estimate (the structure, the SPEF and Liberty content, the parsed devices of both
+cells, the device fits, vdd, the thresholds and the cells' senses). The benches therefore read the
+estimates of ``zelign run``, and a fault copy of the repository, whose source differs, computes its
+own.
+
+**Where the time went.** ``zelign profile inv_2-A-fall_inv_2_slow_met2_400um_100ps_100ps`` at commit
+810f94f, on the build of the ``zelign run`` of commit a7ba320. The estimate took 3239 ms without the
+profiler. Parts hold the parts they call, so the shares do not add up.
+
+.. list-table::
+   :header-rows: 1
+
+   * - part
+     - calls
+     - ms
+     - share %
+   * - whole estimate
+     - 1
+     - 4437
+     - 100
+   * - step 3, R_D(T_X) fits
+     - 2
+     - 67
+     - 1.5
+   * - noise-free tails
+     - 4
+     - 2017
+     - 45.5
+   * - steps 5 and 6, alignment search
+     - 2
+     - 2316
+     - 52.2
+   * - reduced models under varying resistances
+     - 1074
+     - 1523
+     - 34.3
+   * - device currents of step 6
+     - 440
+     - 716
+     - 16.1
+   * - device currents of the tails
+     - 14
+     - 1947
+     - 43.9
+   * - one alignment of the search
+     - 86
+     - 26.9
+     -
+   * - one pass of step 6
+     - 306
+     - 7.6
+     -
+
+Nearly all of it went into per-sample Python loops, the interval by interval solve of the reduced
+models and the device law evaluated one sample at a time for the tails and the secants.
+
+**What we changed.** The method, its time axes and its limits are those of the sections above.
+
+- Both nodes search side by side. The alignments that their searches ask for in one round form one
+  batch, whose samples are joined end to end, and whose step 6 passes run together. An alignment
+  that has settled leaves the batch.
+- A pass of a batch is one call into ``zelign/varying.c``, loaded through ``ctypes`` and compiled
+  by ``make setup``. It solves both reduced models of X interval by interval in closed form, finds
+  the crossing, and at the far end solves the driving-point models for the noise there. The damped
+  update of the resistances is a second call. The device law stays in numpy, whose vector
+  exponential and logarithm are three times as fast here as the C library's.
+- A pass stops solving an alignment once its crossing is decided. For the first crossing that is
+  four samples after it. For the last crossing it is once the waveform at X is past the noise peak
+  of the alignment, 10 % of the swing beyond VDD/2 and moving away from it. After the noise peak
+  the victim recovers and the noise decays, so the waveform cannot come back.
+- The lead-in of an alignment before any source moves is skipped. Its state is the DC state
+  whatever the resistances.
+- After the first bracket, an alignment starts from the settled resistances of its nearest settled
+  neighbours on each side, weighted by nearness on a log scale. The first bracket starts cold,
+  because warm starts there took the two 2000 um rising structures to another settled delay beyond
+  their cliff, and their bracket ran out of widenings.
+- A secant keeps each sample's noise-free current and its tangent below the noise floor, so a pass
+  evaluates the devices only at the noisy outputs. Both drivers' currents go through one evaluation
+  where their output stage is the same. The law of each device is sized once, fingers of one device
+  are counted twice, and each power of a sample is taken through the vector exponential.
+- A widening adds bracket samples at the bracket's spacing and keeps the others, and the halving
+  stops once both new samples agree with the best one within the agreement of step 6 (0.1 ps or
+  0.1 %). The ``paper`` method keeps the fresh bracket of each widening and the halving down to
+  1 ps.
+- The tails resume from their first late sample after their first pass, and the far node's start
+  from the near node's. The moments of a structure's network and the output stages are kept.
+
+**Where the time goes now.** The same command on the build of the ``zelign run`` of commit 2ec12f1.
+The estimate took 56.6 ms without the profiler.
+
+.. list-table::
+   :header-rows: 1
+
+   * - part
+     - calls
+     - ms
+     - share %
+   * - whole estimate
+     - 1
+     - 52.4
+     - 100
+   * - step 3, R_D(T_X) fits
+     - 2
+     - 1.7
+     - 3.3
+   * - noise-free tails
+     - 2
+     - 12.7
+     - 24.3
+   * - steps 5 and 6, alignment search
+     - 1
+     - 28.9
+     - 55.0
+   * - reduced models under varying resistances
+     - 9
+     - 5.7
+     - 10.8
+   * - device currents of step 6
+     - 18
+     - 8.6
+     - 16.5
+   * - device currents of the tails
+     - 11
+     - 4.5
+     - 8.6
+   * - one alignment of the search
+     - 46
+     - 0.63
+     -
+   * - one pass of step 6
+     - 137
+     - 0.21
+     -
+
+The reduced-model row counts only the tails now, since the passes solve the models in
+``zelign/varying.c``. Besides the compiled solve and the device law, the search spends its time in
+setting up each batch and in the bookkeeping of each pass, numpy calls on small arrays.
+
+**Figures.** From ``zelign run configs/ci.toml`` on a clean clone of commit 2ec12f1, summary stage.
+
+.. list-table::
+   :header-rows: 1
+
+   * - structures
+     - speed_ratio
+     - iterations_p95
+   * - all 20
+     - 208.5
+     - 5
+   * - slow
+     - 184.8
+     - 5
+   * - fast
+     - 227.9
+     - 5
+
+The estimator took 46 to 72 ms a structure in that run, against reference sessions of 4.9 to
+20.3 s. Before, it took 4.5 to 7.5 s. That is short of the 300 that we set for it, and the row
+``plan:estimator:speed`` stands on ``signoff/pending``.
+
+**Same answers.** Between the ``zelign run`` of commit a7ba320 and that of commit 2ec12f1, on the
+same device fits and Liberty, no CI estimate moved by more than 0.39 % or 0.16 ps. The largest moves
+are the near and far end of ``inv_2-A-fall_inv_2_fast_met1_400um_300ps_100ps``, 40.83 to 40.67 ps
+and 33.80 to 33.89 ps, a listed miss. Neither class's worst error rose. The rows of the listed
+misses carry their new figures.
+
+**Tried and not kept.** Each on the CI sample with a script outside the repository that runs the
+estimator on the build of a ``zelign run``.
+
+- A bracket of 5 samples. Its samples are every other one of the 9, so the estimates agreed within
+  0.006 % with 20 % fewer passes, but 4 and 7 samples moved the listed met3 fast structures by up to
+  15 %, so the agreement came from the subset and not from the curves.
+- Four samples a halving round. It took 12 % more passes and moved a listed met3 fast structure by
+  18 %.
+- One aggressor time axis for both nodes, so that one tail serves both. It moved the near end of the
+  1600 um met3 fast structure by 28 %.
+- The far node's tails taken from the near node's without passes of their own. It moved the far end
+  of the 1500 um met3 fast structure by 6.7 %.
+- A stop margin of 2 % of the swing in place of 10 %. The two 2000 um rising structures did not
+  settle.
+- A weight of the update that grows while the delay keeps its direction. No fewer passes, and at a
+  growth of 2 the 2000 um rising structures did not settle.
+- The device law in C. Three times slower per evaluation than numpy's vector law.
+- Settling an alignment once the remainder of a geometric run of delay changes falls within the
+  agreement. It saved 6 % of the passes and moved no estimate by more than 0.4 %, too little for
+  another rule.
+
+**Time step.** The estimates depend on the time axis. With ``SAMPLES`` at 150, 300 and 600 the
+estimator of commit a7ba320 gave the following, on the build of its ``zelign run``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - structure
+     - node
+     - 150
+     - 300
+     - 600
+     - reference
+   * - inv_2-A-rise_inv_2_slow_met3_1600um_250ps_100ps
+     - far
+     - 2298.2
+     - 2478.4
+     - 2540.7
+     - 2735.0
+   * - inv_2-A-rise_inv_2_fast_met1_1800um_300ps_100ps
+     - far
+     - 328.1
+     - 407.6
+     - 403.2
+     - 450.8
+   * - inv_2-A-rise_inv_2_fast_met3_1600um_150ps_200ps
+     - near
+     - no figure
+     - 185.7
+     - 321.0
+     - 335.8
+
+The slow structures move by 0.2 to 2.5 % from 300 to 600 samples and the listed met3 fast ones by
+up to 73 %, so the figures carry a discretisation error of that order. A finer axis brings some
+estimates closer to the reference and takes others further away, and it doubles the time. The row
+``plan:estimator:time_step`` stands on ``signoff/pending``.
 
 Known weaknesses
 ----------------
