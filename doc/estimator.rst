@@ -663,7 +663,9 @@ The reduced-model row counts only the tails now, since the passes solve the mode
 ``zelign/varying.c``. Besides the compiled solve and the device law, the search spends its time in
 setting up each batch and in the bookkeeping of each pass, numpy calls on small arrays.
 
-**Figures.** From ``zelign run configs/ci.toml`` on a clean clone of commit 2ec12f1, summary stage.
+**Figures.** From ``.ci/run`` on a clean clone of commit 21b5bea, whose estimator is that of commit
+2ec12f1. The bench ``xtalk_inv_2`` printed ``speed_ratio = 226.8`` over its 15 judged structures and
+``iterations_p95 = 5``. The summary of the run's ``zelign run`` gave the following.
 
 .. list-table::
    :header-rows: 1
@@ -672,17 +674,18 @@ setting up each batch and in the bookkeeping of each pass, numpy calls on small 
      - speed_ratio
      - iterations_p95
    * - all 20
-     - 208.5
+     - 201.0
      - 5
    * - slow
-     - 184.8
+     - 173.6
      - 5
    * - fast
-     - 227.9
+     - 236.4
      - 5
 
-The estimator took 46 to 72 ms a structure in that run, against reference sessions of 4.9 to
-20.3 s. Before, it took 4.5 to 7.5 s. That is short of the 300 that we set for it, and the row
+The estimator took 32 to 66 ms a structure in that run, against reference sessions of 4.1 to
+16.3 s, so the ratio runs from 71 on the 400 um slow structure to 379 on the 1800 um fast one. Before,
+an estimate took 4.5 to 7.5 s. The ratio is short of the 300 that we set for it, and the row
 ``plan:estimator:speed`` stands on ``signoff/pending``.
 
 **Same answers.** Between the ``zelign run`` of commit a7ba320 and that of commit 2ec12f1, on the
