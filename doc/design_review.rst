@@ -404,7 +404,7 @@ them in full, and its figures come from ``zelign run configs/ci.toml``, summary 
        ``inv_2-A-rise_inv_2_fast_met1_1800um_300ps_100ps`` (alignment -1475 ps) and
        ``inv_2-A-rise_inv_2_fast_met3_1600um_150ps_200ps``.
      - high
-     - ``secant_resistance`` in ``zelign/driver.py`` takes the device's own tangent below the
+     - ``secant_values`` in ``zelign/driver.py`` takes the device's own tangent below the
        floor, a central difference over the floor.
      - ``tests/test_driver.py::test_secant_has_no_step_at_the_noise_floor``.
    * - C7

@@ -64,10 +64,8 @@ def test_holding_resistance_by_hand(tmp_path):
 @pytest.mark.parametrize("noise", [0.2, -0.2])
 def test_secant_of_a_linear_device_is_its_resistance(tmp_path, noise):
     _, found = devices(tmp_path)
-    times = np.array([0.0, 1e-10])
-    result = driver.secant_resistance(found, MODELS, 1.8, "A", {}, lambda t: 1.8, lambda t: 0.5,
-                                      np.array([noise, 1e-5]), times)
-    assert result.values == pytest.approx([1 / (1e-3 * 0.65 * 1.4)] * 2, rel=1e-3)
+    result = driver.secant_values(found, MODELS, 1.8, "A", {}, [1.8, 1.8], [0.5, 0.5], [noise, 1e-5])
+    assert result == pytest.approx([1 / (1e-3 * 0.65 * 1.4)] * 2, rel=1e-3)
 
 
 class Square:
@@ -87,11 +85,10 @@ def test_secant_has_no_step_at_the_noise_floor(tmp_path):
     models = {"nfet_01v8": Square(1e-3), "pfet_01v8_hvt": Square(0.0)}
     floor = driver.NOISE_FLOOR_V
     noise = np.array([0.999 * floor, 1.001 * floor, -0.999 * floor, -1.001 * floor])
-    result = driver.secant_resistance(found, models, 1.8, "A", {}, lambda t: 1.8, lambda t: 0.5, noise,
-                                      np.arange(4) * 1e-12)
+    result = driver.secant_values(found, models, 1.8, "A", {}, np.full(4, 1.8), np.full(4, 0.5), noise)
     tangent = 1 / (1e-3 * 2 * 0.5)
-    assert result.values == pytest.approx([tangent] * 4, rel=2 * floor / 0.5)
-    assert result.values[1] == pytest.approx(1 / (1e-3 * (2 * 0.5 + noise[1])), rel=1e-9)
+    assert result == pytest.approx([tangent] * 4, rel=2 * floor / 0.5)
+    assert result[1] == pytest.approx(1 / (1e-3 * (2 * 0.5 + noise[1])), rel=1e-9)
 
 
 def test_gate_on_an_inner_node_fails(tmp_path):
@@ -195,22 +192,19 @@ def test_secant_on_arrays(tmp_path, fitted, monkeypatch):
     _, found = devices(tmp_path, INV_2)
     times = np.linspace(-5e-11, 2e-10, 8)
     noise = np.array([0.0, 0.999 * FLOOR, 1.001 * FLOOR, -0.999 * FLOOR, -1.001 * FLOOR, 0.2, -0.3, 0.05])
-    at_once, alone = both_paths(monkeypatch, lambda: driver.secant_resistance(
-        found, fitted, 1.8, "A", {}, RISING, FALLING, noise, times).values)
+    at_once, alone = both_paths(monkeypatch, lambda: driver.secant_values(
+        found, fitted, 1.8, "A", {}, RISING(times), FALLING(times), noise))
     assert alone == pytest.approx(at_once, rel=1e-12)
 
     # Two alignments joined end to end
     joined = driver.secant_values(found, fitted, 1.8, "A", {}, np.tile(RISING(times), 2),
                                   np.concatenate([FALLING(times), FALLING(times + 2e-11)]), np.tile(noise, 2))
-    shifted = driver.secant_resistance(found, fitted, 1.8, "A", {}, RISING, lambda t: FALLING(t + 2e-11), noise, times)
-    assert joined == pytest.approx(np.concatenate([at_once, shifted.values]), rel=1e-12)
+    shifted = driver.secant_values(found, fitted, 1.8, "A", {}, RISING(times), FALLING(times + 2e-11), noise)
+    assert joined == pytest.approx(np.concatenate([at_once, shifted]), rel=1e-12)
 
     # The first bad sample is named in either path
     noise[3:5] = np.nan
     for flat in (True, False):
-        with monkeypatch.context() as patch, pytest.raises(driver.DriverError, match="nan V of noise at 57.1 ps"):
-            patch.setattr(driver.Stage, "flat", property(lambda stage: flat))
-            driver.secant_resistance(found, fitted, 1.8, "A", {}, RISING, FALLING, noise, times)
         with monkeypatch.context() as patch, pytest.raises(driver.DriverError, match="nan V of noise at sample 3$"):
             patch.setattr(driver.Stage, "flat", property(lambda stage: flat))
             driver.secant_values(found, fitted, 1.8, "A", {}, RISING(times), FALLING(times), noise)

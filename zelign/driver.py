@@ -445,38 +445,17 @@ def _output_samples(stage, input_wave, output_wave, times):
     return np.array(kept), np.array(values)
 
 
-@dataclasses.dataclass
-class Sampled:
-    """A resistance given at sample times, linear between them and held beyond them."""
-    times: np.ndarray
-    values: np.ndarray
-
-    def at(self, times):
-        return np.interp(times, self.times, self.values)
-
-
-def secant_resistance(cell_devices, models, vdd, switching, levels, input_wave, quiet_wave, noise, times):
-    """Resistance that the driver shows to the noise on its output, sample by sample.
+def secant_values(cell_devices, models, vdd, switching, levels, input_volts, quiet_volts, noise):
+    """Resistance that the driver shows to the noise on its output, at samples given by their input
+    volts, noise-free output volts and noise.
 
     It is the noise voltage over the current change that it causes, between the noise-free and the
     noisy output at the same input. Where the noise is under NOISE_FLOOR_V it is the device's own
     tangent, a central difference over the floor, which is the output resistance of Section 4.3 of
     "An Efficient Algorithm for Calculating the Worst-case Delay due to Crosstalk". Taking the
     fitted R_D(T_X) there instead made the resistance jump by the fit's residual wherever the noise
-    crossed the floor, and step 6 then never settled.
-    """
-    times, noise = _samples(times, noise)
-    stage = _stage(cell_devices, models, vdd, switching, levels)
-    values = _secant(stage, _along(input_wave, times), _along(quiet_wave, times), noise,
-                     lambda index: f"{times[index] * 1e12:.1f} ps")
-    return Sampled(times, values)
-
-
-def secant_values(cell_devices, models, vdd, switching, levels, input_volts, quiet_volts, noise):
-    """secant_resistance at samples given by their input volts, noise-free output volts and noise.
-
-    The samples need no time order, so those of several alignments may be joined end to end. A bad
-    sample is named by its index.
+    crossed the floor, and step 6 then never settled. The samples need no time order, so those of
+    several alignments may be joined end to end. A bad sample is named by its index.
     """
     input_volts, quiet_volts, noise = _samples(input_volts, quiet_volts, noise)
     stage = _stage(cell_devices, models, vdd, switching, levels)

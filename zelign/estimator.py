@@ -408,15 +408,17 @@ class Node:
         return [getattr(getattr(self, name), element) for name in MODELS for element in kernel.ELEMENTS]
 
     def window(self, shift):
-        """Indices of the master axis that the victim edge and the shifted noise need, the same at every
-        alignment, so that the quiet part of the curve does not move with the sampling."""
+        """Indices of the master axis that an alignment needs: from a span before the earlier of the victim
+        edge and the shifted noise to a span after the later of the victim's 90 % point and the end of
+        the noise. Every alignment takes its samples from the one axis, so that the quiet part of the
+        curve does not move with the sampling."""
         first = min(self.times[0], shift + self.aggressor_start - self.span)
         last = max(self.edge_end + self.span, shift + self.pulse_end + self.span)
         return int(np.searchsorted(self.master, first, "left")), int(np.searchsorted(self.master, last, "right"))
 
 
 def _prepare(context, names):
-    """The node of each (name, node index), with the noise-free driving points of all of them solved at once."""
+    """The node of each (name, node index), with the noise-free driving points on each node's axes."""
     inputs, structure = context.inputs, context.inputs.structure
     found = [_edges(context, name, node) for name, node in names]
     victim_port = reduction.victim_model(context.G, context.C, context.v, context.a, context.v)
@@ -429,6 +431,7 @@ def _prepare(context, names):
         tails.append(Tail(aggressor_port, one["aggressor_axis"], context.aggressor_wave, context.aggressor_resistance,
                           inputs.aggressor_devices, structure.aggressor_pin, {}, context.aggressor_input,
                           structure.aggressor_ramp_ps * 1e-12, context.r_victim))
+
     # The first node's driving points, then the others' from them on their own time axes
     quiet = _with_tails(context, tails[:2])
     quiet += _with_tails(context, tails[2:], [np.interp(one.times, tails[index % 2].times, quiet[index % 2])
@@ -436,6 +439,7 @@ def _prepare(context, names):
     currents = _port_currents([one.model for one in tails], quiet, [one.r_other for one in tails],
                               [one.times for one in tails])
     near_aggressor = reduction.aggressor_model(context.G, context.C, context.v, context.a, context.v)
+
     # One set of victim secants for the samples of every node, each node's after the one before
     offsets = np.concatenate([[0], np.cumsum([one["master"].size for one in found])[:-1]])
     secants = driver.quiet_secants(inputs.victim_devices, inputs.models, inputs.vdd, structure.victim_pin,
@@ -568,7 +572,8 @@ class Batch:
     Each pass moves the resistances towards the new ones on a log scale, by half as much again every
     time the delay turns back, because a full step swings between two values where the victim is
     still moving when the noise arrives. An alignment starts from the settled resistances of the
-    neighbouring alignments already evaluated at its node, where there are any.
+    neighbouring alignments already evaluated at its node, where there are any. The passes run in
+    zelign/varying.c, which solves an alignment only until its crossing is decided (see Stop there).
     """
 
     def __init__(self, context, members):
@@ -613,10 +618,11 @@ class Batch:
         self.sampled = np.repeat(self.starts, self.sample_counts) + UPDATE_STRIDE * self.sample_local
         self.after = np.array([shift + node.noise_peak for node, shift, _ in members])
         at = self.times[self.sampled]
-        self.aggressor_secants = driver.quiet_secants(context.inputs.aggressor_devices, context.inputs.models,
-                                                context.inputs.vdd, context.inputs.structure.aggressor_pin, {},
-                                                context.aggressor_input(at - self.shifts[self.sampled]),
-                                                self.quiet_a[self.sampled])
+        inputs = context.inputs
+        self.aggressor_secants = driver.quiet_secants(inputs.aggressor_devices, inputs.models, inputs.vdd,
+                                                      inputs.structure.aggressor_pin, {},
+                                                      context.aggressor_input(at - self.shifts[self.sampled]),
+                                                      self.quiet_a[self.sampled])
 
     @staticmethod
     def _window(node, shift):
