@@ -665,7 +665,9 @@ setting up each batch and in the bookkeeping of each pass, numpy calls on small 
 
 **Figures.** From ``.ci/run`` on a clean clone of commit 21b5bea, whose estimator is that of commit
 2ec12f1. The bench ``xtalk_inv_2`` printed ``speed_ratio = 226.8`` over its 15 judged structures and
-``iterations_p95 = 5``. The summary of the run's ``zelign run`` gave the following.
+``iterations_p95 = 5``. A second ``.ci/run``, on a clean clone of commit c78323b with the same
+estimator, printed 188.1 and 5, so the ratio moves by a fifth from run to run with the machine's
+load. The summary of the first run's ``zelign run`` gave the following.
 
 .. list-table::
    :header-rows: 1
