@@ -697,7 +697,8 @@ and 33.80 to 33.89 ps, a listed miss. Neither class's worst error rose. The rows
 misses carry their new figures.
 
 **Tried and not kept.** Each on the CI sample with a script outside the repository that runs the
-estimator on the build of a ``zelign run``.
+estimator, as it stood at the time of the trial, on the build of the ``zelign run`` of commit
+a7ba320, in eight processes.
 
 - A bracket of 5 samples. Its samples are every other one of the 9, so the estimates agreed within
   0.006 % with 20 % fewer passes, but 4 and 7 samples moved the listed met3 fast structures by up to

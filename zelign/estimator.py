@@ -275,22 +275,18 @@ class Tail:
     r_other: float
 
 
-def _joined(models, drives, r_sources, r_terms, times):
-    """Trajectories of several reduced models, each over its own samples, in one joined solve."""
-    lengths = [len(one) for one in times]
-    starts = np.concatenate([[0], np.cumsum(lengths)[:-1]])
-    found = response.joined(response.constants(models, lengths), np.concatenate(drives), np.concatenate(r_sources),
-                            np.concatenate(r_terms), np.concatenate(times), starts)
-    return [{name: getattr(found, name)[start:start + length] for name in ("driven_node", "driven_port")}
-            for start, length in zip(starts, lengths)]
-
-
 def _port_currents(models, values, r_others, times):
-    """Current into the line at each driving point forced to its values, the other line held by r_other."""
-    forced = _joined(models, values, [np.full(one.size, TINY_OHM) for one in times],
-                     [np.full(one.size, r_other) for r_other, one in zip(r_others, times)], times)
-    return [(found["driven_port"] - found["driven_node"]) / (model.r_driven + TINY_OHM)
-            for model, found in zip(models, forced)]
+    """Current into the line at each driving point forced to its values, the other line held by r_other, all
+    in one joined solve."""
+    lengths = [one.size for one in times]
+    starts = np.concatenate([[0], np.cumsum(lengths)[:-1]])
+    forced = response.joined(response.constants(models, lengths), np.concatenate(values),
+                             np.full(sum(lengths), TINY_OHM),
+                             np.concatenate([np.full(one.size, r_other) for r_other, one in zip(r_others, times)]),
+                             np.concatenate(times), starts)
+    current = (forced.driven_port - forced.driven_node) / (np.repeat([model.r_driven for model in models], lengths)
+                                                           + TINY_OHM)
+    return [current[start:start + length] for start, length in zip(starts, lengths)]
 
 
 def _with_tails(context, tails, starts=None):
