@@ -5,14 +5,14 @@ CONFIG ?= configs/ci.toml
 JOBS ?= $(shell nproc)
 TIMED := .ci/timed
 
-KERNEL := zelign/libvarying.so
+KERNEL := zelign/estimate/libvarying.so
 
 .PHONY: setup run test pytest signoff
 
 setup: $(VENV)/.installed $(KERNEL)
 
 # Baseline x86-64 code, without -march=native, under which gcc 12.2 miscompiles on some hosts
-$(KERNEL): zelign/varying.c
+$(KERNEL): zelign/estimate/varying.c
 	cc -O2 -Wall -fPIC -shared -DSOURCE_DIGEST='"'$$(sha256sum $< | cut -d' ' -f1)'"' -o $@ $< -lm
 
 $(VENV)/.installed: pyproject.toml

@@ -39,7 +39,7 @@ Findings R1 to R13
        law gives 7.4 kOhm.
      - high
      - Fixed. The device fit in ``zelign/devices.py`` has a channel-length modulation term.
-       ``zelign/driver.py`` takes R_N and R_P as dV_DS/dI_DS of the solved pull networks at the
+       ``zelign/estimate/driver.py`` takes R_N and R_P as dV_DS/dI_DS of the solved pull networks at the
        gate voltage of each moment, fits the quadratic over region B (20 % to 80 % of the victim
        driving-point swing), and raises when fewer than 12 of its 41 points give a finite positive
        value.
@@ -57,7 +57,7 @@ Findings R1 to R13
        about 2 ns later. Bisection then ends at the upper end with a delay near the quiet one.
      - high
      - Fixed. T_V is the transition time of the noise-free victim waveform at X
-       (``zelign/estimator.py``). ``zelign/alignment.py`` samples the bracket at 9 points, widens it
+       (``zelign/estimate/estimator.py``). ``zelign/estimate/alignment.py`` samples the bracket at 9 points, widens it
        by T_V at most 4 times until the extreme lies inside and the curve falls at its upper end,
        and fails when the extreme is still at a bracket end.
      - ``tests/test_alignment.py::test_bracket_is_widened_for_a_late_peak``,
@@ -87,12 +87,12 @@ Findings R1 to R13
        node drives the output stage, and no stage produced its timing.
      - high
      - Not built yet. Until the logic evaluation and the internal-node tables exist,
-       ``zelign/driver.py`` raises for any output-stage gate on an internal node, so a two-stage
+       ``zelign/estimate/driver.py`` raises for any output-stage gate on an internal node, so a two-stage
        victim gets no figure rather than a wrong one.
      - Not built yet, rows ``plan:cells:buf_8``, ``plan:cells:mux2i_1`` and
        ``plan:cells:xor2_1``, with ``plan:cells:nand3_2`` and ``plan:cells:a21oi_2`` for the
        other drivers. ``tests/test_driver.py::test_gate_on_an_inner_node_fails`` covers the raise
-       in ``zelign/driver.py``.
+       in ``zelign/estimate/driver.py``.
        ``tests/test_characterise.py::test_internal_nodes_are_gates_of_the_output_stage`` finds the
        internal node that drives the output stage of a two-stage buffer.
    * - R6
@@ -197,8 +197,8 @@ Findings R1 to R13
        the count rule.
      - medium
      - Fixed. The estimator is bounded by counts, with 10 passes of the R_D update
-       (``zelign/estimator.py``), and 9 bracket points, 4 widenings and 40 steps of the binary
-       search (``BISECTIONS`` in ``zelign/alignment.py``), which compares delays (see C5). Its
+       (``zelign/estimate/estimator.py``), and 9 bracket points, 4 widenings and 40 steps of the binary
+       search (``BISECTIONS`` in ``zelign/estimate/alignment.py``), which compares delays (see C5). Its
        speed is ``speed_ratio``, the median of the reference session time over the estimator time,
        both from one ``zelign run``, with ``iterations_p95`` for the passes. The ``xtalk_CELL``
        benches and the summary of ``zelign run`` print both, and neither is gated.
@@ -230,7 +230,7 @@ Findings R14 to R18
        ``python -m zelign bench xtalk_inv_2`` (``bench`` in ``zelign/flow.py``) reads
        ``signoff/pending``, leaves out exactly the structures of the ``plan:xtalk:STRUCTURE`` rows
        and judges every other one. ``zelign pending`` (``xtalk_problems`` in
-       ``zelign/pending.py``) recomputes each listed miss from ``build/tt/reference`` and
+       ``zelign/report/pending.py``) recomputes each listed miss from ``build/tt/reference`` and
        ``build/tt/estimate/zelign``. It fails when a listed structure meets its bound, when the
        printed error is not the measured one, and for a garbled row, a missing result or a miss
        that is not listed. The four faults of ``signoff/zelign.toml`` fail ``spec:xtalk_inv_2``
@@ -263,7 +263,7 @@ Findings R14 to R18
      - Not built yet, since it waits for the SDF writer. An SDF is to be written for a victim net
        only where the slow and fast structures of its geometry, at both edges, are all judged and
        within bound, with separate rise and fall triples. The fast-case bound itself is built as
-       the locked row ``xtalk_inv_2_fast``, with ``fast_bound`` in ``zelign/misses.py`` giving 10 %
+       the locked row ``xtalk_inv_2_fast``, with ``fast_bound`` in ``zelign/report/misses.py`` giving 10 %
        or 2 ps, whichever is larger.
      - Not built yet, rows ``plan:models:sdf`` and ``plan:models:fast_case_bound``.
        ``tests/test_flow.py::test_fast_bound_is_10_percent_or_2_ps_whichever_is_larger`` covers
@@ -352,7 +352,7 @@ them in full, and its figures come from ``zelign run configs/ci.toml``, summary 
        slow, since the held aggressor line moves with the victim through its driver.
      - high
      - The load is the line with the other line held to ground by the other driver's holding
-       resistance (``zelign/estimator.py``, holding resistance in ``zelign/driver.py``).
+       resistance (``zelign/estimate/estimator.py``, holding resistance in ``zelign/estimate/driver.py``).
      - ``zelign run configs/ci.toml``, summary stage: quiet delays within 6 % of the reference at
        every node. ``tests/test_driver.py::test_holding_resistance_by_hand``.
    * - C2
@@ -361,7 +361,7 @@ them in full, and its figures come from ``zelign run configs/ci.toml``, summary 
        above 10 kOhm during it.
      - high
      - Both drivers are sources behind their time-varying resistances on both reduced models
-       (``varying`` in ``zelign/response.py``, ``zelign/estimator.py``).
+       (``varying`` in ``zelign/estimate/response.py``, ``zelign/estimate/estimator.py``).
      - ``tests/test_varying.py::test_time_varying_termination_against_numerical_integration``
        compares the closed-form steps with a numerical integration.
        ``tests/test_varying.py::test_constant_resistances_match_the_closed_form``.
@@ -372,7 +372,7 @@ them in full, and its figures come from ``zelign run configs/ci.toml``, summary 
      - high
      - After its 50 % point, and once its input has settled, each driver is a resistance to its
        final rail at the large-signal value of its own output (``_with_tail`` in
-       ``zelign/estimator.py``, ``rail_resistance`` in ``zelign/driver.py``).
+       ``zelign/estimate/estimator.py``, ``rail_resistance`` in ``zelign/estimate/driver.py``).
      - ``zelign run configs/ci.toml``, summary stage: 3.08 and 7.19 % on the 2000 um, 100 ps
        structure, 2.86 and 6.91 % on the 300 ps one. The ``xtalk_inv_2`` bench in ``signoff run``.
    * - C4
@@ -392,7 +392,7 @@ them in full, and its figures come from ``zelign run configs/ci.toml``, summary 
        1 ps past the cliff is zero or rounding noise, and the bisection on the sign of the slope
        walked past the cliff to 292 ps.
      - high
-     - The search of step 5 no longer bisects on the sign of the slope. ``zelign/alignment.py``
+     - The search of step 5 no longer bisects on the sign of the slope. ``zelign/estimate/alignment.py``
        halves the interval around the best sample by comparing delays, and keeps ties at the best.
      - ``tests/test_alignment.py::test_extreme_just_before_a_cliff_onto_a_flat_curve``. The fault
        ``lower_half_search`` of ``signoff/zelign.toml``, rewritten for the new search, in
@@ -404,7 +404,7 @@ them in full, and its figures come from ``zelign run configs/ci.toml``, summary 
        ``inv_2-A-rise_inv_2_fast_met1_1800um_300ps_100ps`` (alignment -1475 ps) and
        ``inv_2-A-rise_inv_2_fast_met3_1600um_150ps_200ps``.
      - high
-     - ``secant_values`` in ``zelign/driver.py`` takes the device's own tangent below the
+     - ``secant_values`` in ``zelign/estimate/driver.py`` takes the device's own tangent below the
        floor, a central difference over the floor.
      - ``tests/test_driver.py::test_secant_has_no_step_at_the_noise_floor``.
    * - C7
@@ -413,7 +413,7 @@ them in full, and its figures come from ``zelign run configs/ci.toml``, summary 
        of the time-varying solve and the device law.
      - high
      - The searches of both nodes run side by side, with the alignments of a round solved together
-       in ``zelign/varying.c``. A pass stops solving an alignment once its crossing is decided,
+       in ``zelign/estimate/varying.c``. A pass stops solving an alignment once its crossing is decided,
        later alignments start from their settled neighbours, a widening keeps the bracket's
        samples, and the halving stops once both new samples agree with the best within the
        agreement of step 6. The ``paper`` method keeps the fresh bracket and the halving to 1 ps.

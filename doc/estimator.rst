@@ -13,7 +13,7 @@ Normal operation
 ``zelign run configs/ci.toml`` runs the estimator on every structure after the reference stage, once
 with each method, and writes ``build/tt/estimate/METHOD/STRUCTURE.json`` and the table
 ``build/tt/summary.txt``. The method ``zelign`` is ours, with the departures below. The method
-``paper`` (``zelign/paper.py``) is the method as Section 4 states it, with two-piece waveforms on a
+``paper`` (``zelign/estimate/paper.py``) is the method as Section 4 states it, with two-piece waveforms on a
 load of switch factor 1, one R_D(T_X) per alignment, the victim's noise-free waveform plus the noise
 of the aggressor model, and the update of Section 4.6. The bench ``python -m zelign bench
 xtalk_inv_2`` runs our method again with the sign-off command's header and netlist, reads the
@@ -21,14 +21,14 @@ reference through the cache, leaves out the structures listed on ``signoff/pendi
 ``judged``, ``worst_error_pct``, ``fast_judged`` and ``fast_error_ratio``.
 
 1. Step 1 reduces the SPEF network to the one-stage circuit of Equations 2 and 3 from exact
-   admittance moments (``zelign/reduction.py``).
+   admittance moments (``zelign/estimate/reduction.py``).
 2. Step 2 finds the two-piece driving-point waveform of each driver from our Liberty tables, with a
-   pi load from three driving-point moments and two effective capacitances (``zelign/ceff.py``).
+   pi load from three driving-point moments and two effective capacitances (``zelign/estimate/ceff.py``).
 3. Step 3 evaluates the output resistance of each driver at its instantaneous bias along its
-   noise-free waveform, and fits the quadratic R_D(T_X) over region B (``zelign/driver.py``).
+   noise-free waveform, and fits the quadratic R_D(T_X) over region B (``zelign/estimate/driver.py``).
 4. Step 4 builds the node-specific victim and aggressor models (``doc/reduced_models.rst``).
 5. Step 5 searches the delay-change curve with the widened bracket and a binary search that
-   compares delays around the best sample (``zelign/alignment.py``).
+   compares delays around the best sample (``zelign/estimate/alignment.py``).
 6. Step 6 takes the driver resistances along the noisy driving points again until two delays agree
    within 0.1 ps or 0.1 %, or the waveform at X moves by less than 1 mV, ten passes at most.
 
@@ -586,7 +586,7 @@ models and the device law evaluated one sample at a time for the tails and the s
 - Both nodes search side by side. The alignments that their searches ask for in one round form one
   batch, whose samples are joined end to end, and whose step 6 passes run together. An alignment
   that has settled leaves the batch.
-- A pass of a batch is one call into ``zelign/varying.c``, loaded through ``ctypes`` and compiled
+- A pass of a batch is one call into ``zelign/estimate/varying.c``, loaded through ``ctypes`` and compiled
   by ``make setup``. It solves both reduced models of X interval by interval in closed form, finds
   the crossing, and at the far end solves the driving-point models for the noise there. The damped
   update of the resistances is a second call. The device law stays in numpy, whose vector
@@ -660,7 +660,7 @@ The estimate took 56.6 ms without the profiler.
      -
 
 The reduced-model row counts only the tails now, since the passes solve the models in
-``zelign/varying.c``. Besides the compiled solve and the device law, the search spends its time in
+``zelign/estimate/varying.c``. Besides the compiled solve and the device law, the search spends its time in
 setting up each batch and in the bookkeeping of each pass, numpy calls on small arrays.
 
 **Figures.** From ``.ci/run`` on a clean clone of commit 21b5bea, whose estimator is that of commit

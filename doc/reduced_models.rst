@@ -8,7 +8,7 @@ The estimator never solves the full coupled pair in the time domain. It reduces 
 RC circuits whose moments match those of the full network, and solves those circuits in closed
 form. This note covers steps 1, 4 and the closed-form responses of step 5 of the estimator, as
 described in "An Efficient Algorithm for Calculating the Worst-case Delay due to Crosstalk",
-Sections 4.1 and 4.4. The code is in ``zelign/reduction.py`` and ``zelign/response.py``.
+Sections 4.1 and 4.4. The code is in ``zelign/estimate/reduction.py`` and ``zelign/estimate/response.py``.
 
 The input is a network in MNA form. G and C are n x n and symmetric, ground is the reference and is
 not a node, ground capacitances sit on the diagonal of C and coupling capacitances appear as

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from zelign import alignment
+from zelign.estimate import alignment
 
 
 def curve(peak, height=100e-12, base=300e-12, width=250e-12):

@@ -1,6 +1,6 @@
 import pytest
 
-from zelign import ceff
+from zelign.estimate import ceff
 
 
 class Linear:

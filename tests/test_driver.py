@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from zelign import driver
+from zelign.estimate import driver
 from zelign.devices import USED, load
 
 INVERTER = """* made-up inverter in the extracted form

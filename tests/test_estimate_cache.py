@@ -4,7 +4,8 @@ import types
 import pytest
 
 from tests.test_structures import ENTRY
-from zelign import cells, devices, estimator, flow, kit, liberty, spice, structures
+from zelign import cells, devices, flow, kit, liberty, spice, structures
+from zelign.estimate import methods
 
 CELL = "sky130_fd_sc_hd__inv_2"
 NETLIST = f"""* {CELL}
@@ -48,7 +49,7 @@ def project(tmp_path, monkeypatch):
                 "seconds": 2.5}
 
     monkeypatch.setattr(flow, "inputs", lambda setup, one, build, spef_path, netlists: one)
-    monkeypatch.setattr(estimator, "estimate", estimate)
+    monkeypatch.setattr(methods, "estimate", estimate)
     project = types.SimpleNamespace(setup=setup, one=one, build=build, spef=spef_path, netlists={CELL: netlist},
                                     method="zelign", status="ok", calls=calls)
     return project

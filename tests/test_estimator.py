@@ -1,9 +1,11 @@
 import numpy as np
 import pytest
 
-from zelign import alignment, estimator, interconnect, kit, liberty, response, spef, structures
+from zelign import kit, liberty, spef, structures
+from zelign.estimate import alignment, estimator, methods, response, steps
+from zelign.kit import interconnect
 from zelign.devices import USED, load
-from zelign.driver import read_netlist
+from zelign.estimate.driver import read_netlist
 from zelign.liberty import THRESHOLDS
 
 CELL = "sky130_fd_sc_hd__inv_2"
@@ -31,7 +33,7 @@ def _inputs(entry, built, folder):
     _, found = read_netlist(netlist, CELL)
     facts = kit.liberty_facts(corner)
     models = {name: load("tt", name, built[0]) for name in USED}
-    return estimator.Inputs(one, spef.read(path), liberty.read("lib/zelign_hd_tt.lib"), found, found, models,
+    return steps.Inputs(one, spef.read(path), liberty.read("lib/zelign_hd_tt.lib"), found, found, models,
                             float(facts["nom_voltage"]), {key: float(facts[key]) for key in THRESHOLDS},
                             {"inv_2": True})
 
@@ -62,8 +64,8 @@ def _first_pass(context, member, monkeypatch):
     """Waveform at X, noise at the driving points and samples solved of one alignment's first pass."""
     batch = estimator.Batch(context, [member])
     r_victim, r_aggressor = batch.r_victim.copy(), batch.r_aggressor.copy()
-    monkeypatch.setattr(estimator, "ITERATIONS", 1)
-    with pytest.raises(estimator.EstimateError, match="did not settle"):
+    monkeypatch.setattr(steps, "ITERATIONS", 1)
+    with pytest.raises(steps.EstimateError, match="did not settle"):
         batch.settle()
     return batch, r_victim, r_aggressor
 
@@ -120,9 +122,9 @@ def test_a_pass_stops_only_once_its_crossing_is_decided(prepared, monkeypatch):
 # ESTIMATE
 
 def test_an_estimate_counts_the_passes_of_each_alignment(built, tmp_path):
-    found = estimator.estimate(_inputs(SLOW, built, tmp_path))
+    found = methods.estimate(_inputs(SLOW, built, tmp_path))
     assert found["status"] == "ok"
     for name in ("near", "far"):
         assert found["iterations"][name] == max(found["passes"][name])
-        assert all(2 <= count <= estimator.ITERATIONS for count in found["passes"][name])
+        assert all(2 <= count <= steps.ITERATIONS for count in found["passes"][name])
         assert len(found["passes"][name]) >= alignment.BRACKET_POINTS

@@ -4,7 +4,9 @@ import numpy as np
 import pytest
 
 from tests.test_structures import ENTRY
-from zelign import flow, misses, structures
+from zelign import flow, structures
+from zelign.estimate import methods, steps
+from zelign.report import misses
 
 REFERENCE = {"status": "ok", "worst": {"near": 200e-12, "far": 400e-12}}
 
@@ -30,12 +32,10 @@ def test_reference_without_a_positive_delay_fails():
 
 
 def test_structure_whose_spef_lacks_the_aggressor_gets_no_figure():
-    from zelign import estimator
-
     network = types.SimpleNamespace(conductance=np.zeros((2, 2)), capacitance=np.zeros((2, 2)),
                                     nets={"victim": [0, 1]}, drivers={"victim": 0}, loads={"victim": [1]})
-    inputs = estimator.Inputs(structures.structure(ENTRY), network, None, [], [], {}, 1.8, {}, {})
-    found = estimator.estimate(inputs)
+    inputs = steps.Inputs(structures.structure(ENTRY), network, None, [], [], {}, 1.8, {}, {})
+    found = methods.estimate(inputs)
     assert found["status"] == "failed" and "aggressor" in found["reason"]
 
 

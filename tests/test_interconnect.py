@@ -6,7 +6,8 @@ from pathlib import Path
 
 import pytest
 
-from zelign import interconnect, kit, spice
+from zelign import kit, spice
+from zelign.kit import interconnect
 
 REPOSITORY = Path(__file__).resolve().parents[1]
 LINE = kit.Line(layer="met2", width_um=0.14, spacing_um=0.14, r_ohm_per_um=1.2, cg_f_per_um=5e-17,

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from zelign import kernel
+from zelign.estimate import kernel
 
 
 # LOADING

@@ -4,6 +4,7 @@ from pathlib import Path
 import pytest
 
 from zelign import kit
+from zelign.kit import interconnect
 
 FIXTURES = Path(__file__).parent / "fixtures"
 
@@ -167,7 +168,7 @@ def test_compare_names_the_worst_in_either_order():
 
 
 def test_openrcx_agrees_with_the_line_builder(tmp_path):
-    result = kit.openrcx_check("met2", "nom", 1000, folder=tmp_path)
+    result = interconnect.openrcx_check("met2", "nom", 1000, folder=tmp_path)
     for net in ("victim", "aggressor"):
         for error in result["relative_error"][net].values():
             assert abs(error) < kit.RC_LIMIT
@@ -175,4 +176,4 @@ def test_openrcx_agrees_with_the_line_builder(tmp_path):
 
 def test_openrcx_check_without_a_corner_raises(tmp_path):
     with pytest.raises(kit.KitError):
-        kit.openrcx_check("met2", "typical", 1000, folder=tmp_path)
+        interconnect.openrcx_check("met2", "typical", 1000, folder=tmp_path)

@@ -1,7 +1,9 @@
 import numpy as np
 import pytest
 
-from zelign import alignment, ceff, estimator, interconnect, kit, paper, reduction, response, spef, structures
+from zelign import kit, spef, structures
+from zelign.estimate import alignment, ceff, methods, paper, reduction, response, steps
+from zelign.kit import interconnect
 from tests.test_structures import ENTRY
 
 LINE = kit.Line(layer="met2", width_um=0.14, spacing_um=0.14, r_ohm_per_um=1.2, cg_f_per_um=5e-17,
@@ -60,7 +62,7 @@ def test_superposed_wave_is_the_linear_network_with_a_constant_r_d(node, shift):
 
     victim_model = reduction.victim_model(G, C, VICTIM_PORT, AGGRESSOR_PORT, node)
     aggressor_model = reduction.aggressor_model(G, C, VICTIM_PORT, AGGRESSOR_PORT, node)
-    victim_part = response.model_response(victim_model, estimator.TINY_OHM, [victim_wave.breakpoints()], times)
+    victim_part = response.model_response(victim_model, steps.TINY_OHM, [victim_wave.breakpoints()], times)
     found = paper._superposed(victim_part, aggressor_model, aggressor_wave, shift, r_victim, times)
 
     # Second computation: the whole network, once with both ports ideal, once with the victim port on R_D.
@@ -98,18 +100,18 @@ def test_settles_when_two_worst_delays_agree():
 
 
 def test_delays_that_cycle_fail():
-    calls, run = settle([300e-12, 200e-12] * estimator.ITERATIONS)
-    with pytest.raises(estimator.EstimateError, match="did not settle"):
+    calls, run = settle([300e-12, 200e-12] * steps.ITERATIONS)
+    with pytest.raises(steps.EstimateError, match="did not settle"):
         run()
-    assert len(calls) == estimator.ITERATIONS
+    assert len(calls) == steps.ITERATIONS
 
 
 # GARBLED INPUT
 
 def test_spef_without_the_aggressor_net_fails(tmp_path):
     _, network = read_pair(tmp_path, aggressor_net="neighbour")
-    inputs = estimator.Inputs(structures.structure(ENTRY), network, None, [], [], {}, 1.8, {}, {})
-    with pytest.raises(estimator.EstimateError, match="aggressor"):
+    inputs = steps.Inputs(structures.structure(ENTRY), network, None, [], [], {}, 1.8, {}, {})
+    with pytest.raises(steps.EstimateError, match="aggressor"):
         paper.structure(inputs)
-    found = estimator.estimate(inputs, "paper")
+    found = methods.estimate(inputs, "paper")
     assert (found["status"], found["method"]) == ("failed", "paper")

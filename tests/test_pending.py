@@ -3,7 +3,8 @@ import json
 import pytest
 
 from tests.test_structures import ENTRY
-from zelign import pending, structures
+from zelign import structures
+from zelign.report import pending
 
 CONFIG = """include = "limits.toml"
 [[bench]]

@@ -1,6 +1,6 @@
 import pytest
 
-from zelign import profile
+from zelign.report import profile
 
 
 def _stats(skip=None):

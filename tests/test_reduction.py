@@ -1,8 +1,8 @@
 import numpy as np
 import pytest
 
-from zelign import reduction
-from zelign.reduction import (DC_LEAK, ReducedModel, ReductionError, admittance_moments, aggressor_model,
+from zelign.estimate import reduction
+from zelign.estimate.reduction import (DC_LEAK, ReducedModel, ReductionError, admittance_moments, aggressor_model,
                               driving_point_moments, matched_moments, one_stage, pi_model, transfer_moments,
                               victim_model)
 

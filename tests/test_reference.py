@@ -4,7 +4,8 @@ from pathlib import Path
 
 import pytest
 
-from zelign import interconnect, kit, reference, spice, structures
+from zelign import kit, reference, spice, structures
+from zelign.kit import interconnect
 
 ROOT = Path(__file__).resolve().parent.parent
 EXTRACTED = ROOT / "build" / "extracted"

@@ -3,7 +3,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from zelign import devices, interconnect, kit, reference, regions, spice, structures
+from zelign import devices, kit, reference, regions, spice, structures
+from zelign.kit import interconnect
 
 ROOT = Path(__file__).resolve().parent.parent
 EXTRACTED = ROOT / "build" / "extracted"

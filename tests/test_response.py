@@ -4,8 +4,8 @@ from scipy.integrate import solve_ivp
 
 from tests.test_reduction import AGGRESSOR, VICTIM, VICTIM_FAR, coupled_pair
 from zelign import kit
-from zelign.reduction import aggressor_model, victim_model
-from zelign.response import (LinearSystem, ResponseError, crossing, crossings, model_response,
+from zelign.estimate.reduction import aggressor_model, victim_model
+from zelign.estimate.response import (LinearSystem, ResponseError, crossing, crossings, model_response,
                              network_system, response)
 
 PS = 1e-12

@@ -3,7 +3,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from zelign import interconnect, kit, spef
+from zelign import kit, spef
+from zelign.kit import interconnect
 
 FIXTURES = Path(__file__).parent / "fixtures"
 LINE = kit.Line(layer="met2", width_um=0.14, spacing_um=0.14, r_ohm_per_um=1.23763, cg_f_per_um=5.212247e-17,

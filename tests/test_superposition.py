@@ -3,7 +3,8 @@ import math
 import numpy as np
 import pytest
 
-from zelign import interconnect, kit, spice, superposition
+from zelign import kit, spice, superposition
+from zelign.kit import interconnect
 from zelign.superposition import Case, SuperpositionError
 
 VDD = 1.8

@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 from scipy.integrate import solve_ivp
 
-from zelign import reduction, response
+from zelign.estimate import reduction, response
 
 
 def model():

@@ -6,7 +6,8 @@ import sys
 import time
 from pathlib import Path
 
-from zelign import pending, structures
+from zelign import structures
+from zelign.report import pending
 
 BUILD = Path("build")
 
@@ -94,8 +95,9 @@ def bench(args):
 
 
 def profile(args):
-    from zelign import cells, estimator, flow
-    from zelign import profile as profiler
+    from zelign import cells, flow
+    from zelign.estimate import methods
+    from zelign.report import profile as profiler
 
     chosen = [one for one in structures.load(args.config) if one.name == args.structure]
     if not chosen:
@@ -110,7 +112,7 @@ def profile(args):
         return 1
     inputs = flow.inputs(setup, one, BUILD, spef_path, netlists)
     try:
-        print(profiler.run(inputs, lambda given: estimator.estimate(given, args.method)))
+        print(profiler.run(inputs, lambda given: methods.estimate(given, args.method)))
     except profiler.ProfileError as error:
         print(f"no profile: {error}")
         return 1

@@ -8,9 +8,11 @@ import subprocess
 import sys
 from pathlib import Path
 
-from zelign import (cells, characterise, devices, driver, estimator, interconnect, kit, liberty, pending, reference,
-                    regions, spef, spice, structures, superposition)
-from zelign.misses import (NODES, OURS, error_ps, errors, fast_ratios, iterations_p95, miss_reason, no_figure,
+from zelign import (cells, characterise, devices, kit, liberty, reference, regions, spef, spice, structures, superposition)
+from zelign.estimate import driver, methods, steps
+from zelign.kit import interconnect
+from zelign.report import pending
+from zelign.report.misses import (NODES, OURS, error_ps, errors, fast_ratios, iterations_p95, miss_reason, no_figure,
                            speed_ratio, tally)
 
 LIBRARY = "zelign_hd_{corner}.lib"
@@ -103,7 +105,7 @@ def library_path(setup, build):
 
 
 def _loaded(setup, one, build, netlists):
-    """Estimator inputs other than the SPEF network and the library, by field of estimator.Inputs."""
+    """Estimator inputs other than the SPEF network and the library, by field of steps.Inputs."""
     _, victim_devices = driver.read_netlist(netlists[one.cell("victim")], one.cell("victim"))
     _, aggressor_devices = driver.read_netlist(netlists[one.cell("aggressor")], one.cell("aggressor"))
     return {"victim_devices": victim_devices, "aggressor_devices": aggressor_devices,
@@ -114,7 +116,7 @@ def _loaded(setup, one, build, netlists):
 
 def inputs(setup, one, build, spef_path, netlists):
     """Estimator inputs of a structure; netlists maps each cell to the file that holds it."""
-    return estimator.Inputs(one, spef.read(spef_path), liberty.read(library_path(setup, build)),
+    return steps.Inputs(one, spef.read(spef_path), liberty.read(library_path(setup, build)),
                             **_loaded(setup, one, build, netlists))
 
 
@@ -155,7 +157,7 @@ def cached_estimate(setup, one, build, spef_path, netlists, method):
     key = estimate_key(setup, one, build, spef_path, netlists, method)
     found = cache.get(key)
     if found is None:
-        found = estimator.estimate(inputs(setup, one, build, spef_path, netlists), method)
+        found = methods.estimate(inputs(setup, one, build, spef_path, netlists), method)
         cache.put(key, found)
     return found
 
@@ -170,8 +172,8 @@ def _estimate(setup, one, build, method):
 
 def estimate_stage(setup, found, build, pool):
     futures = {(method, one.name): pool.submit(_estimate, setup, one, build, method)
-               for method in estimator.METHODS for one in found}
-    results = {method: {} for method in estimator.METHODS}
+               for method in methods.METHODS for one in found}
+    results = {method: {} for method in methods.METHODS}
     for (method, name), future in futures.items():
         results[method][name] = future.result()
     return results

@@ -3,7 +3,8 @@ import re
 import time
 from pathlib import Path
 
-from zelign import cells, interconnect, spice
+from zelign import cells, spice
+from zelign.kit import interconnect
 
 TEMPLATE = Path(__file__).resolve().parent.parent / "decks" / "xtalk_sweep.sp"
 SUPPLIES = {"VPWR": "vpwr", "VPB": "vpwr", "VGND": "0", "VNB": "0"}

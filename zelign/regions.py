@@ -4,7 +4,9 @@ from pathlib import Path
 
 import numpy as np
 
-from zelign import driver, interconnect, reference, spice
+from zelign import reference, spice
+from zelign.estimate import driver
+from zelign.kit import interconnect
 
 TEMPLATE = Path(__file__).resolve().parent.parent / "decks" / "regions.sp"
 VICTIM = "inv_2"

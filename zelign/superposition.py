@@ -4,7 +4,8 @@ from pathlib import Path
 
 import numpy as np
 
-from zelign import interconnect, reference, spice
+from zelign import reference, spice
+from zelign.kit import interconnect
 
 DECKS = Path(__file__).resolve().parent.parent / "decks"
 PROBE = DECKS / "superposition_probe.sp"

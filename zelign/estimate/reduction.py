@@ -3,7 +3,7 @@ from typing import NamedTuple
 
 import numpy as np
 
-from zelign.response import LinearSystem
+from zelign.estimate.response import LinearSystem
 
 OUTPUTS = ("driven_port", "driven_node", "held_node", "held_port")
 

@@ -1,6 +1,11 @@
 import dataclasses
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
 
-from zelign import kit
+from zelign import kit, spef
 from zelign.kit import Line
 
 SEGMENTS = 10
@@ -120,10 +125,44 @@ def spef_text(pair, design, victim_net="victim", aggressor_net="aggressor", vict
     victim = _nodes(pair, victim_net, victim_driver, victim_load)
     aggressor = _nodes(pair, aggressor_net, aggressor_driver, aggressor_load)
     lines = ['*SPEF "IEEE 1481-1998"', f'*DESIGN "{design}"', '*DATE "0"', '*VENDOR "Zelign"',
-             '*PROGRAM "zelign.interconnect"', '*VERSION "1"', '*DESIGN_FLOW "PIN_CAP NONE"',
+             '*PROGRAM "zelign.kit.interconnect"', '*VERSION "1"', '*DESIGN_FLOW "PIN_CAP NONE"',
              "*DIVIDER /", "*DELIMITER :", "*BUS_DELIMITER [ ]",
              "*T_UNIT 1 NS", "*C_UNIT 1 FF", "*R_UNIT 1 OHM", "*L_UNIT 1 HENRY", ""]
     lines += _net_section(pair, victim_net, victim, aggressor, victim_cell)
     lines.append("")
     lines += _net_section(pair, aggressor_net, aggressor, victim, aggressor_cell)
     return "\n".join(lines) + "\n"
+
+
+def openrcx_check(layer_name, rc, length_um, folder=None):
+    """Extract a pair of parallel wires with openroad and the OpenRCX rules, and hold the line builder to it."""
+    if shutil.which("openroad") is None:
+        raise kit.KitError("openroad is not on PATH")
+    repository = Path(__file__).resolve().parents[2]
+    folder = Path(folder) if folder else repository / "build" / "kit" / f"openrcx_{layer_name}_{rc}_{length_um:g}um"
+    folder.mkdir(parents=True, exist_ok=True)
+    lef, rules = kit.technology_lef(rc), kit.openrcx_rules(rc)
+    (folder / "pair.def").write_text(kit.pair_def(kit.layer(layer_name, rc, lef), length_um))
+    extracted = folder / "pair.spef"
+    extracted.unlink(missing_ok=True)
+    environment = {**os.environ, "ZELIGN_LEF": str(lef), "ZELIGN_DEF": str(folder / "pair.def"),
+                   "ZELIGN_RULES": str(rules), "ZELIGN_SPEF": str(extracted)}
+    done = subprocess.run(["openroad", "-no_init", "-no_splash", "-exit", str(repository / "tcl" / "openrcx_pair.tcl")],
+                          cwd=folder, env=environment, capture_output=True, text=True, stdin=subprocess.DEVNULL)
+    (folder / "openroad.log").write_text(done.stdout + done.stderr)
+    if done.returncode != 0 or re.search(r"^\[?(ERROR|WARNING)", done.stdout + done.stderr, re.M) \
+            or not extracted.exists():
+        raise kit.KitError(f"openroad extraction failed; see {folder / 'openroad.log'}")
+
+    network = spef.read(extracted)
+    pair = build_pair(length_um, kit.line_data(layer_name, rc, rules_path=rules, lef_path=lef))
+    builder = {"resistance_ohm": pair.resistance_ohm, "ground_capacitance_f": pair.ground_capacitance_f,
+               "coupling_capacitance_f": pair.coupling_capacitance_f}
+    found = {}
+    for net in ("victim", "aggressor"):
+        found[net] = {"resistance_ohm": network.total_resistance(net),
+                      "ground_capacitance_f": network.ground_capacitance(net),
+                      "coupling_capacitance_f": network.coupling_capacitance(net, "aggressor" if net == "victim"
+                                                                             else "victim")}
+    errors = {net: kit.compare(builder, found[net]) for net in found}
+    return {"builder": builder, "openrcx": found, "relative_error": errors}

@@ -3,7 +3,8 @@ import re
 import tomllib
 from pathlib import Path
 
-from zelign import misses, structures
+from zelign import structures
+from zelign.report import misses
 
 ACCURACY_ROWS = re.compile(r"^(xtalk_\w+|theorem1|corollary|inverse_form|path_spice|timed_paths)$")
 ACCURACY_CHECKS = ("reference", "arcs")

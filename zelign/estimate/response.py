@@ -3,7 +3,7 @@ import math
 
 import numpy as np
 
-from zelign import kernel
+from zelign.estimate import kernel
 
 CHUNK = 1_000_000
 

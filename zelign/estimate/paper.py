@@ -2,8 +2,8 @@ import dataclasses
 
 import numpy as np
 
-from zelign import alignment, ceff, driver, estimator, reduction, response
-from zelign.estimator import EstimateError
+from zelign.estimate import alignment, ceff, driver, reduction, response, steps
+from zelign.estimate.steps import EstimateError
 
 STEPS_PER_EDGE = 200
 TAIL_SHARE = 0.01
@@ -33,8 +33,8 @@ def _driving_point(inputs, role, line_edge, ramp, G, C, nodes, driven):
     """Two-piece noise-free driving-point waveform of one driver (Section 4.2)."""
     structure = inputs.structure
     pi = _load(G, C, nodes, driven)
-    return estimator.two_piece(inputs, structure.cell(role), getattr(structure, f"{role}_pin"), line_edge, ramp,
-                               pi), pi
+    return steps.two_piece(inputs, structure.cell(role), getattr(structure, f"{role}_pin"), line_edge, ramp,
+                           pi), pi
 
 
 # STEP 5
@@ -62,7 +62,7 @@ def _axis(first, last, step):
     return np.linspace(first - step, last + step, count)
 
 
-def _pulse(model, aggressor_wave, r_victim, share=estimator.NOISE_SHARE):
+def _pulse(model, aggressor_wave, r_victim, share=steps.NOISE_SHARE):
     """Peak of the noise of alignment zero at X, and the time it falls under `share` of that peak."""
     times, _ = aggressor_wave.breakpoints()
     axis = _axis(times[0], times[-1] + TAIL_CONSTANTS * _slowest(model, r_victim),
@@ -92,23 +92,23 @@ def _composite_region(times, wave, initial, final):
 def _settle(resistance, search, update):
     """Steps 3 to 5 repeated with R_D from the composite victim driving point until two worst delays agree."""
     previous = None
-    for count in range(1, estimator.ITERATIONS + 1):
+    for count in range(1, steps.ITERATIONS + 1):
         found = search(resistance)
-        if previous is not None and abs(found.delay - previous) <= max(estimator.AGREEMENT_S,
-                                                                       estimator.AGREEMENT_SHARE * abs(previous)):
+        if previous is not None and abs(found.delay - previous) <= max(steps.AGREEMENT_S,
+                                                                       steps.AGREEMENT_SHARE * abs(previous)):
             return found, resistance, count
-        if count == estimator.ITERATIONS:
+        if count == steps.ITERATIONS:
             break
         previous = found.delay
         resistance = update(resistance, found)
-    raise EstimateError(f"the worst delay did not settle within {estimator.ITERATIONS} passes of steps 3 to 5")
+    raise EstimateError(f"the worst delay did not settle within {steps.ITERATIONS} passes of steps 3 to 5")
 
 
 # ESTIMATE
 
 @dataclasses.dataclass(frozen=True)
 class Context:
-    inputs: estimator.Inputs
+    inputs: steps.Inputs
     G: np.ndarray
     C: np.ndarray
     v: int
@@ -126,13 +126,13 @@ class Context:
 def structure(inputs):
     structure = inputs.structure
     network = inputs.network
-    parts = estimator._split(network)
+    parts = steps.split(network)
     G, C = network.conductance.copy(), network.capacitance.copy()
     victim_nodes, v, far = parts["victim"]
     aggressor_nodes, a, aggressor_far = parts["aggressor"]
     victim_edge, aggressor_edge = structure.victim_edge, structure.aggressor_edge
-    C[far, far] += estimator._pin_capacitance(inputs, victim_edge)
-    C[aggressor_far, aggressor_far] += estimator._pin_capacitance(inputs, aggressor_edge)
+    C[far, far] += steps.pin_capacitance(inputs, victim_edge)
+    C[aggressor_far, aggressor_far] += steps.pin_capacitance(inputs, aggressor_edge)
     vdd = inputs.vdd
 
     # Step 1: one-stage reduction
@@ -147,15 +147,14 @@ def structure(inputs):
 
     # Step 3: R_D(T_X) along the noise-free victim waveform
     levels = dict(structure.side)
-    victim_input = estimator._ramp(victim_ramp,
-                                   estimator._input_edge(inputs, structure.victim, victim_edge) == "rise", vdd)
-    span = estimator._span(victim_wave, victim_ramp)
+    victim_input = steps.ramp(victim_ramp, steps.input_edge(inputs, structure.victim, victim_edge) == "rise", vdd)
+    span = steps.span(victim_wave, victim_ramp)
     resistance = driver.output_resistance(inputs.victim_devices, inputs.models, vdd, structure.victim_pin, levels,
-                                          victim_input, victim_wave.at, estimator._region_b(victim_wave), span)
+                                          victim_input, victim_wave.at, steps.region_b(victim_wave), span)
 
     # Held victim for the glitch
-    r_victim = {rail: estimator._holding(inputs, inputs.victim_devices, structure.victim, structure.victim_pin,
-                                         levels, victim_edge, rail == "end") for rail in ("start", "end")}
+    r_victim = {rail: steps.holding(inputs, inputs.victim_devices, structure.victim, structure.victim_pin,
+                                    levels, victim_edge, rail == "end") for rail in ("start", "end")}
     r_held = r_victim["end" if structure.case == "slow" else "start"]
 
     threshold = inputs.thresholds[f"output_threshold_pct_{victim_edge}"] / 100 * vdd
@@ -190,17 +189,17 @@ def _node(context, node):
     # The aggressor port is an ideal source at a constant level in V_XV, so it is shorted there.
     # The reduced model takes no zero termination, hence TINY_OHM.
     def quiet_at(times):
-        return response.model_response(victim_model, estimator.TINY_OHM, [victim_wave.breakpoints()], times)
+        return response.model_response(victim_model, steps.TINY_OHM, [victim_wave.breakpoints()], times)
 
     # Quiet victim at X
     aggressor_times, _ = aggressor_wave.breakpoints()
-    coarse = _axis(victim_wave.start, victim_wave.end + TAIL_CONSTANTS * _slowest(victim_model, estimator.TINY_OHM),
+    coarse = _axis(victim_wave.start, victim_wave.end + TAIL_CONSTANTS * _slowest(victim_model, steps.TINY_OHM),
                    (victim_wave.end - victim_wave.start) / STEPS_PER_EDGE)
     shares = (quiet_at(coarse) - victim_wave.initial) / (victim_wave.final - victim_wave.initial)
-    settled = coarse[np.flatnonzero(np.abs(1 - shares) > estimator.SETTLE_SHARE)[-1]]
-    start = response.crossing(coarse, shares, estimator.EDGE_SHARE, "first")
-    end = response.crossing(coarse, shares, 1 - estimator.EDGE_SHARE, "first")
-    transition = (end - start) / (1 - 2 * estimator.EDGE_SHARE)
+    settled = coarse[np.flatnonzero(np.abs(1 - shares) > steps.SETTLE_SHARE)[-1]]
+    start = response.crossing(coarse, shares, steps.EDGE_SHARE, "first")
+    end = response.crossing(coarse, shares, 1 - steps.EDGE_SHARE, "first")
+    transition = (end - start) / (1 - 2 * steps.EDGE_SHARE)
     step = min(transition, aggressor_times[-1] - aggressor_times[0]) / STEPS_PER_EDGE
     quiet_times = _axis(victim_wave.start, settled, step)
     quiet = response.crossing(quiet_times, quiet_at(quiet_times), context.threshold, "first")

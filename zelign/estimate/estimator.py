@@ -1,26 +1,16 @@
 import dataclasses
 import functools
-import time
 
 import numpy as np
 
-from zelign import alignment, ceff, driver, kernel, reduction, response, structures
+from zelign.estimate import alignment, ceff, driver, kernel, reduction, response, steps
 
-ITERATIONS = 10
-AGREEMENT_S = 0.1e-12
-AGREEMENT_SHARE = 1e-3
 SAMPLES = 300
-EDGE_SHARE = 0.1
-NOISE_SHARE = 0.1
-SETTLE_SHARE = 0.01
 
-TINY_OHM = 1e-3
 LEAD_CURRENT = 1e-15
 STOP_SHARE = 0.1
 SETTLE_V = 1e-3
 UPDATE_STRIDE = 4
-
-METHODS = ("zelign", "paper")
 
 # Arrays of a batch that the passes read in this order
 SOURCES = ("times", "quiet_v", "current_v", "quiet_a", "current_a", "r_victim", "r_aggressor")
@@ -29,141 +19,9 @@ SOURCES = ("times", "quiet_v", "current_v", "quiet_a", "current_a", "r_victim", 
 MODELS = ("victim_model", "aggressor_model", "victim_port", "near_aggressor")
 
 
-class EstimateError(RuntimeError):
-    pass
-
-
-@dataclasses.dataclass(frozen=True)
-class Inputs:
-    """Everything the estimator reads for one structure, already loaded."""
-    structure: structures.Structure
-    network: object
-    library: object
-    victim_devices: list
-    aggressor_devices: list
-    models: dict
-    vdd: float
-    thresholds: dict
-    inverting: dict
-
-
-# SHARED PIECES
-
-def _ramp(full, rising, vdd):
-    """Saturated input ramp centred on its 50 % point at time zero."""
-    times = np.array([-full / 2, full / 2])
-    values = np.array([0.0, vdd]) if rising else np.array([vdd, 0.0])
-    return lambda t: np.interp(t, times, values)
-
-
-def _input_edge(inputs, cell, line_edge):
-    if inputs.inverting[cell]:
-        return "fall" if line_edge == "rise" else "rise"
-    return line_edge
-
-
-def _slews(inputs, edge):
-    thresholds = inputs.thresholds
-    lower = thresholds[f"slew_lower_threshold_pct_{edge}"]
-    upper = thresholds[f"slew_upper_threshold_pct_{edge}"]
-    derate = thresholds["slew_derate_from_library"]
-    return (lambda ramp: structures.liberty_slew(ramp, lower, upper, derate),
-            lambda slew: structures.full_ramp(slew, lower, upper, derate))
-
-
-def _split(network):
-    """Victim and aggressor node indices, their driving points and far ends."""
-    for net in ("victim", "aggressor"):
-        if net not in network.nets or net not in network.drivers or not network.loads.get(net):
-            raise EstimateError(f"the SPEF has no driven and loaded net {net}")
-    return {net: (network.nets[net], network.drivers[net], network.loads[net][0]) for net in ("victim", "aggressor")}
-
-
-def _pin_capacitance(inputs, edge):
-    pin = inputs.library.cells[inputs.structure.cell("receiver")].pins["A"]
-    value = pin.rise_capacitance if edge == "rise" else pin.fall_capacitance
-    value = value if value is not None else pin.capacitance
-    if value is None:
-        raise EstimateError("the receiver pin A has no capacitance in the library")
-    return value
-
-
-def _driving_point(inputs, cell, pin, line_edge, ramp, G, C, driven, held, r_held):
-    """Two-piece driving-point waveform of one driver (Section 4.2).
-
-    The load is the pi model of the driving point with the other line held to ground by its
-    driver's holding resistance. With switch factor 1 (the other line grounded) the quiet delays of
-    the CI structures came out 11 to 17 % slow against the reference, because the held line moves
-    with the victim through its driver's resistance.
-    """
-    G_held = G.copy()
-    G_held[held, held] += 1.0 / r_held
-    y1, y2, y3 = reduction.driving_point_moments(G_held, C, driven, 3)
-    pi = reduction.pi_model(y1, y2, y3)
-    return two_piece(inputs, cell, pin, line_edge, ramp, pi), pi
-
-
-def two_piece(inputs, cell, pin, line_edge, ramp, pi):
-    """Two-piece driving-point waveform of a cell's arc into a pi load, from the Liberty tables."""
-    timing = inputs.library.cells[cell].timing("Y", pin)
-    delay = timing.tables[f"cell_{line_edge}"]
-    slew = timing.tables[f"{line_edge}_transition"]
-    input_slew, _ = _slews(inputs, _input_edge(inputs, cell.replace(structures.KIT_PREFIX, ""), line_edge))
-    _, ramp_of_slew = _slews(inputs, line_edge)
-    return ceff.waveform(delay, slew, input_slew(ramp), pi, inputs.vdd, line_edge == "rise", ramp_of_slew)
-
-
-def _holding(inputs, devices, cell, pin, levels, line_edge, settled):
-    """Resistance of a driver held at the start (settled = False) or the end of its output edge."""
-    rising = line_edge == "rise"
-    input_rising = _input_edge(inputs, cell, line_edge) == "rise"
-    output = inputs.vdd if rising == settled else 0.0
-    gate = inputs.vdd if input_rising == settled else 0.0
-    return driver.holding_resistance(devices, inputs.models, inputs.vdd, pin, levels, gate, output)
-
-
-def _span(wave, ramp):
-    return min(wave.start, -ramp / 2) - ramp, max(wave.end, ramp / 2) + (wave.end - wave.start)
-
-
-def _region_b(wave):
-    """Times at which the driving-point waveform passes 20 % and 80 % of its swing."""
-    times, values = wave.breakpoints()
-    shares = (values - wave.initial) / (wave.final - wave.initial)
-    return float(np.interp(0.2, shares, times)), float(np.interp(0.8, shares, times))
-
-
 # ESTIMATE
 
-FAILURES = (EstimateError, alignment.AlignmentError, ceff.CeffError, driver.DriverError, reduction.ReductionError,
-            response.ResponseError)
-
-
-def estimate(inputs, method="zelign"):
-    """Result of one structure; a step that fails leaves it without a figure, with the reason.
-
-    method "zelign" is the estimator with the departures of the design notes, "paper" the method as
-    Section 4 of "An Efficient Algorithm for Calculating the Worst-case Delay due to Crosstalk"
-    states it.
-    """
-    if method not in METHODS:
-        raise EstimateError(f"no estimator method {method!r}")
-    began = time.perf_counter()
-    try:
-        if method == "paper":
-            # Imported here since the paper method builds on this module
-            from zelign import paper
-            result = paper.structure(inputs)
-        else:
-            result = _structure(inputs)
-    except FAILURES as error:
-        result = {"structure": inputs.structure.name, "status": "failed", "reason": str(error)}
-    result["method"] = method
-    result["seconds"] = time.perf_counter() - began
-    return result
-
-
-def _structure(inputs):
+def structure(inputs):
     context, result, far = _setup(inputs)
     resistance = context.resistance
     nodes = _prepare(context, (("near", context.v), ("far", far)))
@@ -183,12 +41,12 @@ def _setup(inputs):
     structure = inputs.structure
     network = inputs.network
     G, C = network.conductance.copy(), network.capacitance.copy()
-    parts = _split(network)
+    parts = steps.split(network)
     victim_nodes, v, far = parts["victim"]
     aggressor_nodes, a, aggressor_far = parts["aggressor"]
     victim_edge, aggressor_edge = structure.victim_edge, structure.aggressor_edge
-    C[far, far] += _pin_capacitance(inputs, victim_edge)
-    C[aggressor_far, aggressor_far] += _pin_capacitance(inputs, aggressor_edge)
+    C[far, far] += steps.pin_capacitance(inputs, victim_edge)
+    C[aggressor_far, aggressor_far] += steps.pin_capacitance(inputs, aggressor_edge)
     vdd = inputs.vdd
 
     # Step 1: one-stage reduction
@@ -197,30 +55,32 @@ def _setup(inputs):
 
     # Step 3 at the rails: holding resistances
     levels = dict(structure.side)
-    r_aggressor = _holding(inputs, inputs.aggressor_devices, structure.aggressor, structure.aggressor_pin, {},
-                           aggressor_edge, False)
-    r_victim = _holding(inputs, inputs.victim_devices, structure.victim, structure.victim_pin, levels, victim_edge,
-                        False)
-    r_victim_final = _holding(inputs, inputs.victim_devices, structure.victim, structure.victim_pin, levels,
-                              victim_edge, True)
+    r_aggressor = steps.holding(inputs, inputs.aggressor_devices, structure.aggressor, structure.aggressor_pin, {},
+                                aggressor_edge, False)
+    r_victim = steps.holding(inputs, inputs.victim_devices, structure.victim, structure.victim_pin, levels,
+                             victim_edge, False)
+    r_victim_final = steps.holding(inputs, inputs.victim_devices, structure.victim, structure.victim_pin, levels,
+                                   victim_edge, True)
 
     # Step 2: noise-free driving-point waveforms
     victim_ramp, aggressor_ramp = structure.victim_ramp_ps * 1e-12, structure.aggressor_ramp_ps * 1e-12
-    victim_wave, victim_pi = _driving_point(inputs, structure.cell("victim"), structure.victim_pin, victim_edge,
-                                            victim_ramp, G, C, v, a, r_aggressor)
-    aggressor_wave, _ = _driving_point(inputs, structure.cell("aggressor"), structure.aggressor_pin,
-                                       aggressor_edge, aggressor_ramp, G, C, a, v, r_victim)
+    victim_wave, victim_pi = steps.driving_point(inputs, structure.cell("victim"), structure.victim_pin,
+                                                 victim_edge, victim_ramp, G, C, v, a, r_aggressor)
+    aggressor_wave, _ = steps.driving_point(inputs, structure.cell("aggressor"), structure.aggressor_pin,
+                                            aggressor_edge, aggressor_ramp, G, C, a, v, r_victim)
 
     # Step 3: R_D(T_X) of both drivers along their noise-free waveforms
-    victim_input = _ramp(victim_ramp, _input_edge(inputs, structure.victim, victim_edge) == "rise", vdd)
-    region = _region_b(victim_wave)
-    span = _span(victim_wave, victim_ramp)
+    victim_input = steps.ramp(victim_ramp, steps.input_edge(inputs, structure.victim, victim_edge) == "rise", vdd)
+    region = steps.region_b(victim_wave)
+    span = steps.span(victim_wave, victim_ramp)
     resistance = driver.output_resistance(inputs.victim_devices, inputs.models, vdd, structure.victim_pin, levels,
                                           victim_input, victim_wave.at, region, span)
-    aggressor_input = _ramp(aggressor_ramp, _input_edge(inputs, structure.aggressor, aggressor_edge) == "rise", vdd)
+    aggressor_input = steps.ramp(aggressor_ramp,
+                                 steps.input_edge(inputs, structure.aggressor, aggressor_edge) == "rise", vdd)
     aggressor_resistance = driver.output_resistance(inputs.aggressor_devices, inputs.models, vdd,
                                                     structure.aggressor_pin, {}, aggressor_input, aggressor_wave.at,
-                                                    _region_b(aggressor_wave), _span(aggressor_wave, aggressor_ramp))
+                                                    steps.region_b(aggressor_wave),
+                                                    steps.span(aggressor_wave, aggressor_ramp))
 
     threshold = inputs.thresholds[f"output_threshold_pct_{victim_edge}"] / 100 * vdd
     result = {"structure": structure.name, "status": "ok", "reason": None,
@@ -240,7 +100,7 @@ def _setup(inputs):
 
 @dataclasses.dataclass(frozen=True)
 class Context:
-    inputs: Inputs
+    inputs: steps.Inputs
     G: np.ndarray
     C: np.ndarray
     v: int
@@ -281,11 +141,11 @@ def _port_currents(models, values, r_others, times):
     lengths = [one.size for one in times]
     starts = np.concatenate([[0], np.cumsum(lengths)[:-1]])
     forced = response.joined(response.constants(models, lengths), np.concatenate(values),
-                             np.full(sum(lengths), TINY_OHM),
+                             np.full(sum(lengths), steps.TINY_OHM),
                              np.concatenate([np.full(one.size, r_other) for r_other, one in zip(r_others, times)]),
                              np.concatenate(times), starts)
     current = (forced.driven_port - forced.driven_node) / (np.repeat([model.r_driven for model in models], lengths)
-                                                           + TINY_OHM)
+                                                           + steps.TINY_OHM)
     return [current[start:start + length] for start, length in zip(starts, lengths)]
 
 
@@ -314,7 +174,7 @@ def _with_tails(context, tails, starts=None):
     fitted = {index: tails[index].resistance.at(tails[index].times) for index in live}
     resume = {index: max(int(np.argmax(late[index])) - 1, 0) for index in live}
     states = {}
-    for _ in range(ITERATIONS):
+    for _ in range(steps.ITERATIONS):
         if not live:
             return outputs
         drives = {index: fitted[index].copy() for index in live}
@@ -360,7 +220,7 @@ def _with_tails(context, tails, starts=None):
                 still.append(index)
         live = still
     if live:
-        raise EstimateError(f"the noise-free driving point did not settle within {ITERATIONS} passes")
+        raise steps.EstimateError(f"the noise-free driving point did not settle within {steps.ITERATIONS} passes")
     return outputs
 
 
@@ -478,14 +338,14 @@ def _edges(context, name, node):
     quiet = response.model_response(victim_model, context.r_aggressor, [victim_wave.breakpoints()], horizon)
     swing = victim_wave.final - victim_wave.initial
     shares = (quiet - victim_wave.initial) / swing
-    settled = horizon[np.flatnonzero(np.abs(1 - shares) > SETTLE_SHARE)[-1]]
+    settled = horizon[np.flatnonzero(np.abs(1 - shares) > steps.SETTLE_SHARE)[-1]]
     times = np.linspace(victim_wave.start - span, settled + span, SAMPLES)
     quiet = response.model_response(victim_model, context.r_aggressor, [victim_wave.breakpoints()], times)
     shares = (quiet - victim_wave.initial) / swing
     quiet_delay = response.crossing(times, quiet, context.threshold, "first")
-    start = response.crossing(times, shares, EDGE_SHARE, "first")
-    end = response.crossing(times, shares, 1 - EDGE_SHARE, "first")
-    transition = (end - start) / (1 - 2 * EDGE_SHARE)
+    start = response.crossing(times, shares, steps.EDGE_SHARE, "first")
+    end = response.crossing(times, shares, 1 - steps.EDGE_SHARE, "first")
+    transition = (end - start) / (1 - 2 * steps.EDGE_SHARE)
 
     # Noise pulse of alignment zero with the victim held at its starting rail
     aggressor_times, aggressor_values = aggressor_wave.breakpoints()
@@ -493,10 +353,10 @@ def _edges(context, name, node):
     pulse = response.model_response(aggressor_model, context.r_victim, [(aggressor_times, aggressor_values)], wide)
     peak = int(np.argmax(np.abs(pulse)))
     if abs(pulse[peak]) <= 0:
-        raise EstimateError("the aggressor gives no noise at X")
-    after = np.flatnonzero(np.abs(pulse[peak:]) < NOISE_SHARE * abs(pulse[peak]))
+        raise steps.EstimateError("the aggressor gives no noise at X")
+    after = np.flatnonzero(np.abs(pulse[peak:]) < steps.NOISE_SHARE * abs(pulse[peak]))
     if after.size == 0:
-        raise EstimateError("the noise pulse does not end within the time axis")
+        raise steps.EstimateError("the noise pulse does not end within the time axis")
     pulse_end = wide[peak + after[0]]
     lower = start - pulse_end
 
@@ -526,7 +386,8 @@ def _search(context, nodes):
     sample onto another settled delay on the far side of their cliff, and the bracket end.
     """
     case = context.inputs.structure.case
-    walks = [alignment.steps(node.lower, node.transition, case, (AGREEMENT_S, AGREEMENT_SHARE)) for node in nodes]
+    agreement = (steps.AGREEMENT_S, steps.AGREEMENT_SHARE)
+    walks = [alignment.steps(node.lower, node.transition, case, agreement) for node in nodes]
     asked = [next(walk) for walk in walks]
     done = [None] * len(nodes)
     passes = [[] for _ in nodes]
@@ -680,7 +541,7 @@ class Batch:
         wave_at_x = self.context.victim_wave
         direction = 1.0 if wave_at_x.final > wave_at_x.initial else -1.0
         margin = STOP_SHARE * abs(wave_at_x.final - wave_at_x.initial)
-        for number in range(1, ITERATIONS + 1):
+        for number in range(1, steps.ITERATIONS + 1):
             self._check(kernel.pass_waves(
                 self.count, address["starts"], address["lengths"], kernel.pointer(live, np.uint8), address["near"],
                 address["models"], *(address[name] for name in SOURCES), self.context.threshold, int(last),
@@ -688,8 +549,8 @@ class Batch:
                 address["found"], address["moved"], address["off_victim"], address["off_aggressor"],
                 address["solved"]))
             known = (live == 1) & ~np.isnan(previous)
-            agree = known & ((np.abs(found - previous) <= np.maximum(AGREEMENT_S, AGREEMENT_SHARE * np.abs(previous)))
-                             | (moved < SETTLE_V))
+            bound = np.maximum(steps.AGREEMENT_S, steps.AGREEMENT_SHARE * np.abs(previous))
+            agree = known & ((np.abs(found - previous) <= bound) | (moved < SETTLE_V))
             delays[agree], passes[agree] = found[agree], number
             moving = known & ~agree
             weight[moving & ((found - previous) * change < 0)] *= 0.5
@@ -701,7 +562,8 @@ class Batch:
             self._update(still, address)
             live = still.astype(np.uint8)
         shift = self.members[int(np.flatnonzero(live)[0])][1]
-        raise EstimateError(f"the delay at alignment {shift * 1e12:.1f} ps did not settle within {ITERATIONS} passes")
+        raise steps.EstimateError(f"the delay at alignment {shift * 1e12:.1f} ps did not settle within "
+                                  f"{steps.ITERATIONS} passes")
 
     def _check(self, failed):
         if failed > 0:

@@ -5,10 +5,10 @@ from pathlib import Path
 
 # Parts of one estimate, each the cumulative time of the functions named, so that a part that calls another holds it
 PARTS = (
-    ("whole estimate", (("estimator", "estimate"),)),
+    ("whole estimate", (("methods", "estimate"),)),
     ("port admittance moments, steps 1 and 4", (("reduction", "admittance_moments"),)),
-    ("step 2, driving-point waveforms", (("estimator", "_driving_point"),)),
-    ("step 3, holding resistances", (("estimator", "_holding"),)),
+    ("step 2, driving-point waveforms", (("steps", "driving_point"),)),
+    ("step 3, holding resistances", (("steps", "holding"),)),
     ("step 3, R_D(T_X) fits", (("driver", "output_resistance"),)),
     ("step 4, node-specific models", (("reduction", "victim_model"), ("reduction", "aggressor_model"))),
     ("quiet victim and noise pulse", (("response", "model_response"),)),
@@ -27,7 +27,7 @@ class ProfileError(RuntimeError):
 
 def _matches(key, module, function):
     path, _, name = key
-    return name == function and Path(path).stem == module and Path(path).parent.name == "zelign"
+    return name == function and Path(path).stem == module and "zelign" in Path(path).parts
 
 
 def parts(stats):
