@@ -30,9 +30,11 @@ def looped(model, source, r_sources, r_terms, times):
     breakpoints, values, _ = response._pwl(source)
     drive = np.interp(times, breakpoints, values)
 
-    # Systems of every interval at once, 2 x 2 in closed form
-    driven = 1.0 / (model.r_driven + r_sources)
-    held = 1.0 / (model.r_held + r_terms)
+    # Systems of every interval at once, 2 x 2 in closed form, each port conductance the mean of its two
+    # samples' values; the last entry only pads the arrays to one a sample
+    driven_at = 1.0 / (model.r_driven + r_sources)
+    held_at = 1.0 / (model.r_held + r_terms)
+    driven, held = (np.append(0.5 * (values[:-1] + values[1:]), values[-1]) for values in (driven_at, held_at))
     capacitance = np.array([[model.c_driven + model.c_coupling, -model.c_coupling],
                             [-model.c_coupling, model.c_held + model.c_coupling]])
     inverse = np.linalg.inv(capacitance)
@@ -79,8 +81,8 @@ def looped(model, source, r_sources, r_terms, times):
     if not np.all(np.isfinite(states)):
         raise response.ResponseError("the time-varying response is not finite")
     first, second = states[:, 0], states[:, 1]
-    return response.Trajectory(times, first, second, drive - (drive - first) * r_sources * driven,
-                               second * r_terms * held)
+    return response.Trajectory(times, first, second, drive - (drive - first) * r_sources * driven_at,
+                               second * r_terms * held_at)
 
 
 # ONE MODEL

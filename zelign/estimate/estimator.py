@@ -21,8 +21,8 @@ MODELS = ("victim_model", "aggressor_model", "victim_port", "near_aggressor")
 
 # ESTIMATE
 
-def structure(inputs):
-    context, result, far = _setup(inputs)
+def structure(inputs, refine=1):
+    context, result, far = _setup(inputs, refine)
     resistance = context.resistance
     nodes = _prepare(context, (("near", context.v), ("far", far)))
     for node, found in zip(nodes, _search(context, nodes)):
@@ -36,7 +36,7 @@ def structure(inputs):
     return result
 
 
-def _setup(inputs):
+def _setup(inputs, refine=1):
     """Steps 1 to 3 of a structure: its context, the result so far and the far end's node index."""
     structure = inputs.structure
     network = inputs.network
@@ -94,7 +94,7 @@ def _setup(inputs):
               "resistance": {}}
     context = Context(inputs, G, C, v, a, victim_wave, aggressor_wave, resistance, aggressor_resistance, r_aggressor,
                       r_victim, victim_input, aggressor_input, region, span, threshold, levels,
-                      r_victim_final if structure.case == "slow" else r_victim)
+                      r_victim_final if structure.case == "slow" else r_victim, refine)
     return context, result, far
 
 
@@ -118,6 +118,7 @@ class Context:
     threshold: float
     levels: dict
     r_held: float
+    refine: int
 
 
 @dataclasses.dataclass(frozen=True)
@@ -325,6 +326,11 @@ def _flat_until(times, quiet, current):
     return times[moves - 1] if moves > 0 else -np.inf
 
 
+def _axis(first, last, count, refine):
+    """count samples from first to last, with every interval divided into refine."""
+    return np.linspace(first, last, refine * (count - 1) + 1)
+
+
 def _edges(context, name, node):
     """The quiet victim, the noise pulse and the time axes of one node."""
     G, C, v, a = context.G, context.C, context.v, context.a
@@ -339,7 +345,7 @@ def _edges(context, name, node):
     swing = victim_wave.final - victim_wave.initial
     shares = (quiet - victim_wave.initial) / swing
     settled = horizon[np.flatnonzero(np.abs(1 - shares) > steps.SETTLE_SHARE)[-1]]
-    times = np.linspace(victim_wave.start - span, settled + span, SAMPLES)
+    times = _axis(victim_wave.start - span, settled + span, SAMPLES, context.refine)
     quiet = response.model_response(victim_model, context.r_aggressor, [victim_wave.breakpoints()], times)
     shares = (quiet - victim_wave.initial) / swing
     quiet_delay = response.crossing(times, quiet, context.threshold, "first")
@@ -366,9 +372,10 @@ def _edges(context, name, node):
 
     # Time axes of both drivers as sources behind their time-varying resistances
     latest = lower + (2 + alignment.WIDENINGS + 1) * transition + pulse_end + span
-    master = np.linspace(min(times[0], lower + aggressor_times[0] - span), max(times[-1], latest), 6 * SAMPLES)
-    aggressor_axis = np.linspace(aggressor_times[0] - span - (master[-1] - master[0]), aggressor_times[-1] + 40 * span,
-                                 8 * SAMPLES)
+    master = _axis(min(times[0], lower + aggressor_times[0] - span), max(times[-1], latest), 6 * SAMPLES,
+                   context.refine)
+    aggressor_axis = _axis(aggressor_times[0] - span - (master[-1] - master[0]), aggressor_times[-1] + 40 * span,
+                           8 * SAMPLES, context.refine)
     return {"name": name, "victim_model": victim_model, "aggressor_model": aggressor_model,
             "quiet_delay": quiet_delay, "lower": lower, "transition": transition, "glitch": glitch, "times": times,
             "pulse_end": pulse_end, "aggressor_start": aggressor_times[0], "span": span, "edge_end": end,

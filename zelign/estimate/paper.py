@@ -56,10 +56,11 @@ def _slowest(model, r_term):
     return 1.0 / float(np.min(np.linalg.eigvals(np.linalg.solve(system.C, system.G)).real))
 
 
-def _axis(first, last, step):
-    """Times from one step before `first` to one step after `last`, `step` apart at most."""
+def _axis(first, last, step, refine=1):
+    """Times from one step before `first` to one step after `last`, `step` apart at most, with every
+    interval divided into refine."""
     count = int(np.ceil((last - first) / step)) + 3
-    return np.linspace(first - step, last + step, count)
+    return np.linspace(first - step, last + step, refine * (count - 1) + 1)
 
 
 def _pulse(model, aggressor_wave, r_victim, share=steps.NOISE_SHARE):
@@ -121,9 +122,10 @@ class Context:
     threshold: float
     levels: dict
     r_held: float
+    refine: int
 
 
-def structure(inputs):
+def structure(inputs, refine=1):
     structure = inputs.structure
     network = inputs.network
     parts = steps.split(network)
@@ -166,7 +168,7 @@ def structure(inputs):
               "victim_pi": list(victim_pi), "aggressor_pi": list(aggressor_pi),
               "quiet": {}, "worst": {}, "alignment": {}, "iterations": {}, "glitch": {}, "resistance": {}}
     context = Context(inputs, G, C, v, a, victim_wave, aggressor_wave, victim_input, resistance, span, threshold,
-                      levels, r_held)
+                      levels, r_held, refine)
     for name, node in (("near", v), ("far", far)):
         found = _node(context, node)
         for key in ("quiet", "worst", "alignment", "iterations", "glitch", "resistance"):
@@ -201,7 +203,7 @@ def _node(context, node):
     end = response.crossing(coarse, shares, 1 - steps.EDGE_SHARE, "first")
     transition = (end - start) / (1 - 2 * steps.EDGE_SHARE)
     step = min(transition, aggressor_times[-1] - aggressor_times[0]) / STEPS_PER_EDGE
-    quiet_times = _axis(victim_wave.start, settled, step)
+    quiet_times = _axis(victim_wave.start, settled, step, context.refine)
     quiet = response.crossing(quiet_times, quiet_at(quiet_times), context.threshold, "first")
 
     # Held victim: the quiet-victim glitch at the rail the case holds
@@ -228,7 +230,8 @@ def _node(context, node):
         reached = resistance.at(np.linspace(lower, latest, STEPS_PER_EDGE) + aggressor_wave.middle)
         longest = max(region_a, float(np.max(reached)))
         _, tail = _pulse(aggressor_model, aggressor_wave, longest, TAIL_SHARE)
-        times = _axis(min(victim_wave.start, lower + aggressor_times[0]), max(settled, latest + tail), step)
+        times = _axis(min(victim_wave.start, lower + aggressor_times[0]), max(settled, latest + tail), step,
+                      context.refine)
         victim_part = quiet_at(times)
 
         def delay(shift):
@@ -242,7 +245,8 @@ def _node(context, node):
         shift = found.alignment
         r_worst = r_at(resistance, shift)
         _, tail = _pulse(near_aggressor, aggressor_wave, r_worst, TAIL_SHARE)
-        times = _axis(min(context.span[0], shift + aggressor_times[0]), max(context.span[1], shift + tail), step)
+        times = _axis(min(context.span[0], shift + aggressor_times[0]), max(context.span[1], shift + tail), step,
+                      context.refine)
         composite = victim_wave.at(times) + _superposed(0.0, near_aggressor, aggressor_wave, shift, r_worst, times)
         region = _composite_region(times, composite, victim_wave.initial, victim_wave.final)
 

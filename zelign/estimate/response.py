@@ -310,9 +310,10 @@ class Trajectory:
 def varying(model, source, r_sources, r_terms, times):
     """A reduced model driven by `source` behind r_sources[k], its held port by r_terms[k].
 
-    Each resistance holds from times[k] to times[k + 1]. Each interval is solved in closed form
-    from the eigenvalues of its own system, with the source linear between samples, and hands its
-    state to the next. The state starts at the DC solution of the first source value.
+    Each interval is solved in closed form from the eigenvalues of its own system, with each port
+    conductance at the mean of its values at the interval's two samples and the source linear
+    between them, and hands its state to the next. The state starts at the DC solution of the first
+    source value.
     """
     times = _times(times)
     breakpoints, values, _ = _pwl(source)
@@ -330,9 +331,10 @@ def joined(elements, drive, r_sources, r_terms, times, starts, states=None):
 
     elements holds r_driven, c_driven, c_coupling, c_held and r_held at each sample, so that the
     segments may belong to different models. A segment begins at each index of `starts` in its DC
-    state for its first drive value, or in the state (driven node, held node) that `states` gives it. Each interval is solved in closed form from the eigenvalues of
-    its own system, with the source linear between samples, and hands its state to the next. The
-    loop over the intervals runs in zelign/varying.c, because in numpy each of the 60 operations of
+    state for its first drive value, or in the state (driven node, held node) that `states` gives it.
+    Each interval is solved in closed form from the eigenvalues of its own system, with each port
+    conductance at the mean of its values at the interval's two samples and the source linear
+    between them, and hands its state to the next. The loop over the intervals runs in zelign/varying.c, because in numpy each of the 60 operations of
     an interval costs about 3 ns a sample on 10,000 samples, ten times the compiled loop.
     """
     times = _times(times)

@@ -29,14 +29,15 @@ static Prepared prepare(const Model *model)
     return found;
 }
 
-/* One interval of a reduced model from times[k] to times[k + 1], its resistances held at their
-   values of sample k and its source linear between the two samples. Returns 0, or 1 where the
-   system has no two distinct decaying modes. */
-static int step(const Prepared *p, double r_source, double r_term, double drive, double next_drive, double h,
-                State *state)
+/* One interval of a reduced model from times[k] to times[k + 1], its source linear between the two
+   samples. Each port conductance is held at the mean of its values at the two samples, which makes
+   the solve second order in the interval where holding it at sample k made it first order.
+   Returns 0, or 1 where the system has no two distinct decaying modes. */
+static int step(const Prepared *p, double r_source, double next_r_source, double r_term, double next_r_term,
+                double drive, double next_drive, double h, State *state)
 {
-    double driven = 1.0 / (p->model.r_driven + r_source);
-    double held = 1.0 / (p->model.r_held + r_term);
+    double driven = 0.5 / (p->model.r_driven + r_source) + 0.5 / (p->model.r_driven + next_r_source);
+    double held = 0.5 / (p->model.r_held + r_term) + 0.5 / (p->model.r_held + next_r_term);
     double a11 = -p->i11 * driven, a12 = -p->i12 * held, a21 = -p->i12 * driven, a22 = -p->i22 * held;
     double b1 = p->i11 * driven, b2 = p->i12 * driven;
     double trace = a11 + a22, determinant = a11 * a22 - a12 * a21;
@@ -101,8 +102,8 @@ long varying(long count, const double *r_driven, const double *c_driven, const d
                 || model.c_coupling != prepared.model.c_coupling || model.c_held != prepared.model.c_held
                 || model.r_held != prepared.model.r_held)
                 prepared = prepare(&model);
-            if (step(&prepared, r_source[k - 1], r_term[k - 1], drive[k - 1], drive[k], times[k] - times[k - 1],
-                     &state))
+            if (step(&prepared, r_source[k - 1], r_source[k], r_term[k - 1], r_term[k], drive[k - 1], drive[k],
+                     times[k] - times[k - 1], &state))
                 return k;
         }
         driven_node[k] = state.driven_node;
@@ -171,8 +172,8 @@ static long alignment(const Model *models, int near, long start, long length, co
         double own_next = quiet_v[k + 1] + r_v[k + 1] * current_v[k + 1];
         double noise_next = quiet_a[k + 1] + r_a[k + 1] * current_a[k + 1];
         double h = times[k + 1] - times[k];
-        if (step(&own_prepared, r_v[k], r_a[k], own_drive, own_next, h, &mine)
-            || step(&noise_prepared, r_a[k], r_v[k], noise_drive, noise_next, h, &theirs))
+        if (step(&own_prepared, r_v[k], r_v[k + 1], r_a[k], r_a[k + 1], own_drive, own_next, h, &mine)
+            || step(&noise_prepared, r_a[k], r_a[k + 1], r_v[k], r_v[k + 1], noise_drive, noise_next, h, &theirs))
             return k + 1;
         own_drive = own_next;
         noise_drive = noise_next;
