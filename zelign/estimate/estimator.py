@@ -5,7 +5,7 @@ import numpy as np
 
 from zelign.estimate import alignment, ceff, driver, kernel, reduction, response, steps
 
-SAMPLES = 300
+SAMPLES = 1200
 
 LEAD_CURRENT = 1e-15
 STOP_SHARE = 0.1
@@ -158,29 +158,47 @@ def _with_tails(context, tails, starts=None):
     large-signal value of its own output, found by count-limited passes. A straight second piece
     misses the long tail that a resistive line gives the driving point. The tails are solved side
     by side, and each stops at its own pass. starts holds an output to begin the passes from for
-    any tail, in place of the two-piece waveform. Nothing before a tail's first late sample changes
-    from pass to pass, so each pass after the first starts there from the state it left.
+    any tail, in place of the two-piece waveform.
+
+    The source and the resistance jump at the switch to the tail, so the switch sample is solved
+    twice: as the end of the early part, once, and as the start of the late part, in every pass.
+    An interval that held the jump inside made the solve first order in the sample spacing.
     """
     inputs = context.inputs
-    late = [one.times >= max(one.wave.middle, one.ramp / 2) for one in tails]
     two_piece = [one.wave.at(one.times) for one in tails]
     outputs = [starts[index] if starts and starts[index] is not None else two_piece[index]
                for index in range(len(tails))]
-    live = [index for index in range(len(tails)) if late[index].any()]
+    switches = [_switch_index(one) for one in tails]
+    live = [index for index in range(len(tails)) if switches[index] is not None]
     currents = _port_currents([tails[index].model for index in live], [two_piece[index] for index in live],
                               [tails[index].r_other for index in live], [tails[index].times for index in live])
-    early = {index: two_piece[index] + tails[index].resistance.at(tails[index].times) * current
-             for index, current in zip(live, currents)}
-    sources = {index: np.where(late[index], tails[index].wave.final, early[index]) for index in live}
     fitted = {index: tails[index].resistance.at(tails[index].times) for index in live}
-    resume = {index: max(int(np.argmax(late[index])) - 1, 0) for index in live}
-    states = {}
+    early = {index: two_piece[index] + fitted[index] * current for index, current in zip(live, currents)}
+
+    # Early parts up to and with the switch sample, once
+    states = {index: (tails[index].wave.final, 0.0) for index in live}
+    early_ports = {}
+    begun = [index for index in live if switches[index] > 0]
+    if begun:
+        lengths = [switches[index] + 1 for index in begun]
+        begins = np.concatenate([[0], np.cumsum(lengths)[:-1]])
+        solved = response.joined(
+            response.constants([tails[index].model for index in begun], lengths),
+            np.concatenate([early[index][:length] for index, length in zip(begun, lengths)]),
+            np.concatenate([fitted[index][:length] for index, length in zip(begun, lengths)]),
+            np.concatenate([np.full(length, tails[index].r_other) for index, length in zip(begun, lengths)]),
+            np.concatenate([tails[index].times[:length] for index, length in zip(begun, lengths)]), begins)
+        for index, begin, length in zip(begun, begins, lengths):
+            last = begin + length - 1
+            states[index] = (solved.driven_node[last], solved.held_node[last])
+            early_ports[index] = solved.driven_port[begin:last]
+
     for _ in range(steps.ITERATIONS):
         if not live:
             return outputs
-        drives = {index: fitted[index].copy() for index in live}
 
         # One device evaluation for the tails of each driver
+        drives = {}
         groups = {}
         for index in live:
             groups.setdefault(id(tails[index].resistance), []).append(index)
@@ -188,33 +206,28 @@ def _with_tails(context, tails, starts=None):
             one = tails[members[0]]
             found = driver.rail_resistance(one.devices, inputs.models, inputs.vdd, one.pin, one.levels,
                                            one.input_wave,
-                                           np.concatenate([outputs[index][late[index]] for index in members]),
-                                           np.concatenate([tails[index].times[late[index]] for index in members]),
+                                           np.concatenate([outputs[index][switches[index]:] for index in members]),
+                                           np.concatenate([tails[index].times[switches[index]:] for index in members]),
                                            one.wave.final, one.resistance)
             offset = 0
             for index in members:
-                count = int(late[index].sum())
-                drives[index][late[index]] = found[offset:offset + count]
+                count = tails[index].times.size - switches[index]
+                drives[index] = found[offset:offset + count]
                 offset += count
 
-        # Each tail from its resume sample where an earlier pass reached it, else from its first
-        first = {index: resume[index] if index in states else 0 for index in live}
-        parts = [slice(first[index], None) for index in live]
-        lengths = [tails[index].times.size - first[index] for index in live]
+        # Late parts from the switch sample
+        lengths = [tails[index].times.size - switches[index] for index in live]
         begins = np.concatenate([[0], np.cumsum(lengths)[:-1]])
         solved = response.joined(
             response.constants([tails[index].model for index in live], lengths),
-            np.concatenate([sources[index][part] for index, part in zip(live, parts)]),
-            np.concatenate([drives[index][part] for index, part in zip(live, parts)]),
+            np.concatenate([np.full(length, tails[index].wave.final) for index, length in zip(live, lengths)]),
+            np.concatenate([drives[index] for index in live]),
             np.concatenate([np.full(length, tails[index].r_other) for index, length in zip(live, lengths)]),
-            np.concatenate([tails[index].times[part] for index, part in zip(live, parts)]), begins,
-            [states.get(index, (sources[index][0], 0.0)) for index in live] if states else None)
+            np.concatenate([tails[index].times[switches[index]:] for index in live]), begins,
+            [states[index] for index in live])
         still = []
         for index, begin, length in zip(live, begins, lengths):
-            moved = outputs[index].copy() if index in states else np.array(two_piece[index])
-            moved[first[index]:] = solved.driven_port[begin:begin + length]
-            at = resume[index] - first[index]
-            states[index] = (solved.driven_node[begin + at], solved.held_node[begin + at])
+            moved = np.concatenate([early_ports.get(index, []), solved.driven_port[begin:begin + length]])
             settled = np.max(np.abs(moved - outputs[index])) < driver.NOISE_FLOOR_V
             outputs[index] = moved
             if not settled:
@@ -223,6 +236,15 @@ def _with_tails(context, tails, starts=None):
     if live:
         raise steps.EstimateError(f"the noise-free driving point did not settle within {steps.ITERATIONS} passes")
     return outputs
+
+
+def _switch_index(tail):
+    """Sample of a tail's axis at which it switches to its tail, or None where the axis ends before. A
+    sample within a millionth of the spacing of the switch time counts as on it."""
+    times = tail.times
+    switch = switch_time(tail.wave, tail.ramp)
+    index = int(np.searchsorted(times, switch - 1e-6 * np.min(np.diff(times))))
+    return index if index < times.size else None
 
 
 @dataclasses.dataclass(frozen=True, eq=False)
@@ -326,9 +348,21 @@ def _flat_until(times, quiet, current):
     return times[moves - 1] if moves > 0 else -np.inf
 
 
-def _axis(first, last, count, refine):
-    """count samples from first to last, with every interval divided into refine."""
+def _axis(first, last, count, refine, through=None):
+    """count samples from first to last, with every interval divided into refine. Where through lies
+    inside, the axis starts up to one interval earlier and holds one sample more, so that a sample
+    falls on it."""
+    if through is not None and first < through < last:
+        step = (last - first) / (count - 1)
+        first = through - np.ceil((through - first) / step) * step
+        last = first + count * step
+        count += 1
     return np.linspace(first, last, refine * (count - 1) + 1)
+
+
+def switch_time(wave, ramp):
+    """Time at which a driver's tail takes over from its two-piece waveform (see _with_tails)."""
+    return max(wave.middle, ramp / 2)
 
 
 def _edges(context, name, node):
@@ -372,10 +406,12 @@ def _edges(context, name, node):
 
     # Time axes of both drivers as sources behind their time-varying resistances
     latest = lower + (2 + alignment.WIDENINGS + 1) * transition + pulse_end + span
+    structure = context.inputs.structure
     master = _axis(min(times[0], lower + aggressor_times[0] - span), max(times[-1], latest), 6 * SAMPLES,
-                   context.refine)
+                   context.refine, switch_time(victim_wave, structure.victim_ramp_ps * 1e-12))
     aggressor_axis = _axis(aggressor_times[0] - span - (master[-1] - master[0]), aggressor_times[-1] + 40 * span,
-                           8 * SAMPLES, context.refine)
+                           8 * SAMPLES, context.refine,
+                           switch_time(aggressor_wave, structure.aggressor_ramp_ps * 1e-12))
     return {"name": name, "victim_model": victim_model, "aggressor_model": aggressor_model,
             "quiet_delay": quiet_delay, "lower": lower, "transition": transition, "glitch": glitch, "times": times,
             "pulse_end": pulse_end, "aggressor_start": aggressor_times[0], "span": span, "edge_end": end,
