@@ -7,9 +7,12 @@ TIMED := .ci/timed
 
 KERNEL := zelign/estimate/libvarying.so
 
-.PHONY: setup run test pytest signoff
+.PHONY: setup kernel run test pytest signoff
 
 setup: $(VENV)/.installed $(KERNEL)
+
+# The library alone, which a fault copy rebuilds after its patch
+kernel: $(KERNEL)
 
 # Baseline x86-64 code, without -march=native, under which gcc 12.2 miscompiles on some hosts
 $(KERNEL): zelign/estimate/varying.c

@@ -129,6 +129,47 @@ def test_time_varying_termination_against_numerical_integration():
     assert np.max(np.abs(found.held_node)) > 0.3
 
 
+def test_interval_solve_is_second_order():
+    # The resistance ramp has its kinks at the ends of the edge, which are samples at both counts below
+    one, edge, stop, r_term = model(), (100e-12, 300e-12), 1.2e-9, 2000.0
+    source = (edge, (0.0, 1.8))
+
+    def r_source(t):
+        return np.interp(t, edge, (300.0, 3000.0))
+
+    # Reference by Radau, restarted at the kinks
+    C = np.array([[one.c_driven + one.c_coupling, -one.c_coupling], [-one.c_coupling, one.c_held + one.c_coupling]])
+    inverse = np.linalg.inv(C)
+
+    def conductances(t):
+        return np.diag([1.0 / (one.r_driven + r_source(t)), 1.0 / (one.r_held + r_term)])
+
+    def slope(t, x):
+        return inverse @ conductances(t) @ (np.array([np.interp(t, *source), 0.0]) - x)
+
+    def jacobian(t, x):
+        return -inverse @ conductances(t)
+
+    def integrated(times):
+        state, found = np.zeros(2), np.empty(times.size)
+        for start, end in zip((0.0, *edge), (*edge, stop)):
+            inside = (times >= start) & (times <= end)
+            done = solve_ivp(slope, (start, end), state, method="Radau", jac=jacobian, rtol=1e-10, atol=1e-15,
+                             t_eval=times[inside])
+            assert done.success
+            found[inside], state = done.y[1], done.y[:, -1]
+        return found
+
+    # 120 intervals of 10 ps, 20 of them on the edge, since from there to 1920 the ratio stays within 1% of 4
+    # and the error at 240, 60 uV, is seven decades above the reference's own
+    errors = []
+    for count in (120, 240):
+        times = np.linspace(0.0, stop, count + 1)
+        found = response.varying(one, source, r_source(times), np.full(times.size, r_term), times)
+        errors.append(np.max(np.abs(found.held_node - integrated(times))))
+    assert 3.0 < errors[0] / errors[1] < 5.5
+
+
 def test_port_voltages_divide_through_their_resistances():
     times = np.linspace(0.0, 5e-9, 1000)
     found = response.varying(model(), ([0.0, 100e-12], [0.0, 1.8]), np.full(times.size, 500.0),
@@ -148,6 +189,14 @@ def test_unusable_resistance_fails(bad, which):
     with pytest.raises(response.ResponseError):
         response.varying(model(), ([0.0, 1e-10], [0.0, 1.8]), resistances["source"], resistances["terminating"],
                          times)
+
+
+@pytest.mark.parametrize("change", ["not a number", "infinite", "repeated"])
+def test_unusable_time_axis_fails(change):
+    times = np.linspace(0.0, 1e-9, 10)
+    times[4] = {"not a number": np.nan, "infinite": np.inf, "repeated": times[3]}[change]
+    with pytest.raises(response.ResponseError):
+        response.varying(model(), ([0.0, 1e-10], [0.0, 1.8]), np.full(10, 1e3), np.full(10, 1e3), times)
 
 
 def test_resistance_count_must_match_times():
@@ -219,6 +268,12 @@ def repeat(index):
     return change
 
 
+def set_time(index, value):
+    def change(times):
+        times[index] = value
+    return change
+
+
 @pytest.mark.parametrize("arguments", [{"starts": [0, 9]}, {"change_times": repeat(5)},
                                        {"states": [[0.0, 0.0], [1.0, 0.2]]}])
 def test_joined_limits_accepted(arguments):
@@ -235,9 +290,19 @@ def test_element_not_finite_fails(name, index):
         response.joined(elements, drive, r_sources, r_terms, times, [0, 5])
 
 
+@pytest.mark.parametrize("which", ["source", "terminating"])
+@pytest.mark.parametrize("bad", [0.0, -5.0, np.inf, np.nan])
+def test_joined_unusable_resistance_fails(bad, which):
+    times, drive, r_sources, r_terms = segment(10, 20e-12, True)
+    {"source": r_sources, "terminating": r_terms}[which][7] = bad
+    with pytest.raises(response.ResponseError):
+        response.joined(response.constants([model()], [times.size]), drive, r_sources, r_terms, times, [0, 5])
+
+
 @pytest.mark.parametrize("arguments", [{"starts": [1, 5]}, {"starts": [0, 0]}, {"starts": [0, 6, 5]},
                                        {"starts": []}, {"starts": [0, 10]}, {"starts": [[0, 5]]},
                                        {"change_times": repeat(4)}, {"change_times": repeat(6)},
+                                       {"change_times": set_time(5, np.nan)}, {"change_times": set_time(9, np.inf)},
                                        {"states": [[0.0, 0.0]]}, {"states": [0.0, 0.0]},
                                        {"states": [[0.0, 0.0, 0.0], [1.0, 0.2, 0.0]]},
                                        {"states": [[0.0, 0.0], [np.nan, 0.2]]},
