@@ -5,7 +5,7 @@ import pytest
 
 from tests.test_structures import ENTRY
 from zelign import cells, devices, flow, kit, liberty, spice, structures
-from zelign.estimate import methods
+from zelign.estimate import estimator, methods, paper
 
 CELL = "sky130_fd_sc_hd__inv_2"
 NETLIST = f"""* {CELL}
@@ -43,10 +43,10 @@ def project(tmp_path, monkeypatch):
 
     calls = []
 
-    def estimate(inputs, method):
-        calls.append(method)
+    def estimate(inputs, method, refine):
+        calls.append((method, refine))
         return {"structure": inputs.name, "status": project.status, "reason": None, "method": method,
-                "seconds": 2.5}
+                "axis": methods.axis(method, refine), "seconds": 2.5 * refine, "worst": {"near": 2e-10, "far": 4e-10}}
 
     monkeypatch.setattr(flow, "inputs", lambda setup, one, build, spef_path, netlists: one)
     monkeypatch.setattr(methods, "estimate", estimate)
@@ -55,21 +55,33 @@ def project(tmp_path, monkeypatch):
     return project
 
 
-def _key(project, source="source"):
+def _key(project, source="source", refine=1):
     return flow.estimate_key(project.setup, project.one, project.build, project.spef, project.netlists,
-                             project.method, source)
+                             project.method, refine, source)
 
 
 def _run(project):
     return flow._estimate(project.setup, project.one, project.build, project.method)
 
 
+RUNS = [("zelign", 1), ("zelign", methods.REFINE)]
+
+
 @pytest.mark.parametrize("status", ["ok", "failed"])
-def test_unchanged_inputs_hit_the_cache(project, status):
+def test_unchanged_inputs_hit_the_cache_and_keep_their_seconds(project, status):
     project.status = status
     first = _run(project)
     assert _run(project) == first
-    assert project.calls == ["zelign"] and first["seconds"] == 2.5
+    assert project.calls == RUNS
+    assert first["seconds"] == 7.5 and first["base"]["seconds"] == 2.5 and first["refined_seconds"] == 5.0
+
+
+def test_base_and_refined_runs_are_two_entries(project):
+    written = _run(project)
+    entries = sorted(path.stem for path in (project.build / "cache").glob("*.json"))
+    assert entries == sorted(_key(project, source=None, refine=refine) for _, refine in RUNS)
+    assert written["base"]["axis"]["refine"] == 1 and written["axis"]["refine"] == methods.REFINE
+    assert written["refinement"]["status"] == "ok"
 
 
 def test_bench_with_its_own_netlist_and_spef_finds_the_estimate_of_the_run(project, tmp_path):
@@ -79,8 +91,8 @@ def test_bench_with_its_own_netlist_and_spef_finds_the_estimate_of_the_run(proje
     spef_path = tmp_path / "bench" / "copy.spef"
     spef_path.parent.mkdir()
     spef_path.write_text(project.spef.read_text())
-    flow.cached_estimate(project.setup, project.one, project.build, spef_path, {CELL: shared}, "zelign")
-    assert project.calls == ["zelign"]
+    flow.combined_estimate(project.setup, project.one, project.build, spef_path, {CELL: shared}, "zelign")
+    assert project.calls == RUNS
 
 
 def _edit_spef(project):
@@ -116,7 +128,22 @@ def test_a_changed_input_misses_the_cache(project, edit):
     EDITS[edit](project)
     assert _key(project) != before
     _run(project)
-    assert len(project.calls) == 2
+    assert len(project.calls) == 4
+
+
+@pytest.mark.parametrize("method, module, setting, missed", [("zelign", estimator, "SAMPLES", True),
+                                                             ("zelign", paper, "STEPS_PER_EDGE", False),
+                                                             ("paper", paper, "STEPS_PER_EDGE", True),
+                                                             ("paper", estimator, "SAMPLES", False)])
+def test_a_changed_axis_setting_misses_the_cache_of_its_method_alone(project, monkeypatch, method, module, setting,
+                                                                     missed):
+    project.method = method
+    before = _key(project)
+    _run(project)
+    monkeypatch.setattr(module, setting, getattr(module, setting) + 1)
+    assert (_key(project) != before) == missed
+    _run(project)
+    assert len(project.calls) == (4 if missed else 2)
 
 
 def test_a_changed_source_misses_the_cache(project, tmp_path, monkeypatch):
@@ -131,7 +158,7 @@ def test_a_changed_source_misses_the_cache(project, tmp_path, monkeypatch):
     _run(project)
     monkeypatch.setattr(flow, "source_digest", lambda: "patched")
     _run(project)
-    assert len(project.calls) == 2
+    assert len(project.calls) == 4
 
 
 def test_truncated_entry_fails(project):

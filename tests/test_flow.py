@@ -45,6 +45,19 @@ def _result(near, far):
     return {"status": "ok", "worst": {"near": near, "far": far}}
 
 
+def _run(delays, seconds=1.0, refine=1):
+    """A run of one axis that gives the (near, far) delays, or fails where delays is a reason."""
+    found = {"structure": "s", "method": "zelign", "axis": methods.axis("zelign", refine), "seconds": seconds}
+    if isinstance(delays, str):
+        return found | {"status": "failed", "reason": delays}
+    return found | _result(*delays) | {"reason": None}
+
+
+def _estimate(refined, base=None, seconds=(1.0, 1.0), **extra):
+    """Combined estimate of a refined and a base run; the base run gives the refined delays unless given."""
+    return methods.combined(_run(base or refined, seconds[0]), _run(refined, seconds[1], methods.REFINE)) | extra
+
+
 @pytest.mark.parametrize("reference_ps, estimate_ps, over", [
     (25.0, 27.6, True), (25.0, 22.4, True), (25.0, 27.4, False), (25.0, 22.6, False),
     (20.0, 22.1, True), (20.0, 17.9, True), (20.0, 21.9, False), (20.0, 18.1, False),
@@ -66,24 +79,63 @@ def test_a_structure_misses_at_either_node(case, near, far, expected):
 
 def test_miss_reasons_take_the_row_format():
     slow, fast = structures.structure(ENTRY), structures.structure(ENTRY | {"case": "fast"})
-    reasons = [misses.miss_reason(slow, REFERENCE, _result(323.6e-12, 418.4e-12)),
-               misses.miss_reason(fast, REFERENCE, _result(237.4e-12, 406.4e-12)),
-               misses.miss_reason(slow, REFERENCE, {"status": "failed", "reason": "did not\n settle"}),
-               misses.miss_reason(slow, {"status": "noise_failure", "reason": "glitch"}, {"status": "ok"})]
-    assert reasons == ["slow-case error 61.8 % near end, 4.6 % far end",
-                       "fast-case error 18.7 % (37.4 ps) near end, 1.6 % (6.4 ps) far end",
+    reasons = [misses.miss_reason(slow, REFERENCE, _estimate((323.6e-12, 418.4e-12))),
+               misses.miss_reason(fast, REFERENCE, _estimate((237.4e-12, 406.4e-12), (237.0e-12, 406.4e-12))),
+               misses.miss_reason(slow, REFERENCE, _estimate("did not\n settle")),
+               misses.miss_reason(slow, {"status": "noise_failure", "reason": "glitch"}, _estimate((2e-10, 4e-10)))]
+    assert reasons == ["slow-case error 61.8 % near end, 4.6 % far end, refinement 0.0 % (0.0 ps) near end",
+                       "fast-case error 18.7 % (37.4 ps) near end, 1.6 % (6.4 ps) far end, "
+                       "refinement 0.2 % (0.4 ps) near end",
                        "no figure: estimate failed, did not settle",
                        "no figure: reference noise failure, glitch"]
     assert all(misses.MISS_REASON.fullmatch(reason) for reason in reasons)
-    assert misses.miss_reason(slow, REFERENCE, _result(219e-12, 400e-12)) is None
+    assert misses.miss_reason(slow, REFERENCE, _estimate((219e-12, 400e-12))) is None
+
+
+@pytest.mark.parametrize("base_far, reason", [
+    (402.01e-12, "slow-case error 1.0 % near end, 0.0 % far end, refinement 0.5 % (2.0 ps) far end"),
+    (401.99e-12, None)])
+def test_a_structure_within_its_delay_bound_misses_past_its_refinement_bound(base_far, reason):
+    one = structures.structure(ENTRY)
+    assert misses.miss_reason(one, REFERENCE, _estimate((202e-12, 400e-12), (202e-12, base_far))) == reason
+    assert reason is None or misses.MISS_REASON.fullmatch(reason)
+
+
+@pytest.mark.parametrize("refined, base, reason", [
+    ((202e-12, 400e-12), "no crossing", "slow-case error 1.0 % near end, 0.0 % far end, "
+                                        "refinement none, the base run gives no figure, no crossing"),
+    ("no crossing", (202e-12, 400e-12), "no figure: refined run failed, no crossing")])
+def test_a_run_without_a_figure_beside_one_with_a_figure_is_a_miss(refined, base, reason):
+    one = structures.structure(ENTRY)
+    assert misses.miss_reason(one, REFERENCE, _estimate(refined, base)) == reason
+    assert misses.MISS_REASON.fullmatch(reason)
+
+
+@pytest.mark.parametrize("damage", [lambda found: found.pop("refinement"),
+                                    lambda found: found["refinement"].update(status="no figure"),
+                                    lambda found: found["refinement"].update(figure_pct=None),
+                                    lambda found: found["refinement"].update(node="middle")])
+def test_estimate_without_a_sound_refinement_figure_fails(damage):
+    found = _estimate((202e-12, 400e-12))
+    damage(found)
+    with pytest.raises(ValueError):
+        misses.miss_reason(structures.structure(ENTRY), REFERENCE, found)
+
+
+@pytest.mark.parametrize("reason", ["slow-case error 61.8 % near end, 4.6 % far end",
+                                    "slow-case error 61.8 % near end, 4.6 % far end, refinement 0.0 % near end",
+                                    "slow-case error 61.8 % near end, 4.6 % far end, refinement none",
+                                    "no figure: base run failed, no crossing"])
+def test_rows_of_the_single_run_or_a_garbled_form_do_not_match(reason):
+    assert not misses.MISS_REASON.fullmatch(reason)
 
 
 @pytest.mark.parametrize("first, second", [(0, 1), (1, 0)])
 def test_tally_takes_the_worst_structure_and_node_in_either_order(first, second):
     found = [structures.structure(ENTRY | {"length_um": length, "case": case})
              for length in (400, 800) for case in ("slow", "fast")]
-    estimates = [{"slow": _result(210e-12, 400e-12), "fast": _result(206e-12, 400e-12)},
-                 {"slow": _result(200e-12, 460e-12), "fast": _result(200e-12, 460e-12)}]
+    estimates = [{"slow": _estimate((210e-12, 400e-12)), "fast": _estimate((206e-12, 400e-12))},
+                 {"slow": _estimate((200e-12, 460e-12)), "fast": _estimate((200e-12, 460e-12))}]
     order = (first, first, second, second)
     results = {one.name: estimates[index][one.case] for one, index in zip(found, order)}
     figures = misses.tally(found, {one.name: REFERENCE for one in found}, results)
@@ -91,10 +143,20 @@ def test_tally_takes_the_worst_structure_and_node_in_either_order(first, second)
                                      "fast_error_ratio": 1.5})
 
 
-def test_tally_without_a_figure_counts_none():
+@pytest.mark.parametrize("refined, base", [("did not settle", None), ((210e-12, 400e-12), "did not settle")])
+def test_tally_without_a_delay_or_refinement_figure_counts_none(refined, base):
     one = structures.structure(ENTRY)
-    assert misses.tally([one], {one.name: REFERENCE}, {one.name: {"status": "failed"}}) == {"judged": 0,
-                                                                                        "fast_judged": 0}
+    found = misses.tally([one], {one.name: REFERENCE}, {one.name: _estimate(refined, base)})
+    assert found == {"judged": 0, "fast_judged": 0}
+    assert misses.refinement_pct([one], {one.name: REFERENCE}, {one.name: _estimate(refined, base)}) is None
+
+
+@pytest.mark.parametrize("first, second", [(0, 1), (1, 0)])
+def test_refinement_pct_takes_the_largest_figure_in_either_order(first, second):
+    found = [structures.structure(ENTRY | {"length_um": length}) for length in (400, 800)]
+    changed = [_estimate((200e-12, 400e-12), (200e-12, 401e-12)), _estimate((200e-12, 400e-12), (201e-12, 400e-12))]
+    estimates = {found[0].name: changed[first], found[1].name: changed[second]}
+    assert misses.refinement_pct(found, {one.name: REFERENCE for one in found}, estimates) == pytest.approx(0.5)
 
 
 # SPEED
@@ -103,7 +165,9 @@ TIMED = REFERENCE | {"seconds": 30.0}
 
 
 def _timed(seconds, near_passes, far_passes):
-    return _result(210e-12, 400e-12) | {"seconds": seconds, "passes": {"near": near_passes, "far": far_passes}}
+    """An estimate whose two runs take seconds between them, the base run 40 % of it."""
+    return _estimate((210e-12, 400e-12), seconds=(0.4 * seconds, 0.6 * seconds),
+                     passes={"near": near_passes, "far": far_passes})
 
 
 @pytest.mark.parametrize("first, second", [(0, 1), (1, 0)])
@@ -117,18 +181,29 @@ def test_speed_figures_in_either_order_leave_out_a_structure_without_a_figure(fi
     assert misses.iterations_p95(found, references, estimates) == 6
 
 
-def test_speed_figures_without_a_judged_structure_are_none():
+def test_speed_ratio_counts_the_time_of_both_runs():
     one = structures.structure(ENTRY)
-    estimates = {one.name: {"status": "failed", "reason": "did not settle"}}
-    assert misses.speed_ratio([one], {one.name: REFERENCE}, estimates) is None
-    assert misses.iterations_p95([one], {one.name: REFERENCE}, estimates) is None
+    assert misses.speed_ratio([one], {one.name: TIMED}, {one.name: _timed(10.0, [2], [3])}) == pytest.approx(3.0)
+
+
+def test_speed_figures_without_a_judged_structure_are_none():
+    found = [structures.structure(ENTRY | {"length_um": length}) for length in (400, 800)]
+    estimates = {found[0].name: _estimate("did not settle"),
+                 found[1].name: _estimate((210e-12, 400e-12), "did not settle", passes={"near": [2], "far": [3]})}
+    references = {one.name: TIMED for one in found}
+    assert misses.speed_ratio(found, references, estimates) is None
+    assert misses.iterations_p95(found, references, estimates) is None
+
+
+def _without(result, key):
+    return {name: value for name, value in result.items() if name != key}
 
 
 @pytest.mark.parametrize("figure, reference, estimate", [
     (misses.speed_ratio, REFERENCE, _timed(10.0, [2], [3])),
-    (misses.speed_ratio, TIMED, _result(210e-12, 400e-12) | {"passes": {"near": [2], "far": [3]}}),
+    (misses.speed_ratio, TIMED, _without(_timed(10.0, [2], [3]), "seconds")),
     (misses.speed_ratio, TIMED, _timed(0.0, [2], [3])),
-    (misses.iterations_p95, TIMED, _result(210e-12, 400e-12) | {"seconds": 10.0}),
+    (misses.iterations_p95, TIMED, _without(_timed(10.0, [2], [3]), "passes")),
     (misses.iterations_p95, TIMED, _timed(10.0, [2], []))])
 def test_speed_figures_fail_on_a_missing_time_or_pass_count(figure, reference, estimate):
     one = structures.structure(ENTRY)
@@ -145,12 +220,32 @@ def test_summary_gives_the_speed_figures_by_case(tmp_path):
     assert rows == [["all", "1.75", "6"], ["slow", "3.00", "4"], ["fast", "0.50", "6"]]
 
 
+def test_summary_gives_the_refinement_figure_of_each_method_on_its_node(tmp_path):
+    one = structures.structure(ENTRY)
+    references = {one.name: TIMED | {"quiet": REFERENCE["worst"]}}
+    passes = {"near": [2], "far": [3]}
+    estimates = {misses.OURS: {one.name: _estimate((210e-12, 400e-12), (210e-12, 401.2e-12), passes=passes)},
+                 "paper": {one.name: _estimate((210e-12, 400e-12), "no crossing")}}
+    flow.summary([one], references, estimates, tmp_path / "summary.txt")
+    lines = (tmp_path / "summary.txt").read_text().splitlines()
+    assert lines[0].split()[-4:] == ["refine", "ps", "refine", "%"] and lines[0].count("refine ps") == 2
+    near, far = (line.split() for line in lines[1:3])
+    assert near[-4:] == ["210.0", "5.0", "-", "-"]
+    assert far[-8:] == ["400.0", "0.0", "1.2", "0.30", "400.0", "0.0", "-", "-"]
+    missing = lines[lines.index("structures without a figure") + 1].split(None, 2)
+    assert missing == [one.name, "paper", "refinement none, the base run gives no figure, no crossing"]
+
+
 # BENCH
 
 def bench_structure(setup, one, build, header, netlists, spef_path):
-    """Stands in for the reference and estimate of a bench structure: the 800 um ones miss and take longer."""
-    near, seconds = (300e-12, 20.0) if one.length_um == 800 else (202e-12, 10.0)
-    return TIMED, _result(near, 400e-12) | {"seconds": seconds, "passes": {"near": [2, 3], "far": [5]}}
+    """Stands in for the reference and estimate of a bench structure: the 800 um ones miss and take longer, and
+    refinement moves them further."""
+    near, base_far, seconds = (300e-12, 401e-12, 20.0) if one.length_um == 800 else (202e-12, 400.4e-12, 10.0)
+    if one.length_um == 800 and one.case == "slow":
+        base_far = 404e-12
+    return TIMED, _estimate((near, 400e-12), (near, base_far), seconds=(0.5 * seconds, 0.5 * seconds),
+                            passes={"near": [2, 3], "far": [5]})
 
 
 @pytest.fixture
@@ -172,7 +267,8 @@ def test_bench_leaves_out_exactly_the_listed_structures(bench_project, capsys):
     assert flow.bench("xtalk_inv_2", root / "ci.toml", "tt", root / "build", root / "pending") == 0
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert printed == {"judged": "1", "worst_error_pct": "1.0000", "fast_judged": "2", "fast_error_ratio": "5.0000",
-                       "left_out": "1", "fast_left_out": "0", "speed_ratio": "3.0000", "iterations_p95": "5"}
+                       "left_out": "1", "fast_left_out": "0", "refinement_pct": "0.2500", "speed_ratio": "3.0000",
+                       "iterations_p95": "5"}
 
 
 def test_bench_that_judged_none_fails(bench_project, capsys):
@@ -181,7 +277,22 @@ def test_bench_that_judged_none_fails(bench_project, capsys):
     assert flow.bench("xtalk_inv_2", root / "ci.toml", "tt", root / "build", root / "pending") == 0
     printed = capsys.readouterr().out
     assert "judged = 0" in printed and "fast_judged = 0" in printed
-    assert not any(name in printed for name in ("worst_error_pct", "fast_error_ratio", "speed_ratio", "iterations"))
+    assert not any(name in printed for name in ("worst_error_pct", "fast_error_ratio", "refinement_pct", "speed_ratio",
+                                                "iterations"))
+
+
+def bench_structure_without_a_base_figure(*given):
+    return TIMED, _estimate((202e-12, 400e-12), "no crossing")
+
+
+def test_bench_does_not_judge_a_structure_without_its_refinement_figure(bench_project, capsys, monkeypatch):
+    root, found = bench_project
+    monkeypatch.setattr(flow, "_bench_structure", bench_structure_without_a_base_figure)
+    (root / "pending").write_text("")
+    assert flow.bench("xtalk_inv_2", root / "ci.toml", "tt", root / "build", root / "pending") == 0
+    printed = capsys.readouterr()
+    assert "judged = 0" in printed.out and "fast_judged = 0" in printed.out and "refinement_pct" not in printed.out
+    assert printed.err.count("refinement none, the base run gives no figure, no crossing") == len(found)
 
 
 def test_bench_without_its_pending_list_fails(bench_project):

@@ -4,6 +4,7 @@ import pytest
 
 from tests.test_structures import ENTRY
 from zelign import structures
+from zelign.estimate import methods
 from zelign.report import pending
 
 CONFIG = """include = "limits.toml"
@@ -27,7 +28,7 @@ max = 10
 SLOW = structures.structure(ENTRY)
 SLOW_SHORT = structures.structure(ENTRY | {"length_um": 400})
 FAST = structures.structure(ENTRY | {"case": "fast"})
-MISS = "slow-case error 61.8 % near end, 4.6 % far end"
+MISS = "slow-case error 61.8 % near end, 4.6 % far end, refinement 0.0 % (0.0 ps) near end"
 
 
 def write_structures(path, found):
@@ -46,8 +47,18 @@ def write_result(root, one, kind, **result):
     (folder / f"{one.name}.json").write_text(json.dumps({"structure": one.name, "reason": None} | extra | result))
 
 
-def write_estimate(root, one, near_ps, far_ps):
-    write_result(root, one, "estimate", status="ok", worst={"near": near_ps * 1e-12, "far": far_ps * 1e-12})
+def estimate_run(one, delays, refine):
+    """A run of the zelign method that gives the (near, far) delays in ps, or fails where delays is a reason."""
+    found = {"structure": one.name, "method": "zelign", "axis": methods.axis("zelign", refine), "seconds": 1.0}
+    if isinstance(delays, str):
+        return found | {"status": "failed", "reason": delays}
+    return found | {"status": "ok", "reason": None, "worst": {"near": delays[0] * 1e-12, "far": delays[1] * 1e-12}}
+
+
+def write_estimate(root, one, refined, base=None):
+    """Combined estimate of a structure; the base run gives the refined delays unless given."""
+    found = methods.combined(estimate_run(one, base or refined, 1), estimate_run(one, refined, methods.REFINE))
+    write_result(root, one, "estimate", **found)
 
 
 @pytest.fixture
@@ -59,7 +70,7 @@ def project(tmp_path, monkeypatch):
     write_structures(tmp_path / "configs" / "ci.toml", [SLOW, SLOW_SHORT, FAST])
     for one in (SLOW, SLOW_SHORT, FAST):
         write_result(tmp_path, one, "reference", status="ok", worst={"near": 200e-12, "far": 400e-12})
-        write_estimate(tmp_path, one, 202, 404)
+        write_estimate(tmp_path, one, (202, 404))
     return tmp_path
 
 
@@ -103,11 +114,12 @@ def test_fail_verdict_or_missing_verdict(project):
 # LISTED MISSES
 
 def test_correct_list_of_misses_passes(project):
-    write_estimate(project, SLOW, 323.6, 418.4)
-    write_estimate(project, FAST, 237.4, 406.4)
-    write_result(project, SLOW_SHORT, "estimate", status="failed", reason="the delay did not settle")
+    write_estimate(project, SLOW, (323.6, 418.4))
+    write_estimate(project, FAST, (237.4, 406.4), (237.0, 406.4))
+    write_estimate(project, SLOW_SHORT, "the delay did not settle")
     assert check(project, f"plan:xtalk:{SLOW.name}  {MISS}\n"
-                          f"plan:xtalk:{FAST.name}  fast-case error 18.7 % (37.4 ps) near end, 1.6 % (6.4 ps) far end\n"
+                          f"plan:xtalk:{FAST.name}  fast-case error 18.7 % (37.4 ps) near end, 1.6 % (6.4 ps) far end, "
+                          "refinement 0.2 % (0.4 ps) near end\n"
                           f"plan:xtalk:{SLOW_SHORT.name}  no figure: estimate failed, the delay did not settle\n") == []
 
 
@@ -116,28 +128,52 @@ def test_listed_structure_that_meets_its_bound_fails(project):
     assert len(found) == 1 and "must go" in found[0]
 
 
-@pytest.mark.parametrize("reason", ["slow-case error 61.9 % near end, 4.6 % far end",
-                                    "slow-case error 61.8 % near end, 4.5 % far end",
+@pytest.mark.parametrize("base_far, kept", [(406.1, True), (406.0, False)])
+def test_listed_structure_past_its_refinement_bound_alone_is_kept(project, base_far, kept):
+    write_estimate(project, SLOW, (202, 404), (202, base_far))
+    change = f"{base_far - 404:.1f}"
+    found = check(project, f"plan:xtalk:{SLOW.name}  slow-case error 1.0 % near end, 1.0 % far end, "
+                           f"refinement 0.5 % ({change} ps) far end\n")
+    if kept:
+        assert found == []
+    else:
+        assert len(found) == 1 and "must go" in found[0]
+
+
+@pytest.mark.parametrize("refined, base, reason", [
+    ((202, 404), "no crossing", "slow-case error 1.0 % near end, 1.0 % far end, "
+                                "refinement none, the base run gives no figure, no crossing"),
+    ("no crossing", (202, 404), "no figure: refined run failed, no crossing")])
+def test_listed_run_without_a_figure_beside_one_with_a_figure_passes(project, refined, base, reason):
+    write_estimate(project, SLOW, refined, base)
+    assert check(project, f"plan:xtalk:{SLOW.name}  {reason}\n") == []
+    found = check(project, "")
+    assert len(found) == 1 and "not listed" in found[0] and reason in found[0]
+
+
+@pytest.mark.parametrize("reason", [MISS.replace("61.8", "61.9"), MISS.replace("4.6", "4.5"),
+                                    MISS.replace("refinement 0.0 %", "refinement 0.1 %"),
+                                    MISS.replace("(0.0 ps) near end", "(0.0 ps) far end"),
                                     "no figure: estimate failed, the delay did not settle"])
-def test_row_whose_error_disagrees_with_the_run_fails(project, reason):
-    write_estimate(project, SLOW, 323.6, 418.4)
+def test_row_whose_figures_disagree_with_the_run_fails(project, reason):
+    write_estimate(project, SLOW, (323.6, 418.4))
     found = check(project, f"plan:xtalk:{SLOW.name}  {reason}\n")
     assert len(found) == 1 and "the run gives" in found[0]
 
 
-@pytest.mark.parametrize("result", [{"status": "ok", "worst": {"near": 323.6e-12, "far": 418.4e-12}},
-                                    {"status": "failed", "reason": "the delay did not settle"}])
-def test_unlisted_miss_fails(project, result):
-    write_result(project, SLOW, "estimate", **result)
+@pytest.mark.parametrize("refined, base", [((323.6, 418.4), None), ("the delay did not settle", None),
+                                           ((202, 404), (202, 406.1))])
+def test_unlisted_miss_fails(project, refined, base):
+    write_estimate(project, SLOW, refined, base)
     found = check(project, "")
     assert len(found) == 1 and "not listed" in found[0]
 
 
-@pytest.mark.parametrize("reason", ["slow-case error 61.8% near end, 4.6 % far end",
-                                    "slow-case error 61.80 % near end, 4.6 % far end",
+@pytest.mark.parametrize("reason", [MISS.replace("61.8 %", "61.8%"), MISS.replace("61.8", "61.80"),
+                                    "slow-case error 61.8 % near end, 4.6 % far end",
                                     f"{MISS}; tuned later", "slow-case error 61.8 % near end", "missed"])
 def test_garbled_row_fails(project, reason):
-    write_estimate(project, SLOW, 323.6, 418.4)
+    write_estimate(project, SLOW, (323.6, 418.4))
     found = check(project, f"plan:xtalk:{SLOW.name}  {reason}\n")
     assert len(found) == 1 and "not in the form" in found[0]
 
@@ -148,9 +184,27 @@ def test_listed_structure_outside_the_set_fails(project):
     assert len(found) == 1 and "is not in" in found[0]
 
 
+def _damage_estimate(project, change):
+    path = project / "build" / "tt" / "estimate/zelign" / f"{SLOW.name}.json"
+    found = json.loads(path.read_text())
+    change(found)
+    path.write_text(json.dumps(found))
+
+
+ESTIMATE_DAMAGE = {
+    "estimate without its base run": lambda found: found.pop("base"),
+    "estimate without its refinement figure": lambda found: found.pop("refinement"),
+    "base run of another structure": lambda found: found["base"].update(structure=SLOW_SHORT.name),
+    "base run on the refined axis": lambda found: found["base"].update(axis=methods.axis("zelign", methods.REFINE)),
+    "refined run on the base axis": lambda found: found.update(axis=methods.axis("zelign", 1)),
+    "refinement figure that disagrees with its runs": lambda found: found["refinement"].update(ratio=0.5),
+    "base run with an unknown status": lambda found: found["base"].update(status="done"),
+}
+
+
 @pytest.mark.parametrize("damage", ["reference missing", "estimate missing", "estimate not JSON",
                                     "estimate of another method", "reference without its delays",
-                                    "reference with an unknown status"])
+                                    "reference with an unknown status", *ESTIMATE_DAMAGE])
 def test_missing_or_garbled_result_fails(project, damage):
     folder = project / "build" / "tt"
     reference, estimate = folder / "reference" / f"{SLOW.name}.json", folder / "estimate/zelign" / f"{SLOW.name}.json"
@@ -164,9 +218,12 @@ def test_missing_or_garbled_result_fails(project, damage):
         write_result(project, SLOW, "estimate", status="ok", method="paper", worst={"near": 2e-10, "far": 4e-10})
     elif damage == "reference without its delays":
         write_result(project, SLOW, "reference", status="ok")
-    else:
+    elif damage == "reference with an unknown status":
         write_result(project, SLOW, "reference", status="done", worst={"near": 2e-10, "far": 4e-10})
+    else:
+        _damage_estimate(project, ESTIMATE_DAMAGE[damage])
     assert len(check(project, "")) == 1
+    assert len(check(project, f"plan:xtalk:{SLOW.name}  {MISS}\n")) == 1
 
 
 def test_missing_structure_set_cannot_be_checked(project):

@@ -112,11 +112,17 @@ def profile(args):
         return 1
     inputs = flow.inputs(setup, one, BUILD, spef_path, netlists)
     try:
-        print(profiler.run(inputs, lambda given: methods.estimate(given, args.method)))
+        print(profiler.run(inputs, lambda given: methods.estimate(given, args.method, args.refine)))
     except profiler.ProfileError as error:
         print(f"no profile: {error}")
         return 1
     return 0
+
+
+def _refinement(text):
+    if not (text.isdigit() and int(text) >= 1):
+        raise argparse.ArgumentTypeError(f"the refinement {text!r} is not a whole number of at least 1")
+    return int(text)
 
 
 def check_pending(args):
@@ -160,6 +166,8 @@ def main(argv=None):
     one.add_argument("--config", default="configs/ci.toml")
     one.add_argument("--corner", default="tt")
     one.add_argument("--method", default="zelign", choices=("zelign",))
+    one.add_argument("--refine", type=_refinement, default=1, metavar="N",
+                     help="divide every interval of the method's time axis into N")
     one.set_defaults(action=profile)
 
     one = commands.add_parser("pending", help="rules of the pending list after a sign-off run")

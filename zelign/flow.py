@@ -8,12 +8,13 @@ import subprocess
 import sys
 from pathlib import Path
 
-from zelign import (cells, characterise, devices, kit, liberty, reference, regions, spef, spice, structures, superposition)
+from zelign import (cells, characterise, devices, kit, liberty, reference, regions, spef, spice, structures,
+                    superposition)
 from zelign.estimate import driver, methods, steps
 from zelign.kit import interconnect
 from zelign.report import pending
 from zelign.report.misses import (NODES, OURS, error_ps, errors, fast_ratios, iterations_p95, miss_reason, no_figure,
-                           speed_ratio, tally)
+                                  refinement_of, refinement_pct, refinement_text, speed_ratio, tally)
 
 LIBRARY = "zelign_hd_{corner}.lib"
 PENDING = Path("signoff/pending")
@@ -137,35 +138,45 @@ def _plain(value):
     raise TypeError(f"no key form for {type(value).__name__}")
 
 
-def estimate_key(setup, one, build, spef_path, netlists, method, source=None):
-    """Key of an estimate: the package source, the method and every input that the estimator reads.
+def estimate_key(setup, one, build, spef_path, netlists, method, refine, source=None):
+    """Key of an estimate: the package source, the method, its axis settings and every input that the
+    estimator reads.
 
     The cells enter as their parsed devices, not as netlist files, so that a bench given another
-    netlist file that holds the same cells finds the estimate of zelign run.
+    netlist file that holds the same cells finds the estimate of zelign run. The axis settings enter
+    as values, since a setting patched at run time leaves the source digest as it is.
     """
-    content = {"source": source or source_digest(), "method": method, "structure": one,
-               "spef": hashlib.sha256(Path(spef_path).read_bytes()).hexdigest(),
+    content = {"source": source or source_digest(), "method": method, "axis": methods.axis(method, refine),
+               "structure": one, "spef": hashlib.sha256(Path(spef_path).read_bytes()).hexdigest(),
                "liberty": hashlib.sha256(library_path(setup, build).read_bytes()).hexdigest(),
                **_loaded(setup, one, build, netlists)}
     return hashlib.sha256(json.dumps(content, sort_keys=True, default=_plain).encode()).hexdigest()[:32]
 
 
-def cached_estimate(setup, one, build, spef_path, netlists, method):
-    """Estimate of a structure from build/cache, or from the estimator; a failed estimate is kept too,
-    since the estimator is deterministic. A cached result keeps the seconds of the run that made it."""
+def cached_estimate(setup, one, build, spef_path, netlists, method, refine):
+    """Estimate of a structure on one axis from build/cache, or from the estimator; a failed estimate is
+    kept too, since the estimator is deterministic. A cached result keeps the seconds of the run that made it."""
     cache = spice.Cache(Path(build) / "cache")
-    key = estimate_key(setup, one, build, spef_path, netlists, method)
+    key = estimate_key(setup, one, build, spef_path, netlists, method, refine)
     found = cache.get(key)
     if found is None:
-        found = methods.estimate(inputs(setup, one, build, spef_path, netlists), method)
+        found = methods.estimate(inputs(setup, one, build, spef_path, netlists), method, refine)
         cache.put(key, found)
     return found
 
 
+def combined_estimate(setup, one, build, spef_path, netlists, method):
+    """Base and refined runs of a structure, each through the cache, as the refined result with the base run
+    and the refinement figure."""
+    base = cached_estimate(setup, one, build, spef_path, netlists, method, 1)
+    refined = cached_estimate(setup, one, build, spef_path, netlists, method, methods.REFINE)
+    return methods.combined(base, refined)
+
+
 def _estimate(setup, one, build, method):
     netlists = {cell: cells.netlist_path(build, cell) for cell in cells_of([one])}
-    found = cached_estimate(setup, one, build, Path(build) / setup.corner.name / "spef" / f"{one.name}.spef",
-                            netlists, method)
+    found = combined_estimate(setup, one, build, Path(build) / setup.corner.name / "spef" / f"{one.name}.spef",
+                              netlists, method)
     _write_json(Path(build) / setup.corner.name / "estimate" / method / f"{one.name}.json", found)
     return found
 
@@ -226,22 +237,37 @@ def _figure(value, width, form):
     return f"{'-':>{width}}" if value is None else f"{value:{width}{form}}"
 
 
+def _refinement_columns(estimate_result, node):
+    """Refinement figure of a structure on the row of its node."""
+    change = refinement_of(estimate_result)
+    if change["status"] != "ok":
+        return f" {'-':>9} {'-':>8}"
+    if change["node"] != node:
+        return f" {'':>9} {'':>8}"
+    return f" {change['figure_s'] * 1e12:9.1f} {change['figure_pct']:8.2f}"
+
+
 def _estimate_columns(one, reference_result, estimate_result, node):
     percent = errors(reference_result, estimate_result)
+    refined = _refinement_columns(estimate_result, node)
     if percent is None:
-        return f" {'-':>9} {'-':>7} {'-':>7} {'-':>6}"
+        return f" {'-':>9} {'-':>7} {'-':>7} {'-':>6}" + refined
     columns = f" {estimate_result['worst'][node] * 1e12:9.1f} {percent[node]:7.1f}"
     if one.case == "slow":
-        return columns + f" {'':>7} {'':>6}"
+        return columns + f" {'':>7} {'':>6}" + refined
     return (columns + f" {error_ps(reference_result, estimate_result)[node]:7.1f}"
-            f" {fast_ratios(reference_result, estimate_result)[node]:6.2f}")
+            f" {fast_ratios(reference_result, estimate_result)[node]:6.2f}" + refined)
 
 
 def summary(found, references, estimates, path):
-    """Table of every structure and node for each method, worst figures by group, and structures without a figure."""
+    """Table of every structure and node for each method, worst figures by group, and structures without a figure.
+
+    The refinement figure of a structure stands on the row of the node that it comes from.
+    """
     methods = list(estimates)
     lines = [f"{'structure':<52} {'tuning':<6} {'case':<4} {'node':<4} {'quiet ref':>9} {'ref ps':>9}"
-             + "".join(f" {method + ' ps':>9} {'err %':>7} {'err ps':>7} {'ratio':>6}" for method in methods)]
+             + "".join(f" {method + ' ps':>9} {'err %':>7} {'err ps':>7} {'ratio':>6} {'refine ps':>9} {'refine %':>8}"
+                       for method in methods)]
     for one in found:
         reference_result = references[one.name]
         for node in NODES:
@@ -271,6 +297,10 @@ def summary(found, references, estimates, path):
     missing = [f"{one.name:<52} {method:<8} {reason.removeprefix('no figure: ')}"
                for method in methods for one in found
                if (reason := no_figure(references[one.name], estimates[method][one.name]))]
+    missing += [f"{one.name:<52} {method:<8} {refinement_text(change)}"
+                for method in methods for one in found
+                if estimates[method][one.name].get("status") == "ok"
+                and (change := refinement_of(estimates[method][one.name]))["status"] != "ok"]
     lines += missing or ["none"]
 
     # Rows of the pending list
@@ -280,7 +310,7 @@ def summary(found, references, estimates, path):
     lines += rows or ["none"]
 
     # Speed of our method
-    lines += ["", f"speed of the {OURS} method over the structures with a figure",
+    lines += ["", f"speed of the {OURS} method over the structures judged, both runs of each",
               f"{'group':<8} {'speed_ratio':>11} {'iterations_p95':>14}"]
     for group, members in (("all", found), ("slow", [one for one in found if one.case == "slow"]),
                            ("fast", [one for one in found if one.case == "fast"])):
@@ -298,7 +328,7 @@ def _bench_structure(setup, one, build, header, netlists, spef_path):
     result = reference.run(one, setup.corner, build, header, sorted(set(netlists.values())),
                            spice.Cache(Path(build) / "cache"))
     write_spef(setup, one, spef_path)
-    return result, cached_estimate(setup, one, build, spef_path, netlists, OURS)
+    return result, combined_estimate(setup, one, build, spef_path, netlists, OURS)
 
 
 def superposition_bench(corner_name, build):
@@ -323,8 +353,9 @@ def superposition_bench(corner_name, build):
 
 
 def bench(name, config, corner_name, build, pending_path=PENDING):
-    """xtalk_CELL: worst slow-case error and fast-case ratio over the config's structures with that victim,
-    structures listed as misses on the pending list left out."""
+    """xtalk_CELL: worst slow-case error, fast-case ratio and refinement figure over the config's structures
+    with that victim, structures listed as misses on the pending list left out. A structure without its
+    refinement figure is not judged."""
     if name == "superposition":
         return superposition_bench(corner_name, build)
     if not name.startswith("xtalk_"):
@@ -372,8 +403,11 @@ def bench(name, config, corner_name, build, pending_path=PENDING):
     print(f"left_out = {sum(one.case == 'slow' for one in left_out)}")
     print(f"fast_left_out = {sum(one.case == 'fast' for one in left_out)}")
 
-    # Speed figures, reported and never gated
+    # Refinement and speed figures
+    change = refinement_pct(kept, references, estimates)
     ratio, passes = speed_ratio(kept, references, estimates), iterations_p95(kept, references, estimates)
+    if change is not None:
+        print(f"refinement_pct = {change:.4f}")
     if ratio is not None:
         print(f"speed_ratio = {ratio:.4f}")
     if passes is not None:

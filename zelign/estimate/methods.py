@@ -6,7 +6,7 @@ from zelign.estimate import estimator, paper, steps
 METHODS = ("zelign", "paper")
 NODES = ("near", "far")
 
-# Refinement of the time axis, and the bound of the change that it makes: a twentieth of the delay bound
+# Refinement of the time axis, and the bound of the change that it makes, 0.5 % or 0.5 ps, whichever is larger
 REFINE = 2
 REFINEMENT_SHARE = 5e-3
 REFINEMENT_FLOOR_S = 0.5e-12
@@ -84,6 +84,8 @@ def combined(base, refined):
     figure. Its time is that of both runs."""
     if base.get("structure") != refined.get("structure") or base.get("method") != refined.get("method"):
         raise ValueError("the base and refined runs are not of one structure and method")
+    if base.get("axis", {}).get("refine") != 1 or refined.get("axis", {}).get("refine") != REFINE:
+        raise ValueError(f"the runs are not on the base axis and on that axis refined by {REFINE}")
     found = dict(refined)
     found["base"] = base
     found["refinement"] = refinement(base, refined)

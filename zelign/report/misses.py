@@ -57,7 +57,7 @@ def fast_ratios(reference_result, estimate_result):
 
 
 def is_miss(one, reference_result, estimate_result):
-    """True where a figure is past its bound at either node, None where the structure has no figure."""
+    """True where a delay error is past its bound at either node, None where the structure has no figure."""
     if one.case == "slow":
         found, bound = errors(reference_result, estimate_result), SLOW_BOUND_PCT
     else:
@@ -65,20 +65,54 @@ def is_miss(one, reference_result, estimate_result):
     return None if found is None else max(found.values()) > bound
 
 
+# REFINEMENT
+
+def refinement_of(estimate_result):
+    """Refinement figure that a combined estimate holds, checked against the estimate's own status."""
+    change = estimate_result.get("refinement")
+    if not isinstance(change, dict):
+        raise ValueError("the estimate holds no refinement figure")
+    expected = ("ok", "failed") if estimate_result.get("status") == "ok" else ("failed", "no figure")
+    if change.get("status") not in expected:
+        raise ValueError(f"the refinement status {change.get('status')!r} does not fit an estimate whose status is "
+                         f"{estimate_result.get('status')!r}")
+    if change["status"] == "failed" and not (isinstance(change.get("reason"), str) and change["reason"].strip()):
+        raise ValueError("the refinement figure is missing and gives no reason")
+    if change["status"] == "ok":
+        if change.get("node") not in NODES:
+            raise ValueError(f"the refinement figure's node {change.get('node')!r} is not near or far")
+        for name in ("figure_pct", "figure_s", "ratio"):
+            if not (isinstance(change.get(name), (int, float)) and math.isfinite(change[name]) and change[name] >= 0):
+                raise ValueError(f"the refinement figure's {name} {change.get(name)!r} is not a number of at least 0")
+    return change
+
+
+def is_judged(reference_result, estimate_result):
+    """True where a structure has its delay errors and its refinement figure."""
+    return (errors(reference_result, estimate_result) is not None
+            and refinement_of(estimate_result)["status"] == "ok")
+
+
 def tally(found, references, estimates):
     """Bench figures of a set of structures: counts judged, worst slow-case error and worst fast-case ratio."""
     figures = {"judged": 0, "fast_judged": 0}
     for one in found:
         reference_result, estimate_result = references[one.name], estimates[one.name]
+        if not is_judged(reference_result, estimate_result):
+            continue
         if one.case == "slow":
             count, worst, values = "judged", "worst_error_pct", errors(reference_result, estimate_result)
         else:
             count, worst, values = "fast_judged", "fast_error_ratio", fast_ratios(reference_result, estimate_result)
-        if values is None:
-            continue
         figures[count] += 1
         figures[worst] = max(figures.get(worst, 0.0), *values.values())
     return figures
+
+
+def refinement_pct(found, references, estimates):
+    """Largest refinement figure in %, over the structures judged, or None where none is judged."""
+    figures = [refinement_of(estimates[one.name])["figure_pct"] for one in _judged(found, references, estimates)]
+    return max(figures) if figures else None
 
 
 # SPEED
@@ -91,20 +125,20 @@ def _seconds(result, source, name):
 
 
 def _judged(found, references, estimates):
-    return [one for one in found if errors(references[one.name], estimates[one.name]) is not None]
+    return [one for one in found if is_judged(references[one.name], estimates[one.name])]
 
 
 def speed_ratio(found, references, estimates):
-    """Median of reference session time over estimate time, over the structures with a figure, or None where
-    none has one."""
+    """Median of reference session time over estimate time, both runs of the estimate, over the structures
+    judged, or None where none is judged."""
     ratios = [_seconds(references[one.name], "reference", one.name)
               / _seconds(estimates[one.name], "estimate", one.name) for one in _judged(found, references, estimates)]
     return statistics.median(ratios) if ratios else None
 
 
 def iterations_p95(found, references, estimates):
-    """95th percentile, nearest rank, of the step-6 pass counts of every alignment at both nodes, over the
-    structures with a figure, or None where none has one."""
+    """95th percentile, nearest rank, of the step-6 pass counts of every alignment of the refined run at both
+    nodes, over the structures judged, or None where none is judged."""
     counts = []
     for one in _judged(found, references, estimates):
         passes = estimates[one.name].get("passes")
@@ -117,46 +151,69 @@ def iterations_p95(found, references, estimates):
 
 # PENDING ROWS
 
-# A listed miss is the row "plan:xtalk:STRUCTURE  REASON". REASON takes one of these forms, with every
-# error at one decimal, and TEXT the failure's own reason on one line:
-#   slow-case error 61.8 % near end, 4.6 % far end
-#   fast-case error 85.1 % (18.7 ps) near end, 23.4 % (6.4 ps) far end
+# A listed miss is the row "plan:xtalk:STRUCTURE  REASON". It lists a structure where the delay error at
+# either node or the refinement figure misses its bound, or one of them is missing. REASON gives all three
+# in one of these forms, with every figure at one decimal and TEXT the failure's own reason on one line:
+#   slow-case error 8.3 % near end, 9.4 % far end, refinement 2.5 % (68.0 ps) far end
+#   fast-case error 18.7 % (9.5 ps) near end, 5.7 % (4.9 ps) far end, refinement 0.4 % (0.2 ps) near end
+#   slow-case error 8.3 % near end, 9.4 % far end, refinement none, the base run gives no figure, TEXT
 #   no figure: reference failed, TEXT
 #   no figure: reference noise failure, TEXT
 #   no figure: estimate failed, TEXT
+#   no figure: refined run failed, TEXT
+# The fast-case form also takes "refinement none". "estimate failed" is a structure whose base and refined
+# runs both fail, "refined run failed" one whose base run alone gives a figure.
 # zelign pending writes REASON again from the run's results with miss_reason and compares the two texts.
 _ERROR = r"\d+\.\d"
-MISS_REASON = re.compile(rf"slow-case error {_ERROR} % near end, {_ERROR} % far end"
-                         rf"|fast-case error {_ERROR} % \({_ERROR} ps\) near end, {_ERROR} % \({_ERROR} ps\) far end"
-                         r"|no figure: (reference failed|reference noise failure|estimate failed), \S.*")
+_DELAYS = (rf"slow-case error {_ERROR} % near end, {_ERROR} % far end"
+           rf"|fast-case error {_ERROR} % \({_ERROR} ps\) near end, {_ERROR} % \({_ERROR} ps\) far end")
+_REFINEMENT = rf"refinement ({_ERROR} % \({_ERROR} ps\) (near|far) end|none, the base run gives no figure, \S.*)"
+_FAILED = r"reference failed|reference noise failure|estimate failed|refined run failed"
+MISS_REASON = re.compile(rf"({_DELAYS}), {_REFINEMENT}|no figure: ({_FAILED}), \S.*")
 FAILED_REFERENCE = {"failed": "reference failed", "noise_failure": "reference noise failure"}
+FAILED_ESTIMATE = {"no figure": "estimate failed", "failed": "refined run failed"}
+
+
+def _one_line(result):
+    return " ".join(str(result.get("reason") or "no reason given").split())
 
 
 def no_figure(reference_result, estimate_result):
-    """Why a structure has no figure, as a pending reason, or None where it has one."""
+    """Why a structure has no delay errors, as a pending reason, or None where it has them."""
     if reference_result.get("status") != "ok":
         if reference_result.get("status") not in FAILED_REFERENCE:
             raise ValueError(f"reference status {reference_result.get('status')!r} is not ok, failed or noise_failure")
-        source, result = FAILED_REFERENCE[reference_result["status"]], reference_result
-    elif estimate_result.get("status") != "ok":
-        if estimate_result.get("status") != "failed":
-            raise ValueError(f"estimate status {estimate_result.get('status')!r} is not ok or failed")
-        source, result = "estimate failed", estimate_result
-    else:
+        return f"no figure: {FAILED_REFERENCE[reference_result['status']]}, {_one_line(reference_result)}"
+    if estimate_result.get("status") == "ok":
         return None
-    text = " ".join(str(result.get("reason") or "no reason given").split())
-    return f"no figure: {source}, {text}"
+    if estimate_result.get("status") != "failed":
+        raise ValueError(f"estimate status {estimate_result.get('status')!r} is not ok or failed")
+    return f"no figure: {FAILED_ESTIMATE[refinement_of(estimate_result)['status']]}, {_one_line(estimate_result)}"
 
 
-def miss_reason(one, reference_result, estimate_result):
-    """Pending reason of a structure that misses its bound or has no figure, None where it meets its bound."""
-    if reason := no_figure(reference_result, estimate_result):
-        return reason
-    if not is_miss(one, reference_result, estimate_result):
-        return None
+def _delay_text(one, reference_result, estimate_result):
     percent = errors(reference_result, estimate_result)
     if one.case == "slow":
         return f"slow-case error {percent['near']:.1f} % near end, {percent['far']:.1f} % far end"
     picoseconds = error_ps(reference_result, estimate_result)
     return "fast-case error " + ", ".join(f"{percent[node]:.1f} % ({picoseconds[node]:.1f} ps) {node} end"
                                           for node in NODES)
+
+
+def refinement_text(change):
+    """The refinement part of a pending reason."""
+    if change["status"] != "ok":
+        return f"refinement none, {change['reason']}"
+    return f"refinement {change['figure_pct']:.1f} % ({change['figure_s'] * 1e12:.1f} ps) {change['node']} end"
+
+
+def miss_reason(one, reference_result, estimate_result):
+    """Pending reason of a structure with a figure past its bound or missing, None where every figure meets
+    its bound."""
+    if reason := no_figure(reference_result, estimate_result):
+        return reason
+    change = refinement_of(estimate_result)
+    past = change["status"] != "ok" or change["ratio"] > 1.0
+    if not (is_miss(one, reference_result, estimate_result) or past):
+        return None
+    return f"{_delay_text(one, reference_result, estimate_result)}, {refinement_text(change)}"

@@ -83,8 +83,27 @@ def _result(path, name):
     return result, None
 
 
+def _combined(estimate_result, path, name):
+    """Problem of an estimate whose base run or refinement figure is missing or disagrees with its runs, or None."""
+    # Imported here, since the estimator's modules take seconds to load and every command reads this module
+    from zelign.estimate import methods
+
+    base = estimate_result.get("base")
+    if not isinstance(base, dict) or "refinement" not in estimate_result:
+        return f"{path} holds no base run or no refinement figure"
+    if base.get("structure") != name or base.get("method") != misses.OURS:
+        return f"the base run in {path} is not a run of {name} by the {misses.OURS} method"
+    for run, refine in ((base, 1), (estimate_result, methods.REFINE)):
+        if run.get("axis") != methods.axis(misses.OURS, refine):
+            return f"a run in {path} is not on the axis {methods.axis(misses.OURS, refine)}"
+    if methods.refinement(base, estimate_result) != estimate_result["refinement"]:
+        return f"the refinement figure in {path} disagrees with its base and refined runs"
+    return None
+
+
 def _measured(one, build, corner):
-    """Pending reason that the run's results give a structure (None where it meets its bound), and a problem."""
+    """Pending reason that the run's results give a structure (None where every figure meets its bound), and
+    a problem."""
     folder = Path(build) / corner
     reference_result, problem = _result(folder / "reference" / f"{one.name}.json", one.name)
     if problem:
@@ -96,8 +115,10 @@ def _measured(one, build, corner):
     if estimate_result.get("method") != misses.OURS:
         return None, f"{estimate_path} is not an estimate of the {misses.OURS} method"
     try:
+        if problem := _combined(estimate_result, estimate_path, one.name):
+            return None, problem
         return misses.miss_reason(one, reference_result, estimate_result), None
-    except (KeyError, TypeError, ValueError) as error:
+    except (KeyError, TypeError, ValueError, ZeroDivisionError) as error:
         return None, f"the results of {one.name} are garbled ({type(error).__name__} {error})"
 
 
@@ -127,7 +148,7 @@ def xtalk_problems(found_rows, structure_set, build, corner):
         if problem:
             problems.append(f"{key}: {problem}")
         elif measured is None:
-            problems.append(f"{key}: the structure now meets its bound, so the row must go")
+            problems.append(f"{key}: the structure now meets every bound, so the row must go")
         elif measured != reason:
             problems.append(f"{key}: the row says '{reason}', the run gives '{measured}'")
 

@@ -47,15 +47,20 @@ def parts(stats):
 
 
 def table(name, rows, result, wall):
-    """Text table of the parts, with the time of one alignment and of one step 6 pass."""
+    """Text table of the parts, with the time of one alignment and of one step 6 pass, on the time axis
+    of the estimate."""
     if result.get("status") != "ok":
         raise ProfileError(f"{name} has no figure: {result.get('reason')}")
     if "passes" not in result:
         raise ProfileError(f"the estimate of {name} does not count its passes of step 6")
+    refine = (result.get("axis") or {}).get("refine")
+    if not (isinstance(refine, int) and refine >= 1):
+        raise ProfileError(f"the estimate of {name} does not name the refinement of its time axis")
     passes = [count for node in ("near", "far") for count in result["passes"][node]]
     alignments = len(passes)
     search = dict((label, seconds) for label, _, seconds in rows)[SEARCH]
-    lines = [f"profile of {name}, wall time {wall * 1e3:.1f} ms without the profiler",
+    lines = [f"profile of {name} with its time axis refined by {refine}, wall time {wall * 1e3:.1f} ms"
+             " without the profiler",
              f"{'part':<42} {'calls':>7} {'ms':>9} {'share %':>8}"]
     whole = rows[0][2]
     for label, calls, seconds in rows:

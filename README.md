@@ -17,9 +17,11 @@ On a fresh machine, from the repository's root:
 
 `zelign run` also checks the basis of the method. Theorem 1, its corollary and the inverse form run on linear networks, and the region experiment of Section 3.1 of the paper runs on the slow `inv_2` structures. `zelign superposition` runs those two stages alone. The note "Superposition basis" under `doc/` gives the method and the figures.
 
-`zelign pending signoff/pending signoff/zelign.toml build/signoff.out`, which `.ci/run` calls after the sign-off, checks the pending list against the run. Each structure that misses its bound stands there as a row `plan:xtalk:STRUCTURE` with its measured errors, and the command fails when a listed structure now meets its bound, when a row's error is not the measured one, or when a miss is not listed.
+Every estimate runs twice, on its method's base time axis and on that axis with every interval halved. The refined run gives the delays that we judge and write. The change between the two runs, at the node where it is largest against its bound of 0.5 % or 0.5 ps, is the structure's refinement figure.
 
-Estimates are cached under a key of the package source and every input, so that the sign-off benches read those of `zelign run`. The summary and the benches print `speed_ratio`, the median of the reference session time over the estimator time, and `iterations_p95`, the 95th percentile of the passes of step 6. `zelign profile STRUCTURE` runs one estimate under Python's profiler on the build of a `zelign run` and prints where its time goes.
+`zelign pending signoff/pending signoff/zelign.toml build/signoff.out`, which `.ci/run` calls after the sign-off, checks the pending list against the run. Each structure whose delay error or refinement figure misses its bound, or that lacks one of them, stands there as a row `plan:xtalk:STRUCTURE` with its measured errors and refinement figure. The command fails when a listed structure now meets every bound, when a row's text is not the measured one, or when a miss is not listed.
+
+Estimates are cached under a key of the package source, the axis settings and every input, so that the sign-off benches read those of `zelign run`. The base and refined runs are two entries. The summary prints the refinement figure of every structure, and the benches print the largest one as `refinement_pct`. Both print `speed_ratio`, the median of the reference session time over the time of both estimate runs, and `iterations_p95`, the 95th percentile of the passes of step 6. `zelign profile STRUCTURE [--refine N]` runs one estimate under Python's profiler on the build of a `zelign run` and prints where its time goes.
 
 ## Tools the project needs
 
