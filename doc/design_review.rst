@@ -3,8 +3,9 @@ Design review findings
 
 The design review of the architecture worked concrete cases against the plan and found thirteen
 failures, R1 to R13, and a second review of the plan found three more. A third review read the
-changes of the first landing and found five more, R14 to R18. Three more changes to the estimator,
-C5 to C7, came from runs on the CI sample. For each one the tables below give the case in our
+changes of the first landing and found five more, R14 to R18, and a fourth review of the
+convergence series found five more, R19 to R23. Four more changes to the estimator, C5 to C8, came
+from runs on the CI sample. For each one the tables below give the case in our
 words, the fix as built or the reason there is none yet, and the test or run that covers it. Tests
 are named by their pytest id and runs by their command and stage. A part that is not built yet
 names the row of ``signoff/pending`` that holds it.
@@ -199,8 +200,8 @@ Findings R1 to R13
      - Fixed. The estimator is bounded by counts, with 10 passes of the R_D update
        (``zelign/estimate/estimator.py``), and 9 bracket points, 4 widenings and 40 steps of the binary
        search (``BISECTIONS`` in ``zelign/estimate/alignment.py``), which compares delays (see C5). Its
-       speed is ``speed_ratio``, the median of the reference session time over the estimator time,
-       both from one ``zelign run``, with ``iterations_p95`` for the passes. The ``xtalk_CELL``
+       speed is ``speed_ratio``, the median of the reference session time over the time of both
+       runs of the estimate (R23), all from one ``zelign run``, with ``iterations_p95`` for the passes. The ``xtalk_CELL``
        benches and the summary of ``zelign run`` print both, and neither is gated.
      - ``tests/test_alignment.py::test_peak_beyond_every_widening_fails`` (the widenings run out
        and the search fails), ``tests/test_alignment.py::test_widening_just_past_the_last_one``.
@@ -285,13 +286,93 @@ Findings R14 to R18
        With estimates of 10.6 to 13.8 s at the slowest sessions, CI takes 56 to 63 minutes, past
        its limit. The study matrix as described is 360 structures, not 240.
      - Fixed for the estimates. They are cached like references, under a key of the package's
-       Python and C source and every input of the estimate (``flow.estimate_key``), so the benches
+       Python and C source, the axis settings (R20) and every input of the estimate
+       (``flow.estimate_key``), so the benches
        read the estimates of ``zelign run`` and a fault copy computes its own. An estimate of the
        CI sample takes 46 to 72 ms in ``zelign run`` at commit 2ec12f1. The study matrix stays a
        later issue's.
      - ``tests/test_estimate_cache.py`` (a changed source file or input misses the cache, an
        unchanged one hits it, a truncated entry fails). The CI run (``.ci/run``, "wall time by
        stage") gives the time of each stage. Study not built yet, row ``plan:study:matrix``.
+
+Findings R19 to R23
+-------------------
+
+A fourth review read the measured convergence series of the first-order axis and the plan for a
+converged one.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 27 38 30
+
+   * - id
+     - failing case
+     - fix
+     - covered by
+   * - R19
+     - On the 300-sample axis the far end of the 1800 um met1 fast structure moved 4.4 ps under
+       refinement against a bound of 2.04 ps. Listing it would have left 2 fast structures judged,
+       and the locked row would have failed on the first run. The budget still timed 300-sample
+       estimates.
+     - Fixed. The base axis of 1200 samples was chosen from a measured series of 150 to 2400
+       samples on six structures and from base and refined runs of the whole CI sample at 300, 600
+       and 1200 samples, and it lands with the refinement rule. The interval solve is second order
+       and the switch of each driver to its tail falls on a sample. In the ``zelign run`` of commit
+       4237499 every CI estimate of our method is within its refinement bound, the largest figure
+       being 0.64 ps (0.20 %), and 3 fast structures are judged. ``doc/estimator.rst``, section
+       Time axis, gives the series and the measured estimate times and counts.
+     - ``tests/test_varying.py::test_interval_solve_is_second_order`` and the fault
+       ``first_order_interval`` of ``signoff/zelign.toml``. ``zelign run configs/ci.toml``, summary
+       stage (refinement columns), and ``signoff run signoff/zelign.toml``, rows
+       ``xtalk_inv_2_judged`` and ``xtalk_inv_2_fast_judged``.
+   * - R20
+     - The estimate key held the source and the inputs but not the axis, so the refined run of the
+       met2 1400 um structure would have read back the base run's figure and printed a change of
+       0.0 ps, and a cached failure would have been returned to a refined run that settles.
+     - Fixed. ``methods.axis`` gives the axis settings of a run (``SAMPLES`` or
+       ``STEPS_PER_EDGE``, and the refinement), ``flow.estimate_key`` holds them, and each result
+       keeps them under ``axis``. ``zelign pending`` refuses an estimate whose runs are not on the
+       base and refined axes.
+     - ``tests/test_estimate_cache.py::test_base_and_refined_runs_are_two_entries``,
+       ``tests/test_estimate_cache.py::test_a_changed_axis_setting_misses_the_cache_of_its_method_alone``,
+       ``tests/test_methods.py::test_runs_in_the_wrong_order_or_on_one_axis_are_refused``.
+   * - R21
+     - The met3 580 um slow structure settled at 150, 600, 1200 and 2400 samples but not at 300.
+       With one run giving a figure and the other none there is no refinement figure, and a rule
+       that listed only a figure above the bound would have judged the base delay.
+     - Fixed. ``methods.refinement`` names the run that gave no figure, such a structure is a
+       listed miss with that reason (``misses.miss_reason``), and no bench judges it. Where the
+       refined run failed the row is a ``no figure`` row of the refined run.
+     - ``tests/test_methods.py::test_one_run_without_a_figure_leaves_none_and_names_it``,
+       ``tests/test_flow.py::test_a_run_without_a_figure_beside_one_with_a_figure_is_a_miss``,
+       ``tests/test_flow.py::test_bench_does_not_judge_a_structure_without_its_refinement_figure``,
+       ``tests/test_pending.py::test_listed_run_without_a_figure_beside_one_with_a_figure_passes``.
+       No CI structure has this case on the 1200-sample axis.
+   * - R22
+     - The slow met3 1600 um structure was within its delay bound but moved 2.5 % under refinement.
+       A row carrying only the delay error would have been refused by ``zelign pending`` as meeting
+       its bound.
+     - Fixed. A listed row carries the delay errors at both nodes and the refinement figure or the
+       failed run's reason in one fixed form (``MISS_REASON`` in ``zelign/report/misses.py``), and
+       ``zelign pending`` recomputes all of them and refuses the row only when every one meets its
+       bound.
+     - ``tests/test_pending.py::test_listed_structure_past_its_refinement_bound_alone_is_kept``,
+       ``tests/test_pending.py::test_listed_structure_that_meets_its_bound_fails``,
+       ``tests/test_pending.py::test_row_whose_figures_disagree_with_the_run_fails``,
+       ``tests/test_flow.py::test_a_structure_within_its_delay_bound_misses_past_its_refinement_bound``,
+       ``tests/test_flow.py::test_rows_of_the_single_run_or_a_garbled_form_do_not_match``. The CI run,
+       stage "pending rules".
+   * - R23
+     - With a first-order solve the base figure carried about twice its refinement figure of axis
+       error, so at the 0.5 % bound a judged base figure would have carried about 1 %, and
+       refinement could cross the delay bound.
+     - Fixed. The refined run's delays are the ones judged and written, and the speed ratio counts
+       both runs. The case came true on the converged axis. The far ends of the 1800 um met1 and
+       2000 um met3 fast structures went from ratios of 0.96 and 0.59 on the first-order axis to
+       1.18 and 1.28, and both are listed misses.
+     - ``tests/test_methods.py::test_combined_keeps_the_refined_delays_and_adds_both_times``,
+       ``tests/test_flow.py::test_speed_ratio_counts_the_time_of_both_runs``. ``zelign run
+       configs/ci.toml``, summary stage, rows of ``signoff/pending``.
 
 Second review of the plan
 -------------------------
@@ -331,9 +412,10 @@ Second review of the plan
 Changes to the architecture
 ---------------------------
 
-Seven changes to the estimator of the architecture came from runs against the CI references. C1 to
+Eight changes to the estimator of the architecture came from runs against the CI references. C1 to
 C4 came from trial runs of the first landing, C5 and C6 from runs on the CI sample of 20
-structures, and C7 from profiles and runs of the CI sample for speed. Each got the same treatment
+structures, C7 from profiles and runs of the CI sample for speed, and C8 from the convergence series
+of the time axis. Each got the same treatment
 as a finding. The design note ``doc/estimator.rst`` gives
 them in full, and its figures come from ``zelign run configs/ci.toml``, summary stage.
 
@@ -425,3 +507,20 @@ them in full, and its figures come from ``zelign run configs/ci.toml``, summary 
        ``tests/test_varying.py::test_compiled_solver_matches_the_loop``,
        ``tests/test_alignment.py::test_halving_stops_once_both_samples_agree``,
        ``tests/test_alignment.py::test_widening_adds_samples_at_the_bracket_spacing``.
+   * - C8
+     - The time-varying solve held each resistance at its value at the start of an interval, and a
+       driver's switch to its tail fell inside an interval, so the estimates were first order in the
+       sample spacing. The slow figures moved by 0.4 to 4 % from 300 to 2400 samples and the rising
+       met3 fast ones by up to 73 %.
+     - high
+     - ``step`` in ``zelign/estimate/varying.c`` holds each port conductance at the mean of its two
+       samples' values. The alignment and aggressor axes put a sample on each driver's switch time
+       (``_axis`` in ``zelign/estimate/estimator.py``), and ``_with_tails`` solves that sample on
+       both sides. The base axis has 1200 samples, and every estimate runs again on that axis
+       refined (R19 to R23).
+     - ``tests/test_varying.py::test_interval_solve_is_second_order`` and the fault
+       ``first_order_interval``. ``tests/test_estimator.py::test_tails_converge_at_second_order``,
+       ``tests/test_estimator.py::test_axis_puts_a_sample_on_its_switch_and_still_covers_its_span``,
+       ``tests/test_estimator.py::test_refined_axis_halves_every_interval_of_the_base_one`` and
+       ``tests/test_estimator.py::test_switch_sample_of_a_tail``. ``zelign run configs/ci.toml``,
+       summary stage, refinement columns.

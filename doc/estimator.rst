@@ -10,15 +10,19 @@ where we depart from the architecture, and the errors measured against the ngspi
 Normal operation
 ----------------
 
-``zelign run configs/ci.toml`` runs the estimator on every structure after the reference stage, once
+``zelign run configs/ci.toml`` runs the estimator on every structure after the reference stage, twice
 with each method, and writes ``build/tt/estimate/METHOD/STRUCTURE.json`` and the table
-``build/tt/summary.txt``. The method ``zelign`` is ours, with the departures below. The method
+``build/tt/summary.txt``. The first run is on the method's base time axis and the second on that axis
+with every interval halved. The second run's delays are the ones judged and written, and the first
+only gives the refinement figure (section Time axis). Steps 1 to 4, which both methods share, are in
+``zelign/estimate/steps.py``, and ``zelign/estimate/methods.py`` runs either method. The method ``zelign`` is ours, with the departures below. The method
 ``paper`` (``zelign/estimate/paper.py``) is the method as Section 4 states it, with two-piece waveforms on a
 load of switch factor 1, one R_D(T_X) per alignment, the victim's noise-free waveform plus the noise
 of the aggressor model, and the update of Section 4.6. The bench ``python -m zelign bench
 xtalk_inv_2`` runs our method again with the sign-off command's header and netlist, reads the
 reference through the cache, leaves out the structures listed on ``signoff/pending``, and prints
-``judged``, ``worst_error_pct``, ``fast_judged`` and ``fast_error_ratio``.
+``judged``, ``worst_error_pct``, ``fast_judged`` and ``fast_error_ratio``, with ``refinement_pct``,
+``speed_ratio`` and ``iterations_p95`` beside them.
 
 1. Step 1 reduces the SPEF network to the one-stage circuit of Equations 2 and 3 from exact
    admittance moments (``zelign/estimate/reduction.py``).
@@ -63,8 +67,8 @@ Only the whole set of departures and the ``paper`` method can be run today, so t
 compares the two and not each departure alone. That is row ``plan:estimator:departure_variants``.
 On the structures that are not tuning ones the ``paper`` method gives a figure for 3 of 6 slow
 structures, with a worst error of 144.5 %, and for none of the 3 fast ones. Ours gives a figure for
-all 9, with a worst slow-case error of 9.4 % and a worst fast-case ratio of 1.86 (the listed 1000 um
-met1 structure). Every departure therefore stays.
+all 9, with a worst slow-case error of 5.7 % and a worst fast-case ratio of 1.40 (the listed 1000 um
+met1 structure), in the ``zelign run`` of commit 4237499. Every departure therefore stays.
 
 Causes of the misses of the first landing
 ------------------------------------------
@@ -134,11 +138,13 @@ The five fast structures that still miss are listed on ``signoff/pending`` with 
 Measured errors
 ---------------
 
-From ``zelign run configs/ci.toml`` at commit ee1f1c4, summary stage, against the reference sweep of
-each structure. Delays are in ps from the victim input's 50 % crossing. Errors are in percent, and
-for a fast structure the error in ps and its ratio to the bound of 10 % or 2 ps follow. A ``paper``
-entry of none means that the method gave no figure, with the reasons in the summary (for the slow
-structures, step 6 did not settle in 10 passes, and for the fast ones, R_D(T_X) became negative).
+From ``zelign run configs/ci.toml`` at commit 4237499, summary stage, against the reference sweep of
+each structure. Delays are in ps from the victim input's 50 % crossing, from the refined run. Errors
+are in percent, and for a fast structure the error in ps and its ratio to the bound of 10 % or 2 ps
+follow. The refinement column is the change of our worst delay from the base run to the refined
+one. A ``paper`` entry of none means that the method gave no figure, with the reasons in the summary
+(for the slow structures, step 6 did not settle in 10 passes, and for the fast ones, R_D(T_X)
+became negative).
 
 .. list-table::
    :header-rows: 1
@@ -149,328 +155,369 @@ structures, step 6 did not settle in 10 passes, and for the fast ones, R_D(T_X) 
      - reference
      - ours
      - error
+     - refinement
      - paper
      - error
    * - inv_2-A-fall_inv_2_slow_met2_400um_100ps_100ps
      - yes
      - near
      - 145.2
-     - 142.7
-     - 1.7
+     - 140.6
+     - 3.2
+     - 0.00 ps
      - 210.8
      - 45.2
    * - inv_2-A-fall_inv_2_slow_met2_400um_100ps_100ps
      - yes
      - far
      - 160.8
-     - 155.0
-     - 3.6
+     - 152.5
+     - 5.1
+     - 0.00 ps
      - 235.3
      - 46.3
    * - inv_2-A-fall_inv_2_slow_met2_1200um_200ps_200ps
      - yes
      - near
      - 325.6
-     - 333.5
-     - 2.4
+     - 328.1
+     - 0.8
+     - 0.02 ps
      - 484.3
      - 48.7
    * - inv_2-A-fall_inv_2_slow_met2_1200um_200ps_200ps
      - yes
      - far
      - 451.0
-     - 439.8
-     - 2.5
+     - 431.6
+     - 4.3
+     - 0.02 ps
      - 1174.2
      - 160.4
    * - inv_2-A-rise_inv_2_slow_met2_2000um_100ps_100ps
      - yes
      - near
      - 2443.8
-     - 2366.4
-     - 3.2
+     - 2377.9
+     - 2.7
+     - 0.48 ps
      - none
-     - 
+     -
    * - inv_2-A-rise_inv_2_slow_met2_2000um_100ps_100ps
      - yes
      - far
      - 3652.3
-     - 3388.0
-     - 7.2
+     - 3463.5
+     - 5.2
+     - 0.51 ps
      - none
-     - 
+     -
    * - inv_2-A-rise_inv_2_slow_met2_2000um_300ps_300ps
      - yes
      - near
      - 2499.7
-     - 2427.6
-     - 2.9
+     - 2437.7
+     - 2.5
+     - 0.11 ps
      - none
-     - 
+     -
    * - inv_2-A-rise_inv_2_slow_met2_2000um_300ps_300ps
      - yes
      - far
      - 3706.9
-     - 3449.6
-     - 6.9
+     - 3526.9
+     - 4.9
+     - 0.18 ps
      - none
-     - 
+     -
    * - inv_2-A-fall_inv_2_fast_met2_1200um_200ps_200ps
      - yes
      - near
      - 51.0
-     - 60.5
-     - 18.7 (9.5 ps, ratio 1.87)
+     - 58.7
+     - 15.2 (7.7 ps, ratio 1.52)
+     - 0.01 ps
      - none
-     - 
+     -
    * - inv_2-A-fall_inv_2_fast_met2_1200um_200ps_200ps
      - yes
      - far
      - 86.6
-     - 81.7
-     - 5.7 (4.9 ps, ratio 0.57)
+     - 77.9
+     - 10.1 (8.7 ps, ratio 1.01)
+     - 0.02 ps
      - none
-     - 
+     -
    * - inv_2-A-rise_inv_2_slow_met1_500um_120ps_260ps
      - yes
      - near
      - 764.0
-     - 733.0
-     - 4.1
+     - 741.6
+     - 2.9
+     - 0.00 ps
      - none
-     - 
+     -
    * - inv_2-A-rise_inv_2_slow_met1_500um_120ps_260ps
      - yes
      - far
      - 824.5
-     - 785.8
-     - 4.7
+     - 801.2
+     - 2.8
+     - 0.02 ps
      - none
-     - 
+     -
    * - inv_2-A-rise_inv_2_slow_met1_650um_150ps_300ps
      - yes
      - near
      - 973.8
-     - 933.2
-     - 4.2
+     - 944.3
+     - 3.0
+     - 0.02 ps
      - none
-     - 
+     -
    * - inv_2-A-rise_inv_2_slow_met1_650um_150ps_300ps
      - yes
      - far
      - 1081.3
-     - 1026.5
-     - 5.1
+     - 1047.9
+     - 3.1
+     - 0.03 ps
      - none
-     - 
+     -
    * - inv_2-A-fall_inv_2_fast_met1_400um_300ps_100ps
      - yes
      - near
      - 22.1
-     - 40.8
-     - 85.1 (18.8 ps, ratio 8.51)
+     - 32.0
+     - 45.1 (9.9 ps, ratio 4.51)
+     - 0.02 ps
      - none
-     - 
+     -
    * - inv_2-A-fall_inv_2_fast_met1_400um_300ps_100ps
      - yes
      - far
      - 27.4
-     - 33.8
-     - 23.4 (6.4 ps, ratio 2.34)
+     - 25.5
+     - 6.8 (1.9 ps, ratio 0.68)
+     - 0.03 ps
      - none
-     - 
+     -
    * - inv_2-A-rise_inv_2_fast_met3_1500um_200ps_150ps
      - yes
      - near
      - 324.8
-     - 261.5
-     - 19.5 (63.3 ps, ratio 1.95)
+     - 314.5
+     - 3.2 (10.3 ps, ratio 0.32)
+     - 0.61 ps
      - none
-     - 
+     -
    * - inv_2-A-rise_inv_2_fast_met3_1500um_200ps_150ps
      - yes
      - far
      - 338.3
-     - 247.5
-     - 26.8 (90.7 ps, ratio 2.68)
+     - 321.4
+     - 5.0 (16.9 ps, ratio 0.50)
+     - 0.64 ps
      - none
-     - 
+     -
    * - inv_2-A-rise_inv_2_fast_met3_1600um_150ps_200ps
      - yes
      - near
      - 335.8
-     - 185.7
-     - 44.7 (150.1 ps, ratio 4.47)
+     - 326.2
+     - 2.9 (9.6 ps, ratio 0.29)
+     - 0.48 ps
      - none
-     - 
+     -
    * - inv_2-A-rise_inv_2_fast_met3_1600um_150ps_200ps
      - yes
      - far
      - 351.0
-     - 241.0
-     - 31.3 (110.0 ps, ratio 3.13)
+     - 334.3
+     - 4.8 (16.7 ps, ratio 0.48)
+     - 0.50 ps
      - none
-     - 
+     -
+   * - inv_2-A-rise_inv_2_fast_met1_1800um_300ps_100ps
+     - yes
+     - near
+     - 315.5
+     - 329.1
+     - 4.3 (13.6 ps, ratio 0.43)
+     - 0.26 ps
+     - none
+     -
+   * - inv_2-A-rise_inv_2_fast_met1_1800um_300ps_100ps
+     - yes
+     - far
+     - 450.8
+     - 397.7
+     - 11.8 (53.1 ps, ratio 1.18)
+     - 0.30 ps
+     - none
+     -
    * - inv_2-A-fall_inv_2_slow_met1_800um_150ps_200ps
      - no
      - near
      - 250.5
-     - 248.8
-     - 0.7
+     - 244.9
+     - 2.2
+     - 0.00 ps
      - 371.1
      - 48.2
    * - inv_2-A-fall_inv_2_slow_met1_800um_150ps_200ps
      - no
      - far
      - 310.3
-     - 297.6
-     - 4.1
+     - 292.5
+     - 5.7
+     - 0.01 ps
      - 466.6
      - 50.4
    * - inv_2-A-rise_inv_2_slow_met3_1600um_250ps_100ps
      - no
      - near
      - 2625.8
-     - 2408.4
-     - 8.3
+     - 2492.7
+     - 5.1
+     - 0.03 ps
      - none
-     - 
+     -
    * - inv_2-A-rise_inv_2_slow_met3_1600um_250ps_100ps
      - no
      - far
      - 2735.0
-     - 2478.4
-     - 9.4
+     - 2593.8
+     - 5.2
+     - 0.10 ps
      - none
-     - 
+     -
    * - inv_2-A-fall_inv_2_slow_met3_2000um_100ps_300ps
      - no
      - near
      - 570.4
-     - 556.8
-     - 2.4
+     - 548.7
+     - 3.8
+     - 0.01 ps
      - 975.0
      - 70.9
    * - inv_2-A-fall_inv_2_slow_met3_2000um_100ps_300ps
      - no
      - far
      - 619.6
-     - 595.7
-     - 3.8
+     - 587.0
+     - 5.3
+     - 0.01 ps
      - 1056.4
      - 70.5
    * - inv_2-A-rise_inv_2_slow_met2_800um_200ps_150ps
      - no
      - near
      - 1173.9
-     - 1122.5
-     - 4.4
+     - 1134.7
+     - 3.3
+     - 0.01 ps
      - none
-     - 
+     -
    * - inv_2-A-rise_inv_2_slow_met2_800um_200ps_150ps
      - no
      - far
      - 1352.6
-     - 1271.3
-     - 6.0
+     - 1301.7
+     - 3.8
+     - 0.06 ps
      - none
-     - 
+     -
    * - inv_2-A-fall_inv_2_slow_met1_1400um_300ps_250ps
      - no
      - near
      - 397.4
-     - 411.6
-     - 3.6
+     - 405.4
+     - 2.0
+     - 0.00 ps
      - 557.3
      - 40.3
    * - inv_2-A-fall_inv_2_slow_met1_1400um_300ps_250ps
      - no
      - far
      - 575.3
-     - 565.1
-     - 1.8
+     - 554.5
+     - 3.6
+     - 0.02 ps
      - 1406.8
      - 144.5
    * - inv_2-A-rise_inv_2_slow_met1_400um_100ps_200ps
      - no
      - near
      - 620.5
-     - 594.5
-     - 4.2
+     - 601.9
+     - 3.0
+     - 0.00 ps
      - none
-     - 
+     -
    * - inv_2-A-rise_inv_2_slow_met1_400um_100ps_200ps
      - no
      - far
      - 657.6
-     - 627.0
-     - 4.6
+     - 638.5
+     - 2.9
+     - 0.02 ps
      - none
-     - 
+     -
    * - inv_2-A-rise_inv_2_fast_met2_800um_150ps_250ps
      - no
      - near
      - 168.3
-     - 165.2
-     - 1.9 (3.2 ps, ratio 0.19)
+     - 165.0
+     - 2.0 (3.4 ps, ratio 0.20)
+     - 0.15 ps
      - none
-     - 
+     -
    * - inv_2-A-rise_inv_2_fast_met2_800um_150ps_250ps
      - no
      - far
      - 196.7
-     - 179.3
-     - 8.8 (17.4 ps, ratio 0.88)
+     - 178.1
+     - 9.4 (18.5 ps, ratio 0.94)
+     - 0.17 ps
      - none
-     - 
+     -
    * - inv_2-A-fall_inv_2_fast_met3_2000um_250ps_200ps
      - no
      - near
      - 80.6
-     - 81.6
-     - 1.2 (1.0 ps, ratio 0.12)
+     - 75.4
+     - 6.5 (5.2 ps, ratio 0.65)
+     - 0.02 ps
      - none
-     - 
+     -
    * - inv_2-A-fall_inv_2_fast_met3_2000um_250ps_200ps
      - no
      - far
      - 102.0
-     - 96.0
-     - 5.9 (6.0 ps, ratio 0.59)
+     - 88.9
+     - 12.8 (13.0 ps, ratio 1.28)
+     - 0.03 ps
      - none
-     - 
+     -
    * - inv_2-A-fall_inv_2_fast_met1_1000um_100ps_150ps
      - no
      - near
      - 41.1
-     - 48.8
-     - 18.6 (7.7 ps, ratio 1.86)
+     - 46.9
+     - 14.0 (5.7 ps, ratio 1.40)
+     - 0.01 ps
      - none
-     - 
+     -
    * - inv_2-A-fall_inv_2_fast_met1_1000um_100ps_150ps
      - no
      - far
      - 74.4
-     - 70.5
-     - 5.3 (4.0 ps, ratio 0.53)
+     - 67.4
+     - 9.5 (7.0 ps, ratio 0.95)
+     - 0.01 ps
      - none
-     - 
-   * - inv_2-A-rise_inv_2_fast_met1_1800um_300ps_100ps
-     - yes
-     - near
-     - 315.5
-     - 336.6
-     - 6.7 (21.1 ps, ratio 0.67)
-     - none
-     - 
-   * - inv_2-A-rise_inv_2_fast_met1_1800um_300ps_100ps
-     - yes
-     - far
-     - 450.8
-     - 407.6
-     - 9.6 (43.2 ps, ratio 0.96)
-     - none
-     - 
+     -
 
 .. list-table:: Worst figures by group, same run
    :header-rows: 1
@@ -484,9 +531,9 @@ structures, step 6 did not settle in 10 passes, and for the fast ones, R_D(T_X) 
    * - tuning
      - zelign
      - 6
-     - 7.2
+     - 5.2
      - 5
-     - 8.51
+     - 4.51
    * - tuning
      - paper
      - 2
@@ -496,9 +543,9 @@ structures, step 6 did not settle in 10 passes, and for the fast ones, R_D(T_X) 
    * - other
      - zelign
      - 6
-     - 9.4
+     - 5.7
      - 3
-     - 1.86
+     - 1.40
    * - other
      - paper
      - 3
@@ -506,11 +553,191 @@ structures, step 6 did not settle in 10 passes, and for the fast ones, R_D(T_X) 
      - 0
      - none
 
-With the five listed fast structures left out, ``signoff run signoff/zelign.toml`` in ``.ci/run`` on a
-clean clone of commit 69e814b, whose estimates equal those of the table, read ``xtalk_inv_2`` 9.383 %, ``xtalk_inv_2_judged`` 12, ``xtalk_inv_2_fast`` 0.9581 and
-``xtalk_inv_2_fast_judged`` 3. The median ratio of reference session time to our estimator's time was
-1.73 in the ``zelign run`` above. That estimator was hardly faster than ngspice. The section on speed
-below gives the present code and its figures, which are reported and never gated.
+With the five listed fast structures left out, ``signoff run signoff/zelign.toml`` on the build of
+that ``zelign run``, with the pending list of commit b822a3b, read ``xtalk_inv_2`` 5.7158 %,
+``xtalk_inv_2_judged`` 12, ``xtalk_inv_2_fast`` 0.9419 and ``xtalk_inv_2_fast_judged`` 3, and caught
+all five faults. On the other structures our method gives a figure for all 9, with a worst slow-case
+error of 5.7 % against the ``paper`` method's 144.5 % on the 3 of 6 slow structures that it gives a
+figure for. Speed is in the section of its own below.
+
+Time axis
+---------
+
+Steps 5 and 6 and the noise-free tails solve the reduced models interval by interval, with the
+driver resistances known only at the samples. Three uniform axes carry that solve, and their counts
+follow from ``SAMPLES`` in ``zelign/estimate/estimator.py``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - axis
+     - samples at the base
+     - spans
+   * - quiet victim
+     - ``SAMPLES``, 1200
+     - the victim transition at X with a span either side
+   * - alignment windows
+     - 6 x ``SAMPLES``
+     - from the earliest noise to the end of the latest alignment that the search can reach
+   * - aggressor
+     - 8 x ``SAMPLES``
+     - the aggressor's driving point at every shift that the windows need
+
+Two more axes of 4 x ``SAMPLES`` only place the windows, at the settling of the quiet victim and at
+the end of the noise pulse. They keep the base count in both runs, so that both runs solve over the
+same windows. The ``paper`` method solves in closed form and samples its axes only to find the
+crossings, 200 steps to an edge (``STEPS_PER_EDGE`` in ``zelign/estimate/paper.py``).
+
+**Second order.** An interval holds each port conductance at the mean of its values at its two
+samples and its source linear between them (``step`` in ``zelign/estimate/varying.c``), which makes
+the solve second order in the sample spacing. It used to hold the value of the first sample, which
+is first order, and the slow figures then moved by 0.4 to 4 % from 300 to 2400 samples, each time
+away from the reference. The test ``tests/test_varying.py::test_interval_solve_is_second_order``
+ramps the source resistance of a reduced model from 300 Ohm to 3 kOhm over the source edge and
+compares the solve at 120 and 240 intervals with ``solve_ivp`` (Radau, relative tolerance 1e-10).
+The error fell from 2.467e-4 V to 6.157e-5 V, by 4.006. The fault ``first_order_interval`` puts the
+first-order hold back in a copy, where the error fell by 2.04 and the test failed.
+
+**The switch to the tail.** Where a driver leaves its two-piece waveform for its tail, its source and
+its resistance jump. Inside an interval that jump kept the solve first order, since its place in the
+interval moved with the sampling. The alignment and aggressor axes therefore start up to one
+interval earlier, so that a sample falls on each driver's switch time (``_axis``), and that sample
+is solved on both sides, as the end of the early part with the two-piece source and as the start of
+the tail (``_with_tails``).
+
+**Convergence series.** The estimator of commit d1a167f with ``SAMPLES`` set by a script outside the
+repository, on the build of the ``zelign run`` of commit 76ee017, whose device fits, Liberty and
+references are those of every later run. Worst delays in ps.
+
+.. list-table::
+   :header-rows: 1
+
+   * - structure
+     - node
+     - 150
+     - 300
+     - 600
+     - 1200
+     - 2400
+     - reference
+   * - inv_2-A-rise_inv_2_fast_met3_1600um_150ps_200ps
+     - near
+     - 154.18
+     - 274.82
+     - 323.60
+     - 325.72
+     - 326.21
+     - 335.8
+   * - inv_2-A-rise_inv_2_fast_met3_1500um_200ps_150ps
+     - far
+     - 130.16
+     - 307.28
+     - 317.52
+     - 320.80
+     - 321.44
+     - 338.3
+   * - inv_2-A-rise_inv_2_slow_met3_1600um_250ps_100ps
+     - far
+     - 2562.84
+     - 2588.72
+     - 2594.76
+     - 2593.94
+     - 2593.85
+     - 2735.0
+   * - inv_2-A-rise_inv_2_slow_met2_2000um_100ps_100ps
+     - far
+     - 3448.48
+     - 3455.78
+     - 3461.84
+     - 3462.97
+     - 3463.45
+     - 3652.3
+   * - inv_2-A-fall_inv_2_fast_met1_400um_300ps_100ps
+     - near
+     - 30.33
+     - 31.59
+     - 31.89
+     - 31.98
+     - 32.00
+     - 22.1
+   * - inv_2-A-fall_inv_2_fast_met2_1200um_200ps_200ps
+     - near
+     - 58.36
+     - 58.63
+     - 58.72
+     - 58.74
+     - 58.74
+     - 51.0
+
+From 600 samples on, the slow structures and the fast met1 and met2 ones change by less than 0.1 %
+or 0.1 ps with each doubling, and the changes shrink with each doubling. The rising met3 fast structures settle
+later. From 600 to 1200 samples they change by 2.1 and 3.3 ps, and from 1200 to 2400 by 0.5 and
+0.6 ps. The same script ran every CI structure at a base axis and at that axis refined. The largest
+refinement figure over its bound was 30.2 at 300 samples and 2.03 at 600 samples, both on rising
+met3 fast structures, and 0.40 at 1200 samples, so the base axis has 1200 samples. The last two rows
+stay 8 to 10 ps off the reference at every count. That is the flat start of the two-piece waveform
+(section Causes of the misses of the first landing), not the axis.
+
+**Refinement figure.** Each estimate runs on its base axis and on that axis with every interval
+halved, every other setting equal (``methods.estimate`` with ``refine`` 1 and 2). The refined run's
+delays are the ones judged and written. The change of the worst delay at each node is held to
+0.5 % of the refined delay or 0.5 ps, whichever is larger, and the node whose change is largest
+against its bound gives the structure's refinement figure (``methods.refinement``). The result keeps
+the base run under ``base`` and the figure under ``refinement``, and its time is that of both runs.
+A structure whose figure exceeds its bound, or whose base or refined run gives no figure while the
+other does, is a listed miss. Its row carries the delay errors at both nodes and the refinement
+figure or the failed run's reason, and ``zelign pending`` refuses it only when every one of them
+meets its bound. The estimate cache key holds the axis settings (``methods.axis``), so the two runs
+are two entries.
+
+In the ``zelign run`` of commit 4237499 the largest refinement figure of our method was 0.64 ps
+(0.20 %) at the far end of ``inv_2-A-rise_inv_2_fast_met3_1500um_200ps_150ps``, and the bench
+``xtalk_inv_2`` of the ``signoff run`` on the same build printed ``refinement_pct = 0.1987`` over its
+15 judged structures.
+
+**Listed misses before and after.** Fast-case errors at the near and far end. Before is the list of
+commit 865c7c0 on the first-order axis of 1800 alignment samples, after is the ``zelign run`` of
+commit 4237499.
+
+.. list-table::
+   :header-rows: 1
+
+   * - structure
+     - before
+     - after
+   * - inv_2-A-fall_inv_2_fast_met2_1200um_200ps_200ps
+     - 18.7 %, 5.7 %
+     - 15.2 %, 10.1 %
+   * - inv_2-A-fall_inv_2_fast_met1_400um_300ps_100ps
+     - 84.4 %, 23.7 %
+     - 45.1 %, 6.8 %
+   * - inv_2-A-rise_inv_2_fast_met3_1500um_200ps_150ps
+     - 19.5 %, 26.8 %
+     - 3.2 %, 5.0 %, within its bound
+   * - inv_2-A-rise_inv_2_fast_met3_1600um_150ps_200ps
+     - 44.7 %, 31.3 %
+     - 2.9 %, 4.8 %, within its bound
+   * - inv_2-A-fall_inv_2_fast_met1_1000um_100ps_150ps
+     - 18.6 %, 5.3 %
+     - 14.0 %, 9.5 %
+   * - inv_2-A-rise_inv_2_fast_met1_1800um_300ps_100ps
+     - 6.7 %, 9.6 %, within its bound
+     - 4.3 %, 11.8 %
+   * - inv_2-A-fall_inv_2_fast_met3_2000um_250ps_200ps
+     - 1.2 %, 5.9 %, within its bound
+     - 6.5 %, 12.8 %
+
+The two rising met3 fast structures were misses of the axis and leave the list. The far ends of the
+1800 um met1 and the 2000 um met3 fast structures now miss with ratios of 1.18 and 1.28, so they
+are listed. Their first-order figures were carrying an axis error towards the reference, which is
+the case of design review R23. The fast class keeps 3 judged structures, its minimum.
+
+**Estimate times and counts.** In the ``zelign run`` of commit 4237499, in eight processes, our
+method took 0.12 to 0.29 s a structure on the base axis and 0.14 to 0.60 s on the refined one. The
+``paper`` method took 0.10 to 1.20 s and 0.13 to 2.21 s. The estimate stage took 6.2 s. A CI run
+makes 80 estimates in ``zelign run`` (20 structures, two methods, two runs), none in the bench,
+which reads the cache, and 30 in each of the four fault copies of ``xtalk_inv_2`` (15 judged
+structures, two runs), 200 in all. The fault ``first_order_interval`` runs only the order test.
 
 Speed
 -----
@@ -520,13 +747,14 @@ than the reference session of the same structure. ``zelign profile STRUCTURE`` r
 under Python's profiler on the build of a ``zelign run`` and prints the time of each part, of one
 alignment of the search and of one pass of step 6. The benches ``xtalk_CELL`` print
 ``speed_ratio``, the median over the judged structures of the reference session's time over the
-estimator's, both measured in the same ``zelign run``, and ``iterations_p95``, the 95th percentile
-of the step 6 passes of every alignment that the search evaluated. The summary of ``zelign run``
+time of both runs of the estimate, all measured in the same ``zelign run``, and ``iterations_p95``,
+the 95th percentile of the step 6 passes of every alignment that the refined run's search
+evaluated. The summary of ``zelign run``
 prints both for all structures, the slow ones and the fast ones. No test compares a time.
 
-Estimates are cached like references, under a key of the package's Python and C source and every
-input of the estimate (the structure, the SPEF and Liberty content, the parsed devices of both
-cells, the device fits, vdd, the thresholds and the cells' senses). The benches therefore read the
+Estimates are cached like references, under a key of the package's Python and C source, the
+method's axis settings and every input of the estimate (the structure, the SPEF and Liberty content,
+the parsed devices of both cells, the device fits, vdd, the thresholds and the cells' senses). The benches therefore read the
 estimates of ``zelign run``, and a fault copy of the repository, whose source differs, computes its
 own.
 
@@ -663,8 +891,9 @@ The reduced-model row counts only the tails now, since the passes solve the mode
 ``zelign/estimate/varying.c``. Besides the compiled solve and the device law, the search spends its time in
 setting up each batch and in the bookkeeping of each pass, numpy calls on small arrays.
 
-**Figures.** From ``.ci/run`` on a clean clone of commit 21b5bea, whose estimator is that of commit
-2ec12f1. The bench ``xtalk_inv_2`` printed ``speed_ratio = 226.8`` over its 15 judged structures and
+**Figures on the first-order axis.** From ``.ci/run`` on a clean clone of commit 21b5bea, whose
+estimator is that of commit 2ec12f1, with one run of 300 samples (1800 alignment samples) an
+estimate. The bench ``xtalk_inv_2`` printed ``speed_ratio = 226.8`` over its 15 judged structures and
 ``iterations_p95 = 5``. A second ``.ci/run``, on a clean clone of commit c78323b with the same
 estimator, printed 188.1 and 5, so the ratio moves by a fifth from run to run with the machine's
 load. The summary of the first run's ``zelign run`` gave the following.
@@ -718,50 +947,97 @@ a7ba320, in eight processes.
   agreement. It saved 6 % of the passes and moved no estimate by more than 0.4 %, too little for
   another rule.
 
-**Time step.** The estimates depend on the time axis. With ``SAMPLES`` at 150, 300 and 600 the
-estimator of commit a7ba320 gave the following, on the build of its ``zelign run``.
+**On the converged axis.** The axis of 1200 samples costs four times the samples of the old one, and
+every estimate runs twice. ``zelign profile inv_2-A-fall_inv_2_slow_met2_400um_100ps_100ps`` on the
+build of the ``zelign run`` of commit 4237499, at commit b822a3b, took 211.4 ms on the base axis and
+381.2 ms with ``--refine 2``, without the profiler.
 
 .. list-table::
    :header-rows: 1
 
-   * - structure
-     - node
-     - 150
-     - 300
-     - 600
-     - reference
-   * - inv_2-A-rise_inv_2_slow_met3_1600um_250ps_100ps
-     - far
-     - 2298.2
-     - 2478.4
-     - 2540.7
-     - 2735.0
-   * - inv_2-A-rise_inv_2_fast_met1_1800um_300ps_100ps
-     - far
-     - 328.1
-     - 407.6
-     - 403.2
-     - 450.8
-   * - inv_2-A-rise_inv_2_fast_met3_1600um_150ps_200ps
-     - near
-     - no figure
-     - 185.7
-     - 321.0
-     - 335.8
+   * - part
+     - base ms
+     - base share %
+     - refined ms
+     - refined share %
+   * - whole estimate
+     - 250.6
+     - 100
+     - 453.2
+     - 100
+   * - noise-free tails
+     - 45.0
+     - 17.9
+     - 72.1
+     - 15.9
+   * - steps 5 and 6, alignment search
+     - 173.4
+     - 69.2
+     - 340.2
+     - 75.1
+   * - reduced models under varying resistances
+     - 30.2
+     - 12.0
+     - 54.0
+     - 11.9
+   * - device currents of step 6
+     - 43.9
+     - 17.5
+     - 106.0
+     - 23.4
+   * - device currents of the tails
+     - 12.1
+     - 4.8
+     - 17.1
+     - 3.8
+   * - one alignment of the search (46)
+     - 3.77
+     -
+     - 7.40
+     -
+   * - one pass of step 6 (138)
+     - 1.26
+     -
+     - 2.47
+     -
 
-The slow structures move by 0.2 to 2.5 % from 300 to 600 samples and the listed met3 fast ones by
-up to 73 %, so the figures carry a discretisation error of that order. A finer axis brings some
-estimates closer to the reference and takes others further away, and it doubles the time. The row
-``plan:estimator:time_step`` stands on ``signoff/pending``.
+The summary of the ``zelign run`` of commit 4237499 gave the following, and the bench
+``xtalk_inv_2`` of the ``signoff run`` on that build printed ``speed_ratio = 31.0737`` and
+``iterations_p95 = 6`` over its 15 judged structures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - structures
+     - speed_ratio
+     - iterations_p95
+   * - all 20
+     - 30.95
+     - 6
+   * - slow
+     - 27.71
+     - 6
+   * - fast
+     - 44.30
+     - 5
+
+So the estimate that we can trust to its axis is about 30 times faster than the reference session,
+a tenth of the 300 that we set for it. The row ``plan:estimator:speed`` stands on
+``signoff/pending``. The time goes where it went on the old axis, in the passes of the search and
+the secants of step 6, now over four times the samples. An axis that places its samples where the
+sources, the noise and the resistances move, and few on the flat tails, is the next step, and it is
+not built.
 
 Known weaknesses
 ----------------
 
-- The fast case where the noise arrives while the victim input is still below its switching point
-  (the five listed structures), for the cause above.
-- Two figures lie close to their bounds, 9.4 % at the far end of the 1600 um met3 slow structure and
-  a ratio of 0.96 at the far end of the 1800 um met1 fast structure.
-- In the same run the quiet delays of the slow structures come out 1 to 6 % fast, and those of the
+- The fast case where the noise arrives while the victim input is still below its switching point,
+  for the cause above. Three of the five listed structures are of this kind.
+- The far ends of the rising 1800 um met1 and the falling 2000 um met3 fast structures miss by ratios
+  of 1.18 and 1.28 on the converged axis. We have not looked for the cause.
+- The worst judged fast figure is a ratio of 0.94 at the far end of the rising 800 um met2 structure.
+- The estimate on the converged axis is only about 30 times faster than the reference session.
+- In the run of commit ee1f1c4 the quiet delays of the slow structures come out 1 to 6 % fast, and those of the
   falling fast structures up to 6 % slow, since the fast case holds the aggressor at the other rail.
   Those of the rising fast structures come out up to 7 % fast.
   The error grows with the line, where a first half with one effective capacitance fits the

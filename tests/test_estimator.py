@@ -1,8 +1,10 @@
+import types
+
 import numpy as np
 import pytest
 
 from zelign import kit, liberty, spef, structures
-from zelign.estimate import alignment, estimator, methods, response, steps
+from zelign.estimate import alignment, estimator, methods, reduction, response, steps
 from zelign.kit import interconnect
 from zelign.devices import USED, load
 from zelign.estimate.driver import read_netlist
@@ -34,8 +36,8 @@ def _inputs(entry, built, folder):
     facts = kit.liberty_facts(corner)
     models = {name: load("tt", name, built[0]) for name in USED}
     return steps.Inputs(one, spef.read(path), liberty.read("lib/zelign_hd_tt.lib"), found, found, models,
-                            float(facts["nom_voltage"]), {key: float(facts[key]) for key in THRESHOLDS},
-                            {"inv_2": True})
+                        float(facts["nom_voltage"]), {key: float(facts[key]) for key in THRESHOLDS},
+                        {"inv_2": True})
 
 
 @pytest.fixture(scope="module", params=[SLOW, FAST], ids=["slow", "fast"])
@@ -128,3 +130,53 @@ def test_an_estimate_counts_the_passes_of_each_alignment(built, tmp_path):
         assert found["iterations"][name] == max(found["passes"][name])
         assert all(2 <= count <= steps.ITERATIONS for count in found["passes"][name])
         assert len(found["passes"][name]) >= alignment.BRACKET_POINTS
+
+
+# TIME AXES
+
+def test_refined_axis_halves_every_interval_of_the_base_one():
+    base = estimator._axis(0.0, 1.0, 11, 1, 0.537)
+    refined = estimator._axis(0.0, 1.0, 11, 2, 0.537)
+    assert refined.size == 2 * base.size - 1
+    assert np.allclose(refined[::2], base, rtol=0, atol=1e-15)
+    assert np.allclose(np.diff(refined), np.diff(base)[0] / 2, rtol=1e-9, atol=0)
+
+
+@pytest.mark.parametrize("through", [0.537, 0.05, 0.95])
+def test_axis_puts_a_sample_on_its_switch_and_still_covers_its_span(through):
+    found = estimator._axis(0.0, 1.0, 11, 1, through)
+    assert np.min(np.abs(found - through)) < 1e-12
+    assert -0.1 < found[0] <= 0.0 and found[-1] >= 1.0
+    assert np.allclose(np.diff(found), 0.1, rtol=1e-9, atol=0)
+
+
+@pytest.mark.parametrize("through", [-0.3, 0.0, 1.0, 1.4, None])
+def test_axis_without_its_switch_inside_is_the_plain_one(through):
+    assert np.array_equal(estimator._axis(0.0, 1.0, 11, 1, through), np.linspace(0.0, 1.0, 11))
+
+
+@pytest.mark.parametrize("middle, index", [(0.3, 3), (0.3 - 1e-9, 3), (0.3 + 1e-9, 3), (0.31, 4), (-1.0, 0),
+                                           (1.0, 10), (1.05, None)])
+def test_switch_sample_of_a_tail(middle, index):
+    tail = types.SimpleNamespace(times=np.linspace(0.0, 1.0, 11), wave=types.SimpleNamespace(middle=middle), ramp=0.0)
+    assert estimator._switch_index(tail) == index
+
+
+def test_tails_converge_at_second_order(prepared):
+    # The finest pair, 1600 against 800 intervals, since the coarser pairs are not yet in the range
+    # where the error falls by a steady factor. Tails that solved the switch inside an interval fell
+    # by 2.3 and 2.8 there.
+    context, _ = prepared
+    inputs, structure = context.inputs, context.inputs.structure
+    port = reduction.victim_model(context.G, context.C, context.v, context.a, context.v)
+    wave, ramp = context.victim_wave, structure.victim_ramp_ps * 1e-12
+    width = wave.end - wave.start
+    outputs = []
+    for refine in (2, 4, 8):
+        times = estimator._axis(wave.start - 2 * width, wave.end + 20 * width, 200, refine,
+                                estimator.switch_time(wave, ramp))
+        tail = estimator.Tail(port, times, wave, context.resistance, inputs.victim_devices, structure.victim_pin,
+                              context.levels, context.victim_input, ramp, context.r_aggressor)
+        outputs.append(estimator._with_tails(context, [tail])[0][::refine])
+    coarse, fine = (np.max(np.abs(outputs[index + 1] - outputs[index])) for index in (0, 1))
+    assert coarse / fine > 3.2
