@@ -39,19 +39,12 @@ def structure(inputs, refine=1):
 def _setup(inputs, refine=1):
     """Steps 1 to 3 of a structure: its context, the result so far and the far end's node index."""
     structure = inputs.structure
-    network = inputs.network
-    G, C = network.conductance.copy(), network.capacitance.copy()
-    parts = steps.split(network)
-    victim_nodes, v, far = parts["victim"]
-    aggressor_nodes, a, aggressor_far = parts["aggressor"]
     victim_edge, aggressor_edge = structure.victim_edge, structure.aggressor_edge
-    C[far, far] += steps.pin_capacitance(inputs, victim_edge)
-    C[aggressor_far, aggressor_far] += steps.pin_capacitance(inputs, aggressor_edge)
     vdd = inputs.vdd
 
     # Step 1: one-stage reduction
-    Y1, Y2 = reduction.admittance_moments(G, C, [v, a], 2)
-    one_stage = reduction.one_stage(Y1, Y2)
+    loaded = steps.loaded_network(inputs)
+    G, C, v, a, far, one_stage = loaded.G, loaded.C, loaded.v, loaded.a, loaded.far, loaded.one_stage
 
     # Step 3 at the rails: holding resistances
     levels = dict(structure.side)

@@ -127,19 +127,13 @@ class Context:
 
 def structure(inputs, refine=1):
     structure = inputs.structure
-    network = inputs.network
-    parts = steps.split(network)
-    G, C = network.conductance.copy(), network.capacitance.copy()
-    victim_nodes, v, far = parts["victim"]
-    aggressor_nodes, a, aggressor_far = parts["aggressor"]
     victim_edge, aggressor_edge = structure.victim_edge, structure.aggressor_edge
-    C[far, far] += steps.pin_capacitance(inputs, victim_edge)
-    C[aggressor_far, aggressor_far] += steps.pin_capacitance(inputs, aggressor_edge)
     vdd = inputs.vdd
 
     # Step 1: one-stage reduction
-    Y1, Y2 = reduction.admittance_moments(G, C, [v, a], 2)
-    one_stage = reduction.one_stage(Y1, Y2)
+    loaded = steps.loaded_network(inputs)
+    G, C, v, a, far, one_stage = loaded.G, loaded.C, loaded.v, loaded.a, loaded.far, loaded.one_stage
+    victim_nodes, aggressor_nodes = loaded.victim_nodes, loaded.aggressor_nodes
 
     # Step 2: noise-free driving-point waveforms, switch factor 1
     victim_ramp, aggressor_ramp = structure.victim_ramp_ps * 1e-12, structure.aggressor_ramp_ps * 1e-12

@@ -62,6 +62,33 @@ def split(network):
     return {net: (network.nets[net], network.drivers[net], network.loads[net][0]) for net in ("victim", "aggressor")}
 
 
+@dataclasses.dataclass(frozen=True)
+class LoadedNetwork:
+    """The structure's matrices with the receiver pin at each far end, the node indices of both nets, and
+    the one-stage circuit of step 1."""
+    G: np.ndarray
+    C: np.ndarray
+    victim_nodes: list
+    v: int
+    far: int
+    aggressor_nodes: list
+    a: int
+    aggressor_far: int
+    one_stage: reduction.OneStage
+
+
+def loaded_network(inputs):
+    """Step 1 of a structure, and the matrices that the later steps read."""
+    parts = split(inputs.network)
+    G, C = inputs.network.conductance.copy(), inputs.network.capacitance.copy()
+    victim_nodes, v, far = parts["victim"]
+    aggressor_nodes, a, aggressor_far = parts["aggressor"]
+    C[far, far] += pin_capacitance(inputs, inputs.structure.victim_edge)
+    C[aggressor_far, aggressor_far] += pin_capacitance(inputs, inputs.structure.aggressor_edge)
+    Y1, Y2 = reduction.admittance_moments(G, C, [v, a], 2)
+    return LoadedNetwork(G, C, victim_nodes, v, far, aggressor_nodes, a, aggressor_far, reduction.one_stage(Y1, Y2))
+
+
 def pin_capacitance(inputs, edge):
     pin = inputs.library.cells[inputs.structure.cell("receiver")].pins["A"]
     value = pin.rise_capacitance if edge == "rise" else pin.fall_capacitance
