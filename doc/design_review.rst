@@ -176,7 +176,7 @@ Findings R1 to R13
      - 20 arc and side-state pairs by two edges, one session each, are 40 sessions and
        360 core-seconds of model loading, half the stage's budget.
      - medium
-     - Changed, and the case does not hold here. ``zelign/characterise.py`` runs one ngspice
+     - Changed, and the case does not hold here. ``zelign/library/characterise.py`` runs one ngspice
        session for each refinement round of a cell, covering all its arcs, edges and grid points,
        not one session for the whole cell. ``inv_2`` takes 3 rounds and 686 transients. The
        combined model library loads in 0.4 to 0.6 s a session on this machine, not the 9 s of the

@@ -1,10 +1,13 @@
+import re
 import subprocess
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-from zelign import cells, characterise, kit, spice
+from zelign import kit, spice
+from zelign.kit import cells
+from zelign.library import characterise, internal
 
 ROOT = Path(__file__).resolve().parent.parent
 INV = "sky130_fd_sc_hd__inv_2"
@@ -205,3 +208,212 @@ def test_table_value_matches_a_direct_run(tmp_path, facts, netlist, edge):
     assert table.at(240e-12, 16e-15).value == pytest.approx(spice.value(found, "direct_delay"), rel=0.02)
     assert slew_table.at(240e-12, 16e-15).value == pytest.approx(spice.value(found, "direct_slew"), rel=0.02)
     assert np.all(table.values > 0)
+
+
+# INTERNAL NODES
+
+BUFFER = cells.driver("buf_8")
+NODE = "a_27_47"
+
+
+@pytest.fixture(scope="module")
+def buffer(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("extracted")
+    done = subprocess.run(["signoff", "extract", "signoff/zelign.toml", BUFFER.name, "--to", str(folder)],
+                          cwd=ROOT, capture_output=True, text=True)
+    assert done.returncode == 0, done.stdout + done.stderr
+    return folder / f"{BUFFER.name}.spice"
+
+
+@pytest.fixture(scope="module")
+def buffer_session(tmp_path_factory, facts, buffer):
+    """Points, ids, moving nodes and log of a real two-point session of buf_8, one point an edge."""
+    arc = cells.arcs(BUFFER)[0]
+    nodes = characterise.moving(buffer.read_text(), BUFFER)
+    points = [characterise.Point(arc, edge, 100e-12, 20e-15) for edge in characterise.EDGES]
+    text, ids = characterise.deck(BUFFER, buffer, kit.header(kit.corner("tt"), VDD, 25), points,
+                                  characterise.Thresholds(facts), VDD, nodes)
+    return points, ids, nodes, spice.run(text, tmp_path_factory.mktemp("session"), "session")
+
+
+def test_buffer_moves_its_internal_node(buffer):
+    assert characterise.moving(buffer.read_text(), BUFFER) == {"A": {NODE: 0}}
+
+
+def test_deck_refuses_a_node_the_netlist_does_not_have(facts, buffer):
+    point = characterise.Point(cells.arcs(BUFFER)[0], "rise", 100e-12, 20e-15)
+    with pytest.raises(characterise.CharacteriseError, match="no net a_1_1"):
+        characterise.deck(BUFFER, buffer, "", [point], characterise.Thresholds(facts), VDD, {"A": {"a_1_1": 0}})
+
+
+def test_measurements_of_the_whole_session_read_every_node(buffer_session):
+    points, ids, nodes, log = buffer_session
+    found = characterise.measurements(log, points, ids, VDD, nodes)
+    assert all(found[point.key]["nodes"][NODE]["delay"] > 0 for point in points)
+
+
+@pytest.mark.parametrize("cut", ["half", "last point", "last point's nodes"])
+def test_measurements_of_a_truncated_log_raise(buffer_session, cut):
+    points, ids, nodes, log = buffer_session
+    last = ids[points[-1].key]
+    end = {"half": len(log) // 2, "last point": log.index(f"{last}.delay"),
+           "last point's nodes": log.index(f"{last}.{NODE}.delay")}[cut]
+    with pytest.raises(spice.SpiceError, match="printed no value"):
+        characterise.measurements(log[:end], points, ids, VDD, nodes)
+
+
+def with_node_end(log, identity, volts):
+    return re.sub(rf"^{identity}\.{NODE}\.end = .*$", f"{identity}.{NODE}.end = {volts}", log, flags=re.M)
+
+
+# The node falls to 0 V at the rising point p0 and rises to 1.8 V at p1, each end within 0.18 V of its rail
+@pytest.mark.parametrize("identity, volts, passes", [("p0", "0.179", True), ("p0", "0.181", False),
+                                                     ("p1", "1.621", True), ("p1", "1.619", False),
+                                                     ("p0", "1.8", False), ("p1", "0", False)])
+def test_internal_node_ending_off_its_rail_raises(buffer_session, identity, volts, passes):
+    points, ids, nodes, log = buffer_session
+    assert [ids[point.key] for point in points] == ["p0", "p1"] and points[0].edge == "rise"
+    changed = with_node_end(log, identity, volts)
+    if passes:
+        characterise.measurements(changed, points, ids, VDD, nodes)
+        return
+    with pytest.raises(spice.SpiceError, match=f"node {NODE}"):
+        characterise.measurements(changed, points, ids, VDD, nodes)
+
+
+# CAPACITANCE CHECK
+
+@pytest.mark.parametrize("share, misses", [(0.049, 0), (0.051, 1), (-0.049, 0), (-0.051, 1)])
+def test_capacitance_check_at_the_bound(share, misses):
+    second = {"A": {"rise": 4e-15, "fall": 5e-15}}
+    library = {"A": {"rise": 4e-15 * (1 + share), "fall": 5e-15}}
+    rows, found = characterise.capacitance_check(library, second)
+    assert [row[4] for row in rows] == pytest.approx([share, 0.0])
+    assert len(found) == misses
+
+
+@pytest.mark.parametrize("second", [{"A": {"rise": 4e-15}}, {"A": {"rise": 4e-15, "fall": 4e-15}}])
+def test_capacitance_check_without_an_edge_or_pin_raises(second):
+    library = {"A": {"rise": 4e-15, "fall": 4e-15}, "B": {"rise": 4e-15, "fall": 4e-15}}
+    with pytest.raises(characterise.CharacteriseError):
+        characterise.capacitance_check(library, second)
+
+
+# INTERNAL NODE AGAINST A DIRECT RUN
+
+DIRECT_NODE = """* direct buf_8 run
+{header}
+.include {netlist}
+xcell a vgnd vnb vpb vpwr x {cell}
+vpwr vpwr 0 {vdd}
+vpb vpb 0 {vdd}
+vgnd vgnd 0 0
+vnb vnb 0 0
+va a 0 pwl(0 {start} 50p {start} {end_time} {finish})
+cload x 0 {load}
+.option klu method=gear reltol=1e-3
+.control
+tran 1p 2n
+meas tran direct_delay trig v(a) val=0.9 {input_edge}=1 targ v(xcell.{node}) val=0.9 {node_edge}=1
+meas tran direct_slew trig v(xcell.{node}) val={first} {node_edge}=1 targ v(xcell.{node}) val={second} {node_edge}=1
+print direct_delay direct_slew
+quit
+.endc
+.end
+"""
+
+
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+def test_internal_node_table_matches_a_direct_run(tmp_path, facts, buffer, edge):
+    arc, slews, loads = cells.arcs(BUFFER)[0], [100e-12, 160e-12], [20e-15, 40e-15]
+    header = kit.header(kit.corner("tt"), VDD, 25)
+    nodes = characterise.moving(buffer.read_text(), BUFFER)
+    points = [characterise.Point(arc, one, slew, load)
+              for one in characterise.EDGES for slew in slews for load in loads]
+    measured = characterise.simulate(BUFFER, buffer, header, points, characterise.Thresholds(facts), VDD,
+                                     tmp_path / "session", "session", None, nodes)
+    result = {"driver": BUFFER, "slews": slews, "loads": loads, "measured": measured, "nodes": nodes}
+    characterise._write_json(tmp_path / "internal.json", characterise._internal_data(result, kit.corner("tt")))
+    tables = internal.read(tmp_path / "internal.json", buffer)
+
+    # The buffer's output rises on a rising input, and its internal node falls
+    ramp = 140e-12 / 0.6
+    rising = edge == "rise"
+    deck = DIRECT_NODE.format(header=header, netlist=buffer, cell=BUFFER.name, vdd=VDD, load="26f", node=NODE,
+                              start=0 if rising else VDD, finish=VDD if rising else 0,
+                              end_time=f"{50e-12 + ramp:.6g}", input_edge="rise" if rising else "fall",
+                              node_edge="fall" if rising else "rise", first=1.44 if rising else 0.36,
+                              second=0.36 if rising else 1.44)
+    found = spice.values(spice.run(deck, tmp_path / "direct", "direct"))
+
+    # The node's rise and fall differ by a factor of 1.7 to 1.9, so 5 % also catches a swapped edge
+    for kind in ("delay", "slew"):
+        interpolated = tables.table(arc.name, edge, NODE, kind).at(140e-12, 26e-15).value
+        direct = spice.value(found, f"direct_{kind}")
+        assert interpolated == pytest.approx(direct, rel=0.05), (
+            f"{kind} {interpolated * 1e12:.2f} ps interpolated against {direct * 1e12:.2f} ps direct, tolerance 5 %")
+
+
+# SECOND CAPACITANCE RUN
+
+# Oxide capacitance per square micron, and overlap per side and micron of width from the kit's models
+COX = 8.4e-15
+OVERLAP = {"n": 0.245e-15, "p": 0.0593e-15}
+
+
+def test_second_capacitance_run_matches_the_library_and_the_gate_area(tmp_path, facts, netlist):
+    driver = cells.driver("inv_2")
+    header, thresholds = kit.header(kit.corner("tt"), VDD, 25), characterise.Thresholds(facts)
+    points = [characterise.Point(arc, edge, characterise.CAPACITANCE_SLEW, characterise.LOAD_RANGE[0])
+              for arc in cells.arcs(driver) for edge in characterise.EDGES]
+    measured = characterise.simulate(driver, netlist, header, points, thresholds, VDD, tmp_path / "library",
+                                     "library", None)
+    library = characterise._capacitance({"driver": driver, "capacitance_points": points, "measured": measured}, VDD)
+    second, count, ran = characterise.second_capacitance(driver, netlist, header, thresholds, VDD,
+                                                         tmp_path / "second", None)
+    rows, misses = characterise.capacitance_check(library, second)
+    assert count == 2 and ran and len(rows) == 2 and misses == []
+
+    # Channel at full oxide capacitance plus overlap on both sides, wiring left out
+    text = netlist.read_text()
+    sizes = {line.split()[0]: [float(value) for value in re.search(r"\bw=(\S+) l=(\S+)", line).groups()]
+             for line in text.splitlines() if line.startswith("X")}
+    estimate = 0.0
+    for device in cells.transistors(text, driver):
+        width, length = sizes[device.name]
+        estimate += COX * width * length + 2 * OVERLAP[device.kind] * width
+    for edge in characterise.EDGES:
+        ratio = second["A"][edge] / estimate
+        assert 2 ** -0.5 < ratio < 2 ** 0.5, (
+            f"{edge} {second['A'][edge] * 1e15:.2f} fF against {estimate * 1e15:.2f} fF from the gate area, "
+            f"a ratio of {ratio:.2f} outside 0.71 to 1.41, the window that a factor of 2 leaves")
+
+
+# STRUCTURE RANGE
+
+def test_largest_structure_load_is_the_met3_line_and_the_largest_pin(facts):
+    # met3 in the OpenRCX nominal rules, per um: fringe 0.0562 fF at 0.3 um plus the open side, coupling 0.1103 fF
+    hand = 2000 * (0.05619908 + 2 * 0.110251) * 1e-15
+    pins = {"one": {"A": {"rise": 2e-15, "fall": 3e-15}}, "two": {"B": {"rise": 7e-15, "fall": 1e-15}}}
+    for order in (pins, dict(reversed(pins.items()))):
+        span = characterise.structure_range(kit.corner("tt"), characterise.Thresholds(facts), order)
+        assert span["layer"] == "met3"
+        assert span["line"] == pytest.approx(hand, rel=1e-6)
+        assert span["load"] == pytest.approx(hand + 7e-15, rel=1e-6)
+    # A 100 ps and a 300 ps ramp between the 20 % and 80 % thresholds
+    assert span["slews"] == pytest.approx((60e-12, 180e-12))
+
+
+@pytest.mark.parametrize("load, low, high, holds", [
+    (600e-15, 60e-12, 180e-12, True),
+    (600.1e-15, 60e-12, 180e-12, False),
+    (500e-15, 4.9e-12, 180e-12, False),
+    (500e-15, 60e-12, 1.5001e-9, False)])
+def test_grid_must_hold_the_structure_range(load, low, high, holds):
+    span = {"load": load, "layer": "met3", "slews": (low, high)}
+    slews, loads = [5e-12, 1.5e-9], [0.5e-15, 600e-15]
+    if holds:
+        characterise.spans(span, slews, loads)
+    else:
+        with pytest.raises(characterise.CharacteriseError):
+            characterise.spans(span, slews, loads)

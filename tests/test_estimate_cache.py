@@ -4,7 +4,9 @@ import types
 import pytest
 
 from tests.test_structures import ENTRY
-from zelign import cells, devices, flow, kit, liberty, spice, structures
+from zelign import devices, flow, kit, spice, structures
+from zelign.kit import cells
+from zelign.library import liberty
 from zelign.estimate import estimator, methods, paper
 
 CELL = "sky130_fd_sc_hd__inv_2"

@@ -3,12 +3,13 @@ import types
 import numpy as np
 import pytest
 
-from zelign import kit, liberty, spef, structures
+from zelign import kit, spef, structures
+from zelign.library import liberty
 from zelign.estimate import alignment, estimator, methods, reduction, response, steps
 from zelign.kit import interconnect
 from zelign.devices import USED, load
 from zelign.estimate.driver import read_netlist
-from zelign.liberty import THRESHOLDS
+from zelign.library.liberty import THRESHOLDS
 
 CELL = "sky130_fd_sc_hd__inv_2"
 NETLIST = f""".subckt {CELL} A VGND VNB VPB VPWR Y

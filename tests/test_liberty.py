@@ -4,7 +4,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from zelign import liberty
+from zelign.library import liberty
 
 FIXTURES = Path(__file__).resolve().parent / "fixtures"
 

@@ -43,7 +43,7 @@ def run(args):
     with _stage("devices", times):
         flow.device_stage(setup, BUILD)
     with _stage("characterise", times):
-        flow.characterise_stage(setup, found, BUILD, args.jobs)
+        flow.characterise_stage(setup, BUILD, args.jobs)
     with _stage("structures", times):
         flow.structure_stage(setup, found, BUILD)
     with concurrent.futures.ProcessPoolExecutor(max_workers=args.jobs) as pool:
@@ -61,6 +61,22 @@ def run(args):
     for name, seconds in times:
         print(f"  {name:<14} {seconds:8.1f} s")
     print(f"  peak memory of one process {_memory_mb():.0f} MB")
+    return 0
+
+
+def characterise(args):
+    from zelign import flow
+
+    times = []
+    with _stage("kit", times):
+        setup = flow.kit_stage(args.corner, BUILD)
+    with _stage("netlists", times):
+        flow.netlist_stage([], BUILD)
+    with _stage("characterise", times):
+        flow.characterise_stage(setup, BUILD, args.jobs)
+    print("wall time by stage")
+    for name, seconds in times:
+        print(f"  {name:<14} {seconds:8.1f} s")
     return 0
 
 
@@ -95,7 +111,8 @@ def bench(args):
 
 
 def profile(args):
-    from zelign import cells, flow
+    from zelign import flow
+    from zelign.kit import cells
     from zelign.estimate import methods
     from zelign.report import profile as profiler
 
@@ -146,6 +163,11 @@ def main(argv=None):
     one.add_argument("-j", "--jobs", type=int, default=os.cpu_count())
     one.add_argument("--corner", default="tt")
     one.set_defaults(action=run)
+
+    one = commands.add_parser("characterise", help="the base library and the internal-node tables of the six drivers")
+    one.add_argument("-j", "--jobs", type=int, default=os.cpu_count())
+    one.add_argument("--corner", default="tt")
+    one.set_defaults(action=characterise)
 
     one = commands.add_parser("superposition", help="the superposition checks and the region experiment")
     one.add_argument("config", nargs="?", default="configs/ci.toml",

@@ -8,10 +8,10 @@ import subprocess
 import sys
 from pathlib import Path
 
-from zelign import (cells, characterise, devices, kit, liberty, reference, regions, spef, spice, structures,
-                    superposition)
+from zelign import devices, kit, reference, regions, spef, spice, structures, superposition
 from zelign.estimate import driver, methods, steps
-from zelign.kit import interconnect
+from zelign.kit import cells, interconnect
+from zelign.library import characterise, liberty
 from zelign.report import pending
 from zelign.report.misses import (NODES, OURS, error_ps, errors, fast_ratios, iterations_p95, miss_reason, no_figure,
                                   refinement_of, refinement_pct, refinement_text, speed_ratio, tally)
@@ -55,7 +55,7 @@ def kit_stage(corner_name, build):
 
 
 def netlist_stage(found, build):
-    names = cells_of(found)
+    names = sorted(set(cells_of(found)) | set(cells.DRIVERS))
     done = subprocess.run(["signoff", "extract", "signoff/zelign.toml", *names, "--to",
                            str(Path(build) / "extracted")], capture_output=True, text=True)
     if done.returncode != 0:
@@ -71,9 +71,11 @@ def device_stage(setup, build):
         print(f"  {device}: fit error {json.dumps(report, sort_keys=True)}")
 
 
-def characterise_stage(setup, found, build, jobs):
-    misses = characterise.run(setup.corner, build, cells_of(found), jobs)
-    for miss in misses or []:
+def characterise_stage(setup, build, jobs):
+    lines, misses = characterise.run(setup.corner, build, list(cells.DRIVERS), jobs)
+    for line in lines:
+        print(f"  {line}")
+    for miss in misses:
         print(f"  left out of the library: {miss}")
 
 

@@ -3,7 +3,8 @@ import re
 import time
 from pathlib import Path
 
-from zelign import cells, spice
+from zelign import spice
+from zelign.kit import cells
 from zelign.kit import interconnect
 
 TEMPLATE = Path(__file__).resolve().parent.parent / "decks" / "xtalk_sweep.sp"

@@ -7,10 +7,11 @@ from pathlib import Path
 
 import numpy as np
 
-from zelign import cells, kit, liberty, spice
-from zelign.structures import full_ramp
+from zelign import kit, spice, structures
+from zelign.kit import cells
+from zelign.library import liberty
 
-DECK = Path(__file__).resolve().parent.parent / "decks" / "arc.sp"
+DECK = Path(__file__).resolve().parents[2] / "decks" / "arc.sp"
 EDGES = ("rise", "fall")
 
 # GRID AND BOUNDS
@@ -28,6 +29,11 @@ MARGIN = 0.7
 # A failing mid point splits each axis whose curvature estimate is within this share of the larger one
 SHARE = 0.8
 
+# STRUCTURE RANGE
+LAYERS = ("met1", "met2", "met3")
+LONGEST_UM = 2000
+RAMPS = (100e-12, 300e-12)
+
 # TRANSIENT
 LEAD = 20e-12
 SETTLE_SECONDS = 200e-12
@@ -37,6 +43,14 @@ STEPS = 1000
 LARGEST_STEPS = 400
 SETTLED_SHARE = 0.1
 CAPACITANCE_SLEW = 50e-12
+
+# SECOND CAPACITANCE RUN
+CAPACITANCE_DECK = DECK.parent / "capacitance.sp"
+CAPACITANCE_BOUND = 0.05
+CHECK_SLEW = 150e-12
+CHECK_LOAD = 20e-15
+CHECK_OHMS = 2e3
+CHECK_STEPS = 2000
 
 
 class CharacteriseError(RuntimeError):
@@ -51,7 +65,7 @@ class Thresholds:
         return self.facts[f"{name}_threshold_pct_{edge}"] / 100.0
 
     def ramp(self, slew, edge):
-        return full_ramp(slew, self.facts[f"slew_lower_threshold_pct_{edge}"],
+        return structures.full_ramp(slew, self.facts[f"slew_lower_threshold_pct_{edge}"],
                          self.facts[f"slew_upper_threshold_pct_{edge}"], self.facts["slew_derate_from_library"])
 
 
@@ -93,26 +107,50 @@ def _block(template, begin, end):
     return head, block, tail
 
 
-def deck(driver, netlist, header, points, thresholds, vdd, nodes=()):
-    """One session over every point: the deck text and the id of each point."""
-    template = DECK.read_text()
-    head, block, tail = _block(template, "* BEGIN POINT", "* END POINT")
-    text = Path(netlist).read_text()
+def _cell_fields(driver, netlist, text, header, vdd):
+    """Deck fields of the cell instance and its supplies, or CharacteriseError for a port that is no pin."""
     names = cells.ports(text, driver.name)
     signals = set(driver.inputs) | {driver.output}
     strangers = [port for port in names if port not in signals and port not in cells.SUPPLIES]
     if strangers:
         raise CharacteriseError(f"{driver.name} has ports that are no pin and no supply: {', '.join(strangers)}")
-    if nodes and any(thresholds.share(name, "rise") != thresholds.share(name, "fall")
+    supplies = [f"v{port.lower()} {port.lower()} 0 {vdd if level == 'vdd' else level:g}"
+                for port, level in cells.SUPPLIES.items() if port in names]
+    return {"cell": driver.name, "header": header.rstrip("\n"), "netlist": Path(netlist).resolve(),
+            "ports": " ".join(port.lower() for port in names), "supplies": "\n".join(supplies),
+            "output": driver.output.lower()}
+
+
+def _shape(start, finish, ramp):
+    return f"0 {start:g} {LEAD:.9g} {start:g} {LEAD + ramp:.9g} {finish:g}"
+
+
+def moving(text, driver):
+    """{arc name: {internal node: its level once the pin has risen}} for the output-stage nodes that move."""
+    return {arc.name: cells.risen_levels(text, driver, arc) for arc in cells.arcs(driver)}
+
+
+def deck(driver, netlist, header, points, thresholds, vdd, nodes=None):
+    """One session over every point: the deck text and the id of each point.
+
+    nodes maps an arc's name to the internal nodes measured at its points, each with its level once the pin
+    has risen.
+    """
+    nodes = nodes or {}
+    head, block, tail = _block(DECK.read_text(), "* BEGIN POINT", "* END POINT")
+    text = Path(netlist).read_text()
+    fields = _cell_fields(driver, netlist, text, header, vdd)
+    wanted = {node for arc_nodes in nodes.values() for node in arc_nodes}
+    if wanted:
+        nets = {net for device in cells.transistors(text, driver) for net in (device.drain, device.gate, device.source)}
+        if unknown := sorted(wanted - nets):
+            raise CharacteriseError(f"the netlist of {driver.name} has no net {', '.join(unknown)}")
+    if wanted and any(thresholds.share(name, "rise") != thresholds.share(name, "fall")
                      for name in ("input", "slew_lower", "slew_upper")):
         raise CharacteriseError("internal nodes are measured with one set of thresholds, but the library's "
                                 "rise and fall thresholds differ")
-    supplies = [f"v{port.lower()} {port.lower()} 0 {vdd if level == 'vdd' else level:g}"
-                for port, level in cells.SUPPLIES.items() if port in names]
     sources = [f"v{pin.lower()} {pin.lower()} 0 pwl(0 0 1 0)" for pin in driver.inputs]
-    lines = [head % {"cell": driver.name, "header": header.rstrip("\n"), "netlist": Path(netlist).resolve(),
-                     "ports": " ".join(port.lower() for port in names), "supplies": "\n".join(supplies),
-                     "sources": "\n".join(sources), "output": driver.output.lower()}]
+    lines = [head % (fields | {"sources": "\n".join(sources)})]
 
     ids = {}
     for number, point in enumerate(points):
@@ -124,21 +162,23 @@ def deck(driver, netlist, header, points, thresholds, vdd, nodes=()):
         levels = []
         for pin in driver.inputs:
             if pin == arc.pin:
-                start, finish = (0.0, vdd) if rising else (vdd, 0.0)
-                shape = f"0 {start:g} {LEAD:.9g} {start:g} {LEAD + ramp:.9g} {finish:g}"
+                shape = _shape(*((0.0, vdd) if rising else (vdd, 0.0)), ramp)
             else:
                 level = vdd * dict(arc.side)[pin]
                 shape = f"0 {level:g} 1 {level:g}"
             levels.append(f"alter @v{pin.lower()}[pwl] = [ {shape} ]")
         internal = []
-        for at, node in enumerate(nodes):
-            internal += [f"meas tran {identity}_n{at}_mid when v(xcell.{node})={thresholds.share('input', 'rise') * vdd:.9g} cross=last",
-                         f"meas tran {identity}_n{at}_lower when v(xcell.{node})={thresholds.share('slew_lower', 'rise') * vdd:.9g} cross=last",
-                         f"meas tran {identity}_n{at}_upper when v(xcell.{node})={thresholds.share('slew_upper', 'rise') * vdd:.9g} cross=last",
-                         f"let {identity}_n{at}_delay = {identity}_n{at}_mid - {identity}_in",
-                         f"let {identity}_n{at}_slew = abs({identity}_n{at}_upper - {identity}_n{at}_lower)",
-                         f'echo "{identity}.n{at}.delay = $&{identity}_n{at}_delay"',
-                         f'echo "{identity}.n{at}.slew = $&{identity}_n{at}_slew"']
+        for node in nodes.get(arc.name, {}):
+            name, probe = f"{identity}_{node}", f"v(xcell.{node})"
+            internal += [f"meas tran {name}_mid when {probe}={thresholds.share('input', 'rise') * vdd:.9g} cross=last",
+                         f"meas tran {name}_lower when {probe}={thresholds.share('slew_lower', 'rise') * vdd:.9g} cross=last",
+                         f"meas tran {name}_upper when {probe}={thresholds.share('slew_upper', 'rise') * vdd:.9g} cross=last",
+                         f"let {name}_end = {probe}[length({probe}) - 1]",
+                         f"let {name}_delay = {name}_mid - {identity}_in",
+                         f"let {name}_slew = abs({name}_upper - {name}_lower)",
+                         f'echo "{identity}.{node}.delay = $&{name}_delay"',
+                         f'echo "{identity}.{node}.slew = $&{name}_slew"',
+                         f'echo "{identity}.{node}.end = $&{name}_end"']
         lines.append(block % {
             "label": f"{arc.name} {edge} slew {point.slew:.6g} load {point.load:.6g}", "id": identity,
             "levels": "\n".join(levels), "load": f"{point.load:.9g}", "pin": arc.pin.lower(),
@@ -153,38 +193,122 @@ def deck(driver, netlist, header, points, thresholds, vdd, nodes=()):
     return "".join(lines), ids
 
 
-def measurements(text, points, ids, vdd, nodes=()):
+def _settled(value, rail, vdd, what):
+    if abs(value - rail) > SETTLED_SHARE * vdd:
+        raise spice.SpiceError(f"{what} ends at {value:.4g} V, not within {SETTLED_SHARE:.0%} of the {rail:g} V rail")
+
+
+def measurements(text, points, ids, vdd, nodes=None):
     """{point key: {delay, slew, charge, nodes}} from a session log; SpiceError for any value missing or wrong."""
+    nodes = nodes or {}
     found = spice.values(text)
     results = {}
     for point in points:
         identity = ids[point.key]
         got = {name: spice.value(found, f"{identity}.{name}") for name in ("delay", "slew", "end", "charge")}
-        if not all(math.isfinite(value) for value in got.values()):
+        inner = {node: {name: spice.value(found, f"{identity}.{node}.{name}") for name in ("delay", "slew", "end")}
+                 for node in nodes.get(point.arc.name, {})}
+        if not all(math.isfinite(value) for value in [*got.values()] + [v for one in inner.values() for v in one.values()]):
             raise spice.SpiceError(f"point {identity} has a value that is not a number")
-        rail = vdd if point.edge == "rise" else 0.0
-        if abs(got["end"] - rail) > SETTLED_SHARE * vdd:
-            raise spice.SpiceError(f"point {identity} ({point.arc.name} {point.edge}) ends at {got['end']:.4g} V, "
-                                   f"not within {SETTLED_SHARE:.0%} of the {rail:g} V rail")
+        what = f"point {identity} ({point.arc.name} {point.edge})"
+        _settled(got["end"], vdd if point.edge == "rise" else 0.0, vdd, what)
         if got["slew"] <= 0:
             raise spice.SpiceError(f"point {identity} has a slew of {got['slew']:.4g} s")
-        results[point.key] = {
-            "delay": got["delay"], "slew": got["slew"], "charge": abs(got["charge"]),
-            "nodes": {node: {name: spice.value(found, f"{identity}.n{at}.{name}") for name in ("delay", "slew")}
-                      for at, node in enumerate(nodes)}}
+        rising = point.arc.input_edge(point.edge) == "rise"
+        for node, values in inner.items():
+            level = nodes[point.arc.name][node] if rising else 1 - nodes[point.arc.name][node]
+            _settled(values["end"], vdd * level, vdd, f"{what} node {node}")
+            if values["slew"] <= 0:
+                raise spice.SpiceError(f"{what} node {node} has a slew of {values['slew']:.4g} s")
+        results[point.key] = {"delay": got["delay"], "slew": got["slew"], "charge": abs(got["charge"]),
+                              "nodes": {node: {name: values[name] for name in ("delay", "slew")}
+                                        for node, values in inner.items()}}
     return results
 
 
-def simulate(driver, netlist, header, points, thresholds, vdd, folder, name, cache, nodes=()):
-    text, ids = deck(driver, netlist, header, points, thresholds, vdd, nodes)
+def session(text, folder, name, cache):
+    """The log of a deck from the cache, or from an ngspice session that fills it, and whether it ran."""
     key = spice.cache_key(text, Path(folder))
     stored = cache.get(key) if cache else None
-    if stored is None:
-        log = spice.run(text, folder, name)
-        stored = {"log": log}
-        if cache:
-            cache.put(key, stored)
-    return measurements(stored["log"], points, ids, vdd, nodes)
+    if stored is not None:
+        return stored["log"], False
+    log = spice.run(text, folder, name)
+    if cache:
+        cache.put(key, {"log": log})
+    return log, True
+
+
+def simulate(driver, netlist, header, points, thresholds, vdd, folder, name, cache, nodes=None):
+    text, ids = deck(driver, netlist, header, points, thresholds, vdd, nodes)
+    return measurements(session(text, folder, name, cache)[0], points, ids, vdd, nodes)
+
+
+# SECOND CAPACITANCE RUN
+
+def capacitance_deck(driver, netlist, header, arcs, thresholds, vdd):
+    """One session that drives each pin through a resistor in every side state that moves the output, both edges;
+    the deck text and the id of each (arc name, input edge)."""
+    head, block, tail = _block(CAPACITANCE_DECK.read_text(), "* BEGIN POINT", "* END POINT")
+    text = Path(netlist).read_text()
+    fields = _cell_fields(driver, netlist, text, header, vdd)
+    sources = [f"v{pin.lower()} {pin.lower()}_source 0 pwl(0 0 1 0)" for pin in driver.inputs]
+    resistors = [f"r{pin.lower()} {pin.lower()}_source {pin.lower()} {CHECK_OHMS:g}" for pin in driver.inputs]
+    lines = [head % (fields | {"sources": "\n".join(sources), "resistors": "\n".join(resistors),
+                               "load": f"{CHECK_LOAD:.9g}"})]
+    ids = {}
+    for arc in arcs:
+        for edge in EDGES:
+            ids[arc.name, edge] = identity = f"c{len(ids)}"
+            ramp = thresholds.ramp(CHECK_SLEW, edge)
+            stop = LEAD + ramp + SETTLE_SECONDS + SETTLE_OHMS * CHECK_LOAD
+            levels = []
+            for pin in driver.inputs:
+                if pin == arc.pin:
+                    shape = _shape(*((0.0, vdd) if edge == "rise" else (vdd, 0.0)), ramp)
+                else:
+                    level = vdd * dict(arc.side)[pin]
+                    shape = f"0 {level:g} 1 {level:g}"
+                levels.append(f"alter @v{pin.lower()}[pwl] = [ {shape} ]")
+            lines.append(block % {"label": f"{arc.name} input {edge}", "id": identity, "levels": "\n".join(levels),
+                                  "source": f"{arc.pin.lower()}_source", "pin": arc.pin.lower(),
+                                  "ohms": f"{CHECK_OHMS:g}", "step": f"{stop / CHECK_STEPS:.6g}",
+                                  "stop": f"{stop:.9g}", "largest": f"{stop / LARGEST_STEPS:.6g}"})
+    lines.append(tail)
+    return "".join(lines), ids
+
+
+def second_capacitance(driver, netlist, header, thresholds, vdd, folder, cache):
+    """{pin: {input edge: farads}} from the resistor-driven session, each the mean over the pin's side states,
+    with its transient count and whether it ran."""
+    arcs = cells.arcs(driver)
+    text, ids = capacitance_deck(driver, netlist, header, arcs, thresholds, vdd)
+    log, ran = session(text, folder, "capacitance", cache)
+    found = spice.values(log)
+    charges = {pin: {edge: [] for edge in EDGES} for pin in driver.inputs}
+    for (name, edge), identity in ids.items():
+        charge, end = (spice.value(found, f"{identity}.{kind}") for kind in ("charge", "end"))
+        if not (math.isfinite(charge) and math.isfinite(end)):
+            raise spice.SpiceError(f"capacitance point {identity} has a value that is not a number")
+        _settled(end, vdd if edge == "rise" else 0.0, vdd, f"capacitance point {identity} ({name} input {edge}) pin")
+        charges[next(arc.pin for arc in arcs if arc.name == name)][edge].append(abs(charge))
+    return {pin: {edge: float(np.mean(values)) / vdd for edge, values in by_edge.items()}
+            for pin, by_edge in charges.items()}, len(ids), ran
+
+
+def capacitance_check(library, second):
+    """[(pin, input edge, library farads, second-run farads, relative difference)] and the misses past the bound."""
+    rows, misses = [], []
+    for pin, by_edge in library.items():
+        for edge, value in by_edge.items():
+            if pin not in second or edge not in second[pin]:
+                raise CharacteriseError(f"the second capacitance run has no {edge} figure for pin {pin}")
+            other = second[pin][edge]
+            difference = (value - other) / other
+            rows.append((pin, edge, value, other, difference))
+            if abs(difference) > CAPACITANCE_BOUND:
+                misses.append(f"pin {pin} {edge}_capacitance {value * 1e15:.4g} fF against {other * 1e15:.4g} fF "
+                              f"in the second run ({difference:+.1%}, bound {CAPACITANCE_BOUND:.0%})")
+    return rows, misses
 
 
 # TABLES AND MID POINTS
@@ -290,7 +414,7 @@ def characterise_cell(corner, build, name, facts):
     vdd, temperature = facts["nom_voltage"], facts["nom_temperature"]
     header = kit.header(corner, vdd, temperature)
     thresholds = Thresholds(facts)
-    nodes = cells.internal_nodes(netlist.read_text(), driver)
+    nodes = moving(netlist.read_text(), driver)
     arcs = cells.arcs(driver)
     folder = build / corner.name / "characterise" / driver.name
     cache = spice.Cache(build / "cache" / "characterise")
@@ -298,7 +422,7 @@ def characterise_cell(corner, build, name, facts):
     slews = geometric(*SLEW_RANGE, SLEW_POINTS)
     loads = geometric(*LOAD_RANGE, LOAD_POINTS)
     capacitance_points = [Point(arc, edge, CAPACITANCE_SLEW, loads[0]) for arc in arcs for edge in EDGES]
-    measured, transients, rounds = {}, 0, 0
+    measured, transients, ran, rounds = {}, 0, 0, 0
     for rounds in range(1, ROUNDS + 1):
         wanted = [Point(arc, edge, slew, load) for arc in arcs for edge in EDGES
                   for slew in slews + centers(slews) for load in loads + centers(loads)
@@ -306,18 +430,26 @@ def characterise_cell(corner, build, name, facts):
         if rounds == 1:
             wanted += capacitance_points
         wanted = [point for point in dict((point.key, point) for point in wanted).values() if point.key not in measured]
-        measured |= simulate(driver, netlist, header, wanted, thresholds, vdd, folder, f"round{rounds}", cache, nodes)
+        text, ids = deck(driver, netlist, header, wanted, thresholds, vdd, nodes)
+        log, fresh = session(text, folder, f"round{rounds}", cache)
+        measured |= measurements(log, wanted, ids, vdd, nodes)
         transients += len(wanted)
+        ran += len(wanted) if fresh else 0
         errors = mid_point_errors(driver, measured, slews, loads)
         slew_cuts, load_cuts = splits(driver, measured, slews, loads, errors)
         if not (slew_cuts or load_cuts) or rounds == ROUNDS:
             break
         slews, loads = split(slews, slew_cuts), split(loads, load_cuts)
 
+    second, count, fresh = second_capacitance(driver, netlist, header, thresholds, vdd, folder, cache)
+    transients += count
+    ran += count if fresh else 0
+
     worst = max(errors, key=lambda error: error[0])
     return {"driver": driver, "nodes": nodes, "slews": slews, "loads": loads, "measured": measured,
-            "errors": errors, "worst": worst, "transients": transients, "rounds": rounds,
-            "capacitance_points": capacitance_points, "seconds": time.monotonic() - started}
+            "errors": errors, "worst": worst, "transients": transients, "ran": ran, "rounds": rounds,
+            "capacitance_points": capacitance_points, "second_capacitance": second,
+            "seconds": time.monotonic() - started}
 
 
 # OUTPUT FILES
@@ -335,7 +467,7 @@ def _capacitance(result, vdd):
     return found
 
 
-def _arcs_data(result, corner, thresholds, capacitance):
+def _arcs_data(result, corner, thresholds, capacitance, check):
     driver, slews, loads, measured = result["driver"], result["slews"], result["loads"], result["measured"]
     ratio, error, where = result["worst"]
     return {
@@ -344,11 +476,15 @@ def _arcs_data(result, corner, thresholds, capacitance):
         "function": driver.function, "output": driver.output,
         "index_1_slew": slews, "index_2_load": loads,
         "capacitance": capacitance,
+        "capacitance_check": {"bound": CAPACITANCE_BOUND, "slew": CHECK_SLEW, "load": CHECK_LOAD, "ohms": CHECK_OHMS,
+                              "pins": [{"pin": pin, "edge": edge, "library": value, "second_run": other,
+                                        "difference": difference} for pin, edge, value, other, difference in check]},
         "arcs": [{"name": arc.name, "pin": arc.pin, "side": dict(arc.side), "sense": arc.sense,
                   "tables": {edge: {kind: table(measured, arc, edge, kind, slews, loads).values.tolist()
                                     for kind in ("delay", "slew")} for edge in EDGES}}
                  for arc in cells.arcs(driver)],
-        "grid": {"rounds": result["rounds"], "transients": result["transients"],
+        "grid": {"rounds": result["rounds"], "transients": result["transients"], "ran": result["ran"],
+                 "seconds": result["seconds"],
                  "worst_mid_point": {"ratio_to_bound": ratio, "error_s": error, **where,
                                      "interval": list(where["interval"])}},
     }
@@ -357,15 +493,17 @@ def _arcs_data(result, corner, thresholds, capacitance):
 def _internal_data(result, corner):
     driver, slews, loads, measured = result["driver"], result["slews"], result["loads"], result["measured"]
     data = {"cell": driver.name, "corner": corner.name, "units": {"time": "s", "capacitance": "F"},
-            "nodes": result["nodes"], "index_1_slew": slews, "index_2_load": loads, "arcs": []}
-    if not result["nodes"]:
-        data["note"] = (f"no internal node of {driver.name} drives a gate of its output stage: "
-                        "every output-stage gate is an input pin, so there are no tables")
-        return data
+            "generator": liberty.GENERATOR, "nodes": sorted({node for arc in result["nodes"].values() for node in arc}),
+            "index_1_slew": slews, "index_2_load": loads, "arcs": []}
+    if not data["nodes"]:
+        data["note"] = (f"no internal node of {driver.name} that drives a gate of its output stage moves in any arc: "
+                        "every moving output-stage gate is an input pin, so there are no tables")
     for arc in cells.arcs(driver):
-        data["arcs"].append({"name": arc.name, "tables": {edge: {node: {kind: [[
-            measured[Point(arc, edge, slew, load).key]["nodes"][node][kind] for load in loads] for slew in slews]
-            for kind in ("delay", "slew")} for node in result["nodes"]} for edge in EDGES}})
+        nodes = result["nodes"][arc.name]
+        data["arcs"].append({"name": arc.name, "pin": arc.pin, "side": dict(arc.side), "sense": arc.sense,
+                             "risen": nodes, "tables": {edge: {node: {kind: [[
+                                 measured[Point(arc, edge, slew, load).key]["nodes"][node][kind] for load in loads]
+                                 for slew in slews] for kind in ("delay", "slew")} for node in nodes} for edge in EDGES}})
     return data
 
 
@@ -402,10 +540,55 @@ def _write_json(path, data):
     temporary.replace(path)
 
 
+def structure_range(corner, thresholds, capacitance):
+    """Largest load and the Liberty slews that a structure puts on a driver, with the layer of that load.
+
+    The load is the longest line with its coupling counted twice, as a victim sees it with the aggressor moving
+    against it, plus the largest input capacitance of the six drivers as its receiver.
+    """
+    lines = {}
+    for layer in LAYERS:
+        line = kit.line_data(layer, corner.rc)
+        lines[layer] = LONGEST_UM * (line.cg_f_per_um + 2 * line.cc_f_per_um)
+    layer = max(lines, key=lines.get)
+    receiver = max(value for pins in capacitance.values() for by_edge in pins.values() for value in by_edge.values())
+    slews = [liberty_slew(ramp, thresholds, edge) for ramp in RAMPS for edge in EDGES]
+    return {"load": lines[layer] + receiver, "layer": layer, "line": lines[layer], "receiver": receiver,
+            "slews": (min(slews), max(slews))}
+
+
+def liberty_slew(ramp, thresholds, edge):
+    facts = thresholds.facts
+    return structures.liberty_slew(ramp, facts[f"slew_lower_threshold_pct_{edge}"],
+                                   facts[f"slew_upper_threshold_pct_{edge}"], facts["slew_derate_from_library"])
+
+
+def spans(span, slews, loads):
+    """CharacteriseError unless the grid holds the structures' loads and slews."""
+    low, high = span["slews"]
+    if span["load"] > loads[-1] or low < slews[0] or high > slews[-1]:
+        raise CharacteriseError(
+            f"the grid ({slews[0] * 1e12:.4g} to {slews[-1] * 1e12:.4g} ps, up to {loads[-1] * 1e15:.4g} fF) does not "
+            f"hold the structures' slews of {low * 1e12:.4g} to {high * 1e12:.4g} ps and load of "
+            f"{span['load'] * 1e15:.4g} fF ({LONGEST_UM} um of {span['layer']})")
+
+
+def report(result, check):
+    """One line of figures for a characterised cell."""
+    ratio = result["worst"][0]
+    largest = max(check, key=lambda row: abs(row[4]))
+    return (f"{result['driver'].name}: {result['rounds']} rounds, {result['transients']} transients "
+            f"({result['ran']} run, {result['transients'] - result['ran']} from the cache), "
+            f"{result['seconds']:.1f} s, grid {len(result['slews'])} x {len(result['loads'])}, worst mid point "
+            f"{ratio:.2f} of bound, pin capacitance within {abs(largest[4]):.2%} of the second run "
+            f"(pin {largest[0]} {largest[1]})")
+
+
 def run(corner, build, cells_wanted, workers=1):
     """Characterise the cells at a corner and write the library, the arc tables and the internal-node tables.
 
-    Returns the arcs and cells left out of the library, each with its measured error.
+    Returns a line of figures for each cell, and the arcs and cells left out of the library, each with its
+    measured error.
     """
     corner = kit.corner(corner) if isinstance(corner, str) else corner
     build = Path(build)
@@ -415,16 +598,31 @@ def run(corner, build, cells_wanted, workers=1):
     if not names:
         raise CharacteriseError("no cells to characterise")
 
+    # Cells with the most arcs start first, so that a short cell fills the last gap of a worker
     with concurrent.futures.ProcessPoolExecutor(max_workers=max(1, min(workers, len(names)))) as pool:
-        results = list(pool.map(characterise_cell, [corner] * len(names), [build] * len(names), names,
-                                [facts] * len(names)))
+        futures = {name: pool.submit(characterise_cell, corner, build, name, facts)
+                   for name in sorted(names, key=lambda name: -len(cells.arcs(cells.driver(name))))}
+        results = [futures[name].result() for name in names]
 
+    capacitances = {result["driver"].name: _capacitance(result, facts["nom_voltage"]) for result in results}
+    span = structure_range(corner, thresholds, capacitances)
+    lines = [f"the structures put {span['load'] * 1e15:.4g} fF on a driver at most ({LONGEST_UM} um of "
+             f"{span['layer']} with twice its coupling, {span['line'] * 1e15:.4g} fF, and a receiver of "
+             f"{span['receiver'] * 1e15:.3g} fF), and Liberty slews of {span['slews'][0] * 1e12:.4g} to "
+             f"{span['slews'][1] * 1e12:.4g} ps"]
     misses, library_cells = [], []
     for result in results:
-        capacitance = _capacitance(result, facts["nom_voltage"])
         name = result["driver"].name
-        _write_json(build / corner.name / "arcs" / f"{name}.json", _arcs_data(result, corner, thresholds, capacitance))
+        spans(span, result["slews"], result["loads"])
+        capacitance = capacitances[name]
+        check, wrong = capacitance_check(capacitance, result["second_capacitance"])
+        lines.append(report(result, check))
+        _write_json(build / corner.name / "arcs" / f"{name}.json",
+                    _arcs_data(result, corner, thresholds, capacitance, check))
         _write_json(build / corner.name / "internal" / f"{name}.json", _internal_data(result, corner))
+        if wrong:
+            misses += [f"{name}: {one}" for one in wrong]
+            continue
         cell = _liberty_cell(result, capacitance, misses)
         if cell is None:
             misses.append(f"{name}: every arc left out")
@@ -434,4 +632,4 @@ def run(corner, build, cells_wanted, workers=1):
         raise CharacteriseError("every cell missed its bound: " + "; ".join(misses))
     liberty.write(build / "lib" / corner.name / f"zelign_hd_{corner.name}.lib", f"zelign_hd_{corner.name}",
                   facts, library_cells)
-    return misses
+    return lines, misses

@@ -196,19 +196,126 @@ def ports(text, cell):
     return found.group(1).split()
 
 
-def internal_nodes(text, driver):
-    """Nets that are no port and drive a gate of a device on the output (the output stage)."""
+@dataclasses.dataclass(frozen=True)
+class Transistor:
+    name: str
+    drain: str
+    gate: str
+    source: str
+    kind: str
+
+
+RAILS = {"vpwr": 1, "vgnd": 0}
+BODIES = ("vpb", "vnb")
+
+
+def transistors(text, driver):
+    """The MOS devices of a cell's subcircuit, node names in lower case."""
     found = re.search(rf"^\.subckt\s+{re.escape(driver.name)}\b(.*?)^\.ends", text, re.M | re.S | re.I)
     if not found:
         raise CellError(f"the netlist has no .subckt {driver.name}")
-    names = {port.lower() for port in ports(text, driver.name)}
-    output = driver.output.lower()
-    nodes = set()
+    devices = []
     for line in found.group(1).splitlines():
         words = line.split()
         if not words or not words[0].lower().startswith(("x", "m")) or len(words) < 6:
             continue
+        model = words[5].lower()
+        if "nfet" in model:
+            kind = "n"
+        elif "pfet" in model:
+            kind = "p"
+        else:
+            raise CellError(f"{driver.name} device {words[0]} has the model {words[5]}, which is no MOS device")
         drain, gate, source = (word.lower() for word in words[1:4])
-        if output in (drain, source) and gate not in names:
-            nodes.add(words[2])
-    return sorted(nodes)
+        devices.append(Transistor(words[0], drain, gate, source, kind))
+    if not devices:
+        raise CellError(f"the subcircuit {driver.name} holds no MOS device")
+    return devices
+
+
+def output_stage(text, driver):
+    """Devices whose channels connect to the output, through other channels but not through a rail."""
+    devices = transistors(text, driver)
+    reached, stage = {driver.output.lower()}, []
+    grown = True
+    while grown:
+        grown = False
+        for device in devices:
+            if device in stage or not {device.drain, device.source} & reached:
+                continue
+            stage.append(device)
+            for node in (device.drain, device.source):
+                if node not in RAILS and node not in reached:
+                    reached.add(node)
+                    grown = True
+    return stage
+
+
+def internal_nodes(text, driver):
+    """Nets that are no port and drive a gate of the output stage."""
+    names = {port.lower() for port in ports(text, driver.name)}
+    return sorted({device.gate for device in output_stage(text, driver)} - names)
+
+
+def node_levels(text, driver, levels):
+    """Logic level of every net that conducts to a rail at the given input levels.
+
+    CellError where a net conducts to both rails, or where a gate or the output conducts to neither.
+    """
+    devices = transistors(text, driver)
+    missing = [pin for pin in driver.inputs if pin not in levels]
+    if missing:
+        raise CellError(f"{driver.name} has no level for {', '.join(missing)}")
+    known = dict(RAILS) | {pin.lower(): int(bool(levels[pin])) for pin in driver.inputs}
+    # Add both rails even where no channel reaches one, so that a cell without a pull-down floats and says so
+    nets = {node for device in devices for node in (device.drain, device.gate, device.source)}
+    nets = nets - set(BODIES) | set(RAILS)
+
+    # Grow the known levels until no conducting channel adds one
+    for _ in range(len(nets) + 1):
+        parent = {net: net for net in nets}
+
+        def root(net):
+            while parent[net] != net:
+                parent[net] = parent[parent[net]]
+                net = parent[net]
+            return net
+
+        for device in devices:
+            gate = known.get(device.gate)
+            if gate is not None and gate == (1 if device.kind == "n" else 0):
+                parent[root(device.drain)] = root(device.source)
+        rails = {}
+        for rail, level in RAILS.items():
+            rails.setdefault(root(rail), set()).add(level)
+        found = dict(known)
+        for net in nets:
+            reached = rails.get(root(net), set())
+            if len(reached) > 1:
+                raise CellError(f"{driver.name} net {net} conducts to both rails at {dict(levels)}")
+            if reached:
+                found[net] = next(iter(reached))
+        if found == known:
+            break
+        known = found
+
+    # A stack's inner net may float, but no gate and not the output
+    needed = {device.gate for device in devices} | {driver.output.lower()}
+    floating = sorted(needed - set(known))
+    if floating:
+        raise CellError(f"{driver.name} nets {', '.join(floating)} conduct to neither rail at {dict(levels)}")
+    return known
+
+
+def moving_nodes(text, driver, arc):
+    """Internal nodes of the output stage whose level changes when the arc's pin switches."""
+    side = dict(arc.side)
+    low = node_levels(text, driver, side | {arc.pin: 0})
+    high = node_levels(text, driver, side | {arc.pin: 1})
+    return [node for node in internal_nodes(text, driver) if low[node] != high[node]]
+
+
+def risen_levels(text, driver, arc):
+    """{node: its level once the pin has risen} of the internal nodes that move in an arc."""
+    risen = node_levels(text, driver, dict(arc.side) | {arc.pin: 1})
+    return {node: risen[node] for node in moving_nodes(text, driver, arc)}

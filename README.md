@@ -13,7 +13,7 @@ On a fresh machine, from the repository's root:
 | `make run` | creates the virtual environment and runs `zelign run configs/ci.toml`, the main job on the CI structures |
 | `make test` | runs pytest, the main job and `signoff run signoff/zelign.toml` |
 
-`make run` writes everything under `build/`. Each stage reads and writes files there, and prints its wall time. The estimate stage runs our estimator (method `zelign`) and the method as the paper states it (method `paper`), and the summary in `build/tt/summary.txt` gives both against the reference for every structure, with the structures used for tuning apart from the others.
+`make run` writes everything under `build/`. Its characterise stage writes the NLDM base library of the six drivers, `build/lib/tt/zelign_hd_tt.lib`, with the tables of every side state in `build/tt/arcs/` and the internal-node tables in `build/tt/internal/`, and prints the transient count and wall time of each cell. `zelign characterise` runs that stage alone. The note "Base library" under `doc/` gives the method and the figures. Each stage reads and writes files there, and prints its wall time. The estimate stage runs our estimator (method `zelign`) and the method as the paper states it (method `paper`), and the summary in `build/tt/summary.txt` gives both against the reference for every structure, with the structures used for tuning apart from the others.
 
 `zelign run` also checks the basis of the method. Theorem 1, its corollary and the inverse form run on linear networks, and the region experiment of Section 3.1 of the paper runs on the slow `inv_2` structures. `zelign superposition` runs those two stages alone. The note "Superposition basis" under `doc/` gives the method and the figures.
 
