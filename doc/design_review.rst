@@ -87,15 +87,19 @@ Findings R1 to R13
        output stage directly, so the planned internal-node waveform does not exist. In ``buf_8`` an internal
        node drives the output stage, and no stage produced its timing.
      - high
-     - Not built yet. Until the logic evaluation and the internal-node tables exist,
-       ``zelign/estimate/driver.py`` raises for any output-stage gate on an internal node, so a two-stage
-       victim gets no figure rather than a wrong one.
-     - Not built yet, rows ``plan:cells:buf_8``, ``plan:cells:mux2i_1`` and
-       ``plan:cells:xor2_1``, with ``plan:cells:nand3_2`` and ``plan:cells:a21oi_2`` for the
-       other drivers. ``tests/test_driver.py::test_gate_on_an_inner_node_fails`` covers the raise
-       in ``zelign/estimate/driver.py``.
-       ``tests/test_characterise.py::test_internal_nodes_are_gates_of_the_output_stage`` finds the
-       internal node that drives the output stage of a two-stage buffer.
+     - Partly built. ``zelign/kit/cells.py`` evaluates the extracted netlist at switch level, finds the
+       output stage by its channels, and names for each arc the internal nodes whose level changes.
+       Characterisation measures those nodes in its own sessions and writes the internal-node tables,
+       which ``zelign/library/internal.py`` reads. The estimator does not use them yet, and
+       ``zelign/estimate/driver.py`` raises for any output-stage gate on an internal node, so a
+       two-stage victim gets no figure rather than a wrong one.
+     - ``tests/test_cells.py::test_xor_internal_node_moves_only_with_the_other_pin_low`` and
+       ``tests/test_cells.py::test_both_senses_of_the_mux_select_move_its_node`` (both senses of
+       ``xor2_1`` A and ``mux2i_1`` S),
+       ``tests/test_characterise.py::test_internal_node_table_matches_a_direct_run`` (one interpolated
+       point of the ``buf_8`` node against a direct ngspice run, within 1.9 %), and
+       ``tests/test_driver.py::test_gate_on_an_inner_node_fails``. The estimator's use is row
+       ``plan:cells:buf_8``, with ``plan:cells:mux2i_1`` and ``plan:cells:xor2_1``.
    * - R6
      - On the 1200 um pair with resistor drivers superposition holds, but the victim waveform at X
        is not a ramp. (VDD/2 - H_MAX)/S_V is then off by -48 %, +47 % or +7 %, depending on how
@@ -178,13 +182,15 @@ Findings R1 to R13
      - medium
      - Changed, and the case does not hold here. ``zelign/library/characterise.py`` runs one ngspice
        session for each refinement round of a cell, covering all its arcs, edges and grid points,
-       not one session for the whole cell. ``inv_2`` takes 3 rounds and 686 transients. The
+       not one session for the whole cell. The six cells take 2 or 3 rounds each, 15 sessions in
+       all and one more session a cell for the second capacitance run, and 10,676 transients. The
        combined model library loads in 0.4 to 0.6 s a session on this machine, not the 9 s of the
        plan, so loading is a small share of the stage.
-     - ``zelign run configs/ci.toml``, characterise stage (field "grid" of
-       ``build/tt/arcs/sky130_fd_sc_hd__inv_2.json``). The load time comes from three timed runs
-       of an operating point with the tt header and one ``nfet_01v8`` and one ``pfet_01v8_hvt``,
-       against 0.02 s without the library. No test covers it.
+     - ``.ci/run`` of commit cc6fbcf on two cores, characterise stage of ``zelign run``, which
+       prints the rounds, transients and wall time of each cell (the note "Base library"). The load
+       time comes from three timed runs of an operating point with the tt header and one
+       ``nfet_01v8`` and one ``pfet_01v8_hvt``, against 0.02 s without the library. No test covers
+       it.
    * - R12
      - The study fields at modest density make 2,160 structures, 2.9 to 9 hours on eight cores.
      - medium

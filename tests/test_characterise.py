@@ -164,7 +164,7 @@ def test_split_inserts_the_geometric_mean():
 
 # AGAINST A DIRECT RUN
 
-DIRECT = """* direct inverter run
+DIRECT = """* direct run of one cell
 {header}
 .include {netlist}
 xcell in vgnd vnb vpb vpwr out {cell}
@@ -177,8 +177,8 @@ cload out 0 {load}
 .option klu method=gear reltol=1e-3
 .control
 tran 1p 2n
-meas tran direct_delay trig v(in) val=0.9 {input_edge}=1 targ v(out) val=0.9 {output_edge}=1
-meas tran direct_slew trig v(out) val={first} {output_edge}=1 targ v(out) val={second} {output_edge}=1
+meas tran direct_delay trig v(in) val=0.9 {input_edge}=1 targ {probe} val=0.9 {output_edge}=1
+meas tran direct_slew trig {probe} val={first} {output_edge}=1 targ {probe} val={second} {output_edge}=1
 print direct_delay direct_slew
 quit
 .endc
@@ -200,7 +200,7 @@ def test_table_value_matches_a_direct_run(tmp_path, facts, netlist, edge):
     # Straight ramp whose 20-80 % time is the slew, written here without the package's conversion
     ramp = 240e-12 / 0.6
     rising_input = edge == "fall"
-    deck = DIRECT.format(header=header, netlist=netlist, cell=INV, vdd=VDD, load="16f",
+    deck = DIRECT.format(header=header, netlist=netlist, cell=INV, vdd=VDD, load="16f", probe="v(out)",
                          start=0 if rising_input else VDD, finish=VDD if rising_input else 0,
                          end_time=f"{50e-12 + ramp:.6g}", input_edge="rise" if rising_input else "fall",
                          output_edge=edge, first=0.36 if edge == "rise" else 1.44, second=1.44 if edge == "rise" else 0.36)
@@ -301,28 +301,6 @@ def test_capacitance_check_without_an_edge_or_pin_raises(second):
 
 # INTERNAL NODE AGAINST A DIRECT RUN
 
-DIRECT_NODE = """* direct buf_8 run
-{header}
-.include {netlist}
-xcell a vgnd vnb vpb vpwr x {cell}
-vpwr vpwr 0 {vdd}
-vpb vpb 0 {vdd}
-vgnd vgnd 0 0
-vnb vnb 0 0
-va a 0 pwl(0 {start} 50p {start} {end_time} {finish})
-cload x 0 {load}
-.option klu method=gear reltol=1e-3
-.control
-tran 1p 2n
-meas tran direct_delay trig v(a) val=0.9 {input_edge}=1 targ v(xcell.{node}) val=0.9 {node_edge}=1
-meas tran direct_slew trig v(xcell.{node}) val={first} {node_edge}=1 targ v(xcell.{node}) val={second} {node_edge}=1
-print direct_delay direct_slew
-quit
-.endc
-.end
-"""
-
-
 @pytest.mark.parametrize("edge", ["rise", "fall"])
 def test_internal_node_table_matches_a_direct_run(tmp_path, facts, buffer, edge):
     arc, slews, loads = cells.arcs(BUFFER)[0], [100e-12, 160e-12], [20e-15, 40e-15]
@@ -339,11 +317,11 @@ def test_internal_node_table_matches_a_direct_run(tmp_path, facts, buffer, edge)
     # The buffer's output rises on a rising input, and its internal node falls
     ramp = 140e-12 / 0.6
     rising = edge == "rise"
-    deck = DIRECT_NODE.format(header=header, netlist=buffer, cell=BUFFER.name, vdd=VDD, load="26f", node=NODE,
-                              start=0 if rising else VDD, finish=VDD if rising else 0,
-                              end_time=f"{50e-12 + ramp:.6g}", input_edge="rise" if rising else "fall",
-                              node_edge="fall" if rising else "rise", first=1.44 if rising else 0.36,
-                              second=0.36 if rising else 1.44)
+    deck = DIRECT.format(header=header, netlist=buffer, cell=BUFFER.name, vdd=VDD, load="26f",
+                         probe=f"v(xcell.{NODE})", start=0 if rising else VDD, finish=VDD if rising else 0,
+                         end_time=f"{50e-12 + ramp:.6g}", input_edge="rise" if rising else "fall",
+                         output_edge="fall" if rising else "rise", first=1.44 if rising else 0.36,
+                         second=0.36 if rising else 1.44)
     found = spice.values(spice.run(deck, tmp_path / "direct", "direct"))
 
     # The node's rise and fall differ by a factor of 1.7 to 1.9, so 5 % also catches a swapped edge
