@@ -233,6 +233,15 @@ def transistors(text, driver):
     return devices
 
 
+def nets(text, driver):
+    """Every net on a drain, gate or source of the subcircuit's devices, in lower case."""
+    return _terminals(transistors(text, driver))
+
+
+def _terminals(devices):
+    return {net for device in devices for net in (device.drain, device.gate, device.source)}
+
+
 def output_stage(text, driver):
     """Devices whose channels connect to the output, through other channels but not through a rail."""
     devices = transistors(text, driver)
@@ -268,12 +277,11 @@ def node_levels(text, driver, levels):
         raise CellError(f"{driver.name} has no level for {', '.join(missing)}")
     known = dict(RAILS) | {pin.lower(): int(bool(levels[pin])) for pin in driver.inputs}
     # Add both rails even where no channel reaches one, so that a cell without a pull-down floats and says so
-    nets = {node for device in devices for node in (device.drain, device.gate, device.source)}
-    nets = nets - set(BODIES) | set(RAILS)
+    every = _terminals(devices) - set(BODIES) | set(RAILS)
 
     # Grow the known levels until no conducting channel adds one
-    for _ in range(len(nets) + 1):
-        parent = {net: net for net in nets}
+    for _ in range(len(every) + 1):
+        parent = {net: net for net in every}
 
         def root(net):
             while parent[net] != net:
@@ -289,7 +297,7 @@ def node_levels(text, driver, levels):
         for rail, level in RAILS.items():
             rails.setdefault(root(rail), set()).add(level)
         found = dict(known)
-        for net in nets:
+        for net in every:
             reached = rails.get(root(net), set())
             if len(reached) > 1:
                 raise CellError(f"{driver.name} net {net} conducts to both rails at {dict(levels)}")

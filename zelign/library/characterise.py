@@ -121,8 +121,18 @@ def _cell_fields(driver, netlist, text, header, vdd):
             "output": driver.output.lower()}
 
 
-def _shape(start, finish, ramp):
-    return f"0 {start:g} {LEAD:.9g} {start:g} {LEAD + ramp:.9g} {finish:g}"
+def _levels(driver, arc, rising, ramp, vdd):
+    """alter lines that ramp the arc's pin and hold every other input at its side level."""
+    lines = []
+    for pin in driver.inputs:
+        if pin == arc.pin:
+            start, finish = (0.0, vdd) if rising else (vdd, 0.0)
+            shape = f"0 {start:g} {LEAD:.9g} {start:g} {LEAD + ramp:.9g} {finish:g}"
+        else:
+            level = vdd * dict(arc.side)[pin]
+            shape = f"0 {level:g} 1 {level:g}"
+        lines.append(f"alter @v{pin.lower()}[pwl] = [ {shape} ]")
+    return "\n".join(lines)
 
 
 def moving(text, driver):
@@ -142,8 +152,7 @@ def deck(driver, netlist, header, points, thresholds, vdd, nodes=None):
     fields = _cell_fields(driver, netlist, text, header, vdd)
     wanted = {node for arc_nodes in nodes.values() for node in arc_nodes}
     if wanted:
-        nets = {net for device in cells.transistors(text, driver) for net in (device.drain, device.gate, device.source)}
-        if unknown := sorted(wanted - nets):
+        if unknown := sorted(wanted - cells.nets(text, driver)):
             raise CharacteriseError(f"the netlist of {driver.name} has no net {', '.join(unknown)}")
     if wanted and any(thresholds.share(name, "rise") != thresholds.share(name, "fall")
                      for name in ("input", "slew_lower", "slew_upper")):
@@ -159,14 +168,6 @@ def deck(driver, netlist, header, points, thresholds, vdd, nodes=None):
         rising = arc.input_edge(edge) == "rise"
         ramp = thresholds.ramp(point.slew, arc.input_edge(edge))
         stop = LEAD + ramp + SETTLE_SECONDS + SETTLE_OHMS * point.load
-        levels = []
-        for pin in driver.inputs:
-            if pin == arc.pin:
-                shape = _shape(*((0.0, vdd) if rising else (vdd, 0.0)), ramp)
-            else:
-                level = vdd * dict(arc.side)[pin]
-                shape = f"0 {level:g} 1 {level:g}"
-            levels.append(f"alter @v{pin.lower()}[pwl] = [ {shape} ]")
         internal = []
         for node in nodes.get(arc.name, {}):
             name, probe = f"{identity}_{node}", f"v(xcell.{node})"
@@ -181,7 +182,7 @@ def deck(driver, netlist, header, points, thresholds, vdd, nodes=None):
                          f'echo "{identity}.{node}.end = $&{name}_end"']
         lines.append(block % {
             "label": f"{arc.name} {edge} slew {point.slew:.6g} load {point.load:.6g}", "id": identity,
-            "levels": "\n".join(levels), "load": f"{point.load:.9g}", "pin": arc.pin.lower(),
+            "levels": _levels(driver, arc, rising, ramp, vdd), "load": f"{point.load:.9g}", "pin": arc.pin.lower(),
             "output": driver.output.lower(), "step": f"{stop / STEPS:.6g}", "stop": f"{stop:.9g}",
             "largest": f"{stop / LARGEST_STEPS:.6g}",
             "input_volts": f"{thresholds.share('input', arc.input_edge(edge)) * vdd:.9g}",
@@ -247,7 +248,7 @@ def simulate(driver, netlist, header, points, thresholds, vdd, folder, name, cac
 
 def capacitance_deck(driver, netlist, header, arcs, thresholds, vdd):
     """One session that drives each pin through a resistor in every side state that moves the output, both edges;
-    the deck text and the id of each (arc name, input edge)."""
+    the deck text and the id of each (arc, input edge)."""
     head, block, tail = _block(CAPACITANCE_DECK.read_text(), "* BEGIN POINT", "* END POINT")
     text = Path(netlist).read_text()
     fields = _cell_fields(driver, netlist, text, header, vdd)
@@ -258,18 +259,11 @@ def capacitance_deck(driver, netlist, header, arcs, thresholds, vdd):
     ids = {}
     for arc in arcs:
         for edge in EDGES:
-            ids[arc.name, edge] = identity = f"c{len(ids)}"
+            ids[arc, edge] = identity = f"c{len(ids)}"
             ramp = thresholds.ramp(CHECK_SLEW, edge)
             stop = LEAD + ramp + SETTLE_SECONDS + SETTLE_OHMS * CHECK_LOAD
-            levels = []
-            for pin in driver.inputs:
-                if pin == arc.pin:
-                    shape = _shape(*((0.0, vdd) if edge == "rise" else (vdd, 0.0)), ramp)
-                else:
-                    level = vdd * dict(arc.side)[pin]
-                    shape = f"0 {level:g} 1 {level:g}"
-                levels.append(f"alter @v{pin.lower()}[pwl] = [ {shape} ]")
-            lines.append(block % {"label": f"{arc.name} input {edge}", "id": identity, "levels": "\n".join(levels),
+            lines.append(block % {"label": f"{arc.name} input {edge}", "id": identity,
+                                  "levels": _levels(driver, arc, edge == "rise", ramp, vdd),
                                   "source": f"{arc.pin.lower()}_source", "pin": arc.pin.lower(),
                                   "ohms": f"{CHECK_OHMS:g}", "step": f"{stop / CHECK_STEPS:.6g}",
                                   "stop": f"{stop:.9g}", "largest": f"{stop / LARGEST_STEPS:.6g}"})
@@ -285,12 +279,12 @@ def second_capacitance(driver, netlist, header, thresholds, vdd, folder, cache):
     log, ran = session(text, folder, "capacitance", cache)
     found = spice.values(log)
     charges = {pin: {edge: [] for edge in EDGES} for pin in driver.inputs}
-    for (name, edge), identity in ids.items():
+    for (arc, edge), identity in ids.items():
         charge, end = (spice.value(found, f"{identity}.{kind}") for kind in ("charge", "end"))
         if not (math.isfinite(charge) and math.isfinite(end)):
             raise spice.SpiceError(f"capacitance point {identity} has a value that is not a number")
-        _settled(end, vdd if edge == "rise" else 0.0, vdd, f"capacitance point {identity} ({name} input {edge}) pin")
-        charges[next(arc.pin for arc in arcs if arc.name == name)][edge].append(abs(charge))
+        _settled(end, vdd if edge == "rise" else 0.0, vdd, f"capacitance point {identity} ({arc.name} input {edge}) pin")
+        charges[arc.pin][edge].append(abs(charge))
     return {pin: {edge: float(np.mean(values)) / vdd for edge, values in by_edge.items()}
             for pin, by_edge in charges.items()}, len(ids), ran
 

@@ -90,7 +90,7 @@ def read(path, netlist=None):
 
 def _against(found, text):
     driver = cells.driver(found.cell)
-    nets = {net for device in cells.transistors(text, driver) for net in (device.drain, device.gate, device.source)}
+    nets = cells.nets(text, driver)
     for name, arc in found.arcs.items():
         if missing := sorted(set(arc["risen"]) - nets):
             raise InternalError(f"the netlist of {found.cell} has no net {', '.join(missing)}, "
