@@ -25,8 +25,9 @@ let lead = @LEAD@
 let tail = @TAIL@
 let victim_ramp = @VICTIM_RAMP@
 let aggressor_ramp = @AGGRESSOR_RAMP@
-let start_level = vdd*@START_FRACTION@
-let end_level = vdd*@END_FRACTION@
+let line_from = @LINE_FROM@
+let line_to = @LINE_TO@
+let edge = @EDGE_FRACTION@
 let held = @HELD_LEVEL@
 let noise_level = 0
 let transients = 0
@@ -39,6 +40,14 @@ let aggressor_start = lead
 let aggressor_half = lead + aggressor_ramp/2
 let quiet_near = 0
 let quiet_far = 0
+let near_start_share = edge
+let near_end_share = 1 - edge
+let far_start_share = edge
+let far_end_share = 1 - edge
+let near_start_level = 0
+let near_end_level = 0
+let far_start_level = 0
+let far_end_level = 0
 let near_start = 0
 let near_end = 0
 let far_start = 0
@@ -83,31 +92,6 @@ let job = 0
 let jobs = 0
 let k = 0
 let spacing = 0
-
-* QUIET VICTIM
-alter @vvictim[pulse] = [ @VICTIM_FROM@ @VICTIM_TO@ $&victim_start $&victim_ramp $&victim_ramp 1 2 ]
-alter @vaggressor[pulse] = [ @AGGRESSOR_FROM@ @AGGRESSOR_FROM@ 0 $&aggressor_ramp $&aggressor_ramp 1 2 ]
-tran @STEP@ @QUIET_STOP@ 0 @MAX_STEP@
-let transients = transients + 1
-meas tran m_quiet_near trig v(vin) val=$&half cross=1 targ v(vn) val=$&half cross=@CROSS@
-meas tran m_quiet_far trig v(vin) val=$&half cross=1 targ v(vf) val=$&half cross=@CROSS@
-meas tran m_near_start when v(vn)=$&start_level cross=1
-meas tran m_near_end when v(vn)=$&end_level cross=LAST
-meas tran m_far_start when v(vf)=$&start_level cross=1
-meas tran m_far_end when v(vf)=$&end_level cross=LAST
-let quiet_near = m_quiet_near
-let quiet_far = m_quiet_far
-let near_start = m_near_start - victim_half
-let near_end = m_near_end - victim_half
-let far_start = m_far_start - victim_half
-let far_end = m_far_end - victim_half
-destroy all
-print quiet_near
-print quiet_far
-print near_start
-print near_end
-print far_start
-print far_end
 
 * QUIET-VICTIM GLITCH
 alter @vvictim[pulse] = [ @VICTIM_HOLD@ @VICTIM_HOLD@ 0 $&victim_ramp $&victim_ramp 1 2 ]
@@ -157,6 +141,61 @@ if glitch_far >= half
   let noise_failure = 1
 end
 print noise_failure
+
+* TRANSITION LEVELS
+* A glitch of height H re-crosses vdd/2 until the victim at X is past vdd/2 + H in the slow case, and
+* from the time it passes vdd/2 - H in the fast case, so the edge of the transition moves out to there
+* where that lies beyond the 10 % or 90 % point
+if noise_failure = 0
+  if sense > 0
+    if 0.5 + glitch_near/vdd > near_end_share
+      let near_end_share = 0.5 + glitch_near/vdd
+    end
+    if 0.5 + glitch_far/vdd > far_end_share
+      let far_end_share = 0.5 + glitch_far/vdd
+    end
+  else
+    if 0.5 - glitch_near/vdd < near_start_share
+      let near_start_share = 0.5 - glitch_near/vdd
+    end
+    if 0.5 - glitch_far/vdd < far_start_share
+      let far_start_share = 0.5 - glitch_far/vdd
+    end
+  end
+end
+let near_start_level = line_from + near_start_share*(line_to - line_from)
+let near_end_level = line_from + near_end_share*(line_to - line_from)
+let far_start_level = line_from + far_start_share*(line_to - line_from)
+let far_end_level = line_from + far_end_share*(line_to - line_from)
+print near_start_share
+print near_end_share
+print far_start_share
+print far_end_share
+
+* QUIET VICTIM
+alter @vvictim[pulse] = [ @VICTIM_FROM@ @VICTIM_TO@ $&victim_start $&victim_ramp $&victim_ramp 1 2 ]
+alter @vaggressor[pulse] = [ @AGGRESSOR_FROM@ @AGGRESSOR_FROM@ 0 $&aggressor_ramp $&aggressor_ramp 1 2 ]
+tran @STEP@ @QUIET_STOP@ 0 @MAX_STEP@
+let transients = transients + 1
+meas tran m_quiet_near trig v(vin) val=$&half cross=1 targ v(vn) val=$&half cross=@CROSS@
+meas tran m_quiet_far trig v(vin) val=$&half cross=1 targ v(vf) val=$&half cross=@CROSS@
+meas tran m_near_start when v(vn)=$&near_start_level cross=1
+meas tran m_near_end when v(vn)=$&near_end_level cross=LAST
+meas tran m_far_start when v(vf)=$&far_start_level cross=1
+meas tran m_far_end when v(vf)=$&far_end_level cross=LAST
+let quiet_near = m_quiet_near
+let quiet_far = m_quiet_far
+let near_start = m_near_start - victim_half
+let near_end = m_near_end - victim_half
+let far_start = m_far_start - victim_half
+let far_end = m_far_end - victim_half
+destroy all
+print quiet_near
+print quiet_far
+print near_start
+print near_end
+print far_start
+print far_end
 
 * WINDOW
 let window_low = near_start - noise_near_end

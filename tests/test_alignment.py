@@ -193,3 +193,25 @@ def test_delays_of_the_wrong_length_fail(count):
 def test_an_agreement_that_is_not_a_pair_of_seconds_and_share_fails(agreement):
     with pytest.raises(alignment.AlignmentError, match="agreement"):
         next(alignment.steps(0.0, 1e-10, "slow", agreement))
+
+
+def test_wider_widening_reaches_a_peak_past_four_widths():
+    # 2 + 4 widths of 100 ps end at 600 ps; four widenings of 250 ps reach 1200 ps
+    with pytest.raises(alignment.AlignmentError, match="bracket end"):
+        alignment.search(curve(900e-12), lower=0.0, width=100e-12, worst="slow")
+    found = alignment.search(curve(900e-12), lower=0.0, width=100e-12, worst="slow", widening=250e-12)
+    assert found.alignment == pytest.approx(900e-12, abs=1.5e-12)
+
+
+def test_widening_keeps_the_spacing_of_its_bracket():
+    walk = alignment.steps(0.0, 100e-12, "slow", agreement=(0.1e-12, 1e-3), widening=250e-12)
+    grid = next(walk)
+    added = walk.send([300e-12 + shift for shift in grid])
+    assert np.diff(added) == pytest.approx(np.full(added.size - 1, grid[1] - grid[0]))
+    assert added[-1] - grid[-1] == pytest.approx(250e-12)
+
+
+@pytest.mark.parametrize("widening", [0.0, -100e-12])
+def test_widening_that_is_not_positive_fails(widening):
+    with pytest.raises(alignment.AlignmentError, match="widening"):
+        alignment.search(curve(100e-12), lower=0.0, width=100e-12, worst="slow", widening=widening)

@@ -158,3 +158,34 @@ def test_hand_written_inverter_evaluates():
 def test_bad_netlist_raises(text, levels, message):
     with pytest.raises(cells.CellError, match=message):
         cells.node_levels(text, INVERTER, levels)
+
+
+# ARC OF A PIN AND SIDE STATE
+
+NAND3 = cells.driver("nand3_2")
+
+
+def test_arc_of_finds_the_arc_from_levels_or_pairs():
+    found = cells.arc_of(NAND3, "A", {"C": 1, "B": 1})
+    assert found in cells.arcs(NAND3)
+    assert (found.name, found.sense) == ("A-B1-C1", "negative_unate")
+    assert cells.arc_of(NAND3, "A", [("B", 1), ("C", 1)]) == found
+    assert cells.group_of(NAND3, found).pin == "A"
+
+
+# Requests of nand3_2 that name no arc, with the words of each refusal; test_driver.py uses them too
+BAD_REQUESTS = [
+    ("A", {"B": 0, "C": 1}, "does not move"),
+    ("D", {"A": 1, "B": 1, "C": 1}, "has no input D"),
+    ("A", {"B": 1}, "needs a side state"),
+    ("A", {"B": 1, "C": 1, "D": 0}, "needs a side state"),
+    ("A", {"A": 1, "B": 1, "C": 1}, "needs a side state"),
+    ("A", {"B": 1, "C": 2}, "other than 0 or 1"),
+]
+BAD_IDS = ["disabled", "no pin", "missing pin", "extra pin", "pin in its side", "level 2"]
+
+
+@pytest.mark.parametrize("pin, side, message", BAD_REQUESTS, ids=BAD_IDS)
+def test_arc_of_refuses_a_request_that_names_no_arc(pin, side, message):
+    with pytest.raises(cells.CellError, match=message):
+        cells.arc_of(NAND3, pin, side)

@@ -1,8 +1,13 @@
+from pathlib import Path
+
 import numpy as np
 import pytest
 
+from tests.test_cells import BAD_IDS, BAD_REQUESTS
+from zelign import kit, spice
 from zelign.estimate import driver
-from zelign.devices import USED, load
+from zelign.devices import USED, conditions, load
+from zelign.kit import cells
 
 INVERTER = """* made-up inverter in the extracted form
 .subckt cell A VGND VNB VPB VPWR Y
@@ -442,13 +447,12 @@ def test_kept_stages_are_dropped_past_their_count(tmp_path, monkeypatch, kept, s
     assert (driver._stage(found, dictionaries[0], 1.8, "A", {}) is stages[0]) == same
 
 
-def test_stage_with_inner_nodes_is_built_every_call(tmp_path, monkeypatch):
+def test_stage_with_inner_nodes_is_kept_too(tmp_path, monkeypatch):
     monkeypatch.setattr(driver, "_stages", {})
     _, found = devices(tmp_path, NAND2)
     stage = driver._stage(found, MODELS, 1.8, "A", {"B": 1})
     assert stage.pull_down.inner == ["inner"] and not stage.flat
-    assert driver._stage(found, MODELS, 1.8, "A", {"B": 1}) is not stage
-    assert driver._stages == {}
+    assert driver._stage(found, MODELS, 1.8, "A", {"B": 1}) is stage
 
 
 @pytest.mark.parametrize("chosen", [[-1, 0], [0, 16], [0.0, 1.0]], ids=["negative", "past the end", "float"])
@@ -465,3 +469,143 @@ def test_kept_secants_refuse_noise_free_volts_that_are_not_finite(tmp_path, fitt
     quiet[3] = np.nan
     with pytest.raises(driver.DriverError, match="not finite"):
         driver.quiet_secants(found, fitted, 1.8, "A", {}, RISING(TIMES), quiet)
+
+
+# DRIVES OF THE EXTRACTED CELLS
+
+EXTRACTED = Path(__file__).resolve().parents[1] / "build" / "extracted"
+VDD, TEMP = conditions("tt")
+
+
+def extracted_drive(cell, pin, side):
+    name = cells.driver(cell).name
+    path = EXTRACTED / f"{name}.spice"
+    _, found = driver.read_netlist(path, name)
+    return driver.drive(path.read_text(), cell, pin, side, found)
+
+
+def reaches(devices, gates, start, rail):
+    """Switch level: whether channels that conduct at the gate levels (NMOS at 1, PMOS at 0) join start to rail."""
+    on = [device for device in devices if gates[device.gate] == (1 if device.kind == "n" else 0)]
+    joined, grown = {start}, True
+    while grown:
+        ends = [{device.drain, device.source} for device in on]
+        grown = any(pair & joined and not pair <= joined for pair in ends)
+        joined |= set().union(*(pair for pair in ends if pair & joined))
+    return rail in joined
+
+
+@pytest.mark.parametrize("cell, pin, side", [
+    ("inv_2", "A", {}), ("buf_8", "A", {}), ("nand3_2", "A", {"B": 1, "C": 1}),
+    ("a21oi_2", "B1", {"A1": 1, "A2": 0}), ("mux2i_1", "S", {"A0": 1, "A1": 0}), ("mux2i_1", "S", {"A0": 0, "A1": 1}),
+    ("xor2_1", "A", {"B": 0}), ("xor2_1", "A", {"B": 1})])
+def test_conducting_devices_of_a_drive_give_the_cell_function(cell, pin, side):
+    drive = extracted_drive(cell, pin, side)
+    output = driver.output_net(drive.devices)
+    down, up = driver.conducting(drive.devices, drive.levels, output, drive.moving)
+    for level in (0, 1):
+        gates = drive.levels | dict(zip(drive.moving, drive.gate_levels(level)))
+        expected = cells.driver(cell).evaluate(side | {pin: level})
+        assert reaches(down, gates, output, "VGND") == (expected == 0), (level, expected)
+        assert reaches(up, gates, output, "VPWR") == (expected == 1), (level, expected)
+
+
+@pytest.mark.parametrize("cell, pin, side, sense, moving, held", [
+    ("mux2i_1", "S", {"A0": 1, "A1": 0}, "positive_unate", {"S": 1, "a_283_205": 0}, {"A0": 1, "A1": 0}),
+    ("mux2i_1", "S", {"A0": 0, "A1": 1}, "negative_unate", {"S": 1, "a_283_205": 0}, {"A0": 0, "A1": 1}),
+    ("xor2_1", "A", {"B": 0}, "positive_unate", {"A": 1, "a_35_297": 0}, {"B": 0}),
+    ("xor2_1", "A", {"B": 1}, "negative_unate", {"A": 1}, {"B": 1, "a_35_297": 0})])
+def test_drive_moving_gates_and_held_levels(cell, pin, side, sense, moving, held):
+    drive = extracted_drive(cell, pin, side)
+    assert drive.sense == sense
+    assert drive.moving[0] == pin
+    assert dict(zip(drive.moving, drive.risen)) == moving
+    assert drive.levels == held
+
+
+@pytest.mark.parametrize("pin, side, message", BAD_REQUESTS, ids=BAD_IDS)
+def test_drive_refuses_a_request_that_names_no_arc(pin, side, message):
+    with pytest.raises(driver.DriverError, match=message):
+        extracted_drive("nand3_2", pin, side)
+
+
+@pytest.mark.parametrize("cell, pin, side, gate, out", [
+    # Pull-down of three series NMOS, two inner nodes; the stack is 2.7 times the A device alone
+    ("nand3_2", "A", {"B": 1, "C": 1}, 1.2, 0.6),
+    # The two series hvt PMOS carry it here, the pull-down over 100 times weaker; the stack is 2.3 times A0 alone
+    ("mux2i_1", "A0", {"S": 0, "A1": 1}, 0.5, 1.2)])
+def test_stack_output_resistance_matches_ngspice(fitted, tmp_path, cell, pin, side, gate, out):
+    """Design review R2 at a stack: one R_D point against a small-signal perturbation of the whole cell."""
+    drive = extracted_drive(cell, pin, side)
+    assert drive.moving == (pin,)
+    stage = driver._stage(drive.devices, fitted, VDD, drive.moving, drive.levels)
+    assert not stage.flat
+    model = 1 / float(stage.slope(np.array([[gate]]), np.array([out]))[0])
+
+    found = cells.driver(cell)
+    netlist = EXTRACTED / f"{found.name}.spice"
+    wiring = {"VGND": "0", "VNB": "0", "VPB": "vpwr", "VPWR": "vpwr", found.output: "y", pin: "a"}
+    wiring |= {other: "vpwr" if level else "0" for other, level in side.items()}
+    half_step = 0.5e-3
+    deck = (kit.header(kit.corner("tt"), VDD, TEMP) + f".include {netlist}\n"
+            + f"X1 {' '.join(wiring[port] for port in cells.ports(netlist.read_text(), found.name))} {found.name}\n"
+            + f"Vpwr vpwr 0 {VDD}\nVa a 0 {gate}\nVy y 0 {out - half_step}\n"
+            + ".control\nop\nlet low = i(vy)\nprint low\n"
+            + f"alter vy dc={out + half_step}\nop\nlet high = i(vy)\nprint high\n.endc\n.end\n")
+    values = spice.values(spice.run(deck, tmp_path, cell))
+    simulated = -2 * half_step / (spice.value(values, "high") - spice.value(values, "low"))
+    ratio = model / simulated
+    print(f"{cell} output resistance at {pin}={gate} V, {found.output}={out} V: ngspice {simulated:.0f} Ohm, "
+          f"model {model:.0f} Ohm, ratio {ratio:.3f}")
+    assert 0.75 <= ratio <= 1.33
+
+
+# NEWTON STEPS OF A STACK'S INNER NODES
+
+STACK_GATES, STACK_BULKS = {"A": 1.5, "B": 1.8}, {"VNB": 0.0}
+STACK_OUT = np.array([0.1, 0.5, 0.9, 1.5])
+
+
+def stack(tmp_path):
+    """NAND2's pull-down: Y -A- inner -B- VGND, of Linear devices."""
+    _, found = devices(tmp_path, NAND2)
+    return driver.PullNetwork([device for device in found if device.kind == "n"], "Y", "VGND", 0.0, MODELS)
+
+
+def test_newton_solves_a_two_nmos_stack_by_hand(tmp_path):
+    network = stack(tmp_path)
+    assert network.inner == ["inner"]
+    inner = network._solve(STACK_BULKS | {"Y": STACK_OUT, "VGND": 0.0}, STACK_GATES)[0]
+
+    # Bottom b x = top (a - x)(v - x), with a, b the gates' overdrives: the root of the quadratic below v
+    a, b, v = 1.5 - 0.4, 1.8 - 0.4, STACK_OUT
+    by_hand = ((a + b + v) - np.sqrt((a + b + v) ** 2 - 4 * a * v)) / 2
+    # The steps stop below NEWTON_TOLERANCE_V, 0.1 uV
+    assert inner == pytest.approx(by_hand, abs=1e-6)
+    current = network.current(STACK_OUT, STACK_GATES, STACK_BULKS)
+    assert current == pytest.approx(1e-3 * 0.65 * b * by_hand, rel=1e-5)
+
+
+def test_newton_sample_that_does_not_settle_is_nan(tmp_path, monkeypatch):
+    monkeypatch.setattr(driver, "NEWTON_STEPS", 1)
+    network = stack(tmp_path)
+    out = np.array([0.0, 0.9])
+
+    # At 0 V the inner node has nowhere to go and settles at once; at 0.9 V one step leaves it moving
+    inner = network._solve(STACK_BULKS | {"Y": out, "VGND": 0.0}, STACK_GATES)[0]
+    assert inner[0] == 0.0 and np.isnan(inner[1])
+    current = network.current(out, STACK_GATES, STACK_BULKS)
+    assert current[0] == 0.0 and np.isnan(current[1])
+
+
+def test_stack_held_off_at_its_rail_end_solves_near_its_output(fitted):
+    """nand3_2 with C low: the inner nodes float up to the output, where the device next to the output
+    trades drain and source and the steps turned back and forth, and without halving them the last
+    sample did not settle within NEWTON_STEPS."""
+    drive = extracted_drive("nand3_2", "C", {"A": 1, "B": 1})
+    stage = driver._stage(drive.devices, fitted, VDD, drive.moving, drive.levels)
+    out = np.concatenate([np.linspace(0.0, VDD, 181), [1.49892281]])
+    gates = stage.gates(np.zeros((1, out.size)))
+    inner = stage.pull_down._solve(dict(stage.bulks) | {"Y": out, "VGND": 0.0}, gates)
+    assert np.all(np.isfinite(inner))
+    assert np.all(inner <= out + 1e-12) and np.all(inner >= -1e-12)

@@ -8,7 +8,7 @@ from zelign.library import liberty
 from zelign.estimate import alignment, estimator, methods, reduction, response, steps
 from zelign.kit import interconnect
 from zelign.devices import USED, load
-from zelign.estimate.driver import read_netlist
+from zelign.estimate.driver import drive, read_netlist
 from zelign.library.liberty import THRESHOLDS
 
 CELL = "sky130_fd_sc_hd__inv_2"
@@ -34,11 +34,11 @@ def _inputs(entry, built, folder):
     netlist = folder / "inv_2.spice"
     netlist.write_text(NETLIST)
     _, found = read_netlist(netlist, CELL)
+    inverter = drive(NETLIST, CELL, "A", {}, found)
     facts = kit.liberty_facts(corner)
     models = {name: load("tt", name, built[0]) for name in USED}
-    return steps.Inputs(one, spef.read(path), liberty.read("lib/zelign_hd_tt.lib"), found, found, models,
-                        float(facts["nom_voltage"]), {key: float(facts[key]) for key in THRESHOLDS},
-                        {"inv_2": True})
+    return steps.Inputs(one, spef.read(path), liberty.read("lib/zelign_hd_tt.lib"), inverter, inverter, models,
+                        float(facts["nom_voltage"]), {key: float(facts[key]) for key in THRESHOLDS}, {})
 
 
 @pytest.fixture(scope="module", params=[SLOW, FAST], ids=["slow", "fast"])
@@ -176,8 +176,14 @@ def test_tails_converge_at_second_order(prepared):
     for refine in (2, 4, 8):
         times = estimator._axis(wave.start - 2 * width, wave.end + 20 * width, 200, refine,
                                 estimator.switch_time(wave, ramp))
-        tail = estimator.Tail(port, times, wave, context.resistance, inputs.victim_devices, structure.victim_pin,
-                              context.levels, context.victim_input, ramp, context.r_aggressor)
+        tail = estimator.Tail(port, times, wave, context.resistance, inputs.victim, context.victim_input, ramp,
+                              context.r_aggressor)
         outputs.append(estimator._with_tails(context, [tail])[0][::refine])
     coarse, fine = (np.max(np.abs(outputs[index + 1] - outputs[index])) for index in (0, 1))
     assert coarse / fine > 3.2
+
+
+@pytest.mark.parametrize("transition, fall, expected", [(150e-12, 900e-12, 900e-12), (900e-12, 150e-12, 900e-12)])
+def test_bracket_widens_by_the_longer_of_transition_and_pulse_fall(transition, fall, expected):
+    node = types.SimpleNamespace(transition=transition, noise_peak=100e-12, pulse_end=100e-12 + fall)
+    assert estimator.widening(node) == pytest.approx(expected)

@@ -34,7 +34,8 @@ def test_reference_without_a_positive_delay_fails():
 def test_structure_whose_spef_lacks_the_aggressor_gets_no_figure():
     network = types.SimpleNamespace(conductance=np.zeros((2, 2)), capacitance=np.zeros((2, 2)),
                                     nets={"victim": [0, 1]}, drivers={"victim": 0}, loads={"victim": [1]})
-    inputs = steps.Inputs(structures.structure(ENTRY), network, None, [], [], {}, 1.8, {}, {})
+    inputs = steps.Inputs(structures.structure(ENTRY), network, library=None, victim=None, aggressor=None,
+                          models={}, vdd=1.8, thresholds={}, internal={})
     found = methods.estimate(inputs)
     assert found["status"] == "failed" and "aggressor" in found["reason"]
 
@@ -87,7 +88,7 @@ def test_miss_reasons_take_the_row_format():
                        "fast-case error 18.7 % (37.4 ps) near end, 1.6 % (6.4 ps) far end, "
                        "refinement 0.2 % (0.4 ps) near end",
                        "no figure: estimate failed, did not settle",
-                       "no figure: reference noise failure, glitch"]
+                       "no figure: reference noise failure, glitch, estimator glitch none"]
     assert all(misses.MISS_REASON.fullmatch(reason) for reason in reasons)
     assert misses.miss_reason(slow, REFERENCE, _estimate((219e-12, 400e-12))) is None
 

@@ -15,6 +15,11 @@ def failed(reason, seconds=1.0, refine=1):
             "axis": methods.axis("zelign", refine)}
 
 
+def noisy(near_v, far_v, refine=1):
+    reason = f"quiet-victim glitch reaches vdd/2 (near {near_v:.3f} V, far {far_v:.3f} V)"
+    return failed(reason, refine=refine) | {"status": "noise_failure", "glitch": {"near": near_v, "far": far_v}}
+
+
 # REFINEMENT
 
 @pytest.mark.parametrize("change_ps, past", [(2.01, True), (1.99, False), (-2.01, True), (-1.99, False)])
@@ -53,6 +58,30 @@ def test_one_run_without_a_figure_leaves_none_and_names_it(base, refined, named)
 
 def test_both_runs_without_a_figure_leave_none_without_a_reason():
     assert methods.refinement(failed("a"), failed("b", refine=2)) == {"status": "no figure", "reason": None}
+
+
+@pytest.mark.parametrize("base, refined", [(noisy(0.95, 1.02), noisy(0.94, 1.01, refine=2)),
+                                           (noisy(0.95, 1.02), failed("b", refine=2)),
+                                           (failed("a"), noisy(0.94, 1.01, refine=2))])
+def test_noise_failures_in_both_runs_leave_none_without_a_reason(base, refined):
+    assert methods.refinement(base, refined) == {"status": "no figure", "reason": None}
+
+
+@pytest.mark.parametrize("base, refined, named, heights", [
+    (run(200.0, 400.0), noisy(0.5, 0.9, refine=2), "refined", "near 0.500 V, far 0.900 V"),
+    (noisy(0.9, 0.5), run(200.0, 400.0, refine=2), "base", "near 0.900 V, far 0.500 V")])
+def test_one_noise_failure_leaves_no_figure_and_names_its_run(base, refined, named, heights):
+    assert methods.refinement(base, refined) == {
+        "status": "failed", "reason": f"the {named} run gives no figure, quiet-victim glitch reaches vdd/2 ({heights})"}
+
+
+@pytest.mark.parametrize("status", ["noise failure", "noise_failures", None])
+@pytest.mark.parametrize("which", ["base", "refined"])
+def test_run_of_an_unknown_status_fails(status, which):
+    runs = {"base": noisy(0.95, 1.02), "refined": noisy(0.94, 1.01, refine=2)}
+    runs[which]["status"] = status
+    with pytest.raises(ValueError, match=which):
+        methods.refinement(runs["base"], runs["refined"])
 
 
 @pytest.mark.parametrize("base, refined", [(run(200.0, 400.0) | {"status": "done"}, run(200.0, 400.0)),

@@ -110,7 +110,8 @@ def test_delays_that_cycle_fail():
 
 def test_spef_without_the_aggressor_net_fails(tmp_path):
     _, network = read_pair(tmp_path, aggressor_net="neighbour")
-    inputs = steps.Inputs(structures.structure(ENTRY), network, None, [], [], {}, 1.8, {}, {})
+    inputs = steps.Inputs(structures.structure(ENTRY), network, library=None, victim=None, aggressor=None,
+                          models={}, vdd=1.8, thresholds={}, internal={})
     with pytest.raises(steps.EstimateError, match="aggressor"):
         paper.structure(inputs)
     found = methods.estimate(inputs, "paper")

@@ -1,11 +1,12 @@
 import json
+import math
 
 import pytest
 
 from tests.test_structures import ENTRY
 from zelign import structures
 from zelign.estimate import methods
-from zelign.report import pending
+from zelign.report import misses, pending
 
 CONFIG = """include = "limits.toml"
 [[bench]]
@@ -48,17 +49,27 @@ def write_result(root, one, kind, **result):
 
 
 def estimate_run(one, delays, refine):
-    """A run of the zelign method that gives the (near, far) delays in ps, or fails where delays is a reason."""
+    """A run of the zelign method that gives the (near, far) delays in ps, fails where delays is a reason, and
+    is a noise failure where delays is a glitch dictionary."""
     found = {"structure": one.name, "method": "zelign", "axis": methods.axis("zelign", refine), "seconds": 1.0}
     if isinstance(delays, str):
         return found | {"status": "failed", "reason": delays}
+    if isinstance(delays, dict):
+        return found | {"status": "noise_failure", "reason": glitch_reason(delays), "glitch": delays}
     return found | {"status": "ok", "reason": None, "worst": {"near": delays[0] * 1e-12, "far": delays[1] * 1e-12}}
 
 
-def write_estimate(root, one, refined, base=None):
+def glitch_reason(glitch):
+    return f"quiet-victim glitch reaches vdd/2 (near {glitch['near']:.3f} V, far {glitch['far']:.3f} V)"
+
+
+def combined(one, refined, base=None):
     """Combined estimate of a structure; the base run gives the refined delays unless given."""
-    found = methods.combined(estimate_run(one, base or refined, 1), estimate_run(one, refined, methods.REFINE))
-    write_result(root, one, "estimate", **found)
+    return methods.combined(estimate_run(one, base or refined, 1), estimate_run(one, refined, methods.REFINE))
+
+
+def write_estimate(root, one, refined, base=None):
+    write_result(root, one, "estimate", **combined(one, refined, base))
 
 
 @pytest.fixture
@@ -182,6 +193,53 @@ def test_listed_structure_outside_the_set_fails(project):
     other = structures.structure(ENTRY | {"length_um": 900})
     found = check(project, f"plan:xtalk:{other.name}  {MISS}\n")
     assert len(found) == 1 and "is not in" in found[0]
+
+
+# NOISE FAILURES
+
+REFERENCE_GLITCH = {"near": 0.95, "far": 1.02}
+ESTIMATE_GLITCH = {"near": 0.89, "far": 1.012}
+NOISY_REFERENCE = {"status": "noise_failure", "reason": glitch_reason(REFERENCE_GLITCH), "glitch": REFERENCE_GLITCH}
+OK_REFERENCE = {"status": "ok", "reason": None, "worst": {"near": 200e-12, "far": 400e-12}}
+NOISY = f"no figure: reference noise failure, {glitch_reason(REFERENCE_GLITCH)}"
+ESTIMATED = "estimator glitch near 0.890 V, far 1.012 V"
+
+
+@pytest.mark.parametrize("reference, estimate, reason", [
+    (NOISY_REFERENCE, combined(SLOW, (202, 404)) | {"glitch": ESTIMATE_GLITCH}, f"{NOISY}, {ESTIMATED}"),
+    (NOISY_REFERENCE, combined(SLOW, ESTIMATE_GLITCH), f"{NOISY}, {ESTIMATED}"),
+    (NOISY_REFERENCE, combined(SLOW, "the delay did not settle"), f"{NOISY}, estimator glitch none"),
+    (OK_REFERENCE, combined(SLOW, ESTIMATE_GLITCH),
+     f"no figure: estimate noise failure, {glitch_reason(ESTIMATE_GLITCH)}")],
+    ids=["reference", "both", "reference without estimator glitch", "estimate"])
+def test_noise_failure_takes_the_row_format(reference, estimate, reason):
+    assert misses.no_figure(reference, estimate) == reason
+    assert misses.miss_reason(SLOW, reference, estimate) == reason
+    assert misses.MISS_REASON.fullmatch(reason)
+
+
+@pytest.mark.parametrize("height", [-0.1, math.nan, "0.9"])
+@pytest.mark.parametrize("node", ["near", "far"])
+def test_garbled_estimator_glitch_fails(node, height):
+    estimate = combined(SLOW, (202, 404)) | {"glitch": ESTIMATE_GLITCH | {node: height}}
+    with pytest.raises(ValueError, match=node):
+        misses.no_figure(NOISY_REFERENCE, estimate)
+
+
+@pytest.mark.parametrize("node", ["near", "far"])
+def test_estimator_glitch_without_one_node_fails(node):
+    estimate = combined(SLOW, (202, 404)) | {"glitch": {other: 0.9 for other in ("near", "far") if other != node}}
+    with pytest.raises(ValueError):
+        misses.no_figure(NOISY_REFERENCE, estimate)
+
+
+def test_listed_noise_failure_passes(project):
+    write_result(project, SLOW, "reference", **NOISY_REFERENCE)
+    write_estimate(project, SLOW, ESTIMATE_GLITCH)
+    reason = f"{NOISY}, {ESTIMATED}"
+    assert check(project, f"plan:xtalk:{SLOW.name}  {reason}\n") == []
+    found = check(project, "")
+    assert len(found) == 1 and "not listed" in found[0] and reason in found[0]
 
 
 def _damage_estimate(project, change):

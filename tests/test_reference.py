@@ -1,3 +1,4 @@
+import dataclasses
 import re
 import shutil
 from pathlib import Path
@@ -53,6 +54,7 @@ def _log(near, far, case="slow", glitch=(0.5, 0.6), near_index=None, far_index=N
         ("glitch_near", glitch[0]), ("glitch_far", glitch[1]),
         ("noise_near_start", 3e-11), ("noise_near_end", 7e-10), ("noise_far_start", 3e-11),
         ("noise_far_end", 7e-10), ("noise_failure", float(max(glitch) >= VDD / 2)),
+        ("near_start_share", 0.1), ("near_end_share", 0.9), ("far_start_share", 0.1), ("far_end_share", 0.9),
         ("window_low", -6e-10), ("window_high", 6e-10))]
     for index, (one, other) in enumerate(zip(near, far)):
         lines += [f"sweep_alignment = {-6e-10 + index * 1e-11:.10e}", f"sweep_near = {one:.10e}",
@@ -175,17 +177,23 @@ def test_delay_takes_the_last_crossing_when_slow_and_the_first_when_fast(tmp_pat
 
 # DECK
 
-def test_input_edge_follows_the_cell_sense():
-    assert reference.input_edge("inv_2", "rise") == "fall"
-    assert reference.input_edge("inv_2", "fall") == "rise"
-    assert reference.input_edge("buf_8", "rise") == "rise"
-    assert reference.input_edge("buf_8", "fall") == "fall"
-    assert reference.input_edge("nand3_2", "rise") == "fall"
-    for cell in ("xor2_1", "mux2i_1"):
-        with pytest.raises(reference.SweepError):
-            reference.input_edge(cell, "rise")
+@pytest.mark.parametrize("cell, pin, side, line_edge, expected", [
+    ("inv_2", "A", {}, "rise", "fall"), ("inv_2", "A", {}, "fall", "rise"),
+    ("buf_8", "A", {}, "rise", "rise"), ("buf_8", "A", {}, "fall", "fall"),
+    ("nand3_2", "A", {"B": 1, "C": 1}, "rise", "fall"),
+    ("xor2_1", "A", {"B": 0}, "rise", "rise"), ("xor2_1", "A", {"B": 1}, "rise", "fall"),
+    ("mux2i_1", "S", {"A0": 1, "A1": 0}, "fall", "fall"), ("mux2i_1", "S", {"A0": 0, "A1": 1}, "fall", "rise")])
+def test_input_edge_follows_the_cell_sense(cell, pin, side, line_edge, expected):
+    assert reference.input_edge(cell, pin, side, line_edge) == expected
+
+
+@pytest.mark.parametrize("cell, pin, side, line_edge", [
+    ("inv_2", "B", {}, "rise"), ("nand3_2", "A", {"B": 0, "C": 1}, "rise"),
+    ("mux2i_1", "S", {"A0": 1, "A1": 1}, "rise"), ("nand3_2", "A", {"B": 1}, "rise"), ("nor2_1", "A", {}, "rise"),
+    ("inv_2", "A", {}, "up")])
+def test_input_edge_of_a_missing_pin_a_disabled_arc_or_a_bad_edge_fails(cell, pin, side, line_edge):
     with pytest.raises(reference.SweepError):
-        reference.input_edge("inv_2", "up")
+        reference.input_edge(cell, pin, side, line_edge)
 
 
 def test_deck_uses_the_extracted_port_order(header, netlists):
@@ -213,6 +221,15 @@ def test_glitch_run_holds_the_victim_line_at_its_final_rail_when_slow(header, ne
     assert "let held = 0" in fast_text
 
 
+@pytest.mark.parametrize("side, line, rails", [
+    ({"A0": 1, "A1": 0}, "vpwr 0 vin", "0 1.8"), ({"A0": 0, "A1": 1}, "0 vpwr vin", "1.8 0")])
+def test_deck_ties_each_side_pin_to_its_rail(header, netlists, side, line, rails):
+    structure = _structure(victim="mux2i_1", victim_pin="S", side=side)
+    text = reference.deck(structure, _pair(structure), header, netlists, VDD)
+    assert f"Xvictim {line} 0 0 vpwr vpwr vn sky130_fd_sc_hd__mux2i_1" in text
+    assert f"alter @vvictim[pulse] = [ {rails} $&victim_start " in text
+
+
 def test_deck_raises_on_missing_inputs(tmp_path, header, netlists):
     structure = _structure()
     pair = _pair(structure)
@@ -227,7 +244,7 @@ def test_deck_raises_on_missing_inputs(tmp_path, header, netlists):
     with pytest.raises(reference.SweepError):
         reference.deck(structure, pair, bare, netlists, VDD)
     with pytest.raises(reference.SweepError):
-        reference.deck(_structure(victim="nand3_2", victim_pin="A"), pair, header, netlists, VDD)
+        reference.deck(dataclasses.replace(structure, victim="nand3_2"), pair, header, netlists, VDD)
 
 
 def test_cache_key_ignores_where_the_included_files_are(tmp_path, header, netlists):
@@ -245,6 +262,66 @@ def test_cache_key_ignores_where_the_included_files_are(tmp_path, header, netlis
     changed.write_text(changed.read_text().replace("w=0.65", "w=0.7"))
     assert spice.cache_key(reference.deck(structure, pair, other_header, copies, VDD), elsewhere) != \
         spice.cache_key(ours, tmp_path)
+
+
+# TRANSITION LEVELS
+
+def _shares(tmp_path, structure, glitch, failure=0):
+    """Transition shares that the deck's own block gives for a glitch at each node."""
+    text = Path(reference.TEMPLATE).read_text()
+    block = text[text.index("* TRANSITION LEVELS"):text.index("* QUIET VICTIM")]
+    line_from, line_to = reference.rails(structure.victim_edge, VDD)
+    sense = 1 if structure.case == "slow" else -1
+    settings = [f"let vdd = {VDD}", f"let sense = {sense}", f"let edge = {reference.EDGE_FRACTION}",
+                f"let line_from = {line_from}", f"let line_to = {line_to}", f"let glitch_near = {glitch[0]}",
+                f"let glitch_far = {glitch[1]}", f"let noise_failure = {failure}",
+                *(f"let {name} = 0" for name in ("near_start_level", "near_end_level", "far_start_level",
+                                                  "far_end_level")),
+                "let near_start_share = edge", "let near_end_share = 1 - edge", "let far_start_share = edge",
+                "let far_end_share = 1 - edge"]
+    deck = "\n".join(["* transition levels", "r1 a 0 1k", "v1 a 0 1", ".control", *settings, block, "op", ".endc",
+                      ".end", ""])
+    found = spice.values(spice.run(deck, tmp_path / "levels", "levels"))
+    return {node: (spice.value(found, f"{node}_start_share"), spice.value(found, f"{node}_end_share"))
+            for node in ("near", "far")}
+
+
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+def test_transition_end_moves_out_past_a_large_slow_glitch(tmp_path, edge):
+    # 0.4 vdd is the glitch that puts vdd/2 + H on the 90 % point
+    limit = 0.4 * VDD
+    found = _shares(tmp_path, _structure(case="slow", victim_edge=edge), (limit - 0.01, limit + 0.09))
+    assert found["near"] == pytest.approx((0.1, 0.9))
+    assert found["far"] == pytest.approx((0.1, 0.5 + (limit + 0.09) / VDD))
+    found = _shares(tmp_path, _structure(case="slow", victim_edge=edge), (limit + 0.09, limit - 0.01))
+    assert found["near"] == pytest.approx((0.1, 0.5 + (limit + 0.09) / VDD))
+    assert found["far"] == pytest.approx((0.1, 0.9))
+
+
+def test_transition_start_moves_out_past_a_large_fast_glitch(tmp_path):
+    limit = 0.4 * VDD
+    found = _shares(tmp_path, _structure(case="fast"), (limit + 0.01, limit - 0.01))
+    assert found["near"] == pytest.approx((0.5 - (limit + 0.01) / VDD, 0.9))
+    assert found["far"] == pytest.approx((0.1, 0.9))
+
+
+def test_transition_levels_stay_at_a_noise_failure(tmp_path):
+    found = _shares(tmp_path, _structure(case="slow"), (0.5, VDD / 2 + 0.1), failure=1)
+    assert found == {"near": pytest.approx((0.1, 0.9)), "far": pytest.approx((0.1, 0.9))}
+
+
+def test_large_glitch_structure_keeps_its_extreme_inside_the_window(tmp_path, header, netlists):
+    """An a21oi_2 victim held high through a PMOS stack: its glitch of about 0.74 V at the far end put the
+    extreme at the window's edge while the transition ended at its 90 % point."""
+    structure = structures.structure({
+        "victim": "a21oi_2", "victim_pin": "A1", "side": {"A2": 1, "B1": 0}, "aggressor": "inv_2",
+        "aggressor_pin": "A", "victim_edge": "rise", "case": "slow", "length_um": 400, "layer": "met1",
+        "victim_ramp_ps": 100, "aggressor_ramp_ps": 200, "receiver": "inv_2"})
+    result = reference.run(structure, kit.corner("tt"), tmp_path, header, netlists, spice.Cache(tmp_path / "cache"))
+    assert result["status"] == "ok", result.get("reason")
+    assert result["transition_shares"]["far"][1] > 0.9
+    for node in ("near", "far"):
+        assert result["window"][0] < result["alignment"][node] < result["window"][1]
 
 
 # ONE WHOLE SESSION
@@ -271,3 +348,13 @@ def test_short_structure_end_to_end(tmp_path, header, netlists):
 
     assert (tmp_path / "tt" / "reference" / f"{structure.name}.json").exists()
     assert reference.run(structure, kit.corner("tt"), tmp_path, header, netlists, cache) == result
+
+
+def test_mux_held_by_two_pmos_against_buf_8_is_a_noise_failure(tmp_path, header, netlists):
+    """Design review R4: the session stops after its glitch run, with both heights and no delay."""
+    structure = _structure("mux2i_1-A0-A11-S0-rise_buf_8_slow_met2_2000um_100ps_100ps")
+    result = reference.run(structure, kit.corner("tt"), tmp_path, header, netlists, spice.Cache(tmp_path / "cache"))
+    assert result["status"] == "noise_failure"
+    assert result["transients"] == 2
+    assert max(result["glitch"].values()) >= VDD / 2 and "worst" not in result
+    assert all(f"{node} {height:.3f} V" in result["reason"] for node, height in result["glitch"].items())

@@ -70,3 +70,49 @@ def test_misses_of_the_first_landing_are_tuning_structures():
 def test_tuning_that_is_not_a_boolean_fails(value):
     with pytest.raises(structures.StructureError):
         structures.structure(ENTRY | {"tuning": value})
+
+
+@pytest.mark.parametrize("victim", ["buf_8", "nand3_2", "a21oi_2", "mux2i_1", "xor2_1"])
+def test_ci_sample_covers_each_driver_class(victim):
+    from zelign.kit import cells
+
+    found = [one for one in structures.load("configs/ci.toml") if one.victim == victim]
+    for case, least in (("slow", 8), ("fast", 3)):
+        assert len([one for one in found if one.case == case]) >= least
+    assert {"met1", "met2", "met3"} == {one.layer for one in found}
+    assert {400, 2000} <= {one.length_um for one in found}
+    assert {100, 300} <= {one.victim_ramp_ps for one in found} and {100, 300} <= {one.aggressor_ramp_ps for one in found}
+    assert {"rise", "fall"} == {one.victim_edge for one in found}
+    assert {"inv_2", "buf_8"} == {one.aggressor for one in found}
+
+    # Every pin, and both senses of a pin that is not unate
+    driver = cells.driver(victim)
+    used = {(one.victim_pin, cells.arc_of(driver, one.victim_pin, one.side).sense) for one in found}
+    assert used == {(arc.pin, arc.sense) for arc in cells.arcs(driver)}
+
+
+def test_ci_sample_holds_the_noise_failure_of_design_review_r4():
+    chosen = [one for one in structures.load("configs/ci.toml")
+              if (one.victim, one.victim_pin, one.victim_edge, one.aggressor, one.length_um, one.case)
+              == ("mux2i_1", "A0", "rise", "buf_8", 2000, "slow")]
+    assert len(chosen) == 1 and chosen[0].victim_ramp_ps == 100
+
+
+@pytest.mark.parametrize("change", [
+    {"victim": "nand3_2"},
+    {"victim": "nand3_2", "side": {"B": 1}},
+    {"victim": "nand3_2", "side": {"B": 0, "C": 1}},
+    {"victim": "nand3_2", "side": {"B": 1, "C": 1, "D": 1}},
+    {"victim": "nand3_2", "victim_pin": "D", "side": {"B": 1, "C": 1}},
+    {"aggressor_pin": "B"},
+    {"side": {"B": 1}},
+], ids=["no side state", "side state short of a pin", "side state that holds the output", "extra pin",
+        "pin the cell lacks", "aggressor pin the cell lacks", "side state of a one-input victim"])
+def test_structure_without_its_arc_fails(change):
+    with pytest.raises(structures.StructureError, match="arc"):
+        structures.structure(ENTRY | change)
+
+
+def test_structure_names_its_side_state():
+    one = structures.structure(ENTRY | {"victim": "nand3_2", "side": {"C": 1, "B": 1}})
+    assert one.name == "nand3_2-A-B1-C1-fall_inv_2_slow_met2_1200um_200ps_200ps"

@@ -11,7 +11,7 @@ from pathlib import Path
 from zelign import devices, kit, reference, regions, spef, spice, structures, superposition
 from zelign.estimate import driver, methods, steps
 from zelign.kit import cells, interconnect
-from zelign.library import characterise, liberty
+from zelign.library import characterise, internal, liberty
 from zelign.report import pending
 from zelign.report.misses import (NODES, OURS, error_ps, errors, fast_ratios, iterations_p95, miss_reason, no_figure,
                                   refinement_of, refinement_pct, refinement_text, speed_ratio, tally)
@@ -107,20 +107,41 @@ def library_path(setup, build):
     return Path(build) / "lib" / setup.corner.name / LIBRARY.format(corner=setup.corner.name)
 
 
+def internal_path(setup, build, cell):
+    return Path(build) / setup.corner.name / "internal" / f"{cell}.json"
+
+
+def drives(one, netlists):
+    """Victim and aggressor drives of a structure, by a logic evaluation of each cell's netlist at its arc."""
+    found = {}
+    for role, pin, side in (("victim", one.victim_pin, one.side), ("aggressor", one.aggressor_pin, ())):
+        cell = one.cell(role)
+        _, devices = driver.read_netlist(netlists[cell], cell)
+        found[role] = driver.drive(Path(netlists[cell]).read_text(), cell, pin, dict(side), devices)
+    return found
+
+
 def _loaded(setup, one, build, netlists):
-    """Estimator inputs other than the SPEF network and the library, by field of steps.Inputs."""
-    _, victim_devices = driver.read_netlist(netlists[one.cell("victim")], one.cell("victim"))
-    _, aggressor_devices = driver.read_netlist(netlists[one.cell("aggressor")], one.cell("aggressor"))
-    return {"victim_devices": victim_devices, "aggressor_devices": aggressor_devices,
+    """Estimator inputs other than the SPEF network, the library and the internal-node tables, by field of
+    steps.Inputs."""
+    return {**drives(one, netlists),
             "models": {device: devices.load(setup.corner, device, build) for device in devices.DEVICES},
-            "vdd": setup.vdd, "thresholds": {key: float(setup.facts[key]) for key in liberty.THRESHOLDS},
-            "inverting": {cell: reference.inverting(cell) for cell in (one.victim, one.aggressor)}}
+            "vdd": setup.vdd, "thresholds": {key: float(setup.facts[key]) for key in liberty.THRESHOLDS}}
+
+
+def _internal_cells(loaded):
+    """Cells of a structure's drives that move an internal node."""
+    return sorted({drive.cell for drive in (loaded["victim"], loaded["aggressor"])
+                   if any(net != drive.pin for net in drive.moving)})
 
 
 def inputs(setup, one, build, spef_path, netlists):
     """Estimator inputs of a structure; netlists maps each cell to the file that holds it."""
-    return steps.Inputs(one, spef.read(spef_path), liberty.read(library_path(setup, build)),
-                            **_loaded(setup, one, build, netlists))
+    loaded = _loaded(setup, one, build, netlists)
+    tables = {cell: internal.read(internal_path(setup, build, cell), netlists[cell])
+              for cell in _internal_cells(loaded)}
+    return steps.Inputs(one, spef.read(spef_path), liberty.read(library_path(setup, build)), internal=tables,
+                        **loaded)
 
 
 # ESTIMATE CACHE
@@ -148,10 +169,13 @@ def estimate_key(setup, one, build, spef_path, netlists, method, refine, source=
     netlist file that holds the same cells finds the estimate of zelign run. The axis settings enter
     as values, since a setting patched at run time leaves the source digest as it is.
     """
+    loaded = _loaded(setup, one, build, netlists)
     content = {"source": source or source_digest(), "method": method, "axis": methods.axis(method, refine),
                "structure": one, "spef": hashlib.sha256(Path(spef_path).read_bytes()).hexdigest(),
                "liberty": hashlib.sha256(library_path(setup, build).read_bytes()).hexdigest(),
-               **_loaded(setup, one, build, netlists)}
+               "internal": {cell: hashlib.sha256(internal_path(setup, build, cell).read_bytes()).hexdigest()
+                            for cell in _internal_cells(loaded)},
+               **loaded}
     return hashlib.sha256(json.dumps(content, sort_keys=True, default=_plain).encode()).hexdigest()[:32]
 
 
@@ -383,7 +407,8 @@ def bench(name, config, corner_name, build, pending_path=PENDING):
     with concurrent.futures.ProcessPoolExecutor(max_workers=os.cpu_count()) as pool:
         futures = {}
         for one in kept:
-            netlists = {role: Path(shared) if shared else cells.netlist_path(build, role) for role in cells_of([one])}
+            netlists = {role: Path(shared) if shared and role == one.cell("victim") else cells.netlist_path(build, role)
+                        for role in cells_of([one])}
             futures[one.name] = pool.submit(_bench_structure, setup, one, build, header, netlists,
                                             work / f"{one.name}.spef")
         results = {name: future.result() for name, future in futures.items()}

@@ -23,7 +23,8 @@ LEAD = 100e-12
 TAIL = 200e-12
 QUIET_STOP = 20e-9
 
-# Edges of the victim transition and of the noise pulse, as fractions of the swing and of the glitch height
+# Edges of the victim transition and of the noise pulse, as fractions of the swing and of the glitch height. A
+# large glitch moves the transition's edge further out (see the deck's transition levels)
 EDGE_FRACTION = 0.1
 NOISE_FRACTION = 0.1
 
@@ -31,21 +32,14 @@ class SweepError(RuntimeError):
     pass
 
 
-def inverting(cell):
-    """Whether the driver's output moves against its switching input, for a cell of one sense."""
-    senses = {arc.sense for arc in cells.arcs(cells.driver(cell))}
-    if len(senses) != 1:
-        raise SweepError(f"{cell} has arcs of {len(senses)} senses, so the reference needs its pin and side state")
-    return senses == {"negative_unate"}
-
-
-def input_edge(cell, line_edge):
-    """Edge at the driver input that gives line_edge at its output."""
+def input_edge(cell, pin, side, line_edge):
+    """Edge at a driver's switching pin that gives line_edge at its output, at the side state given."""
     if line_edge not in ("rise", "fall"):
         raise SweepError(f"edge {line_edge!r} is neither rise nor fall")
-    if not inverting(cell):
-        return line_edge
-    return "fall" if line_edge == "rise" else "rise"
+    try:
+        return cells.arc_of(cells.driver(cell), pin, side).input_edge(line_edge)
+    except cells.CellError as error:
+        raise SweepError(str(error)) from None
 
 
 def crossing(case):
@@ -126,8 +120,10 @@ def deck(structure, pair, header_path, netlist_paths, vdd):
     included = netlists(dict.fromkeys((victim, aggressor, receiver)), netlist_paths)
 
     # Input rails
-    victim_from, victim_to = rails(input_edge(structure.victim, structure.victim_edge), vdd)
-    aggressor_from, aggressor_to = rails(input_edge(structure.aggressor, structure.aggressor_edge), vdd)
+    victim_from, victim_to = rails(input_edge(structure.victim, structure.victim_pin, structure.side,
+                                              structure.victim_edge), vdd)
+    aggressor_from, aggressor_to = rails(input_edge(structure.aggressor, structure.aggressor_pin, (),
+                                                    structure.aggressor_edge), vdd)
     side = {pin: "vpwr" if level else "0" for pin, level in structure.side}
     if structure.victim_pin in side:
         raise SweepError(f"{structure.name}: the switching pin {structure.victim_pin} is also a side input")
@@ -136,8 +132,6 @@ def deck(structure, pair, header_path, netlist_paths, vdd):
     hold = victim_to if structure.case == "slow" else victim_from
     line_from, line_to = rails(structure.victim_edge, vdd)
     held = line_to if structure.case == "slow" else line_from
-    start, end = (EDGE_FRACTION, 1 - EDGE_FRACTION) if structure.victim_edge == "rise" else \
-        (1 - EDGE_FRACTION, EDGE_FRACTION)
 
     fields = {
         "STRUCTURE": structure.name,
@@ -158,8 +152,9 @@ def deck(structure, pair, header_path, netlist_paths, vdd):
         "AGGRESSOR_TO": f"{aggressor_to:g}",
         "AGGRESSOR_RAMP": f"{structure.aggressor_ramp_ps * 1e-12:.6e}",
         "HELD_LEVEL": f"{held:g}",
-        "START_FRACTION": f"{start:g}",
-        "END_FRACTION": f"{end:g}",
+        "LINE_FROM": f"{line_from:g}",
+        "LINE_TO": f"{line_to:g}",
+        "EDGE_FRACTION": f"{EDGE_FRACTION:g}",
         "NOISE_FRACTION": f"{NOISE_FRACTION:g}",
         "CROSS": crossing(structure.case),
         "SENSE": "1" if structure.case == "slow" else "-1",
@@ -211,6 +206,8 @@ def parse(text, structure):
     result["quiet"] = _nodes(found, "quiet")
     result["transition"] = {node: [_one(found, f"{node}_start"), _one(found, f"{node}_end")]
                             for node in ("near", "far")}
+    result["transition_shares"] = {node: [_one(found, f"{node}_start_share"), _one(found, f"{node}_end_share")]
+                                   for node in ("near", "far")}
     result["noise"] = {node: [_one(found, f"noise_{node}_start"), _one(found, f"noise_{node}_end")]
                        for node in ("near", "far")}
     result["window"] = [_one(found, "window_low"), _one(found, "window_high")]

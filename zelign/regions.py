@@ -83,8 +83,10 @@ def deck(structure, pair, header_path, netlist_paths, vdd, circuit, resistances,
     side = {pin: "vpwr" if level else "0" for pin, level in structure.side}
 
     # Rails
-    victim_input = reference.rails(reference.input_edge(structure.victim, structure.victim_edge), vdd)
-    aggressor_input = reference.rails(reference.input_edge(structure.aggressor, structure.aggressor_edge), vdd)
+    victim_input = reference.rails(reference.input_edge(structure.victim, structure.victim_pin,
+                                                        structure.side, structure.victim_edge), vdd)
+    aggressor_input = reference.rails(reference.input_edge(structure.aggressor, structure.aggressor_pin,
+                                                           (), structure.aggressor_edge), vdd)
     victim_line = reference.rails(structure.victim_edge, vdd)
     aggressor_line = reference.rails(structure.aggressor_edge, vdd)
 
@@ -335,8 +337,10 @@ def _experiment(structure, corner, header_path, netlist_paths, reference_result,
     _, victim_devices = driver.read_netlist(included[victim][0], victim)
     _, aggressor_devices = driver.read_netlist(included[aggressor][0], aggressor)
     levels = dict(structure.side)
-    victim_input = reference.rails(reference.input_edge(structure.victim, structure.victim_edge), vdd)
-    aggressor_input = reference.rails(reference.input_edge(structure.aggressor, structure.aggressor_edge), vdd)
+    victim_input = reference.rails(reference.input_edge(structure.victim, structure.victim_pin,
+                                                        structure.side, structure.victim_edge), vdd)
+    aggressor_input = reference.rails(reference.input_edge(structure.aggressor, structure.aggressor_pin,
+                                                           (), structure.aggressor_edge), vdd)
     victim_line = reference.rails(structure.victim_edge, vdd)
     aggressor_line = reference.rails(structure.aggressor_edge, vdd)
 

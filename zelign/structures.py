@@ -78,6 +78,15 @@ def structure(entry):
     side = entry.get("side", {})
     if not isinstance(side, dict) or any(level not in (0, 1) for level in side.values()):
         raise StructureError(f"side = {side!r} is not a table of pins at 0 or 1")
+
+    # Imported here, since the cells module takes the kit prefix from this one
+    from zelign.kit import cells
+
+    for role, pin, state in (("victim", entry["victim_pin"], side), ("aggressor", entry["aggressor_pin"], {})):
+        try:
+            cells.arc_of(cells.driver(entry[role]), pin, state)
+        except cells.CellError as error:
+            raise StructureError(f"the {role} arc of {entry!r} does not exist: {error}") from None
     return Structure(**{**entry, "side": tuple(sorted(side.items()))})
 
 

@@ -20,11 +20,11 @@ class Extreme:
     widenings: int
 
 
-def search(delay, lower, width, worst):
+def search(delay, lower, width, worst, widening=None):
     """Alignment of the peak (worst = "slow") or the valley ("fast") of a delay-change curve, one
     alignment at a time, by the rule of `steps` with a fresh bracket at each widening and bisection
     down to RESOLUTION."""
-    walk = steps(lower, width, worst)
+    walk = steps(lower, width, worst, widening=widening)
     try:
         alignments = next(walk)
         while True:
@@ -33,12 +33,13 @@ def search(delay, lower, width, worst):
         return stop.value
 
 
-def steps(lower, width, worst, agreement=None):
+def steps(lower, width, worst, agreement=None, widening=None):
     """The search as a generator that yields arrays of alignments and is sent their delays.
 
     Follows Section 4.5 of "An Efficient Algorithm for Calculating the Worst-case Delay due to
-    Crosstalk": the bracket runs from `lower` to lower + 2 width and is widened by `width` until the
-    extreme of its samples lies inside it and the curve does not rise at its upper end. A binary
+    Crosstalk": the bracket runs from `lower` to lower + 2 width and is widened by `widening`, width
+    where none is given, until the extreme of its samples lies inside it and the curve does not rise
+    at its upper end. A binary
     search then halves the interval around the best sample, comparing delays and never slopes.
     A delay-change curve can end in a cliff, where the last crossing falls back to the first one,
     and a slope taken there over a picosecond is zero or rounding noise.
@@ -50,8 +51,9 @@ def steps(lower, width, worst, agreement=None):
     """
     if worst not in ("slow", "fast"):
         raise AlignmentError(f"no search for case {worst!r}")
-    if not width > 0:
-        raise AlignmentError(f"bracket width {width} is not positive")
+    widening = width if widening is None else widening
+    if not (width > 0 and widening > 0):
+        raise AlignmentError(f"bracket width {width} or widening {widening} is not positive")
     if agreement is not None and (np.shape(agreement) != (2,) or not all(np.isfinite(agreement))
                                   or min(agreement) < 0):
         raise AlignmentError(f"agreement {agreement!r} is not a pair of seconds and share, neither negative")
@@ -81,12 +83,12 @@ def steps(lower, width, worst, agreement=None):
         if widened == WIDENINGS:
             raise AlignmentError(f"the extreme lies at a bracket end ({grid[best] * 1e12:.1f} ps) after "
                                  f"{WIDENINGS} widenings")
-        upper += width
+        upper += widening
         if agreement is None:
             grid = np.linspace(lower, upper, BRACKET_POINTS)
             found = scores(grid, (yield grid))
         else:
-            added = grid[-1] + spacing * np.arange(1, round(width / spacing) + 1)
+            added = grid[-1] + spacing * np.arange(1, max(round(widening / spacing), 1) + 1)
             found = np.concatenate([found, scores(added, (yield added))])
             grid = np.concatenate([grid, added])
 

@@ -7,14 +7,22 @@ import numpy as np
 from scipy import optimize
 
 from zelign.devices import stacked
+from zelign.kit import cells
 
 
 POINTS = 41
 LEAST_VALID = 12
 STEP_V = 1e-3
-SOLVER_CALLS = 200
 NOISE_FLOOR_V = 1e-3
 STAGES_KEPT = 64
+OUTPUTS = ("Y", "X")
+
+# Newton steps of the inner nodes of a stack
+NEWTON_STEPS = 100
+NEWTON_DIFFERENCE_V = 1e-5
+NEWTON_LIMIT_V = 0.2
+NEWTON_TOLERANCE_V = 1e-7
+NEWTON_LEAK_SHARE = 1e-9
 
 
 class DriverError(RuntimeError):
@@ -64,6 +72,60 @@ def read_netlist(path, cell):
     if not devices:
         raise DriverError(f"{path}: {cell} has no devices")
     return ports, devices
+
+
+# ARC AND SIDE STATE
+
+@dataclasses.dataclass(frozen=True)
+class Drive:
+    """A driver's output stage at one arc and side state, found by a logic evaluation of its netlist.
+
+    moving holds the gates that move, the switching pin first where it is one of them, with risen
+    their levels once the pin has risen. held gives the level of every other gate of the stage,
+    side inputs and internal nodes alike. Nets are named as in the netlist.
+    """
+    cell: str
+    pin: str
+    arc: str
+    sense: str
+    when: str | None
+    devices: tuple
+    moving: tuple
+    risen: tuple
+    held: tuple
+
+    @property
+    def levels(self):
+        return dict(self.held)
+
+    def gate_levels(self, pin_level):
+        """Level of each moving gate with the pin at pin_level."""
+        return tuple(risen if pin_level else 1 - risen for risen in self.risen)
+
+
+def drive(text, cell, pin, side, devices):
+    """The Drive of a cell's arc at a side state given as {pin: level}, from its netlist text and devices.
+
+    DriverError for a pin the cell lacks, a side state that names the wrong pins or holds the output,
+    and a moving gate that is no pin and no net of the devices.
+    """
+    try:
+        found = cells.driver(cell)
+        arc = cells.arc_of(found, pin, side)
+        moving, held = cells.stage_gates(text, found, arc)
+        stage = {device.name for device in cells.output_stage(text, found)}
+        sense_group = cells.group_of(found, arc)
+    except cells.CellError as error:
+        raise DriverError(str(error)) from None
+    named = {net.lower(): net for device in devices for net in (device.drain, device.gate, device.source)}
+    order = sorted(moving, key=lambda net: (net != pin.lower(), net))
+    missing = [net for net in [*order, *held] if net not in named]
+    if missing:
+        raise DriverError(f"{cell} devices have no net {', '.join(missing)}")
+    return Drive(found.name, pin, arc.name, arc.sense, sense_group.when,
+                 tuple(device for device in devices if device.name in stage),
+                 tuple(named[net] for net in order), tuple(moving[net] for net in order),
+                 tuple(sorted((named[net], level) for net, level in held.items())))
 
 
 # PULL NETWORKS
@@ -121,19 +183,10 @@ class PullNetwork:
         self.devices, self.output, self.rail, self.rail_volts, self.models = devices, output, rail, rail_volts, models
         inner, self.groups, self.signs, self.copies = _layout(tuple(devices), output, rail)
         self.inner = list(inner)
-        self.guess = None
 
     def _currents(self, volts, gates):
-        """Current of each device from drain to source, in amperes, signed; voltages may be arrays.
-
-        Without inner nodes the devices of one family go through their model in one call. With inner
-        nodes the solver passes scalars, and numpy's scalar arithmetic takes each device alone faster
-        than a small array of them all.
-        """
-        if self.inner:
-            return np.array([_signed(device.kind, self.models[device.family], volts[device.drain],
-                                     volts[device.source], gates[device.gate], volts[device.bulk], device.w_um,
-                                     device.l_um) for device in self.devices], float)
+        """Current of each device from drain to source, in amperes, signed, the devices of one family in one
+        call of their model; voltages may be arrays."""
         found = None
         for group in self.groups:
             values = ([volts[device.drain] for device in group.devices]
@@ -158,31 +211,66 @@ class PullNetwork:
     def _into(self, node, currents):
         return sum(current * sign for current, sign in zip(currents, self.signs[node]))
 
-    def current(self, out_volts, gates, bulks):
-        """Current into the network at the output node, with the inner nodes solved.
+    def _balance(self, volts, gates, inner):
+        volts = volts | dict(zip(self.inner, inner))
+        currents = self._currents(volts, gates)
+        return np.array([self._into(node, currents) for node in self.inner])
 
-        Without inner nodes the output volts may be an array of any shape that broadcasts with the gates.
+    def _solve(self, volts, gates):
+        """Inner node volts at every sample, by Newton steps on all samples at once.
+
+        Each inner node starts midway between the output and the rail and stays between them, as a node
+        of a network of channels must. The Jacobian is a forward difference. A leak of NEWTON_LEAK_SHARE
+        of its own diagonal keeps a node between two devices that are fully off from making it singular;
+        a fixed leak swamped the subthreshold conductance of a stack held off at its rail end and stalled
+        the steps there. A sample whose steps have not shrunk to NEWTON_TOLERANCE_V within NEWTON_STEPS
+        is NaN.
+        """
+        shape = np.broadcast_shapes(np.shape(volts[self.output]), *(np.shape(value) for value in gates.values()))
+        low = np.broadcast_to(np.minimum(volts[self.output], self.rail_volts), shape)
+        high = np.broadcast_to(np.maximum(volts[self.output], self.rail_volts), shape)
+        count = len(self.inner)
+        inner = np.repeat(((low + high) / 2)[None], count, axis=0)
+        damping, previous = np.ones_like(inner), np.zeros_like(inner)
+        done = np.zeros(shape, bool)
+        for _ in range(NEWTON_STEPS):
+            balance = self._balance(volts, gates, inner)
+            jacobian = np.empty((count, count, *shape))
+            for column in range(count):
+                moved = inner.copy()
+                moved[column] += NEWTON_DIFFERENCE_V
+                jacobian[:, column] = (self._balance(volts, gates, moved) - balance) / NEWTON_DIFFERENCE_V
+            matrix = np.moveaxis(jacobian, (0, 1), (-2, -1))
+            diagonal = np.abs(np.diagonal(matrix, axis1=-2, axis2=-1))
+            leak = NEWTON_LEAK_SHARE * diagonal + np.finfo(float).tiny
+            matrix = matrix - leak[..., None] * np.eye(count)
+            with np.errstate(divide="ignore", invalid="ignore", over="ignore"):
+                step = np.linalg.solve(matrix, -np.moveaxis(balance, 0, -1)[..., None])[..., 0]
+            step = np.clip(np.nan_to_num(np.moveaxis(step, -1, 0), nan=0.0), -NEWTON_LIMIT_V, NEWTON_LIMIT_V)
+
+            # A node that steps back and forth across its root, as where a device's drain and source
+            # trade places, takes half the step each time it turns
+            damping = np.where(step * previous < 0, damping / 2, damping)
+            step = damping * step
+            previous = step
+            inner = np.clip(inner + step, low, high)
+            done = np.all(np.abs(step) < NEWTON_TOLERANCE_V, axis=0)
+            if done.all():
+                break
+        return np.where(done, inner, np.nan)
+
+    def current(self, out_volts, gates, bulks):
+        """Current into the network at the output node, with the inner nodes solved at every sample.
+
+        The output and gate volts may be arrays of any shapes that broadcast together.
         """
         volts = dict(bulks) | {self.output: out_volts, self.rail: self.rail_volts}
-
-        def balance(inner):
-            volts.update(zip(self.inner, inner))
-            currents = self._currents(volts, gates)
-            return [self._into(node, currents) for node in self.inner]
-
         if self.inner:
-            start = self.guess if self.guess is not None else np.full(len(self.inner), (out_volts + self.rail_volts) / 2)
-            solved = optimize.root(balance, start, method="hybr", options={"maxfev": SOLVER_CALLS, "xtol": 1e-9})
-            if not solved.success:
-                raise DriverError(f"inner nodes {self.inner} did not solve: {solved.message}")
-            self.guess = solved.x
-            volts.update(zip(self.inner, solved.x))
+            volts.update(zip(self.inner, self._solve(volts, gates)))
         return self._into(self.output, self._currents(volts, gates))
 
     def pair(self, first, second, gates, bulks):
-        """Currents at two output volts, in one evaluation where there are no inner nodes."""
-        if self.inner:
-            return self.current(first, gates, bulks), self.current(second, gates, bulks)
+        """Currents at two output volts, in one evaluation."""
         shape = np.broadcast_shapes(np.shape(first), np.shape(second), *(np.shape(volts) for volts in gates.values()))
         both = self.current(np.stack([np.broadcast_to(first, shape), np.broadcast_to(second, shape)]), gates, bulks)
         return both[0], both[1]
@@ -195,20 +283,50 @@ class PullNetwork:
 
 # OUTPUT STAGE
 
-def conducting(devices, levels, output, switching):
-    """Split the output stage into its pull-down and pull-up devices, dropping those held off.
+def _moving(switching):
+    """The moving gates: one pin given by name, or a tuple of nets."""
+    return (switching,) if isinstance(switching, str) else tuple(switching)
 
-    levels gives the logic level of each side input; the switching pin moves. A gate on any other
-    net would be an inner stage, which this single-stage driver model does not cover.
+
+def output_net(devices):
+    """The cell's output among the devices' channel nets."""
+    nets = {net for device in devices for net in (device.drain, device.source)}
+    found = [net for net in OUTPUTS if net in nets]
+    if len(found) != 1:
+        raise DriverError(f"the devices reach {len(found)} of the outputs {', '.join(OUTPUTS)}, expected one")
+    return found[0]
+
+
+def conducting(devices, levels, output, switching):
+    """Split the output stage into its pull-down and pull-up devices, dropping those held off and those
+    that no longer lie on a path between the output and a rail.
+
+    levels gives the logic level of each fixed gate, side inputs and internal nodes alike, and the
+    moving gates are those of switching. A gate on any other net fails.
     """
-    down, up = [], []
+    moving = _moving(switching)
+    kept = []
     for device in devices:
-        if device.gate != switching and device.gate not in levels:
-            raise DriverError(f"gate of {device.name} is on inner node {device.gate}; two-stage drivers need "
-                              "internal-node tables")
+        if device.gate not in moving and device.gate not in levels:
+            raise DriverError(f"gate of {device.name} is on net {device.gate}, which neither moves nor has a level")
         if device.gate in levels and levels[device.gate] == (0 if device.kind == "n" else 1):
             continue
-        (down if device.kind == "n" else up).append(device)
+        kept.append(device)
+
+    # A net that only one device touches, other than the output and the rails, carries no current
+    ends = {output, "VGND", "VPWR"}
+    while True:
+        touches = {}
+        for device in kept:
+            for net in {device.drain, device.source}:
+                touches[net] = touches.get(net, 0) + 1
+        dangling = [device for device in kept
+                    if any(net not in ends and touches[net] == 1 for net in (device.drain, device.source))]
+        if not dangling:
+            break
+        kept = [device for device in kept if device not in dangling]
+    down = [device for device in kept if device.kind == "n"]
+    up = [device for device in kept if device.kind == "p"]
     if not down or not up:
         raise DriverError("the output stage has no pull-down or no pull-up device that can conduct")
     return down, up
@@ -242,27 +360,47 @@ class Resistance:
 
 @functools.lru_cache(maxsize=256)
 def _split(cell_devices, switching, levels):
-    down, up = conducting(cell_devices, dict(levels), "Y", switching)
+    down, up = conducting(cell_devices, dict(levels), output_net(cell_devices), switching)
     return tuple(down), tuple(up)
 
 
 @dataclasses.dataclass
 class Stage:
-    """Output stage of one cell at one pin and side state, with the gate volts of its side inputs."""
+    """Output stage of one cell at one arc and side state, with the gate volts of its fixed gates.
+
+    The volts of the moving gates are given as one array where a single pin is named, and otherwise
+    as one row for each moving gate, in the order of `moving`.
+    """
     pull_down: PullNetwork
     pull_up: PullNetwork
     bulks: dict
     side: dict
-    switching: str
+    moving: tuple
+    single: bool
+    output: str
     _sized: object = None
 
     @property
     def flat(self):
-        """True without inner nodes, where every evaluation takes whole arrays."""
+        """True without inner nodes, where every device goes through one evaluation of its law."""
         return not self.pull_down.inner and not self.pull_up.inner
 
+    def rows(self, input_volts):
+        """Volts of each moving gate, one row a gate."""
+        if self.single:
+            return (np.asarray(input_volts, float),)
+        input_volts = np.asarray(input_volts, float)
+        if input_volts.ndim == 0 or input_volts.shape[0] != len(self.moving):
+            raise DriverError(f"the input volts have shape {input_volts.shape}, expected a row for each of "
+                              f"{', '.join(self.moving)}")
+        return tuple(input_volts)
+
+    def pack(self, rows):
+        """Input volts from rows, in the form that rows() reads."""
+        return rows[0] if self.single else np.stack(rows)
+
     def gates(self, input_volts):
-        return self.side | {self.switching: input_volts}
+        return self.side | dict(zip(self.moving, self.rows(input_volts)))
 
     def conductance(self, gates, out_volts):
         return (self.pull_down.conductance(out_volts, gates, self.bulks)
@@ -273,8 +411,8 @@ class Stage:
         are no inner nodes."""
         if not self.flat:
             return self.conductance(self.gates(input_volts), out_volts)
-        input_volts, out_volts = np.broadcast_arrays(np.asarray(input_volts, float), np.asarray(out_volts, float))
-        both = self.into(np.concatenate([input_volts.ravel(), input_volts.ravel()]),
+        *rows, out_volts = np.broadcast_arrays(*self.rows(input_volts), np.asarray(out_volts, float))
+        both = self.into(self.pack([np.concatenate([row.ravel(), row.ravel()]) for row in rows]),
                          np.concatenate([out_volts.ravel() + STEP_V, out_volts.ravel() - STEP_V]))
         return ((both[:out_volts.size] - both[out_volts.size:]) / (2 * STEP_V)).reshape(out_volts.shape)
 
@@ -300,15 +438,16 @@ class Stage:
             gates = self.gates(input_volts)
             return sum(network.current(out_volts, gates, self.bulks) for network in (self.pull_down, self.pull_up))
         law, counts, mirrored, table, fixed = self._sized
-        input_volts, out_volts = np.broadcast_arrays(np.asarray(input_volts, float), np.asarray(out_volts, float))
+        *rows, out_volts = np.broadcast_arrays(*self.rows(input_volts), np.asarray(out_volts, float))
         shape = out_volts.shape
-        input_volts, out_volts = input_volts.ravel(), out_volts.ravel()
 
-        # Rows of the output, the input and each fixed volts, picked for every terminal in one step
-        rows = np.empty((2 + fixed.size, out_volts.size))
-        rows[0], rows[1] = out_volts, input_volts
-        rows[2:] = fixed[:, None]
-        volts = rows[table]
+        # Rows of the output, the moving gates and each fixed volts, picked for every terminal in one step
+        picked = np.empty((1 + len(rows) + fixed.size, out_volts.size))
+        picked[0] = out_volts.ravel()
+        for index, row in enumerate(rows):
+            picked[1 + index] = row.ravel()
+        picked[1 + len(rows):] = fixed[:, None]
+        volts = picked[table]
         drain, source, gate, bulk = volts
         low, high = np.minimum(drain, source), np.maximum(drain, source)
 
@@ -323,7 +462,7 @@ class Stage:
         found, first = [], {}
         for network in (self.pull_down, self.pull_up):
             for device in network.devices:
-                into = (device.drain == "Y") - (device.source == "Y")
+                into = (device.drain == self.output) - (device.source == self.output)
                 key = (device.family, device.gate, device.bulk, frozenset((device.drain, device.source)),
                        device.w_um, device.l_um)
                 if key in first:
@@ -340,16 +479,17 @@ class Stage:
         counts = np.array([row[2] for row in found], float).reshape(column)
         mirrored = np.array([row[0] == "p" for row in found]).reshape(column)
         fixed = sorted({volts for row in found for _, volts in row[3] if volts is not None})
-        table = np.array([[0 if net == "Y" else 1 if net == self.switching else 2 + fixed.index(volts)
+        places = {self.output: 0} | {net: 1 + index for index, net in enumerate(self.moving)}
+        table = np.array([[places[net] if net in places else 1 + len(self.moving) + fixed.index(volts)
                            for net, volts in row[3]] for row in found]).T
         return law, counts, mirrored, table, np.array(fixed, float)
 
     def _volts(self, net):
-        if net in ("Y", self.switching):
+        if net == self.output or net in self.moving:
             return None
         volts = self.side.get(net, self.bulks.get(net))
         if volts is None:
-            raise DriverError(f"net {net} of the output stage is neither the output, the input, a side input "
+            raise DriverError(f"net {net} of the output stage is neither the output, a moving gate, a fixed gate "
                               "nor a rail")
         return float(volts)
 
@@ -358,26 +498,26 @@ _stages = {}
 
 
 def _stage(cell_devices, models, vdd, switching, levels):
-    """The output stage. One without inner nodes is kept for the models dictionary that it was built
-    with, which the entry holds; one with inner nodes is built afresh, since its solver starts from
-    the inner volts of its last call."""
+    """The output stage, kept for the models dictionary that it was built with, which the entry holds."""
     key = (tuple(cell_devices), id(models), vdd, switching, tuple(sorted(levels.items())))
     if key in _stages and _stages[key][0] is models:
         return _stages[key][1]
     down, up = _split(tuple(cell_devices), switching, tuple(sorted(levels.items())))
+    output = output_net(cell_devices)
     bulks = {"VGND": 0.0, "VNB": 0.0, "VPWR": vdd, "VPB": vdd}
-    stage = Stage(PullNetwork(down, "Y", "VGND", 0.0, models), PullNetwork(up, "Y", "VPWR", vdd, models), bulks,
-                  {pin: vdd * level for pin, level in levels.items()}, switching)
-    if stage.flat:
-        if len(_stages) >= STAGES_KEPT:
-            _stages.clear()
-        _stages[key] = (models, stage)
+    stage = Stage(PullNetwork(down, output, "VGND", 0.0, models), PullNetwork(up, output, "VPWR", vdd, models), bulks,
+                  {net: vdd * level for net, level in levels.items()}, _moving(switching),
+                  isinstance(switching, str), output)
+    if len(_stages) >= STAGES_KEPT:
+        _stages.clear()
+    _stages[key] = (models, stage)
     return stage
 
 
-def _along(wave, times):
-    """A wave at every sample time, broadcast where the wave is a constant."""
-    return np.broadcast_to(np.asarray(wave(times), float), times.shape)
+def _along(stage, wave, times):
+    """The moving gates' volts at every sample time, broadcast where a wave is a constant."""
+    shape = times.shape if stage.single else (len(stage.moving), *times.shape)
+    return np.broadcast_to(np.asarray(wave(times), float), shape)
 
 
 def _samples(*columns):
@@ -390,6 +530,15 @@ def _samples(*columns):
     if columns[0].size == 0:
         raise DriverError("no samples given")
     return columns
+
+
+def _input_rows(stage, input_volts, count):
+    """The moving gates' volts at count samples, one row a gate."""
+    rows = np.array([np.atleast_1d(row) for row in stage.rows(input_volts)], float)
+    if rows.ndim != 2 or rows.shape[1] != count:
+        raise DriverError(f"the input volts have shape {np.shape(input_volts)}, expected {count} samples for each "
+                          f"of {', '.join(stage.moving)}")
+    return rows
 
 
 def holding_resistance(cell_devices, models, vdd, switching, levels, input_volts, output_volts):
@@ -415,7 +564,11 @@ def output_resistance(cell_devices, models, vdd, switching, levels, input_wave, 
     inside = np.linspace(region[0], region[1], POINTS)
     spread = np.linspace(span[0], span[1], outside)
     before, after = spread[spread < region[0]], spread[spread > region[1]]
-    times, values = _output_samples(stage, input_wave, output_wave, np.concatenate([before, inside, after]))
+    times = np.concatenate([before, inside, after])
+    conductance = stage.slope(_along(stage, input_wave, times), np.broadcast_to(np.asarray(output_wave(times), float),
+                                                                               times.shape))
+    good = np.isfinite(conductance) & (conductance > 0)
+    times, values = times[good], 1.0 / conductance[good]
     kept = (times >= region[0]) & (times <= region[1])
     if kept.sum() < LEAST_VALID:
         raise DriverError(f"only {kept.sum()} of {POINTS} points of region B give a finite positive R_D")
@@ -424,25 +577,6 @@ def output_resistance(cell_devices, models, vdd, switching, levels, input_wave, 
     residual = float(np.sqrt(np.mean((fitted - values[kept]) ** 2)) / np.mean(values[kept]))
     return Resistance(tuple(coefficients), float(region[0]), float(region[1]), residual, int(kept.sum()),
                       list(zip(times.tolist(), values.tolist())))
-
-
-def _output_samples(stage, input_wave, output_wave, times):
-    """Times and R_D of the samples that give a finite positive conductance."""
-    if stage.flat:
-        conductance = stage.slope(_along(input_wave, times), _along(output_wave, times))
-        good = np.isfinite(conductance) & (conductance > 0)
-        return times[good], 1.0 / conductance[good]
-    kept, values = [], []
-    for time in times:
-        gates = stage.gates(float(input_wave(time)))
-        try:
-            conductance = stage.conductance(gates, float(output_wave(time)))
-        except DriverError:
-            continue
-        if np.isfinite(conductance) and conductance > 0:
-            kept.append(float(time))
-            values.append(1.0 / conductance)
-    return np.array(kept), np.array(values)
 
 
 def secant_values(cell_devices, models, vdd, switching, levels, input_volts, quiet_volts, noise):
@@ -457,33 +591,19 @@ def secant_values(cell_devices, models, vdd, switching, levels, input_volts, qui
     crossed the floor, and step 6 then never settled. The samples need no time order, so those of
     several alignments may be joined end to end. A bad sample is named by its index.
     """
-    input_volts, quiet_volts, noise = _samples(input_volts, quiet_volts, noise)
+    quiet_volts, noise = _samples(quiet_volts, noise)
     stage = _stage(cell_devices, models, vdd, switching, levels)
-    return _secant(stage, input_volts, quiet_volts, noise, lambda index: f"sample {index}")
-
-
-def _secant(stage, input_volts, quiet_volts, noise, place):
-    if stage.flat:
-        small = np.abs(noise) < NOISE_FLOOR_V
-        low = np.where(small, quiet_volts - NOISE_FLOOR_V, quiet_volts)
-        high = np.where(small, quiet_volts + NOISE_FLOOR_V, quiet_volts + noise)
-        change = stage.change(stage.gates(input_volts), low, high)
-        with np.errstate(divide="ignore", invalid="ignore", over="ignore"):
-            bad = ~(np.isfinite(change) & (change / (high - low) > 0))
-        if bad.any():
-            index = int(np.flatnonzero(bad)[0])
-            raise DriverError(f"the driver gives no positive resistance to {noise[index]:.3f} V of noise at "
-                              f"{place(index)}")
-        return (high - low) / change
-    found = []
-    for index, (volts, quiet, shift) in enumerate(zip(input_volts, quiet_volts, noise)):
-        low, high = (quiet - NOISE_FLOOR_V, quiet + NOISE_FLOOR_V) if abs(shift) < NOISE_FLOOR_V else (quiet,
-                                                                                                      quiet + shift)
-        change = stage.change(stage.gates(float(volts)), low, high)
-        if not (np.isfinite(change) and change / (high - low) > 0):
-            raise DriverError(f"the driver gives no positive resistance to {shift:.3f} V of noise at {place(index)}")
-        found.append((high - low) / change)
-    return np.array(found)
+    rows = _input_rows(stage, input_volts, quiet_volts.size)
+    small = np.abs(noise) < NOISE_FLOOR_V
+    low = np.where(small, quiet_volts - NOISE_FLOOR_V, quiet_volts)
+    high = np.where(small, quiet_volts + NOISE_FLOOR_V, quiet_volts + noise)
+    change = stage.change(stage.gates(stage.pack(rows)), low, high)
+    with np.errstate(divide="ignore", invalid="ignore", over="ignore"):
+        bad = ~(np.isfinite(change) & (change / (high - low) > 0))
+    if bad.any():
+        index = int(np.flatnonzero(bad)[0])
+        raise DriverError(f"the driver gives no positive resistance to {noise[index]:.3f} V of noise at sample {index}")
+    return (high - low) / change
 
 
 def quiet_secants(cell_devices, models, vdd, switching, levels, input_volts, quiet_volts):
@@ -494,28 +614,27 @@ def quiet_secants(cell_devices, models, vdd, switching, levels, input_volts, qui
 class Secants:
     """secant_values of one driver at a fixed set of samples, for noise that changes from call to call.
 
-    For an output stage without inner nodes, the current at a sample's noise-free output and its
-    tangent resistance below the noise floor are found the first time a call needs them and kept,
-    so that later calls evaluate the devices only at the noisy output of the samples whose noise
-    reaches the floor.
+    The current at a sample's noise-free output and its tangent resistance below the noise floor are
+    found the first time a call needs them and kept, so that later calls evaluate the devices only at
+    the noisy output of the samples whose noise reaches the floor.
     """
 
     def __init__(self, cell_devices, models, vdd, switching, levels, input_volts, quiet_volts):
         self.arguments = (cell_devices, models, vdd, switching, levels)
-        self.input_volts, self.quiet_volts = _samples(input_volts, quiet_volts)
-        if not (np.all(np.isfinite(self.input_volts)) and np.all(np.isfinite(self.quiet_volts))):
-            raise DriverError("an input or noise-free output volts of the secants is not finite")
+        (self.quiet_volts,) = _samples(quiet_volts)
         self.stage = _stage(cell_devices, models, vdd, switching, levels)
+        self.input_rows = _input_rows(self.stage, input_volts, self.quiet_volts.size)
+        if not (np.all(np.isfinite(self.input_rows)) and np.all(np.isfinite(self.quiet_volts))):
+            raise DriverError("an input or noise-free output volts of the secants is not finite")
         self.quiet_current = np.full(self.quiet_volts.size, np.nan)
         self.floor = np.full(self.quiet_volts.size, np.nan)
-
 
     def resistances(self, chosen, noise):
         """Secant resistances at the samples chosen (indices) for their noise."""
         return resistances([(self, chosen, noise)])[0]
 
     def _asked(self, chosen, noise):
-        """Input and output volts that a call needs the current at: the noisy outputs, and the
+        """Input rows and output volts that a call needs the current at: the noisy outputs, and the
         noise-free ones and the floor of samples not found before."""
         chosen, noise = np.asarray(chosen), np.asarray(noise, float)
         if noise.shape != chosen.shape or chosen.ndim != 1 or not np.all(np.isfinite(noise)):
@@ -527,10 +646,10 @@ class Secants:
         quiet = picked[np.isnan(self.quiet_current[picked])]
         small = chosen[~large]
         floor = small[np.isnan(self.floor[small])]
-        where = np.concatenate([picked, quiet, floor, floor])
+        where = np.concatenate([picked, quiet, floor, floor]).astype(int)
         volts = np.concatenate([self.quiet_volts[picked] + shift, self.quiet_volts[quiet],
                                 self.quiet_volts[floor] - NOISE_FLOOR_V, self.quiet_volts[floor] + NOISE_FLOOR_V])
-        return self.input_volts[where], volts, (chosen, noise, large, picked, quiet, small, floor)
+        return self.input_rows[:, where], volts, (chosen, noise, large, picked, quiet, small, floor)
 
     def _found(self, current, asked):
         chosen, noise, large, picked, quiet, small, floor = asked
@@ -554,20 +673,17 @@ def resistances(requests):
     for all the requests whose output stage is the same."""
     found = [None] * len(requests)
     groups = {}
-    for index, (secants, chosen, noise) in enumerate(requests):
-        if not secants.stage.flat:
-            found[index] = secant_values(*secants.arguments, secants.input_volts[chosen], secants.quiet_volts[chosen],
-                                         np.asarray(noise, float))
-            continue
+    for index, (secants, _, _) in enumerate(requests):
         groups.setdefault(id(secants.stage), []).append(index)
     for members in groups.values():
         asked = [requests[index][0]._asked(*requests[index][1:]) for index in members]
-        current = requests[members[0]][0].stage.into(np.concatenate([one[0] for one in asked]),
-                                                     np.concatenate([one[1] for one in asked]))
+        stage = requests[members[0]][0].stage
+        current = stage.into(stage.pack(np.concatenate([one[0] for one in asked], axis=1)),
+                             np.concatenate([one[1] for one in asked]))
         offset = 0
-        for index, (inputs, _, bookkeeping) in zip(members, asked):
-            found[index] = requests[index][0]._found(current[offset:offset + inputs.size], bookkeeping)
-            offset += inputs.size
+        for index, (_, volts, bookkeeping) in zip(members, asked):
+            found[index] = requests[index][0]._found(current[offset:offset + volts.size], bookkeeping)
+            offset += volts.size
     return found
 
 
@@ -581,26 +697,15 @@ def rail_resistance(cell_devices, models, vdd, switching, levels, input_wave, ou
     stage = _stage(cell_devices, models, vdd, switching, levels)
     to_go = final - output
     near = np.abs(to_go) < NOISE_FLOOR_V
-    if stage.flat:
-        found = np.empty(times.size)
-        away = ~near
-        given = -stage.into(_along(input_wave, times[away]), output[away])
-        with np.errstate(divide="ignore", invalid="ignore", over="ignore"):
-            found[away] = to_go[away] / given
-            bad = ~(np.isfinite(given) & (found[away] > 0))
-        if bad.any():
-            index = int(np.flatnonzero(away)[np.flatnonzero(bad)[0]])
-            raise DriverError(f"the driver moves its output away from the rail at {times[index] * 1e12:.1f} ps")
-        if near.any():
-            found[near] = tangent.at(times[near])
-        return found
-    found = []
-    for time, volts, going, close in zip(times, output, to_go, near):
-        if close:
-            found.append(float(tangent.at(time)))
-            continue
-        given = stage.given(stage.gates(float(input_wave(time))), float(volts))
-        if not (np.isfinite(given) and going / given > 0):
-            raise DriverError(f"the driver moves its output away from the rail at {time * 1e12:.1f} ps")
-        found.append(going / given)
-    return np.array(found)
+    found = np.empty(times.size)
+    away = ~near
+    given = -stage.into(_along(stage, input_wave, times[away]), output[away])
+    with np.errstate(divide="ignore", invalid="ignore", over="ignore"):
+        found[away] = to_go[away] / given
+        bad = ~(np.isfinite(given) & (found[away] > 0))
+    if bad.any():
+        index = int(np.flatnonzero(away)[np.flatnonzero(bad)[0]])
+        raise DriverError(f"the driver moves its output away from the rail at {times[index] * 1e12:.1f} ps")
+    if near.any():
+        found[near] = tangent.at(times[near])
+    return found

@@ -25,6 +25,8 @@ def structure(inputs, refine=1):
     context, result, far = _setup(inputs, refine)
     resistance = context.resistance
     nodes = _prepare(context, (("near", context.v), ("far", far)))
+    if failure := steps.noise_failure(result, {node.name: node.glitch for node in nodes}, inputs.vdd):
+        return failure
     for node, found in zip(nodes, _search(context, nodes)):
         passes = found["passes"]
         figures = {"quiet": node.quiet_delay, "worst": found["extreme"].delay, "alignment": found["extreme"].alignment,
@@ -47,31 +49,27 @@ def _setup(inputs, refine=1):
     G, C, v, a, far, one_stage = loaded.G, loaded.C, loaded.v, loaded.a, loaded.far, loaded.one_stage
 
     # Step 3 at the rails: holding resistances
-    levels = dict(structure.side)
-    r_aggressor = steps.holding(inputs, inputs.aggressor_devices, structure.aggressor, structure.aggressor_pin, {},
-                                aggressor_edge, False)
-    r_victim = steps.holding(inputs, inputs.victim_devices, structure.victim, structure.victim_pin, levels,
-                             victim_edge, False)
-    r_victim_final = steps.holding(inputs, inputs.victim_devices, structure.victim, structure.victim_pin, levels,
-                                   victim_edge, True)
+    victim, aggressor = inputs.victim, inputs.aggressor
+    r_aggressor = steps.holding(inputs, aggressor, aggressor_edge, False)
+    r_victim = steps.holding(inputs, victim, victim_edge, False)
+    r_victim_final = steps.holding(inputs, victim, victim_edge, True)
 
     # Step 2: noise-free driving-point waveforms
     victim_ramp, aggressor_ramp = structure.victim_ramp_ps * 1e-12, structure.aggressor_ramp_ps * 1e-12
-    victim_wave, victim_pi = steps.driving_point(inputs, structure.cell("victim"), structure.victim_pin,
-                                                 victim_edge, victim_ramp, G, C, v, a, r_aggressor)
-    aggressor_wave, _ = steps.driving_point(inputs, structure.cell("aggressor"), structure.aggressor_pin,
-                                            aggressor_edge, aggressor_ramp, G, C, a, v, r_victim)
+    victim_wave, victim_pi = steps.driving_point(inputs, victim, victim_edge, victim_ramp, G, C, v, a, r_aggressor)
+    aggressor_wave, _ = steps.driving_point(inputs, aggressor, aggressor_edge, aggressor_ramp, G, C, a, v, r_victim)
 
-    # Step 3: R_D(T_X) of both drivers along their noise-free waveforms
-    victim_input = steps.ramp(victim_ramp, steps.input_edge(inputs, structure.victim, victim_edge) == "rise", vdd)
+    # Step 3: R_D(T_X) of both drivers along their noise-free waveforms, the gates moved by the pin's ramp
+    # and by the internal nodes' ramps at each driver's first Ceff
+    victim_input, victim_outside = steps.gate_waves(inputs, victim, victim_ramp, victim_edge, victim_wave.ceff1)
+    aggressor_input, aggressor_outside = steps.gate_waves(inputs, aggressor, aggressor_ramp, aggressor_edge,
+                                                          aggressor_wave.ceff1)
     region = steps.region_b(victim_wave)
     span = steps.span(victim_wave, victim_ramp)
-    resistance = driver.output_resistance(inputs.victim_devices, inputs.models, vdd, structure.victim_pin, levels,
+    resistance = driver.output_resistance(victim.devices, inputs.models, vdd, victim.moving, victim.levels,
                                           victim_input, victim_wave.at, region, span)
-    aggressor_input = steps.ramp(aggressor_ramp,
-                                 steps.input_edge(inputs, structure.aggressor, aggressor_edge) == "rise", vdd)
-    aggressor_resistance = driver.output_resistance(inputs.aggressor_devices, inputs.models, vdd,
-                                                    structure.aggressor_pin, {}, aggressor_input, aggressor_wave.at,
+    aggressor_resistance = driver.output_resistance(aggressor.devices, inputs.models, vdd, aggressor.moving,
+                                                    aggressor.levels, aggressor_input, aggressor_wave.at,
                                                     steps.region_b(aggressor_wave),
                                                     steps.span(aggressor_wave, aggressor_ramp))
 
@@ -79,14 +77,15 @@ def _setup(inputs, refine=1):
     result = {"structure": structure.name, "status": "ok", "reason": None,
               "one_stage": one_stage._asdict(), "r_aggressor_held": r_aggressor,
               "r_victim_held": {"start": r_victim, "end": r_victim_final},
-              "extrapolated": victim_wave.extrapolated or aggressor_wave.extrapolated,
+              "extrapolated": (victim_wave.extrapolated or aggressor_wave.extrapolated or victim_outside
+                               or aggressor_outside),
               "ceff": {"victim": [victim_wave.ceff1, victim_wave.ceff2],
                        "aggressor": [aggressor_wave.ceff1, aggressor_wave.ceff2]},
               "victim_pi": list(victim_pi),
               "quiet": {}, "worst": {}, "alignment": {}, "iterations": {}, "passes": {}, "glitch": {},
               "resistance": {}}
     context = Context(inputs, G, C, v, a, victim_wave, aggressor_wave, resistance, aggressor_resistance, r_aggressor,
-                      r_victim, victim_input, aggressor_input, region, span, threshold, levels,
+                      r_victim, victim_input, aggressor_input, region, span, threshold,
                       r_victim_final if structure.case == "slow" else r_victim, refine)
     return context, result, far
 
@@ -109,7 +108,6 @@ class Context:
     region: tuple
     span: tuple
     threshold: float
-    levels: dict
     r_held: float
     refine: int
 
@@ -121,9 +119,7 @@ class Tail:
     times: np.ndarray
     wave: ceff.TwoPiece
     resistance: driver.Resistance
-    devices: list
-    pin: str
-    levels: dict
+    drive: driver.Drive
     input_wave: object
     ramp: float
     r_other: float
@@ -197,8 +193,8 @@ def _with_tails(context, tails, starts=None):
             groups.setdefault(id(tails[index].resistance), []).append(index)
         for members in groups.values():
             one = tails[members[0]]
-            found = driver.rail_resistance(one.devices, inputs.models, inputs.vdd, one.pin, one.levels,
-                                           one.input_wave,
+            found = driver.rail_resistance(one.drive.devices, inputs.models, inputs.vdd, one.drive.moving,
+                                           one.drive.levels, one.input_wave,
                                            np.concatenate([outputs[index][switches[index]:] for index in members]),
                                            np.concatenate([tails[index].times[switches[index]:] for index in members]),
                                            one.wave.final, one.resistance)
@@ -297,12 +293,11 @@ def _prepare(context, names):
     aggressor_port = reduction.victim_model(context.G, context.C, context.a, context.v, context.a)
     tails = []
     for one in found:
-        tails.append(Tail(victim_port, one["master"], context.victim_wave, context.resistance, inputs.victim_devices,
-                          structure.victim_pin, context.levels, context.victim_input,
-                          structure.victim_ramp_ps * 1e-12, context.r_aggressor))
+        tails.append(Tail(victim_port, one["master"], context.victim_wave, context.resistance, inputs.victim,
+                          context.victim_input, structure.victim_ramp_ps * 1e-12, context.r_aggressor))
         tails.append(Tail(aggressor_port, one["aggressor_axis"], context.aggressor_wave, context.aggressor_resistance,
-                          inputs.aggressor_devices, structure.aggressor_pin, {}, context.aggressor_input,
-                          structure.aggressor_ramp_ps * 1e-12, context.r_victim))
+                          inputs.aggressor, context.aggressor_input, structure.aggressor_ramp_ps * 1e-12,
+                          context.r_victim))
 
     # The first node's driving points, then the others' from them on their own time axes
     quiet = _with_tails(context, tails[:2])
@@ -314,8 +309,9 @@ def _prepare(context, names):
 
     # One set of victim secants for the samples of every node, each node's after the one before
     offsets = np.concatenate([[0], np.cumsum([one["master"].size for one in found])[:-1]])
-    secants = driver.quiet_secants(inputs.victim_devices, inputs.models, inputs.vdd, structure.victim_pin,
-                                   context.levels, context.victim_input(np.concatenate([one["master"] for one in found])),
+    secants = driver.quiet_secants(inputs.victim.devices, inputs.models, inputs.vdd, inputs.victim.moving,
+                                   inputs.victim.levels,
+                                   context.victim_input(np.concatenate([one["master"] for one in found])),
                                    np.concatenate(quiet[0::2]))
     return [Node(victim_port=victim_port, near_aggressor=near_aggressor, victim_quiet=quiet[2 * index],
                  victim_current=currents[2 * index], aggressor_quiet=quiet[2 * index + 1],
@@ -423,7 +419,7 @@ def _search(context, nodes):
     """
     case = context.inputs.structure.case
     agreement = (steps.AGREEMENT_S, steps.AGREEMENT_SHARE)
-    walks = [alignment.steps(node.lower, node.transition, case, agreement) for node in nodes]
+    walks = [alignment.steps(node.lower, node.transition, case, agreement, widening(node)) for node in nodes]
     asked = [next(walk) for walk in walks]
     done = [None] * len(nodes)
     passes = [[] for _ in nodes]
@@ -442,6 +438,17 @@ def _search(context, nodes):
             except StopIteration as stop:
                 done[index] = stop.value
     return [{"extreme": found, "passes": count} for found, count in zip(done, passes)]
+
+
+def widening(node):
+    """Step by which the bracket of step 5 widens: the victim transition at X, or the noise pulse's fall
+    from its peak to its end where that is longer.
+
+    A strong victim against a slow aggressor has a short transition and a long pulse, and its peak
+    lies about one pulse fall above T_lower. Widening by the transition alone, four times, stopped
+    short of it on the buf_8 victims of the CI sample.
+    """
+    return max(node.transition, node.pulse_end - node.noise_peak)
 
 
 def _neighbours(settled, shift):
@@ -512,8 +519,8 @@ class Batch:
         self.after = np.array([shift + node.noise_peak for node, shift, _ in members])
         at = self.times[self.sampled]
         inputs = context.inputs
-        self.aggressor_secants = driver.quiet_secants(inputs.aggressor_devices, inputs.models, inputs.vdd,
-                                                      inputs.structure.aggressor_pin, {},
+        self.aggressor_secants = driver.quiet_secants(inputs.aggressor.devices, inputs.models, inputs.vdd,
+                                                      inputs.aggressor.moving, inputs.aggressor.levels,
                                                       context.aggressor_input(at - self.shifts[self.sampled]),
                                                       self.quiet_a[self.sampled])
 

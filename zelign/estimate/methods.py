@@ -54,16 +54,17 @@ def refinement(base, refined):
     """Change of the worst delay at each node from the base run to the refined one, and the figure of the
     structure: the node whose change is largest against its bound.
 
-    Where one run gives a figure and the other none, there is no figure and the reason names the run
-    that failed. Where neither gives one, there is no figure and no reason.
+    Where one run gives a figure and the other none, a failure or a noise failure, there is no figure
+    and the reason names the run that gave none. Where neither gives one, there is no figure and no
+    reason.
     """
     for name, run in (("base", base), ("refined", refined)):
-        if run.get("status") not in ("ok", "failed"):
-            raise ValueError(f"the {name} run's status {run.get('status')!r} is not ok or failed")
-    if base["status"] == "failed" and refined["status"] == "failed":
+        if run.get("status") not in ("ok", "failed", "noise_failure"):
+            raise ValueError(f"the {name} run's status {run.get('status')!r} is not ok, failed or noise_failure")
+    if base["status"] != "ok" and refined["status"] != "ok":
         return {"status": "no figure", "reason": None}
     if base["status"] != refined["status"]:
-        failed = "base" if base["status"] == "failed" else "refined"
+        failed = "base" if base["status"] != "ok" else "refined"
         text = " ".join(str((base if failed == "base" else refined).get("reason") or "no reason given").split())
         return {"status": "failed", "reason": f"the {failed} run gives no figure, {text}"}
     changes, ratios = {}, {}

@@ -29,12 +29,10 @@ def _load(G, C, nodes, driven):
     return reduction.pi_model(y1, y2, y3)
 
 
-def _driving_point(inputs, role, line_edge, ramp, G, C, nodes, driven):
+def _driving_point(inputs, drive, line_edge, ramp, G, C, nodes, driven):
     """Two-piece noise-free driving-point waveform of one driver (Section 4.2)."""
-    structure = inputs.structure
     pi = _load(G, C, nodes, driven)
-    return steps.two_piece(inputs, structure.cell(role), getattr(structure, f"{role}_pin"), line_edge, ramp,
-                           pi), pi
+    return steps.two_piece(inputs, drive, line_edge, ramp, pi), pi
 
 
 # STEP 5
@@ -120,7 +118,6 @@ class Context:
     resistance: driver.Resistance
     span: tuple
     threshold: float
-    levels: dict
     r_held: float
     refine: int
 
@@ -137,35 +134,42 @@ def structure(inputs, refine=1):
 
     # Step 2: noise-free driving-point waveforms, switch factor 1
     victim_ramp, aggressor_ramp = structure.victim_ramp_ps * 1e-12, structure.aggressor_ramp_ps * 1e-12
-    victim_wave, victim_pi = _driving_point(inputs, "victim", victim_edge, victim_ramp, G, C, victim_nodes, v)
-    aggressor_wave, aggressor_pi = _driving_point(inputs, "aggressor", aggressor_edge, aggressor_ramp, G, C,
+    victim_wave, victim_pi = _driving_point(inputs, inputs.victim, victim_edge, victim_ramp, G, C, victim_nodes, v)
+    aggressor_wave, aggressor_pi = _driving_point(inputs, inputs.aggressor, aggressor_edge, aggressor_ramp, G, C,
                                                   aggressor_nodes, a)
 
     # Step 3: R_D(T_X) along the noise-free victim waveform
-    levels = dict(structure.side)
-    victim_input = steps.ramp(victim_ramp, steps.input_edge(inputs, structure.victim, victim_edge) == "rise", vdd)
+    victim = inputs.victim
+    victim_input, outside = steps.gate_waves(inputs, victim, victim_ramp, victim_edge, victim_wave.ceff1)
     span = steps.span(victim_wave, victim_ramp)
-    resistance = driver.output_resistance(inputs.victim_devices, inputs.models, vdd, structure.victim_pin, levels,
+    resistance = driver.output_resistance(victim.devices, inputs.models, vdd, victim.moving, victim.levels,
                                           victim_input, victim_wave.at, steps.region_b(victim_wave), span)
 
     # Held victim for the glitch
-    r_victim = {rail: steps.holding(inputs, inputs.victim_devices, structure.victim, structure.victim_pin,
-                                    levels, victim_edge, rail == "end") for rail in ("start", "end")}
+    r_victim = {rail: steps.holding(inputs, victim, victim_edge, rail == "end") for rail in ("start", "end")}
     r_held = r_victim["end" if structure.case == "slow" else "start"]
 
     threshold = inputs.thresholds[f"output_threshold_pct_{victim_edge}"] / 100 * vdd
     result = {"structure": structure.name, "status": "ok", "reason": None,
               "one_stage": one_stage._asdict(), "r_victim_held": r_victim,
-              "extrapolated": victim_wave.extrapolated or aggressor_wave.extrapolated,
+              "extrapolated": victim_wave.extrapolated or aggressor_wave.extrapolated or outside,
               "ceff": {"victim": [victim_wave.ceff1, victim_wave.ceff2],
                        "aggressor": [aggressor_wave.ceff1, aggressor_wave.ceff2]},
               "victim_pi": list(victim_pi), "aggressor_pi": list(aggressor_pi),
               "quiet": {}, "worst": {}, "alignment": {}, "iterations": {}, "glitch": {}, "resistance": {}}
+
+    # Quiet-victim glitch at the rail the case holds, at both nodes before either search
+    nodes = (("near", v), ("far", far))
+    result["glitch"] = {name: _pulse(reduction.aggressor_model(G, C, v, a, node), aggressor_wave, r_held)[0]
+                        for name, node in nodes}
+    if failure := steps.noise_failure(result, result["glitch"], vdd):
+        return failure
+
     context = Context(inputs, G, C, v, a, victim_wave, aggressor_wave, victim_input, resistance, span, threshold,
-                      levels, r_held, refine)
-    for name, node in (("near", v), ("far", far)):
+                      r_held, refine)
+    for name, node in nodes:
         found = _node(context, node)
-        for key in ("quiet", "worst", "alignment", "iterations", "glitch", "resistance"):
+        for key in ("quiet", "worst", "alignment", "iterations", "resistance"):
             result[key][name] = found[key]
     return result
 
@@ -199,9 +203,6 @@ def _node(context, node):
     step = min(transition, aggressor_times[-1] - aggressor_times[0]) / STEPS_PER_EDGE
     quiet_times = _axis(victim_wave.start, settled, step, context.refine)
     quiet = response.crossing(quiet_times, quiet_at(quiet_times), context.threshold, "first")
-
-    # Held victim: the quiet-victim glitch at the rail the case holds
-    glitch, _ = _pulse(aggressor_model, aggressor_wave, context.r_held)
 
     # R_D at T_X: the resistance when the aggressor driving point passes its 50 % point
     def r_at(resistance, shift):
@@ -248,12 +249,11 @@ def _node(context, node):
         # noise-free one still keeps a region A, which T_lower reads
         width = region[1] - region[0]
         window = (min(context.span[0], region[0] - width), max(context.span[1], region[1] + width))
-        return driver.output_resistance(inputs.victim_devices, inputs.models, inputs.vdd, structure.victim_pin,
-                                        context.levels, context.victim_input,
+        return driver.output_resistance(inputs.victim.devices, inputs.models, inputs.vdd, inputs.victim.moving,
+                                        inputs.victim.levels, context.victim_input,
                                         lambda at: np.interp(at, times, composite), region, window)
 
     found, resistance, count = _settle(context.resistance, search, update)
     return {"quiet": quiet, "worst": found.delay, "alignment": found.alignment, "iterations": count,
-            "glitch": glitch,
             "resistance": {"coefficients": list(resistance.coefficients), "residual": resistance.residual,
                            "points": resistance.points}}

@@ -4,6 +4,7 @@ import numpy as np
 
 from zelign import structures
 from zelign.estimate import alignment, ceff, driver, reduction, response
+from zelign.kit import cells
 
 ITERATIONS = 10
 AGREEMENT_S = 0.1e-12
@@ -20,29 +21,63 @@ class EstimateError(RuntimeError):
 
 @dataclasses.dataclass(frozen=True)
 class Inputs:
-    """Everything the estimator reads for one structure, already loaded."""
+    """Everything the estimator reads for one structure, already loaded. internal holds the internal-node
+    tables of each cell whose drive moves an internal node."""
     structure: structures.Structure
     network: object
     library: object
-    victim_devices: list
-    aggressor_devices: list
+    victim: driver.Drive
+    aggressor: driver.Drive
     models: dict
     vdd: float
     thresholds: dict
-    inverting: dict
+    internal: dict
 
 
-def ramp(full, rising, vdd):
-    """Saturated input ramp centred on its 50 % point at time zero."""
-    times = np.array([-full / 2, full / 2])
+def ramp(full, rising, vdd, middle=0.0):
+    """Saturated ramp centred on its 50 % point at time middle."""
+    times = np.array([middle - full / 2, middle + full / 2])
     values = np.array([0.0, vdd]) if rising else np.array([vdd, 0.0])
     return lambda t: np.interp(t, times, values)
 
 
-def input_edge(inputs, cell, line_edge):
-    if inputs.inverting[cell]:
-        return "fall" if line_edge == "rise" else "rise"
-    return line_edge
+def input_edge(drive, line_edge):
+    """Edge at a drive's switching pin that gives line_edge at its output."""
+    if drive.sense == "positive_unate":
+        return line_edge
+    return "fall" if line_edge == "rise" else "rise"
+
+
+def gate_waves(inputs, drive, full, line_edge, load):
+    """Volts of the moving gates of a drive against time, a row each, time zero at the pin's 50 % crossing,
+    and whether a table was read outside its grid.
+
+    The pin gets its input ramp. An internal node gets a ramp whose 50 % time and slew come from the
+    internal-node tables at the input's slew and the load given (design review R5).
+    """
+    input_rising = input_edge(drive, line_edge) == "rise"
+    input_slew, _ = slews(inputs, "rise" if input_rising else "fall")
+    waves, extrapolated = [], False
+    for net, risen in zip(drive.moving, drive.risen):
+        if net == drive.pin:
+            waves.append(ramp(full, input_rising, inputs.vdd))
+            continue
+        if drive.cell not in inputs.internal:
+            raise EstimateError(f"{drive.cell} moves its internal node {net}, and no internal-node tables are given")
+        try:
+            (middle, outside_middle), (slew, outside_slew) = (
+                inputs.internal[drive.cell].table(drive.arc, line_edge, net.lower(), kind).at(input_slew(full), load)
+                for kind in ("delay", "slew"))
+        except ValueError as error:
+            raise EstimateError(f"internal-node tables of {drive.cell}: {error}") from None
+        if not (middle > 0 and slew > 0):
+            raise EstimateError(f"the internal-node tables give {net} of {drive.cell} a 50 % time of {middle:g} s "
+                                f"and a slew of {slew:g} s")
+        rising = (risen == 1) == input_rising
+        _, ramp_of_slew = slews(inputs, "rise" if rising else "fall")
+        waves.append(ramp(ramp_of_slew(slew), rising, inputs.vdd, middle))
+        extrapolated |= outside_middle or outside_slew
+    return (lambda t: np.array([wave(t) for wave in waves])), extrapolated
 
 
 def slews(inputs, edge):
@@ -98,7 +133,7 @@ def pin_capacitance(inputs, edge):
     return value
 
 
-def driving_point(inputs, cell, pin, line_edge, ramp, G, C, driven, held, r_held):
+def driving_point(inputs, drive, line_edge, ramp, G, C, driven, held, r_held):
     """Two-piece driving-point waveform of one driver (Section 4.2).
 
     The load is the pi model of the driving point with the other line held to ground by its
@@ -110,26 +145,52 @@ def driving_point(inputs, cell, pin, line_edge, ramp, G, C, driven, held, r_held
     G_held[held, held] += 1.0 / r_held
     y1, y2, y3 = reduction.driving_point_moments(G_held, C, driven, 3)
     pi = reduction.pi_model(y1, y2, y3)
-    return two_piece(inputs, cell, pin, line_edge, ramp, pi), pi
+    return two_piece(inputs, drive, line_edge, ramp, pi), pi
 
 
-def two_piece(inputs, cell, pin, line_edge, ramp, pi):
-    """Two-piece driving-point waveform of a cell's arc into a pi load, from the Liberty tables."""
-    timing = inputs.library.cells[cell].timing("Y", pin)
-    delay = timing.tables[f"cell_{line_edge}"]
-    slew = timing.tables[f"{line_edge}_transition"]
-    input_slew, _ = slews(inputs, input_edge(inputs, cell.replace(structures.KIT_PREFIX, ""), line_edge))
+def timing(inputs, drive):
+    """The Liberty timing group of a drive's arc: the one whose when allows its side state."""
+    output = cells.driver(drive.cell).output
+    try:
+        found = inputs.library.cells[drive.cell].timing(output, drive.pin, drive.sense)
+    except (KeyError, ValueError) as error:
+        raise EstimateError(f"the library has no timing group for {drive.cell} {drive.arc}: {error}") from None
+    if found.when != drive.when:
+        raise EstimateError(f"the library's {drive.cell} group from {drive.pin} holds when {found.when!r}, the arc "
+                            f"{drive.arc} needs {drive.when!r}")
+    return found
+
+
+def two_piece(inputs, drive, line_edge, ramp, pi):
+    """Two-piece driving-point waveform of a drive's arc into a pi load, from the Liberty tables."""
+    tables = timing(inputs, drive).tables
+    input_slew, _ = slews(inputs, input_edge(drive, line_edge))
     _, ramp_of_slew = slews(inputs, line_edge)
-    return ceff.waveform(delay, slew, input_slew(ramp), pi, inputs.vdd, line_edge == "rise", ramp_of_slew)
+    return ceff.waveform(tables[f"cell_{line_edge}"], tables[f"{line_edge}_transition"], input_slew(ramp), pi,
+                         inputs.vdd, line_edge == "rise", ramp_of_slew)
 
 
-def holding(inputs, devices, cell, pin, levels, line_edge, settled):
+def holding(inputs, drive, line_edge, settled):
     """Resistance of a driver held at the start (settled = False) or the end of its output edge."""
     rising = line_edge == "rise"
-    input_rising = input_edge(inputs, cell, line_edge) == "rise"
+    input_rising = input_edge(drive, line_edge) == "rise"
     output = inputs.vdd if rising == settled else 0.0
-    gate = inputs.vdd if input_rising == settled else 0.0
-    return driver.holding_resistance(devices, inputs.models, inputs.vdd, pin, levels, gate, output)
+    gates = tuple(inputs.vdd * level for level in drive.gate_levels(1 if input_rising == settled else 0))
+    return driver.holding_resistance(drive.devices, inputs.models, inputs.vdd, drive.moving, drive.levels, gates,
+                                     output)
+
+
+def noise_failure(result, glitches, vdd):
+    """result as a functional noise failure where the quiet-victim glitch reaches VDD/2 at either node,
+    else None."""
+    if set(glitches) != {"near", "far"} or not all(np.isfinite(height) and height >= 0 for height in glitches.values()):
+        raise EstimateError(f"the quiet-victim glitch {glitches} is not a height at both nodes")
+    if max(glitches.values()) < vdd / 2:
+        return None
+    heights = ", ".join(f"{node} {height:.3f} V" for node, height in glitches.items())
+    kept = {key: value for key, value in result.items() if not (isinstance(value, dict) and not value)}
+    return {**kept, "status": "noise_failure", "reason": f"quiet-victim glitch reaches vdd/2 ({heights})",
+            "glitch": dict(glitches)}
 
 
 def span(wave, ramp):

@@ -153,6 +153,36 @@ def arcs(driver):
     return found
 
 
+def arc_of(driver, pin, side=()):
+    """The arc of a switching pin at a side state given as {pin: level} or pairs.
+
+    CellError for a pin that the cell lacks, a side state that misses an input or names another, and a
+    state at which the pin does not move the output.
+    """
+    side = dict(side)
+    if pin not in driver.inputs:
+        raise CellError(f"{driver.name} has no input {pin}; its inputs are {', '.join(driver.inputs)}")
+    others = [other for other in driver.inputs if other != pin]
+    if set(side) != set(others):
+        raise CellError(f"{driver.name} pin {pin} needs a side state of {', '.join(others) or 'no pin'}, "
+                        f"not {side or 'none'}")
+    if any(level not in (0, 1) for level in side.values()):
+        raise CellError(f"the side state {side} of {driver.name} holds a level other than 0 or 1")
+    state = tuple((other, side[other]) for other in others)
+    for found in arcs(driver):
+        if found.pin == pin and found.side == state:
+            return found
+    raise CellError(f"{driver.name} output does not move with {pin} at {side}")
+
+
+def group_of(driver, found):
+    """The timing group that holds an arc."""
+    for one in timing_groups(driver):
+        if found in one.arcs:
+            return one
+    raise CellError(f"{driver.name} has no timing group for arc {found.name}")
+
+
 @dataclasses.dataclass(frozen=True)
 class TimingGroup:
     pin: str
@@ -327,3 +357,14 @@ def risen_levels(text, driver, arc):
     """{node: its level once the pin has risen} of the internal nodes that move in an arc."""
     risen = node_levels(text, driver, dict(arc.side) | {arc.pin: 1})
     return {node: risen[node] for node in moving_nodes(text, driver, arc)}
+
+
+def stage_gates(text, driver, arc):
+    """Gates of the output stage in an arc: {net: its level once the pin has risen} of those that move, and
+    {net: level} of those held, nets in lower case."""
+    side = dict(arc.side)
+    low = node_levels(text, driver, side | {arc.pin: 0})
+    high = node_levels(text, driver, side | {arc.pin: 1})
+    gates = sorted({device.gate for device in output_stage(text, driver)})
+    return ({net: high[net] for net in gates if low[net] != high[net]},
+            {net: low[net] for net in gates if low[net] == high[net]})

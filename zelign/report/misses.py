@@ -158,17 +158,20 @@ def iterations_p95(found, references, estimates):
 #   fast-case error 18.7 % (9.5 ps) near end, 5.7 % (4.9 ps) far end, refinement 0.4 % (0.2 ps) near end
 #   slow-case error 8.3 % near end, 9.4 % far end, refinement none, the base run gives no figure, TEXT
 #   no figure: reference failed, TEXT
-#   no figure: reference noise failure, TEXT
+#   no figure: reference noise failure, TEXT, GLITCH
+#   no figure: estimate noise failure, TEXT
 #   no figure: estimate failed, TEXT
 #   no figure: refined run failed, TEXT
 # The fast-case form also takes "refinement none". "estimate failed" is a structure whose base and refined
-# runs both fail, "refined run failed" one whose base run alone gives a figure.
+# runs both fail, "refined run failed" one whose base run alone gives a figure. GLITCH is the estimator's
+# own quiet-victim glitch at the same rail, "estimator glitch near 0.890 V, far 1.012 V", or "estimator
+# glitch none" where its run stopped before the glitch.
 # zelign pending writes REASON again from the run's results with miss_reason and compares the two texts.
 _ERROR = r"\d+\.\d"
 _DELAYS = (rf"slow-case error {_ERROR} % near end, {_ERROR} % far end"
            rf"|fast-case error {_ERROR} % \({_ERROR} ps\) near end, {_ERROR} % \({_ERROR} ps\) far end")
 _REFINEMENT = rf"refinement ({_ERROR} % \({_ERROR} ps\) (near|far) end|none, the base run gives no figure, \S.*)"
-_FAILED = r"reference failed|reference noise failure|estimate failed|refined run failed"
+_FAILED = r"reference failed|reference noise failure|estimate noise failure|estimate failed|refined run failed"
 MISS_REASON = re.compile(rf"({_DELAYS}), {_REFINEMENT}|no figure: ({_FAILED}), \S.*")
 FAILED_REFERENCE = {"failed": "reference failed", "noise_failure": "reference noise failure"}
 FAILED_ESTIMATE = {"no figure": "estimate failed", "failed": "refined run failed"}
@@ -178,16 +181,34 @@ def _one_line(result):
     return " ".join(str(result.get("reason") or "no reason given").split())
 
 
+def glitch_text(estimate_result):
+    """The estimator's quiet-victim glitch at both nodes, as a pending reason prints it."""
+    glitch = estimate_result.get("glitch")
+    if not glitch:
+        return "estimator glitch none"
+    if not (isinstance(glitch, dict) and set(glitch) >= set(NODES)):
+        raise ValueError(f"the estimator's glitch {glitch!r} is not a height at both ends")
+    for node in NODES:
+        if not (isinstance(glitch[node], (int, float)) and math.isfinite(glitch[node]) and glitch[node] >= 0):
+            raise ValueError(f"the estimator's glitch {glitch[node]!r} at the {node} end is not a height")
+    return f"estimator glitch near {glitch['near']:.3f} V, far {glitch['far']:.3f} V"
+
+
 def no_figure(reference_result, estimate_result):
-    """Why a structure has no delay errors, as a pending reason, or None where it has them."""
+    """Why a structure has no delay errors, as a pending reason, or None where it has them. A reference
+    noise failure carries the estimator's own glitch beside the reference's."""
+    if reference_result.get("status") == "noise_failure":
+        return f"no figure: reference noise failure, {_one_line(reference_result)}, {glitch_text(estimate_result)}"
     if reference_result.get("status") != "ok":
         if reference_result.get("status") not in FAILED_REFERENCE:
             raise ValueError(f"reference status {reference_result.get('status')!r} is not ok, failed or noise_failure")
         return f"no figure: {FAILED_REFERENCE[reference_result['status']]}, {_one_line(reference_result)}"
     if estimate_result.get("status") == "ok":
         return None
+    if estimate_result.get("status") == "noise_failure":
+        return f"no figure: estimate noise failure, {_one_line(estimate_result)}"
     if estimate_result.get("status") != "failed":
-        raise ValueError(f"estimate status {estimate_result.get('status')!r} is not ok or failed")
+        raise ValueError(f"estimate status {estimate_result.get('status')!r} is not ok, failed or noise_failure")
     return f"no figure: {FAILED_ESTIMATE[refinement_of(estimate_result)['status']]}, {_one_line(estimate_result)}"
 
 
