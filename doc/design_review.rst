@@ -4,8 +4,8 @@ Design review findings
 The design review of the architecture worked concrete cases against the plan and found thirteen
 failures, R1 to R13, and a second review of the plan found three more. A third review read the
 changes of the first landing and found five more, R14 to R18, and a fourth review of the
-convergence series found five more, R19 to R23. Four more changes to the estimator, C5 to C8, came
-from runs on the CI sample. For each one the tables below give the case in our
+convergence series found five more, R19 to R23. Six more changes, C5 to C10, came from runs on the
+CI sample. For each one the tables below give the case in our
 words, the fix as built or the reason there is none yet, and the test or run that covers it. Tests
 are named by their pytest id and runs by their command and stage. A part that is not built yet
 names the row of ``signoff/pending`` that holds it.
@@ -73,33 +73,45 @@ Findings R1 to R13
        delay then grows with alignment without a peak, and the fast case takes the glitch as its
        crossing and would write a negative SDF minimum.
      - high
-     - Partly built. Each reference session (``decks/xtalk_sweep.sp``) runs the quiet-victim
-       glitch before the sweep. Where it reaches VDD/2 at either node, ``zelign/reference.py``
-       reports a noise failure with both heights, the session runs no sweep, and no delay is
-       written. The case itself needs the ``mux2i_1`` victim and the ``buf_8`` aggressor, and the
-       SDF writer that refuses negative delays is not built yet.
-     - ``tests/test_reference.py::test_noise_failure_just_past_half_vdd`` (a glitch 1 mV either
-       side of VDD/2, and a log whose failure flag disagrees with its heights must raise). The
-       ``mux2i_1`` case is not built yet, row ``plan:noise:mux2i_1_a0_rise_buf_8``. The SDF
-       writer is row ``plan:models:sdf``.
+     - Built, apart from the SDF writer. Each reference session (``decks/xtalk_sweep.sp``) runs
+       the quiet-victim glitch before the sweep. Where it reaches VDD/2 at either node,
+       ``zelign/reference.py`` reports a noise failure with both heights, the session runs no
+       sweep, and no delay is written. Both estimator methods compute their own glitch at both
+       nodes before the search and report a noise failure the same way (``steps.noise_failure``).
+       The case itself is in ``configs/ci.toml`` and is listed with the reference's heights and the
+       estimator's beside them. The SDF writer that refuses negative delays is not built yet.
+     - ``tests/test_reference.py::test_mux_held_by_two_pmos_against_buf_8_is_a_noise_failure`` (the
+       case, from ``tests/cases/reference.toml``),
+       ``tests/test_reference.py::test_noise_failure_just_past_half_vdd`` (a glitch 1 mV either
+       side of VDD/2, and a log whose failure flag disagrees with its heights must raise),
+       ``tests/test_steps.py::test_glitch_at_half_vdd_at_either_end_is_a_noise_failure`` and
+       ``tests/test_pending.py::test_noise_failure_takes_the_row_format``. ``zelign run
+       configs/ci.toml`` of commit d99d053, row
+       ``plan:xtalk:mux2i_1-A0-A11-S0-rise_buf_8_slow_met2_2000um_100ps_100ps``, reference at
+       0.929 V near and 1.023 V far, ours at 0.890 V and 1.012 V. The SDF writer is row
+       ``plan:models:sdf``.
    * - R5
      - In ``xor2_1`` with A switching and B at 1, the internal node stays at 0 V and A drives the
        output stage directly, so the planned internal-node waveform does not exist. In ``buf_8`` an internal
        node drives the output stage, and no stage produced its timing.
      - high
-     - Partly built. ``zelign/kit/cells.py`` evaluates the extracted netlist at switch level, finds the
+     - Built. ``zelign/kit/cells.py`` evaluates the extracted netlist at switch level, finds the
        output stage by its channels, and names for each arc the internal nodes whose level changes.
-       Characterisation measures those nodes in its own sessions and writes the internal-node tables,
-       which ``zelign/library/internal.py`` reads. The estimator does not use them yet, and
-       ``zelign/estimate/driver.py`` raises for any output-stage gate on an internal node, so a
-       two-stage victim gets no figure rather than a wrong one.
-     - ``tests/test_cells.py::test_xor_internal_node_moves_only_with_the_other_pin_low`` and
-       ``tests/test_cells.py::test_both_senses_of_the_mux_select_move_its_node`` (both senses of
-       ``xor2_1`` A and ``mux2i_1`` S),
-       ``tests/test_characterise.py::test_internal_node_table_matches_a_direct_run`` (one interpolated
-       point of the ``buf_8`` node against a direct ngspice run, within 1.9 %), and
-       ``tests/test_driver.py::test_gate_on_an_inner_node_fails``. The estimator's use is row
-       ``plan:cells:buf_8``, with ``plan:cells:mux2i_1`` and ``plan:cells:xor2_1``.
+       Characterisation measures those nodes and writes the internal-node tables, which
+       ``zelign/library/internal.py`` reads. Step 3 builds a ``Drive`` of each structure's arc
+       (``zelign/estimate/driver.py``). A gate on the pin gets the input ramp, a gate on a moving
+       internal node a ramp from the tables, and a held gate its level, so ``xor2_1`` A at B=1
+       moves only A. The note "Driver classes" gives the design.
+     - ``tests/test_cells.py::test_xor_internal_node_moves_only_with_the_other_pin_low``,
+       ``tests/test_cells.py::test_both_senses_of_the_mux_select_move_its_node``,
+       ``tests/test_driver.py::test_drive_moving_gates_and_held_levels`` (both senses of
+       ``mux2i_1`` S, ``xor2_1`` A at B=0 and B=1),
+       ``tests/test_driver.py::test_conducting_devices_of_a_drive_give_the_cell_function``,
+       ``tests/test_steps.py::test_internal_node_ramp_follows_its_tables`` and
+       ``tests/test_characterise.py::test_internal_node_table_matches_a_direct_run`` (one
+       interpolated point of the ``buf_8`` node against a direct ngspice run, within 1.9 %).
+       ``zelign run configs/ci.toml``, estimate stage, on the ``buf_8``, ``mux2i_1`` S and
+       ``xor2_1`` structures of the sample.
    * - R6
      - On the 1200 um pair with resistor drivers superposition holds, but the victim waveform at X
        is not a ramp. (VDD/2 - H_MAX)/S_V is then off by -48 %, +47 % or +7 %, depending on how
@@ -418,10 +430,11 @@ Second review of the plan
 Changes to the architecture
 ---------------------------
 
-Eight changes to the estimator of the architecture came from runs against the CI references. C1 to
-C4 came from trial runs of the first landing, C5 and C6 from runs on the CI sample of 20
-structures, C7 from profiles and runs of the CI sample for speed, and C8 from the convergence series
-of the time axis. Each got the same treatment
+Nine changes to the estimator of the architecture and one to its reference came from runs against
+the CI sample. C1 to C4 came from trial runs of the first landing, C5 and C6 from runs on the CI
+sample of 20 structures, C7 from profiles and runs of the CI sample for speed, C8 from the
+convergence series of the time axis, and C9 and C10 from the first runs of the five new driver
+classes. Each got the same treatment
 as a finding. The design note ``doc/estimator.rst`` gives
 them in full, and its figures come from ``zelign run configs/ci.toml``, summary stage.
 
@@ -530,3 +543,28 @@ them in full, and its figures come from ``zelign run configs/ci.toml``, summary 
        ``tests/test_estimator.py::test_refined_axis_halves_every_interval_of_the_base_one`` and
        ``tests/test_estimator.py::test_switch_sample_of_a_tail``. ``zelign run configs/ci.toml``,
        summary stage, refinement columns.
+   * - C9
+     - A ``buf_8`` victim against an ``inv_2`` aggressor on a long line has a victim transition of
+       about 110 ps at X and a noise pulse that falls for 1.7 to 2.2 ns. Its slow-case peak lies about
+       one pulse fall above T_lower, and four widenings of the transition stopped short of it, so
+       five ``buf_8`` structures got no figure.
+     - medium
+     - The bracket of step 5 widens by the longer of the transition and the pulse's fall from its
+       peak to its end (``estimator.widening``, ``alignment.steps``). The ``paper`` method keeps
+       the architecture's widening. The five structures carry ``tuning = true``.
+     - ``tests/test_alignment.py::test_wider_widening_reaches_a_peak_past_four_widths``,
+       ``tests/test_alignment.py::test_widening_keeps_the_spacing_of_its_bracket`` and
+       ``tests/test_estimator.py::test_bracket_widens_by_the_longer_of_transition_and_pulse_fall``.
+       ``zelign run configs/ci.toml`` of commit d99d053, where all five have a figure.
+   * - C10
+     - The reference window ended where the noise starts after the victim's 90 % point. A glitch of
+       height H re-crosses VDD/2 until the victim has passed VDD/2 + H, so with H above 0.4 VDD the
+       slow-case delay still grew at the window's edge, and 15 of the 81 new structures failed.
+     - high
+     - The deck runs the glitch first and moves each node's end out to VDD/2 + H in the slow case,
+       and its start to VDD/2 - H in the fast case, where that lies beyond the 10 % or 90 % point
+       (``decks/xtalk_sweep.sp``, section transition levels). No ``inv_2`` window moved.
+     - ``tests/test_reference.py::test_transition_end_moves_out_past_a_large_slow_glitch``,
+       ``tests/test_reference.py::test_transition_start_moves_out_past_a_large_fast_glitch``,
+       ``tests/test_reference.py::test_transition_levels_stay_at_a_noise_failure`` and
+       ``tests/test_reference.py::test_large_glitch_structure_keeps_its_extreme_inside_the_window``.

@@ -30,9 +30,13 @@ reference through the cache, leaves out the structures listed on ``signoff/pendi
    pi load from three driving-point moments and two effective capacitances (``zelign/estimate/ceff.py``).
 3. Step 3 evaluates the output resistance of each driver at its instantaneous bias along its
    noise-free waveform, and fits the quadratic R_D(T_X) over region B (``zelign/estimate/driver.py``).
+   The devices that can conduct and the gates that move come from a logic evaluation of the cell's
+   netlist at the structure's arc and side state, and series stacks are solved for their inner
+   nodes. The note "Driver classes" gives this for every driver.
 4. Step 4 builds the node-specific victim and aggressor models (``doc/reduced_models.rst``).
 5. Step 5 searches the delay-change curve with the widened bracket and a binary search that
-   compares delays around the best sample (``zelign/estimate/alignment.py``).
+   compares delays around the best sample (``zelign/estimate/alignment.py``). The bracket widens by
+   the longer of the victim transition at X and the noise pulse's fall (C9).
 6. Step 6 takes the driver resistances along the noisy driving points again until two delays agree
    within 0.1 ps or 0.1 %, or the waveform at X moves by less than 1 mV, ten passes at most.
 
@@ -62,6 +66,9 @@ runs on the tuning structures of the CI sample.
   is a binary search as Section 4.5 has it, and both methods use it.
 - C6. Below 1 mV of noise the resistance of step 6 is the device's own tangent and not the fitted
   R_D(T_X) (see the second cause below).
+- C9. The bracket of step 5 widens by the longer of the victim transition at X and the noise pulse's
+  fall from its peak to its end, where the architecture widens by the transition alone. It came from
+  five ``buf_8`` structures that got no figure, and the note "Driver classes" gives the case.
 
 Only the whole set of departures and the ``paper`` method can be run today, so the table below
 compares the two and not each departure alone. That is row ``plan:estimator:departure_variants``.
@@ -1030,6 +1037,10 @@ not built.
 
 Known weaknesses
 ----------------
+
+- The fast case of the ``nand3_2``, ``a21oi_2``, ``mux2i_1`` and ``xor2_1`` victims misses its bound
+  on every CI structure, and that of ``buf_8`` on four of six. The note "Driver classes" gives the
+  figures and what we tried.
 
 - The fast case where the noise arrives while the victim input is still below its switching point,
   for the cause above. Three of the five listed structures are of this kind.

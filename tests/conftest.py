@@ -20,7 +20,7 @@ def built(tmp_path_factory):
 # Netlists of the six drivers in build/extracted, where zelign run puts them, extracted by the same
 # command when one is missing, since pytest runs before zelign run on a clean clone
 @pytest.fixture(scope="session", autouse=True)
-def extracted():
+def extracted_netlists():
     missing = [name for name in cells.DRIVERS if not cells.netlist_path(ROOT / "build", name).exists()]
     if missing:
         done = subprocess.run(["signoff", "extract", "signoff/zelign.toml", *missing, "--to",

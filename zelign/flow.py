@@ -116,8 +116,8 @@ def drives(one, netlists):
     found = {}
     for role, pin, side in (("victim", one.victim_pin, one.side), ("aggressor", one.aggressor_pin, ())):
         cell = one.cell(role)
-        _, devices = driver.read_netlist(netlists[cell], cell)
-        found[role] = driver.drive(Path(netlists[cell]).read_text(), cell, pin, dict(side), devices)
+        _, cell_devices = driver.read_netlist(netlists[cell], cell)
+        found[role] = driver.drive(Path(netlists[cell]).read_text(), cell, pin, dict(side), cell_devices)
     return found
 
 

@@ -125,8 +125,6 @@ def deck(structure, pair, header_path, netlist_paths, vdd):
     aggressor_from, aggressor_to = rails(input_edge(structure.aggressor, structure.aggressor_pin, (),
                                                     structure.aggressor_edge), vdd)
     side = {pin: "vpwr" if level else "0" for pin, level in structure.side}
-    if structure.victim_pin in side:
-        raise SweepError(f"{structure.name}: the switching pin {structure.victim_pin} is also a side input")
 
     # Held rails of the glitch run: the final input rail in the slow case, the starting one in the fast case
     hold = victim_to if structure.case == "slow" else victim_from

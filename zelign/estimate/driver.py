@@ -4,7 +4,6 @@ import re
 from pathlib import Path
 
 import numpy as np
-from scipy import optimize
 
 from zelign.devices import stacked
 from zelign.kit import cells
@@ -221,8 +220,8 @@ class PullNetwork:
 
         Each inner node starts midway between the output and the rail and stays between them, as a node
         of a network of channels must. The Jacobian is a forward difference. A leak of NEWTON_LEAK_SHARE
-        of its own diagonal keeps a node between two devices that are fully off from making it singular;
-        a fixed leak swamped the subthreshold conductance of a stack held off at its rail end and stalled
+        of its own diagonal keeps a node between two devices that are fully off from making it singular.
+        A fixed leak swamped the subthreshold conductance of a stack held off at its rail end and stalled
         the steps there. A sample whose steps have not shrunk to NEWTON_TOLERANCE_V within NEWTON_STEPS
         is NaN.
         """
@@ -315,7 +314,7 @@ def conducting(devices, levels, output, switching):
 
     # A net that only one device touches, other than the output and the rails, carries no current
     ends = {output, "VGND", "VPWR"}
-    while True:
+    for _ in range(len(devices) + 1):
         touches = {}
         for device in kept:
             for net in {device.drain, device.source}:

@@ -1,0 +1,360 @@
+Driver classes
+==============
+
+The estimator takes a victim or aggressor of any of the six drivers. A structure names the
+switching pin of its victim and the level of every other input (``side``), and step 3 finds from the
+extracted netlist which output-stage devices can conduct at that arc and which of their gates move.
+This note gives that design, the changes it needed in the reference and in step 5, the CI sample of
+the five new classes, and the errors measured on it. The fast case of these classes misses its
+bound, so their benches are not in the sign-off configuration yet (section Sign-off).
+
+Design
+------
+
+**Arc and timing group.** ``cells.arc_of`` turns a pin and a side state into the cell's arc, and
+fails for a pin the cell lacks, a side state that misses or adds an input, and a state at which the
+pin does not move the output. ``structures.structure`` runs it on every victim and aggressor, so such
+a structure does not load. The arc's sense gives the edge at the pin, in the reference deck and in
+the estimator alike. Step 2 reads the Liberty group of the arc's pin and sense, and checks that its
+``when`` is the one that holds the side state, so that the table it reads is the one the sign-off
+command holds to that state. A structure that names no side state of a multi-input victim does not
+load yet, where the architecture asks for the slowest state at the structure's own load (row
+``plan:structures:slowest_side``).
+
+**The drive.** ``driver.drive`` evaluates the netlist at switch level with the pin at 0 and at 1
+(``cells.stage_gates``) and returns a ``Drive``.
+
+- The devices of the output stage, those channel-connected to the output.
+- The gates that move, the pin first where it is one of them, each with its level once the pin has
+  risen.
+- The level of every other gate of the stage, side inputs and internal nodes alike.
+
+``driver.conducting`` drops the devices held off and then, again and again, any device left with a
+net that no other device touches, so a branch cut off by an off device does not leave a floating
+node in the networks.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 18 26 40
+
+   * - cell
+     - arc
+     - moving gates
+     - output stage that can conduct
+   * - ``buf_8``
+     - ``A``
+     - ``a_27_47``
+     - the eight NMOS and eight PMOS fingers on the internal node
+   * - ``nand3_2``
+     - ``A-B1-C1``
+     - ``A``
+     - the three-high NMOS stack and the two A PMOS
+   * - ``a21oi_2``
+     - ``B1-A11-A20``
+     - ``B1``
+     - the two B1 NMOS, and the B1 PMOS in series with the A2 PMOS
+   * - ``mux2i_1``
+     - ``S-A01-A10``
+     - ``S``, ``a_283_205``
+     - one NMOS and one PMOS stack, each with a device on ``a_283_205``, so S gates no device that
+       is kept
+   * - ``xor2_1``
+     - ``A-B0``
+     - ``A``, ``a_35_297``
+     - the NMOS on ``a_35_297``, and the PMOS on ``a_35_297`` in series with the B and A PMOS in
+       parallel
+   * - ``xor2_1``
+     - ``A-B1``
+     - ``A``
+     - two series NMOS and two series PMOS, with ``a_35_297`` held at 0
+
+**Gate waves.** ``steps.gate_waves`` gives each moving gate its volts against time. The pin gets the
+structure's ramp. An internal node gets a saturated ramp whose 50 % time and slew come from the
+internal-node tables of the arc at the input slew and the driver's first effective capacitance, and
+the result notes a table read outside its grid. Every function of step 3 and of the tails takes the
+moving gates as a row each.
+
+**Stacks.** A pull network with inner nodes solves them at every sample at once by Newton steps with
+a forward-difference Jacobian (``PullNetwork._solve``). Each inner node starts midway between the
+output and the rail and stays between them. A node that steps back and forth across its root has
+its step halved at each turn. This was needed where the device next to the output trades drain and
+source, as in ``nand3_2`` with C low, whose inner nodes float up to the output. A sample that has
+not settled to 0.1 uV within 100 steps is NaN. The fit of R_D(T_X) leaves such a sample out, and the
+secants and tails fail on it with the sample named. Stages with inner nodes are kept between calls like the others, since the solve no longer
+starts from the last call's answer.
+
+**Noise failures.** Both methods compute the quiet-victim glitch at both nodes before any search.
+Where it reaches VDD/2 the result is a noise failure with both heights and no delay
+(``steps.noise_failure``). A structure whose reference is a noise failure is listed with the
+reference's heights and the estimator's own glitch at the same rail beside them (design review R4).
+
+**Step 5 bracket (C9).** The bracket widens by the longer of the victim transition at X and the
+noise pulse's fall from its peak to its end, where the architecture widens by the transition alone.
+On ``buf_8-A-fall_inv_2_slow_met1_1600um_150ps_250ps`` the near end has a transition of 116 ps and
+a pulse fall of 2042 ps. T_lower is at -2712 ps and the reference puts the peak at -610 ps, about one
+pulse fall above it. Four widenings of the transition stopped short of it there and on four other
+``buf_8`` structures, which carry ``tuning = true``. The
+``paper`` method keeps the architecture's widening.
+
+Reference changes
+-----------------
+
+**Transition edges (C10).** The reference window ran from the noise ending before the victim's
+10 % point to the noise starting after its 90 % point. A glitch of height H re-crosses VDD/2 until the
+victim at X has passed VDD/2 + H, so with H above 0.4 VDD the slow-case delay still grew at the upper
+window edge. Fifteen of the 81 new structures failed that way in a first run of the sample. The
+deck now runs the glitch first and moves each node's end out to VDD/2 + H in the slow case, and its
+start to VDD/2 - H in the fast case, where that lies beyond the 10 % or 90 % point. The shares are
+printed and kept in the result. No ``inv_2`` window moved, and their figures are unchanged.
+
+**Timestep failures.** Two sessions stop with ngspice's "Timestep too small" at the last time
+point of some transients, ``a21oi_2-A2-A11-B10-rise_inv_2_slow_met2_2000um_250ps_150ps`` and
+``mux2i_1-S-A01-A10-rise_inv_2_fast_met2_1800um_100ps_250ps``. They are listed as reference
+failures. In a run outside the repository the first one completed with ``.option method=gear``, and
+rounding its stop time to 10 ps or adding 100 ps of tail did not help. We have not changed the
+integration method, since it would move every reference.
+
+CI sample
+---------
+
+Each new class has 10 slow and 6 fast structures, and ``mux2i_1`` also has the structure of design
+review R4. The list was fixed before the estimator ran on it. Every pin is switched at least once,
+both senses of ``xor2_1`` A and B and of ``mux2i_1`` S, over met1 to met3, 400 to 2000 um, ramps of
+100 to 300 ps, both victim edges and both aggressors. Where a pin has several side states the state
+named is the slowest in the base library's tables for the structure's output edge, ``A1=1 A2=0`` for
+``a21oi_2`` B1, and for ``mux2i_1`` A0 and A1 the other data input high when the output rises and
+low when it falls.
+
+The size-1 victims hold a high output through two series hvt PMOS. Before the list was fixed we ran
+the quiet-victim glitch alone on 56 slow rising structures of ``mux2i_1`` A0 and ``xor2_1`` A against
+both aggressors over met1 to met3, 400 to 2000 um and aggressor ramps of 100 to 300 ps. At the higher
+end each came out between 0.87 V and 1.10 V, at or near VDD/2, so the slow structures of those
+classes fall and their fast ones rise, apart from the R4 structure.
+
+We timed one session of the largest victim, ``buf_8`` rising against ``buf_8`` on 2000 um of met2
+with 100 ps ramps, before the list was fixed. It took 30.0 s for its 68 transients, with two other sessions beside it on eight cores.
+
+Results
+-------
+
+From ``zelign run configs/ci.toml`` on commit d99d053, refined runs. A structure is within bound at
+10 % in the slow case and at a ratio of 1 in the fast case. The worst figures leave out the listed
+structures, as the benches do.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 9 9 10 30 9 9 14
+
+   * - victim
+     - slow
+     - judged
+     - worst %
+     - at
+     - fast
+     - judged
+     - worst ratio
+   * - ``inv_2``
+     - 12
+     - 12
+     - 5.72
+     - ``inv_2-A-fall_inv_2_slow_met1_800um_150ps_200ps``
+     - 8
+     - 3
+     - 0.94
+   * - ``buf_8``
+     - 10
+     - 8
+     - 5.90
+     - ``buf_8-A-fall_buf_8_slow_met3_2000um_100ps_100ps``
+     - 6
+     - 2
+     - 1.00
+   * - ``nand3_2``
+     - 10
+     - 10
+     - 6.55
+     - ``nand3_2-A-B1-C1-rise_buf_8_slow_met1_1000um_200ps_300ps``
+     - 6
+     - 0
+     - none
+   * - ``a21oi_2``
+     - 10
+     - 8
+     - 5.98
+     - ``a21oi_2-B1-A11-A20-fall_buf_8_slow_met3_2000um_100ps_100ps``
+     - 6
+     - 0
+     - none
+   * - ``mux2i_1``
+     - 11
+     - 10
+     - 4.35
+     - ``mux2i_1-A1-A00-S1-fall_buf_8_slow_met2_800um_200ps_100ps``
+     - 6
+     - 0
+     - none
+   * - ``xor2_1``
+     - 10
+     - 10
+     - 5.29
+     - ``xor2_1-B-A0-fall_inv_2_slow_met3_2000um_100ps_100ps``
+     - 6
+     - 0
+     - none
+
+- The slow case meets its rows in every class. The slow structures listed are ``buf_8`` rising
+  against ``inv_2`` on 2000 um of met2 (15.9 % near end, where the quiet delay is 24 % slow), a
+  ``buf_8`` structure whose step 6 did not settle, an ``a21oi_2`` structure within its delay bound
+  whose refinement figure is 0.6 %, a reference timestep failure and the R4 noise failure.
+- The fast case misses on every structure of the four multi-input classes, with ratios of 1.38 to
+  28.6 where there is a figure, and at the node that misses the estimate is early in every one.
+  ``buf_8`` has 2 fast structures within bound, one at 0.996, and four at ratios of 1.2 to 1.4.
+- The ``paper`` method gives a figure for 4 of 16 ``buf_8`` structures, 1 of 16 ``nand3_2``, and
+  none of the other three classes. Its worst ``buf_8`` slow error is 75.6 %.
+- The R4 structure is a noise failure in the reference at 0.929 V near and 1.023 V far, and in our
+  estimate at 0.890 V and 1.012 V.
+
+Speed
+-----
+
+Median of the reference session time over the time of both runs of our estimate, over the judged
+structures of each class. The times are those of the runs that filled the cache for the run above,
+six workers on eight cores.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 20
+
+   * - victim
+     - reference session, median
+     - both estimate runs, median
+     - ratio, median
+   * - ``inv_2``
+     - 12.4 s
+     - 0.56 s
+     - 20.8
+   * - ``buf_8``
+     - 27.3 s
+     - 0.67 s
+     - 39.1
+   * - ``nand3_2``
+     - 34.4 s
+     - 7.71 s
+     - 4.2
+   * - ``a21oi_2``
+     - 32.0 s
+     - 7.12 s
+     - 3.5
+   * - ``mux2i_1``
+     - 33.6 s
+     - 5.09 s
+     - 6.8
+   * - ``xor2_1``
+     - 27.3 s
+     - 3.49 s
+     - 6.9
+
+The session and estimate medians are over all structures of a class, and the ratio over the judged
+ones. Stages with inner nodes take most of the estimate time, since their devices go through the law
+once for each Newton step and each inner node of the Jacobian.
+
+The fast case of the new classes
+--------------------------------
+
+The estimate crosses VDD/2 early. On ``nand3_2-B-A1-C1-fall_inv_2_fast_met3_800um_100ps_150ps`` our
+delay curve follows the reference within 10 % over most alignments, but its valley is at 43 ps
+against 70 ps. With 4800 samples in place of 1200 it was 41.5 ps, so the axis is not the cause. We
+tried the following in runs outside the repository, on the build of the run above.
+
+- The ngspice noise-free driving point of the victim in place of its two-piece waveform. On the
+  ``nand3_2`` structure the two-piece waveform is 44 mV below it at the input's 50 % point and
+  78 mV below it 50 ps later, since its straight first piece starts to move before the input
+  switches. The table below gives the fast figures with it, and with the ngspice driving points of
+  both drivers.
+- A first piece shaped by the charge that the device law delivers at the rail, with the Liberty
+  50 % time kept, for both drivers. Over the base runs of the whole sample it brought 1 of 6
+  ``a21oi_2``, 1 of 5 ``mux2i_1`` and 2 of 5 ``xor2_1`` fast structures within bound, and none of
+  ``nand3_2``. It was not kept.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 44 14 14 14 14
+
+   * - structure, near and far end in ps
+     - ours
+     - victim from ngspice
+     - both from ngspice
+     - reference
+   * - ``nand3_2-B-A1-C1-fall_inv_2_fast_met3_800um_100ps_150ps``
+     - 41.4, 42.7
+     - 59.6, 61.4
+     - 59.0, 60.8
+     - 66.7, 70.6
+   * - ``xor2_1-B-A1-rise_inv_2_fast_met3_800um_100ps_150ps``
+     - 191.2, 191.9
+     - 269.5, 270.1
+     - 255.0, 255.8
+     - 287.9, 291.1
+   * - ``mux2i_1-A0-A11-S0-rise_buf_8_fast_met2_1200um_200ps_200ps``
+     - -38.1, -63.9
+     - -9.3, -46.4
+     - -1.7, -50.7
+     - 84.4, 87.2
+   * - ``a21oi_2-A1-A21-B10-fall_inv_2_fast_met3_800um_100ps_150ps``
+     - 5.6, 7.4
+     - 14.8, 15.6
+     - 13.9, 14.7
+     - 30.4, 34.1
+
+The first column is the refined run of the run above and the others are base runs, which on the
+``nand3_2`` structure give 40.8 ps and 42.2 ps with our waveforms. Only the ``xor2_1`` structure comes within bound with a
+better noise-free waveform. On the ``mux2i_1`` structure we compared our near-end waveform with an
+ngspice transient at the reference's worst alignment. Ours is 108 mV higher at -100 ps, where the
+victim input has not yet moved, and 190 mV higher at -33 ps, so the noise on the held victim rises
+earlier in our reduced models than in the transistor-level structure, although both give a held
+glitch of about 0.68 V. In these structures the crossing comes while the victim input is still
+switching and the glitch, 0.4 to 0.85 V, does most of the work, so a few tens of millivolts at X
+move the crossing by tens of picoseconds against a bound of 10 % of a delay of 30 to 500 ps. We have
+not found which part of the aggressor's waveform, the linearised drivers, the missing cell
+capacitances or the reduced models gives the rest.
+
+Sign-off
+--------
+
+Only ``xtalk_inv_2`` is a bench of ``signoff/zelign.toml``. A bench of a new class would judge its
+fast rows too, which would fail, and a built accuracy row may not stand on the pending list. So the
+twenty rows of the five classes stay "not built yet", and each class has a row
+``plan:benches:xtalk_CELL`` with its measured fast and slow figures. Every structure of the sample
+that misses is listed as ``plan:xtalk:STRUCTURE``, and ``zelign pending`` recomputes each row. The
+bench already takes the victim's netlist from the sign-off command and the other cells of a
+structure from ``build/extracted``, since the sign-off command's netlist holds the bench's cell
+alone.
+
+Tests
+-----
+
+- ``tests/test_cells.py``: arcs from levels or pairs, and requests that name no arc.
+- ``tests/test_driver.py``: the kept devices of each class give the cell function at both pin
+  levels, the moving and held gates of ``mux2i_1`` S and ``xor2_1`` A, failing requests, the output
+  resistance of a ``nand3_2`` stack point (ratio 0.990) and a ``mux2i_1`` point (ratio 1.014)
+  against an ngspice perturbation, the Newton solve against a hand solution, a sample that does not
+  settle, and the ``nand3_2`` stack held off at its rail end.
+- ``tests/test_steps.py``: internal-node ramps against a hand interpolation, the timing group of
+  each sense, holding levels, and noise failures just below and at VDD/2 at either node.
+- ``tests/test_reference.py``: input edges of every sense, side pins tied to their rails, the
+  transition edges past a large glitch at either node, a real ``a21oi_2`` session whose extreme now
+  lies inside its window, and the R4 structure as a noise failure.
+- ``tests/test_alignment.py`` and ``tests/test_estimator.py``: the wider widening and its choice.
+- ``tests/test_structures.py``: the sample's coverage of each class and structures without an arc.
+
+Known weaknesses
+----------------
+
+- The fast case of every new class, above.
+- ``buf_8`` against a weak aggressor on 2000 um of met2 has a quiet near-end delay 24 % slow. The
+  first piece of one effective capacitance fits a strongly shielded driving point poorly.
+- The estimate of a multi-input class takes 3 to 8 s, so its speed ratio is 3.5 to 7.
+- The slowest side state of a structure is chosen by hand from the base library when the sample is
+  written, and a structure must name its state.
+- The internal-node ramps are read at the first effective capacitance of the output. We have not
+  measured how far the node moves with the load.
