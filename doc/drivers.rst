@@ -275,40 +275,49 @@ tried the following in runs outside the repository, on the build of the run abov
   50 % time kept, for both drivers. Over the base runs of the whole sample it brought 1 of 6
   ``a21oi_2``, 1 of 5 ``mux2i_1`` and 2 of 5 ``xor2_1`` fast structures within bound, and none of
   ``nand3_2``. It was not kept.
+- The driver's own output capacitance at each driving point of the reduced models, and not in the
+  pi load of step 2, whose Liberty tables hold it already. An ngspice AC run of each held cell gave
+  2.5 fF for ``inv_2``, 15.9 fF for ``buf_8``, 7.4 fF for ``nand3_2``, 3.0 fF for ``a21oi_2``,
+  4.8 fF for ``mux2i_1`` and 3.0 fF for ``xor2_1``. It moves every structure of the table below
+  later, and none within bound. It was not kept.
 
 .. list-table::
    :header-rows: 1
-   :widths: 44 14 14 14 14
+   :widths: 36 13 13 13 13 12
 
    * - structure, near and far end in ps
      - ours
      - victim from ngspice
      - both from ngspice
+     - output capacitance
      - reference
    * - ``nand3_2-B-A1-C1-fall_inv_2_fast_met3_800um_100ps_150ps``
-     - 41.4, 42.7
+     - 40.8, 42.2
      - 59.6, 61.4
      - 59.0, 60.8
+     - 54.8, 56.2
      - 66.7, 70.6
    * - ``xor2_1-B-A1-rise_inv_2_fast_met3_800um_100ps_150ps``
-     - 191.2, 191.9
+     - 178.2, 179.8
      - 269.5, 270.1
      - 255.0, 255.8
+     - 194.5, 196.8
      - 287.9, 291.1
    * - ``mux2i_1-A0-A11-S0-rise_buf_8_fast_met2_1200um_200ps_200ps``
-     - -38.1, -63.9
+     - -41.5, -65.8
      - -9.3, -46.4
      - -1.7, -50.7
+     - -24.8, -31.3
      - 84.4, 87.2
    * - ``a21oi_2-A1-A21-B10-fall_inv_2_fast_met3_800um_100ps_150ps``
-     - 5.6, 7.4
+     - 5.6, 7.3
      - 14.8, 15.6
      - 13.9, 14.7
+     - 11.7, 13.9
      - 30.4, 34.1
 
-The first column is the refined run of the run above and the others are base runs, which on the
-``nand3_2`` structure give 40.8 ps and 42.2 ps with our waveforms. Only the ``xor2_1`` structure comes within bound with a
-better noise-free waveform. On the ``mux2i_1`` structure we compared our near-end waveform with an
+All are base runs. Only the ``xor2_1`` structure comes within bound, and only with a better
+noise-free waveform. On the ``mux2i_1`` structure we compared our near-end waveform with an
 ngspice transient at the reference's worst alignment. Ours is 108 mV higher at -100 ps, where the
 victim input has not yet moved, and 190 mV higher at -33 ps, so the noise on the held victim rises
 earlier in our reduced models than in the transistor-level structure, although both give a held
