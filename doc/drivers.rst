@@ -31,7 +31,7 @@ load yet, where the architecture asks for the slowest state at the structure's o
 
 ``driver.conducting`` drops the devices held off and then, again and again, any device left with a
 net that no other device touches, so a branch cut off by an off device does not leave a floating
-node in the networks.
+node in the networks. The table gives the drives of six arcs of the sample.
 
 .. list-table::
    :header-rows: 1
@@ -80,8 +80,8 @@ output and the rail and stays between them. A node that steps back and forth acr
 its step halved at each turn. This was needed where the device next to the output trades drain and
 source, as in ``nand3_2`` with C low, whose inner nodes float up to the output. A sample that has
 not settled to 0.1 uV within 100 steps is NaN. The fit of R_D(T_X) leaves such a sample out, and the
-secants and tails fail on it with the sample named. Stages with inner nodes are kept between calls like the others, since the solve no longer
-starts from the last call's answer.
+secants and tails fail on it with the sample named. Stages with inner nodes are kept between calls
+like the others, since the solve no longer starts from the last call's answer.
 
 **Noise failures.** Both methods compute the quiet-victim glitch at both nodes before any search.
 Where it reaches VDD/2 the result is a noise failure with both heights and no delay
@@ -93,8 +93,8 @@ noise pulse's fall from its peak to its end, where the architecture widens by th
 On ``buf_8-A-fall_inv_2_slow_met1_1600um_150ps_250ps`` the near end has a transition of 116 ps and
 a pulse fall of 2042 ps. T_lower is at -2712 ps and the reference puts the peak at -610 ps, about one
 pulse fall above it. Four widenings of the transition stopped short of it there and on four other
-``buf_8`` structures, which carry ``tuning = true``. The
-``paper`` method keeps the architecture's widening.
+``buf_8`` structures, which carry ``tuning = true``. The ``paper`` method keeps the architecture's
+widening.
 
 Reference changes
 -----------------
@@ -110,9 +110,10 @@ printed and kept in the result. No ``inv_2`` window moved, and their figures are
 **Timestep failures.** Two sessions stop with ngspice's "Timestep too small" at the last time
 point of some transients, ``a21oi_2-A2-A11-B10-rise_inv_2_slow_met2_2000um_250ps_150ps`` and
 ``mux2i_1-S-A01-A10-rise_inv_2_fast_met2_1800um_100ps_250ps``. They are listed as reference
-failures. In a run outside the repository the first one completed with ``.option method=gear``, and
-rounding its stop time to 10 ps or adding 100 ps of tail did not help. We have not changed the
-integration method, since it would move every reference.
+failures. In runs outside the repository the first one completed with ``.option method=gear``, but
+not with its stop time rounded up to 10 ps or with 100 ps more tail, and the second one completed
+with its stop time rounded up to 10 ps. We have changed neither, since either would move every
+reference.
 
 CI sample
 ---------
@@ -132,7 +133,8 @@ end each came out between 0.87 V and 1.10 V, at or near VDD/2, so the slow struc
 classes fall and their fast ones rise, apart from the R4 structure.
 
 We timed one session of the largest victim, ``buf_8`` rising against ``buf_8`` on 2000 um of met2
-with 100 ps ramps, before the list was fixed. It took 30.0 s for its 68 transients, with two other sessions beside it on eight cores.
+with 100 ps ramps, before the list was fixed. It took 30.0 s for its 68 transients, with two other
+sessions beside it on eight cores.
 
 Results
 -------
