@@ -1,5 +1,6 @@
 import dataclasses
 import types
+from pathlib import Path
 
 import pytest
 
@@ -169,3 +170,22 @@ def test_truncated_entry_fails(project):
     entry.write_text(entry.read_text()[:20])
     with pytest.raises(spice.SpiceError, match=entry.name):
         _run(project)
+
+
+def test_internal_tables_of_a_two_stage_aggressor_enter_the_key(project):
+    buffer = "sky130_fd_sc_hd__buf_8"
+    path = cells.netlist_path(project.build, buffer)
+    path.write_text(cells.netlist_path(Path(__file__).resolve().parents[1] / "build", buffer).read_text())
+    project.one = dataclasses.replace(project.one, aggressor="buf_8")
+    project.netlists[buffer] = path
+    tables = flow.internal_path(project.setup, project.build, buffer)
+    tables.parent.mkdir(parents=True)
+    tables.write_text('{"cell": "first"}')
+    before = _key(project)
+    tables.write_text('{"cell": "second"}')
+    assert _key(project) != before
+
+    # Without the tables of the node that moves there is no key
+    tables.unlink()
+    with pytest.raises(FileNotFoundError):
+        _key(project)
