@@ -216,12 +216,12 @@ structures, as the benches do.
 - The R4 structure is a noise failure in the reference at 0.929 V near and 1.023 V far, and in our
   estimate at 0.890 V and 1.012 V.
 
-Speed
------
+Speed and CI time
+-----------------
 
 Median of the reference session time over the time of both runs of our estimate, over the judged
-structures of each class. The times are those of the runs that filled the cache for the run above,
-six workers on eight cores.
+structures of each class, from the CI run of commit d99d053 on a clean clone on two cores
+(``taskset -c 0,1``). The session and estimate medians are over all structures of a class.
 
 .. list-table::
    :header-rows: 1
@@ -232,33 +232,64 @@ six workers on eight cores.
      - both estimate runs, median
      - ratio, median
    * - ``inv_2``
-     - 12.4 s
-     - 0.56 s
-     - 20.8
+     - 15.1 s
+     - 0.51 s
+     - 28.9
    * - ``buf_8``
-     - 27.3 s
-     - 0.67 s
-     - 39.1
+     - 30.1 s
+     - 0.61 s
+     - 41.2
    * - ``nand3_2``
-     - 34.4 s
-     - 7.71 s
-     - 4.2
+     - 30.7 s
+     - 9.13 s
+     - 3.3
    * - ``a21oi_2``
-     - 32.0 s
-     - 7.12 s
-     - 3.5
+     - 29.1 s
+     - 7.86 s
+     - 2.9
    * - ``mux2i_1``
-     - 33.6 s
-     - 5.09 s
-     - 6.8
+     - 35.5 s
+     - 6.00 s
+     - 8.1
    * - ``xor2_1``
-     - 27.3 s
-     - 3.49 s
-     - 6.9
+     - 35.3 s
+     - 4.22 s
+     - 7.3
 
-The session and estimate medians are over all structures of a class, and the ratio over the judged
-ones. Stages with inner nodes take most of the estimate time, since their devices go through the law
-once for each Newton step and each inner node of the Jacobian.
+Stages with inner nodes take most of the estimate time, since their devices go through the law once
+for each Newton step and each inner node of the Jacobian.
+
+The same run took 49 min 1 s in all, against 37 to 40 min in the architecture's budget table, and
+the row ``plan:budget:ci_two_cores`` holds the excess.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 40
+
+   * - stage
+     - two cores
+     - budget line
+   * - installs and pytest
+     - 2 min 54 s
+     - 5 min
+   * - devices
+     - 28 s
+     - 1 min with extraction
+   * - characterise
+     - 314 s
+     - 5 min
+   * - reference, 101 sessions
+     - 1629 s
+     - 12 min
+   * - estimate, both methods and both runs
+     - 526 s
+     - 2 to 5 min with the models
+   * - superposition and regions
+     - 164 s
+     - 2 min
+   * - ``signoff run``
+     - 93 s
+     - 4 min
 
 The fast case of the new classes
 --------------------------------
