@@ -609,3 +609,11 @@ def test_stack_held_off_at_its_rail_end_solves_near_its_output(fitted):
     inner = stage.pull_down._solve(dict(stage.bulks) | {"Y": out, "VGND": 0.0}, gates)
     assert np.all(np.isfinite(inner))
     assert np.all(inner <= out + 1e-12) and np.all(inner >= -1e-12)
+
+
+def test_newton_sample_whose_step_is_not_a_number_stays_unsolved(tmp_path):
+    network = stack(tmp_path)
+    gates = {"A": np.array([1.5, np.nan, 1.5]), "B": 1.8}
+    inner = network._solve(STACK_BULKS | {"Y": np.array([0.5, 0.5, 0.9]), "VGND": 0.0}, gates)[0]
+    assert np.isnan(inner[1]) and np.all(np.isfinite(inner[[0, 2]]))
+    assert inner[0] == pytest.approx(network._solve(STACK_BULKS | {"Y": 0.5, "VGND": 0.0}, STACK_GATES)[0], abs=1e-6)

@@ -222,8 +222,8 @@ class PullNetwork:
         of a network of channels must. The Jacobian is a forward difference. A leak of NEWTON_LEAK_SHARE
         of its own diagonal keeps a node between two devices that are fully off from making it singular.
         A fixed leak swamped the subthreshold conductance of a stack held off at its rail end and stalled
-        the steps there. A sample whose steps have not shrunk to NEWTON_TOLERANCE_V within NEWTON_STEPS
-        is NaN.
+        the steps there. A sample whose steps have not shrunk to NEWTON_TOLERANCE_V within NEWTON_STEPS,
+        or whose step is not a number, is NaN.
         """
         shape = np.broadcast_shapes(np.shape(volts[self.output]), *(np.shape(value) for value in gates.values()))
         low = np.broadcast_to(np.minimum(volts[self.output], self.rail_volts), shape)
@@ -231,7 +231,7 @@ class PullNetwork:
         count = len(self.inner)
         inner = np.repeat(((low + high) / 2)[None], count, axis=0)
         damping, previous = np.ones_like(inner), np.zeros_like(inner)
-        done = np.zeros(shape, bool)
+        done, broken = np.zeros(shape, bool), np.zeros(shape, bool)
         for _ in range(NEWTON_STEPS):
             balance = self._balance(volts, gates, inner)
             jacobian = np.empty((count, count, *shape))
@@ -244,8 +244,11 @@ class PullNetwork:
             leak = NEWTON_LEAK_SHARE * diagonal + np.finfo(float).tiny
             matrix = matrix - leak[..., None] * np.eye(count)
             with np.errstate(divide="ignore", invalid="ignore", over="ignore"):
-                step = np.linalg.solve(matrix, -np.moveaxis(balance, 0, -1)[..., None])[..., 0]
-            step = np.clip(np.nan_to_num(np.moveaxis(step, -1, 0), nan=0.0), -NEWTON_LIMIT_V, NEWTON_LIMIT_V)
+                step = np.moveaxis(np.linalg.solve(matrix, -np.moveaxis(balance, 0, -1)[..., None])[..., 0], -1, 0)
+
+            # A sample whose step is not a number stays unsolved, and the others go on
+            broken |= ~np.all(np.isfinite(step), axis=0)
+            step = np.clip(np.where(broken, 0.0, step), -NEWTON_LIMIT_V, NEWTON_LIMIT_V)
 
             # A node that steps back and forth across its root, as where a device's drain and source
             # trade places, takes half the step each time it turns
@@ -253,8 +256,8 @@ class PullNetwork:
             step = damping * step
             previous = step
             inner = np.clip(inner + step, low, high)
-            done = np.all(np.abs(step) < NEWTON_TOLERANCE_V, axis=0)
-            if done.all():
+            done = np.all(np.abs(step) < NEWTON_TOLERANCE_V, axis=0) & ~broken
+            if (done | broken).all():
                 break
         return np.where(done, inner, np.nan)
 

@@ -59,19 +59,13 @@ def _setup(inputs, refine=1):
     victim_wave, victim_pi = steps.driving_point(inputs, victim, victim_edge, victim_ramp, G, C, v, a, r_aggressor)
     aggressor_wave, _ = steps.driving_point(inputs, aggressor, aggressor_edge, aggressor_ramp, G, C, a, v, r_victim)
 
-    # Step 3: R_D(T_X) of both drivers along their noise-free waveforms, the gates moved by the pin's ramp
-    # and by the internal nodes' ramps at each driver's first Ceff
-    victim_input, victim_outside = steps.gate_waves(inputs, victim, victim_ramp, victim_edge, victim_wave.ceff1)
-    aggressor_input, aggressor_outside = steps.gate_waves(inputs, aggressor, aggressor_ramp, aggressor_edge,
-                                                          aggressor_wave.ceff1)
+    # Step 3: R_D(T_X) of both drivers along their noise-free waveforms
+    resistance, victim_input, victim_outside = steps.resistance_along(inputs, victim, victim_wave, victim_ramp,
+                                                                      victim_edge)
+    aggressor_resistance, aggressor_input, aggressor_outside = steps.resistance_along(
+        inputs, aggressor, aggressor_wave, aggressor_ramp, aggressor_edge)
     region = steps.region_b(victim_wave)
     span = steps.span(victim_wave, victim_ramp)
-    resistance = driver.output_resistance(victim.devices, inputs.models, vdd, victim.moving, victim.levels,
-                                          victim_input, victim_wave.at, region, span)
-    aggressor_resistance = driver.output_resistance(aggressor.devices, inputs.models, vdd, aggressor.moving,
-                                                    aggressor.levels, aggressor_input, aggressor_wave.at,
-                                                    steps.region_b(aggressor_wave),
-                                                    steps.span(aggressor_wave, aggressor_ramp))
 
     threshold = inputs.thresholds[f"output_threshold_pct_{victim_edge}"] / 100 * vdd
     result = {"structure": structure.name, "status": "ok", "reason": None,

@@ -140,10 +140,8 @@ def structure(inputs, refine=1):
 
     # Step 3: R_D(T_X) along the noise-free victim waveform
     victim = inputs.victim
-    victim_input, outside = steps.gate_waves(inputs, victim, victim_ramp, victim_edge, victim_wave.ceff1)
+    resistance, victim_input, outside = steps.resistance_along(inputs, victim, victim_wave, victim_ramp, victim_edge)
     span = steps.span(victim_wave, victim_ramp)
-    resistance = driver.output_resistance(victim.devices, inputs.models, vdd, victim.moving, victim.levels,
-                                          victim_input, victim_wave.at, steps.region_b(victim_wave), span)
 
     # Held victim for the glitch
     r_victim = {rail: steps.holding(inputs, victim, victim_edge, rail == "end") for rail in ("start", "end")}

@@ -193,6 +193,16 @@ def noise_failure(result, glitches, vdd):
             "glitch": dict(glitches)}
 
 
+def resistance_along(inputs, drive, wave, ramp, line_edge):
+    """R_D(T_X) of a driver along its noise-free waveform (step 3), the volts of its moving gates against
+    time, and whether an internal-node table was read outside its grid. The internal nodes' ramps are read
+    at the driver's first effective capacitance."""
+    gates, outside = gate_waves(inputs, drive, ramp, line_edge, wave.ceff1)
+    found = driver.output_resistance(drive.devices, inputs.models, inputs.vdd, drive.moving, drive.levels, gates,
+                                     wave.at, region_b(wave), span(wave, ramp))
+    return found, gates, outside
+
+
 def span(wave, ramp):
     return min(wave.start, -ramp / 2) - ramp, max(wave.end, ramp / 2) + (wave.end - wave.start)
 
