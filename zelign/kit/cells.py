@@ -161,7 +161,7 @@ def arc_of(driver, pin, side=()):
     """
     side = dict(side)
     if pin not in driver.inputs:
-        raise CellError(f"{driver.name} has no input {pin}; its inputs are {', '.join(driver.inputs)}")
+        raise CellError(f"{driver.name} has no input {pin}, only {', '.join(driver.inputs)}")
     others = [other for other in driver.inputs if other != pin]
     if set(side) != set(others):
         raise CellError(f"{driver.name} pin {pin} needs a side state of {', '.join(others) or 'no pin'}, "

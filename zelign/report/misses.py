@@ -198,7 +198,8 @@ def no_figure(reference_result, estimate_result):
     """Why a structure has no delay errors, as a pending reason, or None where it has them. A reference
     noise failure carries the estimator's own glitch beside the reference's."""
     if reference_result.get("status") == "noise_failure":
-        return f"no figure: reference noise failure, {_one_line(reference_result)}, {glitch_text(estimate_result)}"
+        return (f"no figure: {FAILED_REFERENCE['noise_failure']}, {_one_line(reference_result)}, "
+                f"{glitch_text(estimate_result)}")
     if reference_result.get("status") != "ok":
         if reference_result.get("status") not in FAILED_REFERENCE:
             raise ValueError(f"reference status {reference_result.get('status')!r} is not ok, failed or noise_failure")
