@@ -196,7 +196,7 @@ def test_an_agreement_that_is_not_a_pair_of_seconds_and_share_fails(agreement):
 
 
 def test_wider_widening_reaches_a_peak_past_four_widths():
-    # 2 + 4 widths of 100 ps end at 600 ps; four widenings of 250 ps reach 1200 ps
+    # Two widths and four widenings of 100 ps end at 600 ps, four widenings of 250 ps at 1200 ps
     with pytest.raises(alignment.AlignmentError, match="bracket end"):
         alignment.search(curve(900e-12), lower=0.0, width=100e-12, worst="slow")
     found = alignment.search(curve(900e-12), lower=0.0, width=100e-12, worst="slow", widening=250e-12)

@@ -173,7 +173,7 @@ def test_arc_of_finds_the_arc_from_levels_or_pairs():
     assert cells.group_of(NAND3, found).pin == "A"
 
 
-# Requests of nand3_2 that name no arc, with the words of each refusal; test_driver.py uses them too
+# Requests of nand3_2 that name no arc, with the words of each refusal, also used by test_driver.py
 BAD_REQUESTS = [
     ("A", {"B": 0, "C": 1}, "does not move"),
     ("D", {"A": 1, "B": 1, "C": 1}, "has no input D"),

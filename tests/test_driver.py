@@ -530,9 +530,9 @@ def test_drive_refuses_a_request_that_names_no_arc(pin, side, message):
 
 
 @pytest.mark.parametrize("cell, pin, side, gate, out", [
-    # Pull-down of three series NMOS, two inner nodes; the stack is 2.7 times the A device alone
+    # Three series NMOS with two inner nodes, and the A PMOS
     ("nand3_2", "A", {"B": 1, "C": 1}, 1.2, 0.6),
-    # The two series hvt PMOS carry it here, the pull-down over 100 times weaker; the stack is 2.3 times A0 alone
+    # Two series hvt PMOS, with the pull-down stack nearly off
     ("mux2i_1", "A0", {"S": 0, "A1": 1}, 0.5, 1.2)])
 def test_stack_output_resistance_matches_ngspice(fitted, tmp_path, cell, pin, side, gate, out):
     """Design review R2 at a stack: one R_D point against a small-signal perturbation of the whole cell."""
@@ -591,7 +591,7 @@ def test_newton_sample_that_does_not_settle_is_nan(tmp_path, monkeypatch):
     network = stack(tmp_path)
     out = np.array([0.0, 0.9])
 
-    # At 0 V the inner node has nowhere to go and settles at once; at 0.9 V one step leaves it moving
+    # At 0 V the inner node settles at once, and at 0.9 V one step leaves it moving
     inner = network._solve(STACK_BULKS | {"Y": out, "VGND": 0.0}, STACK_GATES)[0]
     assert inner[0] == 0.0 and np.isnan(inner[1])
     current = network.current(out, STACK_GATES, STACK_BULKS)
