@@ -544,10 +544,12 @@ them in full, and its figures come from ``zelign run configs/ci.toml``, summary 
        ``tests/test_estimator.py::test_switch_sample_of_a_tail``. ``zelign run configs/ci.toml``,
        summary stage, refinement columns.
    * - C9
-     - A ``buf_8`` victim against an ``inv_2`` aggressor on a long line has a victim transition of
-       about 110 ps at X and a noise pulse that falls for 1.7 to 2.2 ns. Its slow-case peak lies about
-       one pulse fall above T_lower, and four widenings of the transition stopped short of it, so
-       five ``buf_8`` structures got no figure.
+     - A ``buf_8`` victim against an ``inv_2`` aggressor on a long line has a short transition at X
+       and a long noise pulse. On two such slow structures a script outside the repository, on the
+       build of the ``zelign run`` of commit d99d053, gave near-end transitions of 107 ps and 116 ps
+       and pulse falls of 1.7 ns to 2.2 ns. The slow-case peak lies about one pulse fall above
+       T_lower, and four widenings of the transition stopped short of it, so five ``buf_8``
+       structures got no figure in the estimate stage run before this change.
      - medium
      - The bracket of step 5 widens by the longer of the transition and the pulse's fall from its
        peak to its end (``estimator.widening``, ``alignment.steps``). The ``paper`` method keeps
@@ -559,7 +561,8 @@ them in full, and its figures come from ``zelign run configs/ci.toml``, summary 
    * - C10
      - The reference window ended where the noise starts after the victim's 90 % point. A glitch of
        height H re-crosses VDD/2 until the victim has passed VDD/2 + H, so with H above 0.4 VDD the
-       slow-case delay still grew at the window's edge, and 15 of the 81 new structures failed.
+       slow-case delay still grew at the window's edge. In the first reference stage run of the
+       new sample, before this change, 15 of its 81 structures failed so.
      - high
      - The deck runs the glitch first and moves each node's end out to VDD/2 + H in the slow case,
        and its start to VDD/2 - H in the fast case, where that lies beyond the 10 % or 90 % point

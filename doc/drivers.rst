@@ -90,8 +90,8 @@ reference's heights and the estimator's own glitch at the same rail beside them 
 
 **Step 5 bracket (C9).** The bracket widens by the longer of the victim transition at X and the
 noise pulse's fall from its peak to its end, where the architecture widens by the transition alone.
-On ``buf_8-A-fall_inv_2_slow_met1_1600um_150ps_250ps`` the near end has a transition of 116 ps and
-a pulse fall of 2042 ps. T_lower is at -2712 ps and the reference puts the peak at -610 ps, about one
+On ``buf_8-A-fall_inv_2_slow_met1_1600um_150ps_250ps`` a script outside the repository, on the build
+of the run of section Results, gave the near end a transition of 116 ps and a pulse fall of 2042 ps. T_lower is at -2712 ps and the reference puts the peak at -610 ps, about one
 pulse fall above it. Four widenings of the transition stopped short of it there and on four other
 ``buf_8`` structures, which carry ``tuning = true``. The ``paper`` method keeps the architecture's
 widening.
@@ -102,7 +102,8 @@ Reference changes
 **Transition edges (C10).** The reference window ran from the noise ending before the victim's
 10 % point to the noise starting after its 90 % point. A glitch of height H re-crosses VDD/2 until the
 victim at X has passed VDD/2 + H, so with H above 0.4 VDD the slow-case delay still grew at the upper
-window edge. Fifteen of the 81 new structures failed that way in a first run of the sample. The
+window edge. In the first reference stage run of the sample, before this change, 15 of the 81 new
+structures failed that way. The
 deck now runs the glitch first and moves each node's end out to VDD/2 + H in the slow case, and its
 start to VDD/2 - H in the fast case, where that lies beyond the 10 % or 90 % point. The shares are
 printed and kept in the result. No ``inv_2`` window moved, and their figures are unchanged.
@@ -126,15 +127,15 @@ named is the slowest in the base library's tables for the structure's output edg
 ``a21oi_2`` B1, and for ``mux2i_1`` A0 and A1 the other data input high when the output rises and
 low when it falls.
 
-The size-1 victims hold a high output through two series hvt PMOS. Before the list was fixed we ran
-the quiet-victim glitch alone on 56 slow rising structures of ``mux2i_1`` A0 and ``xor2_1`` A against
+The size-1 victims hold a high output through two series hvt PMOS. Before the list was fixed we ran,
+with a script outside the repository, the quiet-victim glitch alone on 56 slow rising structures of ``mux2i_1`` A0 and ``xor2_1`` A against
 both aggressors over met1 to met3, 400 to 2000 um and aggressor ramps of 100 to 300 ps. At the higher
 end each came out between 0.87 V and 1.10 V, at or near VDD/2, so the slow structures of those
 classes fall and their fast ones rise, apart from the R4 structure.
 
-We timed one session of the largest victim, ``buf_8`` rising against ``buf_8`` on 2000 um of met2
-with 100 ps ramps, before the list was fixed. It took 30.0 s for its 68 transients, with two other
-sessions beside it on eight cores.
+With a script outside the repository we timed one session of the largest victim, ``buf_8`` rising
+against ``buf_8`` on 2000 um of met2 with 100 ps ramps, before the list was fixed. It took 30.0 s for
+its 68 transients, with two other sessions beside it on eight cores.
 
 Results
 -------
@@ -393,10 +394,12 @@ Known weaknesses
 ----------------
 
 - The fast case of every new class, above.
-- ``buf_8`` against a weak aggressor on 2000 um of met2 has a quiet near-end delay 24 % slow. The
+- ``buf_8`` against a weak aggressor on 2000 um of met2 has a quiet near-end delay 24 % slow in the
+  run of section Results. The
   first piece of one effective capacitance fits a strongly shielded driving point poorly.
-- The estimate of a multi-input class takes 3 to 8 s, so its speed ratio is 3.5 to 7.
-- The slowest side state of a structure is chosen by hand from the base library when the sample is
-  written, and a structure must name its state.
+- Both runs of an estimate of a multi-input class take a median of 4.2 s to 9.1 s, so its speed
+  ratio is 2.9 to 8.1, in the two-core CI run of section Speed and CI time.
+- A structure must name its side state. The sample names the slowest one in the base library's
+  tables, read once when the sample was written, and no code picks it at the structure's own load.
 - The internal-node ramps are read at the first effective capacitance of the output. We have not
   measured how far the node moves with the load.

@@ -1039,8 +1039,8 @@ Known weaknesses
 ----------------
 
 - The fast case of the ``nand3_2``, ``a21oi_2``, ``mux2i_1`` and ``xor2_1`` victims misses its bound
-  on every CI structure, and that of ``buf_8`` on four of six. The note "Driver classes" gives the
-  figures and what we tried.
+  on every CI structure, and that of ``buf_8`` on four of six, in the ``zelign run`` of commit
+  d99d053. The note "Driver classes" gives the figures and what we tried.
 
 - The fast case where the noise arrives while the victim input is still below its switching point,
   for the cause above. Three of the five listed structures are of this kind.
