@@ -4,7 +4,8 @@ Design review findings
 The design review of the architecture worked concrete cases against the plan and found thirteen
 failures, R1 to R13, and a second review of the plan found three more. A third review read the
 changes of the first landing and found five more, R14 to R18, and a fourth review of the
-convergence series found five more, R19 to R23. Six more changes, C5 to C10, came from runs on the
+convergence series found five more, R19 to R23. A fifth review read the state of the six driver
+classes and found five more, R24 to R28. Six more changes, C5 to C10, came from runs on the
 CI sample. For each one the tables below give the case in our
 words, the fix as built or the reason there is none yet, and the test or run that covers it. Tests
 are named by their pytest id and runs by their command and stage. A part that is not built yet
@@ -363,7 +364,7 @@ converged one.
        refined run failed the row is a ``no figure`` row of the refined run.
      - ``tests/test_methods.py::test_one_run_without_a_figure_leaves_none_and_names_it``,
        ``tests/test_flow.py::test_a_run_without_a_figure_beside_one_with_a_figure_is_a_miss``,
-       ``tests/test_flow.py::test_bench_does_not_judge_a_structure_without_its_refinement_figure``,
+       ``tests/test_flow.py::test_bench_fails_on_a_structure_without_its_refinement_figure``,
        ``tests/test_pending.py::test_listed_run_without_a_figure_beside_one_with_a_figure_passes``.
        No CI structure has this case on the 1200-sample axis.
    * - R22
@@ -391,6 +392,66 @@ converged one.
      - ``tests/test_methods.py::test_combined_keeps_the_refined_delays_and_adds_both_times``,
        ``tests/test_flow.py::test_speed_ratio_counts_the_time_of_both_runs``. ``zelign run
        configs/ci.toml``, summary stage, rows of ``signoff/pending``.
+
+Findings R24 to R28
+-------------------
+
+A fifth review read the requirements, the plan, the note on the driver classes and the pending list
+at commit dbc8e39. R25, R27 and R28 are built with the error budget of the estimator under strong
+coupling.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 27 38 30
+
+   * - id
+     - failing case
+     - fix
+     - covered by
+   * - R24
+     - With the fast bench of ``nand3_2`` left out of ``signoff/zelign.toml``, its two fast rows
+       stood on the list as not built yet although the estimate ran on every landing, so the
+       configuration file and not the figures decided whether an accuracy gate counted.
+     - Fixed. The slow and fast cases of a class are two benches, ``xtalk_CELL`` and
+       ``xtalk_CELL_fast``. A class whose fast bench is not configured has the row
+       ``plan:benches:xtalk_CELL_fast`` with its measured fast figures in one fixed form, and
+       ``zelign pending`` writes that row again from the run and fails when it differs, when it is
+       missing, when its bench is configured, and when the class meets both fast rows.
+     - ``tests/test_pending.py::test_fast_row_of_a_class_that_meets_both_fast_rows_fails``,
+       ``tests/test_pending.py::test_fast_row_of_a_class_with_too_few_judged_stays``,
+       ``tests/test_pending.py::test_fast_row_of_a_class_with_an_unlisted_miss_stays``,
+       ``tests/test_pending.py::test_fast_row_missing_or_unlike_the_run_fails``,
+       ``tests/test_pending.py::test_fast_row_of_a_configured_bench_fails``. The CI run, stage
+       "pending rules".
+   * - R25
+     - The CI sample held no complete geometry, slow and fast at both victim edges, so no SDF
+       could be written and the checks of the models would have nothing to run on.
+     - Not built yet, row ``plan:structures:complete_geometry``.
+     - Not built yet.
+   * - R26
+     - The aggressor polarity fault was caught because its bench printed no worst figure, and a
+       bench skipped an unlisted structure without a figure, so four new estimate failures among
+       the 12 ``inv_2`` slow structures would have left 8 judged and passed.
+     - Fixed. A bench fails, naming the structure, when a structure that is not listed has no
+       figure or no refinement figure, and when it judged none. The ``aggressor_polarity`` patch
+       flips the aggressor edge where the estimator takes it from the structure, so that steps 2
+       and 3 agree and the copy ends at an out-of-tolerance delay.
+     - ``tests/test_flow.py::test_bench_names_an_unlisted_structure_without_a_figure``,
+       ``tests/test_flow.py::test_bench_fails_on_a_structure_without_its_refinement_figure``,
+       ``tests/test_flow.py::test_bench_that_judged_none_fails``,
+       ``tests/test_faults.py::test_aggressor_polarity_copy_misses_on_its_structure``. The
+       sign-off run, fault ``aggressor_polarity``.
+   * - R27
+     - A transistor deck with the victim driver replaced by its loaded waveform lags by about R_D
+       times the line capacitance, which the estimator's own source does not, so a substitution
+       would change more than the part that it names.
+     - Not built yet, row ``plan:estimator:error_budget``.
+     - Not built yet.
+   * - R28
+     - An error budget run on every fast CI structure would make all of them tuning structures,
+       leaving none to judge a change on.
+     - Not built yet, row ``plan:estimator:error_budget``.
+     - Not built yet.
 
 Second review of the plan
 -------------------------

@@ -18,11 +18,14 @@ only gives the refinement figure (section Time axis). Steps 1 to 4, which both m
 ``zelign/estimate/steps.py``, and ``zelign/estimate/methods.py`` runs either method. The method ``zelign`` is ours, with the departures below. The method
 ``paper`` (``zelign/estimate/paper.py``) is the method as Section 4 states it, with two-piece waveforms on a
 load of switch factor 1, one R_D(T_X) per alignment, the victim's noise-free waveform plus the noise
-of the aggressor model, and the update of Section 4.6. The bench ``python -m zelign bench
-xtalk_inv_2`` runs our method again with the sign-off command's header and netlist, reads the
-reference through the cache, leaves out the structures listed on ``signoff/pending``, and prints
-``judged``, ``worst_error_pct``, ``fast_judged`` and ``fast_error_ratio``, with ``refinement_pct``,
-``speed_ratio`` and ``iterations_p95`` beside them.
+of the aggressor model, and the update of Section 4.6. Each driver class has two
+benches. ``python -m zelign bench xtalk_CELL`` runs our method again on the slow structures of that
+victim with the sign-off command's header and netlist, reads the reference through the cache,
+leaves out the structures listed on ``signoff/pending``, and prints ``judged``,
+``worst_error_pct``, ``left_out``, ``refinement_pct``, ``speed_ratio`` and ``iterations_p95``.
+``python -m zelign bench xtalk_CELL_fast`` does the same for the fast structures and prints
+``error_ratio``, ``judged`` and ``left_out``. A bench fails when it judged none, and when a
+structure that is not listed has no figure, which it names.
 
 1. Step 1 reduces the SPEF network to the one-stage circuit of Equations 2 and 3 from exact
    admittance moments (``zelign/estimate/reduction.py``).

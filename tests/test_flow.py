@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from tests.test_structures import ENTRY
-from zelign import flow, structures
+from zelign import flow, spice, structures
 from zelign.estimate import methods, steps
 from zelign.report import misses
 
@@ -217,8 +217,8 @@ def test_summary_gives_the_speed_figures_by_case(tmp_path):
     references = {one.name: TIMED | {"quiet": REFERENCE["worst"]} for one in found}
     estimates = {found[0].name: _timed(10.0, [2, 3], [4]), found[1].name: _timed(60.0, [5], [6])}
     flow.summary(found, references, {misses.OURS: estimates}, tmp_path / "summary.txt")
-    rows = [line.split() for line in (tmp_path / "summary.txt").read_text().splitlines()[-3:]]
-    assert rows == [["all", "1.75", "6"], ["slow", "3.00", "4"], ["fast", "0.50", "6"]]
+    rows = [line.split() for line in (tmp_path / "summary.txt").read_text().splitlines()[-4:]]
+    assert rows == [["all", "1.75", "6"], ["slow", "3.00", "4"], ["fast", "0.50", "6"], ["inv_2", "1.75", "6"]]
 
 
 def test_summary_gives_the_refinement_figure_of_each_method_on_its_node(tmp_path):
@@ -261,39 +261,100 @@ def bench_project(tmp_path, monkeypatch):
     return tmp_path, found
 
 
+def _printed(capsys):
+    return dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+
+
 def test_bench_leaves_out_exactly_the_listed_structures(bench_project, capsys):
     root, found = bench_project
     slow_miss = next(one for one in found if one.length_um == 800 and one.case == "slow")
     (root / "pending").write_text(f"plan:xtalk:{slow_miss.name}  slow-case error 50.0 % near end, 0.0 % far end\n")
     assert flow.bench("xtalk_inv_2", root / "ci.toml", "tt", root / "build", root / "pending") == 0
-    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
-    assert printed == {"judged": "1", "worst_error_pct": "1.0000", "fast_judged": "2", "fast_error_ratio": "5.0000",
-                       "left_out": "1", "fast_left_out": "0", "refinement_pct": "0.2500", "speed_ratio": "3.0000",
-                       "iterations_p95": "5"}
+    assert _printed(capsys) == {"judged": "1", "worst_error_pct": "1.0000", "left_out": "1",
+                                "refinement_pct": "0.1000", "speed_ratio": "3.0000", "iterations_p95": "5"}
+    assert flow.bench("xtalk_inv_2_fast", root / "ci.toml", "tt", root / "build", root / "pending") == 0
+    assert _printed(capsys) == {"error_ratio": "5.0000", "judged": "2", "left_out": "0"}
+
+
+def test_fast_bench_leaves_out_its_listed_structures(bench_project, capsys):
+    root, found = bench_project
+    fast_miss = next(one for one in found if one.length_um == 800 and one.case == "fast")
+    (root / "pending").write_text(f"plan:xtalk:{fast_miss.name}  fast-case error\n")
+    assert flow.bench("xtalk_inv_2_fast", root / "ci.toml", "tt", root / "build", root / "pending") == 0
+    assert _printed(capsys) == {"error_ratio": "0.1000", "judged": "1", "left_out": "1"}
+
+
+@pytest.mark.parametrize("name", ["xtalk_nand9_1", "xtalk_inv_2_slow", "superposition_fast", "inv_2"])
+def test_bench_of_no_class_or_case_fails(bench_project, name):
+    root, _ = bench_project
+    (root / "pending").write_text("")
+    assert flow.bench(name, root / "ci.toml", "tt", root / "build", root / "pending") == 2
 
 
 def test_bench_that_judged_none_fails(bench_project, capsys):
     root, found = bench_project
     (root / "pending").write_text("".join(f"plan:xtalk:{one.name}  missed\n" for one in found))
-    assert flow.bench("xtalk_inv_2", root / "ci.toml", "tt", root / "build", root / "pending") == 0
-    printed = capsys.readouterr().out
-    assert "judged = 0" in printed and "fast_judged = 0" in printed
-    assert not any(name in printed for name in ("worst_error_pct", "fast_error_ratio", "refinement_pct", "speed_ratio",
-                                                "iterations"))
+    for name in ("xtalk_inv_2", "xtalk_inv_2_fast"):
+        assert flow.bench(name, root / "ci.toml", "tt", root / "build", root / "pending") == 1
+        printed = capsys.readouterr()
+        assert "judged = 0" in printed.out and f"{name} judged no structure" in printed.err
+        assert not any(figure in printed.out for figure in ("worst_error_pct", "error_ratio", "refinement_pct",
+                                                            "speed_ratio", "iterations"))
 
 
 def bench_structure_without_a_base_figure(*given):
     return TIMED, _estimate((202e-12, 400e-12), "no crossing")
 
 
-def test_bench_does_not_judge_a_structure_without_its_refinement_figure(bench_project, capsys, monkeypatch):
+def test_bench_fails_on_a_structure_without_its_refinement_figure(bench_project, capsys, monkeypatch):
     root, found = bench_project
     monkeypatch.setattr(flow, "_bench_structure", bench_structure_without_a_base_figure)
     (root / "pending").write_text("")
-    assert flow.bench("xtalk_inv_2", root / "ci.toml", "tt", root / "build", root / "pending") == 0
+    assert flow.bench("xtalk_inv_2", root / "ci.toml", "tt", root / "build", root / "pending") == 1
     printed = capsys.readouterr()
-    assert "judged = 0" in printed.out and "fast_judged = 0" in printed.out and "refinement_pct" not in printed.out
-    assert printed.err.count("refinement none, the base run gives no figure, no crossing") == len(found)
+    assert "judged = 0" in printed.out and "refinement_pct" not in printed.out
+    for one in found:
+        named = f"{one.name} is not listed and has no figure: refinement none, the base run gives no figure"
+        assert (named in printed.err) == (one.case == "slow")
+
+
+def bench_structure_one_failed(setup, one, build, header, netlists, spef_path):
+    if one.length_um == 400 and one.case == "slow":
+        return TIMED, _estimate("extreme at a bracket end", "extreme at a bracket end")
+    return bench_structure(setup, one, build, header, netlists, spef_path)
+
+
+def test_bench_names_an_unlisted_structure_without_a_figure(bench_project, capsys, monkeypatch):
+    root, found = bench_project
+    monkeypatch.setattr(flow, "_bench_structure", bench_structure_one_failed)
+    (root / "pending").write_text("")
+    assert flow.bench("xtalk_inv_2", root / "ci.toml", "tt", root / "build", root / "pending") == 1
+    printed = capsys.readouterr()
+    failed = next(one for one in found if one.length_um == 400 and one.case == "slow")
+    assert f"{failed.name} is not listed and has no figure: no figure: estimate failed" in printed.err
+    assert "judged = 1" in printed.out
+
+    # Listed, it is left out and the bench passes
+    (root / "pending").write_text(f"plan:xtalk:{failed.name}  no figure: estimate failed\n")
+    assert flow.bench("xtalk_inv_2", root / "ci.toml", "tt", root / "build", root / "pending") == 0
+
+
+def bench_structure_garbled(setup, one, build, header, netlists, spef_path):
+    reference_result, estimate_result = bench_structure(setup, one, build, header, netlists, spef_path)
+    return reference_result, {key: value for key, value in estimate_result.items() if key != "worst"}
+
+
+def bench_structure_unreadable(*given):
+    raise spice.SpiceError("cache entry build/cache/0.json cannot be read")
+
+
+@pytest.mark.parametrize("stand_in", [bench_structure_garbled, bench_structure_unreadable])
+def test_bench_fails_on_a_garbled_or_unreadable_result(bench_project, capsys, monkeypatch, stand_in):
+    root, _ = bench_project
+    monkeypatch.setattr(flow, "_bench_structure", stand_in)
+    (root / "pending").write_text("")
+    assert flow.bench("xtalk_inv_2", root / "ci.toml", "tt", root / "build", root / "pending") == 1
+    assert "garbled" in capsys.readouterr().err or stand_in is bench_structure_unreadable
 
 
 def test_bench_without_its_pending_list_fails(bench_project):

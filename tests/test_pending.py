@@ -13,6 +13,10 @@ CONFIG = """include = "limits.toml"
 name = "xtalk_inv_2"
 command = "python -m zelign bench xtalk_inv_2"
 cell = "sky130_fd_sc_hd__inv_2"
+[[bench]]
+name = "xtalk_inv_2_fast"
+command = "python -m zelign bench xtalk_inv_2_fast"
+cell = "sky130_fd_sc_hd__inv_2"
 """
 LIMITS = """kind = "models"
 [[spec]]
@@ -23,7 +27,19 @@ max = 10
 name = "xtalk_buf_8"
 figure = "xtalk_buf_8.worst_error_pct"
 max = 10
-"""
+""" + "".join(f"""[[spec]]
+name = "xtalk_{cell}_fast"
+figure = "xtalk_{cell}_fast.error_ratio"
+max = 1
+[[spec]]
+name = "xtalk_{cell}_fast_judged"
+figure = "xtalk_{cell}_fast.judged"
+min = 3
+""" for cell in structures.DRIVERS)
+NO_FAST = ("fast rows missed in the run: judged 0 (at least 3), error ratio none (at most 1), left out 0 as listed "
+           "misses, worst ratio of those left out none")
+# Rows of the five classes whose fast bench the project's configuration leaves out, none with a fast structure
+FAST_ROWS = "".join(f"plan:benches:xtalk_{cell}_fast  {NO_FAST}\n" for cell in structures.DRIVERS if cell != "inv_2")
 
 
 SLOW = structures.structure(ENTRY)
@@ -85,8 +101,8 @@ def project(tmp_path, monkeypatch):
     return tmp_path
 
 
-def check(project, rows):
-    (project / "pending").write_text(rows)
+def check(project, rows, fast_rows=FAST_ROWS):
+    (project / "pending").write_text(rows + fast_rows)
     return pending.problems(project / "pending", project / "zelign.toml", project / "out.txt")
 
 
@@ -288,3 +304,76 @@ def test_missing_structure_set_cannot_be_checked(project):
     (project / "configs" / "ci.toml").unlink()
     with pytest.raises(pending.PendingError):
         check(project, "")
+
+
+# FAST BENCHES
+
+FAST_SHORT = structures.structure(ENTRY | {"case": "fast", "length_um": 600})
+FAST_LONG = structures.structure(ENTRY | {"case": "fast", "length_um": 1600})
+FAST_SET = [SLOW, SLOW_SHORT, FAST, FAST_SHORT, FAST_LONG]
+
+
+def inv_2_fast_row(judged, error_ratio, left_out=0, left_out_ratio="none"):
+    return (f"plan:benches:xtalk_inv_2_fast  fast rows missed in the run: judged {judged} (at least 3), error ratio "
+            f"{error_ratio} (at most 1), left out {left_out} as listed misses, worst ratio of those left out "
+            f"{left_out_ratio}\n")
+
+
+@pytest.fixture
+def fast_project(project):
+    """The inv_2 fast bench left out of the configuration, with three fast structures within bound."""
+    (project / "zelign.toml").write_text(CONFIG.split("[[bench]]\nname = \"xtalk_inv_2_fast\"")[0])
+    write_structures(project / "configs" / "ci.toml", FAST_SET)
+    for one in FAST_SET:
+        write_result(project, one, "reference", status="ok", worst={"near": 200e-12, "far": 400e-12})
+        write_estimate(project, one, (202, 404))
+    return project
+
+
+def test_fast_row_of_a_class_that_meets_both_fast_rows_fails(fast_project):
+    found = check(fast_project, inv_2_fast_row(3, "0.10"))
+    assert len(found) == 1 and "meets both fast rows" in found[0] and "judged 3, error ratio 0.10" in found[0]
+    assert len(check(fast_project, "")) == 1
+
+
+def test_fast_row_of_a_class_with_too_few_judged_stays(fast_project):
+    write_estimate(fast_project, FAST_LONG, (260, 404))
+    listed = f"plan:xtalk:{FAST_LONG.name}  fast-case error 30.0 % (60.0 ps) near end, 1.0 % (4.0 ps) far end, " \
+             "refinement 0.0 % (0.0 ps) near end\n"
+    assert check(fast_project, listed + inv_2_fast_row(2, "0.10", 1, "3.00")) == []
+
+
+def test_fast_row_of_a_class_with_an_unlisted_miss_stays(fast_project):
+    write_estimate(fast_project, FAST_LONG, (260, 404))
+    found = check(fast_project, inv_2_fast_row(3, "3.00"))
+    assert len(found) == 1 and "a miss that is not listed" in found[0]
+
+
+def test_fast_row_missing_or_unlike_the_run_fails(fast_project):
+    write_estimate(fast_project, FAST_LONG, "the delay did not settle")
+    listed = f"plan:xtalk:{FAST_LONG.name}  no figure: estimate failed, the delay did not settle\n"
+    assert check(fast_project, listed + inv_2_fast_row(2, "0.10", 1)) == []
+    assert "no row for a fast bench" in check(fast_project, listed)[0]
+    assert "the run gives" in check(fast_project, listed + inv_2_fast_row(2, "0.20", 1))[0]
+
+
+def test_fast_row_of_a_configured_bench_fails(project):
+    found = check(project, inv_2_fast_row(1, "0.10"))
+    assert len(found) == 1 and "the bench is configured" in found[0]
+
+
+def test_fast_row_of_no_class_fails(project):
+    found = check(project, "plan:benches:xtalk_nand9_1_fast  fast rows missed\n")
+    assert len(found) == 1 and "no fast bench" in found[0]
+
+
+def test_fast_row_with_a_garbled_result_fails(fast_project):
+    (fast_project / "build" / "tt" / "reference" / f"{FAST_SHORT.name}.json").write_text("{")
+    found = [problem for problem in check(fast_project, inv_2_fast_row(2, "0.10")) if "plan:benches" in problem]
+    assert len(found) == 1 and "is not JSON" in found[0]
+
+
+def test_fast_limits_missing_from_the_specification_fail(fast_project):
+    (fast_project / "limits.toml").write_text(LIMITS.split("[[spec]]\nname = \"xtalk_inv_2_fast\"")[0])
+    with pytest.raises(pending.PendingError, match="xtalk_inv_2_fast"):
+        check(fast_project, inv_2_fast_row(3, "0.10"))

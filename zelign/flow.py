@@ -18,6 +18,7 @@ from zelign.report.misses import (NODES, OURS, error_ps, errors, fast_ratios, it
 
 LIBRARY = "zelign_hd_{corner}.lib"
 PENDING = Path("signoff/pending")
+FAST_SUFFIX = "_fast"
 PACKAGE = Path(__file__).resolve().parent
 
 
@@ -318,6 +319,18 @@ def summary(found, references, estimates, path):
                          f" {_figure(figures.get('worst_error_pct'), 12, '.1f')} {figures['fast_judged']:11d}"
                          f" {_figure(figures.get('fast_error_ratio'), 16, '.2f')}")
 
+    # Worst figures by victim class
+    lines += ["", "worst figures by victim class, listed misses included",
+              f"{'class':<8} {'method':<8} {'slow judged':>11} {'worst slow %':>12} {'fast judged':>11}"
+              f" {'worst fast ratio':>16}"]
+    for cell in structures.DRIVERS:
+        members = [one for one in found if one.victim == cell]
+        for method in methods if members else ():
+            figures = tally(members, references, estimates[method])
+            lines.append(f"{cell:<8} {method:<8} {figures['judged']:11d}"
+                         f" {_figure(figures.get('worst_error_pct'), 12, '.1f')} {figures['fast_judged']:11d}"
+                         f" {_figure(figures.get('fast_error_ratio'), 16, '.2f')}")
+
     # Structures without a figure
     lines += ["", "structures without a figure"]
     missing = [f"{one.name:<52} {method:<8} {reason.removeprefix('no figure: ')}"
@@ -338,8 +351,11 @@ def summary(found, references, estimates, path):
     # Speed of our method
     lines += ["", f"speed of the {OURS} method over the structures judged, both runs of each",
               f"{'group':<8} {'speed_ratio':>11} {'iterations_p95':>14}"]
-    for group, members in (("all", found), ("slow", [one for one in found if one.case == "slow"]),
-                           ("fast", [one for one in found if one.case == "fast"])):
+    groups = [("all", found), ("slow", [one for one in found if one.case == "slow"]),
+              ("fast", [one for one in found if one.case == "fast"])]
+    groups += [(cell, members) for cell in structures.DRIVERS
+               if (members := [one for one in found if one.victim == cell])]
+    for group, members in groups:
         lines.append(f"{group:<8} {_figure(speed_ratio(members, references, estimates[OURS]), 11, '.2f')}"
                      f" {_figure(iterations_p95(members, references, estimates[OURS]), 14, 'd')}")
     text = "\n".join(line.rstrip() for line in lines)
@@ -378,22 +394,46 @@ def superposition_bench(corner_name, build):
     return 1 if failed else 0
 
 
+def _bench_case(name):
+    """Victim cell and case of a bench xtalk_CELL (slow) or xtalk_CELL_fast, or None for another name."""
+    cell, fast = (name[:-len(FAST_SUFFIX)], True) if name.endswith(FAST_SUFFIX) else (name, False)
+    cell = cell.removeprefix("xtalk_")
+    if not name.startswith("xtalk_") or cell not in structures.DRIVERS:
+        return None
+    return cell, "fast" if fast else "slow"
+
+
+def _unjudged(kept, references, estimates):
+    """Why each structure that is not listed has no judged figure, by name."""
+    found = {}
+    for one in kept:
+        reference_result, estimate_result = references[one.name], estimates[one.name]
+        if reason := no_figure(reference_result, estimate_result):
+            found[one.name] = reason
+        elif (change := refinement_of(estimate_result))["status"] != "ok":
+            found[one.name] = refinement_text(change)
+    return found
+
+
 def bench(name, config, corner_name, build, pending_path=PENDING):
-    """xtalk_CELL: worst slow-case error, fast-case ratio and refinement figure over the config's structures
-    with that victim, structures listed as misses on the pending list left out. A structure without its
-    refinement figure is not judged."""
+    """xtalk_CELL, the slow case, and xtalk_CELL_fast, the fast case, of the config's structures with that
+    victim, structures listed as misses on the pending list left out.
+
+    The bench fails where a structure that is not listed has no figure or no refinement figure, naming it,
+    and where it judged none.
+    """
     if name == "superposition":
         return superposition_bench(corner_name, build)
-    if not name.startswith("xtalk_"):
+    if (found := _bench_case(name)) is None:
         print(f"no bench {name}", file=sys.stderr)
         return 2
-    cell = name[len("xtalk_"):]
+    cell, case = found
     setup = kit_stage(corner_name, build)
     header = Path(os.environ.get("SIGNOFF_HEADER", setup.header))
     work = Path(os.environ.get("SIGNOFF_DIR", Path(build) / "bench" / name))
-    chosen = [one for one in structures.load(config) if one.victim == cell]
+    chosen = [one for one in structures.load(config) if one.victim == cell and one.case == case]
     if not chosen:
-        print(f"{config} holds no structure with victim {cell}", file=sys.stderr)
+        print(f"{config} holds no {case} structure with victim {cell}", file=sys.stderr)
         return 1
     try:
         listed = pending.listed(pending_path)
@@ -411,37 +451,56 @@ def bench(name, config, corner_name, build, pending_path=PENDING):
                         for role in cells_of([one])}
             futures[one.name] = pool.submit(_bench_structure, setup, one, build, header, netlists,
                                             work / f"{one.name}.spef")
-        results = {name: future.result() for name, future in futures.items()}
+        try:
+            results = {name: future.result() for name, future in futures.items()}
+        except (spice.SpiceError, reference.SweepError, OSError) as error:
+            print(f"{name} could not run a structure: {error}", file=sys.stderr)
+            return 1
     references = {name: result[0] for name, result in results.items()}
     estimates = {name: result[1] for name, result in results.items()}
+    try:
+        return _bench_figures(name, case, kept, left_out, references, estimates)
+    except (KeyError, TypeError, ValueError) as error:
+        print(f"{name} found a garbled result: {type(error).__name__} {error}", file=sys.stderr)
+        return 1
+
+
+def _bench_figures(name, case, kept, left_out, references, estimates):
+    """Print the figures of a bench's case and say whether it fails."""
     for one in kept:
         reference_result, estimate_result = references[one.name], estimates[one.name]
         verdict = miss_reason(one, reference_result, estimate_result) or "within its bound"
         print(f"{one.name}: reference {reference_result['status']}, estimate {estimate_result['status']}, {verdict}",
               file=sys.stderr)
 
+    # Figures of the case
     figures = tally(kept, references, estimates)
-    print(f"judged = {figures['judged']}")
-    if "worst_error_pct" in figures:
-        print(f"worst_error_pct = {figures['worst_error_pct']:.4f}")
-    print(f"fast_judged = {figures['fast_judged']}")
-    if "fast_error_ratio" in figures:
-        print(f"fast_error_ratio = {figures['fast_error_ratio']:.4f}")
-    print(f"left_out = {sum(one.case == 'slow' for one in left_out)}")
-    print(f"fast_left_out = {sum(one.case == 'fast' for one in left_out)}")
+    if case == "slow":
+        print(f"judged = {figures['judged']}")
+        if "worst_error_pct" in figures:
+            print(f"worst_error_pct = {figures['worst_error_pct']:.4f}")
+        print(f"left_out = {len(left_out)}")
+        change = refinement_pct(kept, references, estimates)
+        ratio, passes = speed_ratio(kept, references, estimates), iterations_p95(kept, references, estimates)
+        if change is not None:
+            print(f"refinement_pct = {change:.4f}")
+        if ratio is not None:
+            print(f"speed_ratio = {ratio:.4f}")
+        if passes is not None:
+            print(f"iterations_p95 = {passes}")
+    else:
+        if "fast_error_ratio" in figures:
+            print(f"error_ratio = {figures['fast_error_ratio']:.4f}")
+        print(f"judged = {figures['fast_judged']}")
+        print(f"left_out = {len(left_out)}")
 
-    # Refinement and speed figures
-    change = refinement_pct(kept, references, estimates)
-    ratio, passes = speed_ratio(kept, references, estimates), iterations_p95(kept, references, estimates)
-    if change is not None:
-        print(f"refinement_pct = {change:.4f}")
-    if ratio is not None:
-        print(f"speed_ratio = {ratio:.4f}")
-    if passes is not None:
-        print(f"iterations_p95 = {passes}")
-
-    # A bench that judged none prints its zero counts and no worst figure, so that its rows fail
-    # and a fault that leaves every structure without a figure counts as caught
+    # Structures without a figure
+    unjudged = _unjudged(kept, references, estimates)
+    for structure_name, reason in unjudged.items():
+        print(f"{structure_name} is not listed and has no figure: {reason}", file=sys.stderr)
+    if unjudged:
+        return 1
     if figures["judged"] + figures["fast_judged"] == 0:
         print(f"{name} judged no structure", file=sys.stderr)
+        return 1
     return 0

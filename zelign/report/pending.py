@@ -41,9 +41,15 @@ def listed(path):
 
 
 def benches(config):
+    """Bench names of a sign-off configuration and its includes, and the bench of each specification row."""
+    names, found = configured(config)
+    return names, {spec["name"]: spec["figure"].split(".")[0] for spec in found}
+
+
+def configured(config):
     """Bench names of a sign-off configuration and its includes, and its specification rows."""
     config = Path(config)
-    names, specs, seen = set(), {}, set()
+    names, specs, seen = set(), [], set()
 
     def read(path):
         if path in seen:
@@ -55,7 +61,7 @@ def benches(config):
         for include in [data["include"]] if isinstance(data.get("include"), str) else data.get("include", []):
             read(Path(include))
         names.update(bench["name"] for bench in data.get("bench", []))
-        specs.update({spec["name"]: spec["figure"].split(".")[0] for spec in data.get("spec", [])})
+        specs.extend(data.get("spec", []))
 
     read(config)
     return names, specs
@@ -164,6 +170,108 @@ def xtalk_problems(found_rows, structure_set, build, corner):
     return problems
 
 
+# FAST BENCHES
+
+# The fast case of a class whose fast bench is not configured is a listed row
+# "plan:benches:xtalk_CELL_fast  REASON", REASON in this one form, the error ratios at two decimals or "none":
+#   fast rows missed in the run: judged 2 (at least 3), error ratio 0.94 (at most 1), left out 4 as listed
+#   misses, worst ratio of those left out 1.39
+# on one line.
+# zelign pending writes REASON again from the run's results and compares the two texts.
+BENCHES = "plan:benches:"
+
+
+def _limit(specs, figure, bound):
+    found = [spec[bound] for spec in specs if spec.get("figure") == figure and bound in spec]
+    if len(found) != 1:
+        raise PendingError(f"the specification gives {len(found)} {bound} limits of {figure}, expected one")
+    return found[0]
+
+
+def _ratio(value):
+    return "none" if value is None else f"{value:.2f}"
+
+
+def fast_figures(cell, found, listed_names, build, corner):
+    """Fast-case figures of a victim class from the run's results: judged, error ratio over those judged,
+    left out and the worst ratio of those left out, and the problems of result files that are missing or
+    garbled."""
+    figures = {"judged": 0, "error_ratio": None, "left_out": 0, "left_out_ratio": None}
+    problems = []
+    folder = Path(build) / corner
+    for one in found:
+        if one.victim != cell or one.case != "fast":
+            continue
+        reference_result, problem = _result(folder / "reference" / f"{one.name}.json", one.name)
+        estimate_result, other = _result(folder / "estimate" / misses.OURS / f"{one.name}.json", one.name)
+        if problem or other:
+            problems.append(problem or other)
+            continue
+        try:
+            judged = misses.is_judged(reference_result, estimate_result)
+            ratios = misses.fast_ratios(reference_result, estimate_result)
+        except (KeyError, TypeError, ValueError, ZeroDivisionError) as error:
+            problems.append(f"the results of {one.name} are garbled ({type(error).__name__} {error})")
+            continue
+        worst = None if ratios is None else max(ratios.values())
+        if one.name in listed_names:
+            figures["left_out"] += 1
+            if worst is not None:
+                figures["left_out_ratio"] = max(figures["left_out_ratio"] or 0.0, worst)
+        elif judged:
+            figures["judged"] += 1
+            figures["error_ratio"] = max(figures["error_ratio"] or 0.0, worst)
+    return figures, problems
+
+
+def fast_reason(figures, least, most):
+    return (f"fast rows missed in the run: judged {figures['judged']} (at least {least}), error ratio "
+            f"{_ratio(figures['error_ratio'])} (at most {most:g}), left out {figures['left_out']} as listed misses, "
+            f"worst ratio of those left out {_ratio(figures['left_out_ratio'])}")
+
+
+def fast_problems(found_rows, config, structure_set, build, corner):
+    """Rows of classes whose fast bench is not configured, recomputed from the run's results (design review
+    R24): a missing or changed row, a row of a configured bench, and a class that now meets both fast rows."""
+    names, specs = configured(config)
+    try:
+        found = structures.load(structure_set)
+    except structures.StructureError as error:
+        raise PendingError(str(error)) from error
+    listed_names = {key[len(XTALK):] for key, _ in found_rows if key.startswith(XTALK)}
+    given = {}
+    problems = []
+    for key, reason in found_rows:
+        if key.startswith(BENCHES):
+            if key in given:
+                problems.append(f"{key}: the row stands twice")
+            given[key] = reason
+    for cell in structures.DRIVERS:
+        bench = f"xtalk_{cell}_fast"
+        key = BENCHES + bench
+        if bench in names:
+            if key in given:
+                problems.append(f"{key}: the bench is configured, so the row must go")
+            continue
+        least = _limit(specs, f"{bench}.judged", "min")
+        most = _limit(specs, f"{bench}.error_ratio", "max")
+        figures, missing = fast_figures(cell, found, listed_names, build, corner)
+        problems += [f"{key}: {problem}" for problem in missing]
+        if missing:
+            continue
+        if figures["judged"] >= least and figures["error_ratio"] is not None and figures["error_ratio"] <= most:
+            problems.append(f"{key}: the class meets both fast rows (judged {figures['judged']}, error ratio "
+                            f"{_ratio(figures['error_ratio'])}), so its bench enters signoff/zelign.toml")
+        elif key not in given:
+            problems.append(f"{key}: no row for a fast bench that is not configured, "
+                            f"{fast_reason(figures, least, most)}")
+        elif given[key] != (measured := fast_reason(figures, least, most)):
+            problems.append(f"{key}: the row says '{given[key]}', the run gives '{measured}'")
+    known = {BENCHES + f"xtalk_{cell}_fast" for cell in structures.DRIVERS}
+    problems += [f"{key}: no fast bench of a driver class has this name" for key in given if key not in known]
+    return problems
+
+
 # RULES
 
 def problems(pending, config, output, structure_set=STRUCTURES, build=BUILD, corner=CORNER):
@@ -195,4 +303,5 @@ def problems(pending, config, output, structure_set=STRUCTURES, build=BUILD, cor
                 found.append(f"{key}: the bench {specs[row]} of an accuracy row is built")
             elif reason != "not built yet":
                 found.append(f"{key}: an accuracy row whose bench is missing says 'not built yet'")
-    return found + xtalk_problems(found_rows, structure_set, build, corner)
+    return (found + xtalk_problems(found_rows, structure_set, build, corner)
+            + fast_problems(found_rows, config, structure_set, build, corner))
