@@ -154,6 +154,21 @@ def check_pending(args):
     return 1 if found else 0
 
 
+def compare(args):
+    from zelign.estimate import methods
+    from zelign.report import compare as comparison
+
+    folders = [Path(build) / args.corner / "estimate" for build in (args.first, args.second)]
+    try:
+        text, agree = comparison.report(*folders, methods.METHODS, args.tolerance_ps)
+    except comparison.CompareError as error:
+        print(f"the estimates cannot be compared: {error}")
+        return 1
+    print(text)
+    print(f"the two builds {'agree' if agree else 'differ'} within {args.tolerance_ps} ps")
+    return 0 if agree else 1
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="zelign")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -200,6 +215,13 @@ def main(argv=None):
     one.add_argument("--build", default=str(BUILD), help="build folder of the run")
     one.add_argument("--corner", default=pending.CORNER)
     one.set_defaults(action=check_pending)
+
+    one = commands.add_parser("compare", help="every estimate delay of two builds of the same structure set")
+    one.add_argument("first", help="build folder of the first run")
+    one.add_argument("second", help="build folder of the second run")
+    one.add_argument("--corner", default="tt")
+    one.add_argument("--tolerance-ps", type=float, default=0.05)
+    one.set_defaults(action=compare)
 
     args = parser.parse_args(argv)
     sys.exit(args.action(args))
