@@ -74,14 +74,22 @@ internal-node tables of the arc at the input slew and the driver's first effecti
 the result notes a table read outside its grid. Every function of step 3 and of the tails takes the
 moving gates as a row each.
 
-**Stacks.** A pull network with inner nodes solves them at every sample at once by Newton steps with
-a forward-difference Jacobian (``PullNetwork._solve``). Each inner node starts midway between the
-output and the rail and stays between them. A node that steps back and forth across its root has
-its step halved at each turn. This was needed where the device next to the output trades drain and
-source, as in ``nand3_2`` with C low, whose inner nodes float up to the output. A sample that has
-not settled to 0.1 uV within 100 steps is NaN. The fit of R_D(T_X) leaves such a sample out, and the
-secants and tails fail on it with the sample named. Stages with inner nodes are kept between calls
-like the others, since the solve no longer starts from the last call's answer.
+**Stacks.** The compiled kernel (``stage_currents`` in ``zelign/estimate/varying.c``) evaluates
+every device of a stage with the fitted law and solves the inner nodes of each pull network by
+Newton steps with an analytic Jacobian, over all the samples of a call. ``Stage.into`` only prepares
+the arrays. Each inner node stays between the output and the rail. The first sample of a call starts
+midway, and each later one starts from the volts at which the sample before it settled, since the
+samples of a call mostly follow each other in time. A node that steps back and forth across its root
+has its step halved at each turn. This was needed where the device next to the output trades drain
+and source, as in ``nand3_2`` with C low, whose inner nodes float up to the output. A sample that
+has not settled to 0.1 uV within 100 steps, or whose step is not a number, is NaN. The fit of
+R_D(T_X) leaves such a sample out, and the secants and tails fail on it with the sample named.
+
+The numpy solve (``PullNetwork._solve``, with a forward-difference Jacobian and every sample
+starting midway) stays for models without a sized law, and the tests hold the compiled solve to it
+within 1 uV at every inner node of a ``nand3_2`` and a ``mux2i_1`` stage. The fault
+``clm_dropped`` drops the channel-length modulation term from the compiled law, and that test
+catches it.
 
 **Noise failures.** Both methods compute the quiet-victim glitch at both nodes before any search.
 Where it reaches VDD/2 the result is a noise failure with both heights and no delay
@@ -257,8 +265,9 @@ structures of each class, from the CI run of commit d99d053 on a clean clone on 
      - 4.22 s
      - 7.3
 
-Stages with inner nodes take most of the estimate time, since their devices go through the law once
-for each Newton step and each inner node of the Jacobian.
+Stages with inner nodes took most of the estimate time in that run, since their devices went through
+the numpy law once for each Newton step and each inner node of the Jacobian. The note on the
+estimator, section Speed, gives the times after the stacks moved into the compiled kernel.
 
 The same run took 49 min 1 s in all, against 37 to 40 min in the architecture's budget table, and
 the row ``plan:budget:ci_two_cores`` holds the excess.

@@ -17,6 +17,12 @@ def built(tmp_path_factory):
     return build, reports
 
 
+# Models of the session's fits
+@pytest.fixture(scope="session")
+def fitted(built):
+    return {name: devices.load("tt", name, built[0]) for name in devices.USED}
+
+
 # Netlists of the six drivers in build/extracted, where zelign run puts them, extracted by the same
 # command when one is missing, since pytest runs before zelign run on a clean clone
 @pytest.fixture(scope="session", autouse=True)

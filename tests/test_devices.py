@@ -335,20 +335,3 @@ def test_sized_law_gives_no_number_for_negative_vds(nmos):
     # The law trusts its caller to take the lower terminal as the source, as Stage.into does
     with np.errstate(invalid="ignore"):
         assert not np.isfinite(nmos.sized(0.65, 0.15).current(1.2, -0.1, 0.0))
-
-
-@pytest.mark.parametrize("reverse", [False, True])
-def test_stacked_laws_give_one_row_each(nmos, pmos, reverse):
-    laws = [nmos.sized(0.42, 0.15), pmos.sized(2.0, 0.30)]
-    laws = laws[::-1] if reverse else laws
-    vgs, vds, vbs = np.linspace(0.2, 1.8, 9), np.linspace(1.8, 0.0, 9), np.linspace(0.0, -0.6, 9)
-    rows = devices.stacked(laws, (2, 1)).current(vgs, vds, vbs)
-    assert rows.shape == (2, 9)
-    for row, law in zip(rows, laws):
-        assert row == pytest.approx(law.current(vgs, vds, vbs), rel=1e-14, abs=0)
-    assert rows[0, 0] != rows[1, 0]
-
-
-def test_stacked_laws_refuse_a_shape_of_another_count(nmos):
-    with pytest.raises(ValueError):
-        devices.stacked([nmos.sized(0.42, 0.15), nmos.sized(1.0, 0.15)], (3, 1))

@@ -6,7 +6,7 @@ import pytest
 from tests.test_cells import BAD_IDS, BAD_REQUESTS
 from zelign import kit, spice
 from zelign.estimate import driver
-from zelign.devices import USED, conditions, load
+from zelign.devices import conditions
 from zelign.kit import cells
 
 INVERTER = """* made-up inverter in the extracted form
@@ -138,16 +138,17 @@ FALLING = lambda t: np.interp(t, [-2e-11, 1.8e-10], [1.8, 0.0])
 FLOOR = driver.NOISE_FLOOR_V
 
 
-@pytest.fixture(scope="module")
-def fitted(built):
-    return {name: load("tt", name, built[0]) for name in USED}
+def per_network(patch):
+    """Send every stage through each network's numpy evaluation, as for models without a sized law."""
+    patch.setattr(driver.Stage, "flat", property(lambda stage: False))
+    patch.setattr(driver.Stage, "_compiled", lambda stage: False)
 
 
 def both_paths(monkeypatch, call):
-    """call() on whole arrays, then again with every sample on its own as for a stage with inner nodes."""
+    """call() through the compiled kernel, then again through each network's numpy evaluation."""
     at_once = call()
     with monkeypatch.context() as patch:
-        patch.setattr(driver.Stage, "flat", property(lambda stage: False))
+        per_network(patch)
         return at_once, call()
 
 
@@ -187,7 +188,7 @@ def test_rail_resistance_on_arrays(tmp_path, fitted, monkeypatch):
     with pytest.raises(driver.DriverError, match="away from the rail at 100.0 ps") as first:
         driver.rail_resistance(found, fitted, 1.8, "A", {}, lambda t: 0 * t, output, times, 0.0, tangent)
     with monkeypatch.context() as patch, pytest.raises(driver.DriverError) as second:
-        patch.setattr(driver.Stage, "flat", property(lambda stage: False))
+        per_network(patch)
         driver.rail_resistance(found, fitted, 1.8, "A", {}, lambda t: 0 * t, output, times, 0.0, tangent)
     assert str(first.value) == str(second.value)
 
@@ -199,7 +200,10 @@ def test_secant_on_arrays(tmp_path, fitted, monkeypatch):
     noise = np.array([0.0, 0.999 * FLOOR, 1.001 * FLOOR, -0.999 * FLOOR, -1.001 * FLOOR, 0.2, -0.3, 0.05])
     at_once, alone = both_paths(monkeypatch, lambda: driver.secant_values(
         found, fitted, 1.8, "A", {}, RISING(times), FALLING(times), noise))
-    assert alone == pytest.approx(at_once, rel=1e-12)
+
+    # Below the noise floor the secant differences the current over 2 mV, which magnifies the rounding
+    # of the two paths' currents by up to 1e3
+    assert alone == pytest.approx(at_once, rel=1e-11)
 
     # Two alignments joined end to end
     joined = driver.secant_values(found, fitted, 1.8, "A", {}, np.tile(RISING(times), 2),
@@ -209,9 +213,10 @@ def test_secant_on_arrays(tmp_path, fitted, monkeypatch):
 
     # The first bad sample is named in either path
     noise[3:5] = np.nan
-    for flat in (True, False):
+    for compiled in (True, False):
         with monkeypatch.context() as patch, pytest.raises(driver.DriverError, match="nan V of noise at sample 3$"):
-            patch.setattr(driver.Stage, "flat", property(lambda stage: flat))
+            if not compiled:
+                per_network(patch)
             driver.secant_values(found, fitted, 1.8, "A", {}, RISING(times), FALLING(times), noise)
 
 
@@ -299,7 +304,7 @@ def test_fingers_of_one_device_count_twice(tmp_path, fitted, text):
     _, found = devices(tmp_path, text)
     stage = driver._stage(found, fitted, 1.8, "A", {})
     into = stage.into(INPUTS, OUTPUTS)
-    assert np.abs(stage._sized[1]).ravel().tolist() == [2, 2]
+    assert stage._sized[2].tolist() == [2, 2]
     assert into == pytest.approx(2 * one, rel=1e-15, abs=0)
 
 
@@ -307,7 +312,7 @@ def test_fingers_of_another_width_are_taken_apart(tmp_path, fitted):
     _, found = devices(tmp_path, NARROWER)
     stage = driver._stage(found, fitted, 1.8, "A", {})
     into = stage.into(INPUTS, OUTPUTS)
-    assert np.abs(stage._sized[1]).ravel().tolist() == [1, 1, 2]
+    assert stage._sized[2].tolist() == [1, 1, 2]
     assert close(into, *per_device(stage, INPUTS, OUTPUTS))
 
 
@@ -338,9 +343,10 @@ def expected(found, fitted, chosen, noise, shift=0.0):
 def test_kept_secants_match_secant_values(tmp_path, fitted, monkeypatch):
     _, found = devices(tmp_path, INV_2)
     secants = driver.quiet_secants(found, fitted, 1.8, "A", {}, RISING(TIMES), FALLING(TIMES))
+    reference = expected(found, fitted, CHOSEN, NOISE)
     sizes = spy(monkeypatch)
     first = secants.resistances(CHOSEN, NOISE)
-    assert first == pytest.approx(expected(found, fitted, CHOSEN, NOISE), rel=1e-11)
+    assert first == pytest.approx(reference, rel=1e-11)
 
     # Again the noise-free currents and the tangents are kept, so only the five noisy outputs are evaluated
     again = secants.resistances(CHOSEN, NOISE)

@@ -269,12 +269,6 @@ class Sized:
         return self.gain * np.exp(blended) * (1 + self.lam * vds)
 
 
-def stacked(laws, shape):
-    """One Sized law whose terms are arrays of the given shape, a row each of the laws given."""
-    return Sized(**{field.name: np.array([getattr(law, field.name) for law in laws]).reshape(shape)
-                    for field in dataclasses.fields(Sized)})
-
-
 def sized(p, vt, w_um, l_um):
     """Sized law of one device from the parameters of its type."""
     scale = l_um / REFERENCE_L_UM

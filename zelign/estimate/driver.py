@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-from zelign.devices import stacked
+from zelign.estimate import kernel
 from zelign.kit import cells
 
 
@@ -408,87 +408,116 @@ class Stage:
         return (self.pull_down.conductance(out_volts, gates, self.bulks)
                 + self.pull_up.conductance(out_volts, gates, self.bulks))
 
-    def slope(self, input_volts, out_volts):
-        """dI/dV at the output by the central difference of conductance(), in one evaluation where there
-        are no inner nodes."""
-        if not self.flat:
-            return self.conductance(self.gates(input_volts), out_volts)
-        *rows, out_volts = np.broadcast_arrays(*self.rows(input_volts), np.asarray(out_volts, float))
+    def _inputs(self, gates):
+        """Input volts of the moving gates taken from a gates dictionary."""
+        return self.pack(np.broadcast_arrays(*(np.asarray(gates[net], float) for net in self.moving)))
+
+    def _pair(self, input_volts, first, second):
+        """into() at two output volts of the same inputs, in one evaluation."""
+        *rows, first, second = np.broadcast_arrays(*self.rows(input_volts), np.asarray(first, float),
+                                                   np.asarray(second, float))
         both = self.into(self.pack([np.concatenate([row.ravel(), row.ravel()]) for row in rows]),
-                         np.concatenate([out_volts.ravel() + STEP_V, out_volts.ravel() - STEP_V]))
-        return ((both[:out_volts.size] - both[out_volts.size:]) / (2 * STEP_V)).reshape(out_volts.shape)
+                         np.concatenate([first.ravel(), second.ravel()]))
+        return both[:first.size].reshape(first.shape), both[first.size:].reshape(first.shape)
+
+    def slope(self, input_volts, out_volts):
+        """dI/dV at the output by the central difference of conductance(), in one evaluation where the
+        stage has no inner nodes or goes through the compiled kernel."""
+        if not (self.flat or self._compiled()):
+            return self.conductance(self.gates(input_volts), out_volts)
+        out_volts = np.asarray(out_volts, float)
+        ahead, behind = self._pair(input_volts, out_volts + STEP_V, out_volts - STEP_V)
+        return (ahead - behind) / (2 * STEP_V)
 
     def given(self, gates, out_volts):
         """Current that the stage drives out of the output."""
+        if self._compiled():
+            return -self.into(self._inputs(gates), out_volts)
         return -sum(network.current(out_volts, gates, self.bulks) for network in (self.pull_down, self.pull_up))
 
     def change(self, gates, low, high):
         """Rise of the current into the output from the low to the high output volts."""
+        if self._compiled():
+            return np.subtract(*self._pair(self._inputs(gates), high, low))
         return sum(np.subtract(*network.pair(high, low, gates, self.bulks))
                    for network in (self.pull_down, self.pull_up))
 
     def into(self, input_volts, out_volts):
-        """Current into the output at each input and output volts. Without inner nodes, and with models
-        that size their law, every device goes through one evaluation of the law, with its size terms
-        found once, and fingers of one device, the same but for the order of drain and source, are
-        taken once and counted twice."""
-        if self._sized is None:
-            sizable = all(hasattr(network.models[device.family], "sized")
-                          for network in (self.pull_down, self.pull_up) for device in network.devices)
-            self._sized = self._size() if self.flat and sizable else False
-        if self._sized is False:
+        """Current into the output at each input and output volts.
+
+        With models that size their law, the compiled kernel evaluates every device and solves the inner
+        nodes, and otherwise each network goes through PullNetwork.current.
+        """
+        if not self._compiled():
             gates = self.gates(input_volts)
             return sum(network.current(out_volts, gates, self.bulks) for network in (self.pull_down, self.pull_up))
-        law, counts, mirrored, table, fixed = self._sized
+        return self.solved(input_volts, out_volts)[0]
+
+    def solved(self, input_volts, out_volts):
+        """Current into the output and the volts of the inner nodes, a row each in the order of the pull-down's
+        inner nodes and then the pull-up's, from the compiled kernel."""
+        laws, polarity, fingers, terminals, networks, fixed = self._compiled()
         *rows, out_volts = np.broadcast_arrays(*self.rows(input_volts), np.asarray(out_volts, float))
         shape = out_volts.shape
-
-        # Rows of the output, the moving gates and each fixed volts, picked for every terminal in one step
-        picked = np.empty((1 + len(rows) + fixed.size, out_volts.size))
+        picked = np.empty((1 + len(rows), out_volts.size))
         picked[0] = out_volts.ravel()
         for index, row in enumerate(rows):
             picked[1 + index] = row.ravel()
-        picked[1 + len(rows):] = fixed[:, None]
-        volts = picked[table]
-        drain, source, gate, bulk = volts
-        low, high = np.minimum(drain, source), np.maximum(drain, source)
+        failed, current, inner = kernel.stage(picked, fixed, laws, polarity, fingers, terminals, networks,
+                                              (NEWTON_STEPS, NEWTON_LIMIT_V, NEWTON_TOLERANCE_V, NEWTON_LEAK_SHARE))
+        if failed:
+            net = next(net for net, row in zip(self.moving, picked[1:]) if not np.isfinite(row[failed - 1]))
+            raise DriverError(f"the volts of gate {net} are not finite at sample {failed - 1}")
+        return current.reshape(shape), inner.reshape((len(inner), *shape))
 
-        # A PMOS takes its volts from the higher terminal, mirrored
-        reference = np.where(mirrored, high, low)
-        sign = np.where(mirrored, -1.0, 1.0)
-        magnitude = law.current(sign * (gate - reference), high - low, sign * (bulk - reference))
-        return np.sum(counts * np.where(drain >= source, magnitude, -magnitude), axis=0).reshape(shape)
+    def _compiled(self):
+        """The stage as the compiled kernel reads it, prepared once, or False where a model has no sized law."""
+        if self._sized is None:
+            sizable = all(hasattr(network.models[device.family], "sized")
+                          for network in (self.pull_down, self.pull_up) for device in network.devices)
+            self._sized = self._size() if sizable else False
+        return self._sized
 
     def _size(self):
-        """Sized law of every device, as one law with a row each, and each device's count into the output."""
-        found, first = [], {}
+        """Sized law, polarity, finger count and terminals of every device, each network's device count,
+        inner node count and rail, and the fixed volts.
+
+        Nodes are numbered as the kernel reads them: the output, the moving gates, the fixed volts and the
+        inner nodes. Fingers of one device, the same but for the order of drain and source, are taken once
+        with their count.
+        """
+        inner = [*self.pull_down.inner, *self.pull_up.inner]
+        found, shape = [], []
         for network in (self.pull_down, self.pull_up):
+            first, start = {}, len(found)
             for device in network.devices:
-                into = (device.drain == self.output) - (device.source == self.output)
+                if not (device.w_um > 0 and device.l_um > 0):
+                    raise DriverError(f"device {device.name} is {device.w_um} um wide and {device.l_um} um long")
                 key = (device.family, device.gate, device.bulk, frozenset((device.drain, device.source)),
                        device.w_um, device.l_um)
                 if key in first:
-                    row = found[first[key]]
-                    row[2] += into if device.drain == row[3][0][0] else -into
+                    found[first[key]][2] += 1
                     continue
                 first[key] = len(found)
-                terminals = tuple((net, self._volts(net)) for net in (device.drain, device.source, device.gate,
-                                                                     device.bulk))
-                found.append([device.kind, network.models[device.family].sized(device.w_um, device.l_um), into,
-                              terminals])
-        column = (len(found),) + (1,)
-        law = stacked([row[1] for row in found], column)
-        counts = np.array([row[2] for row in found], float).reshape(column)
-        mirrored = np.array([row[0] == "p" for row in found]).reshape(column)
-        fixed = sorted({volts for row in found for _, volts in row[3] if volts is not None})
-        places = {self.output: 0} | {net: 1 + index for index, net in enumerate(self.moving)}
-        table = np.array([[places[net] if net in places else 1 + len(self.moving) + fixed.index(volts)
-                           for net, volts in row[3]] for row in found]).T
-        return law, counts, mirrored, table, np.array(fixed, float)
+                found.append([network.models[device.family].sized(device.w_um, device.l_um),
+                              1.0 if device.kind == "n" else -1.0, 1,
+                              (device.drain, device.source, device.gate, device.bulk)])
+            shape.append((len(found) - start, len(network.inner)))
+        rows = {self.output: 0} | {net: 1 + index for index, net in enumerate(self.moving)}
+        held = {net: self._volts(net) for row in found for net in row[3] if net not in rows and net not in inner}
+        fixed = sorted(set(held.values()) | {network.rail_volts for network in (self.pull_down, self.pull_up)})
+        places = (rows | {net: len(rows) + fixed.index(volts) for net, volts in held.items()}
+                  | {net: len(rows) + len(fixed) + index for index, net in enumerate(inner)})
+
+        laws = np.array([[getattr(row[0], name) for name in kernel.LAW] for row in found], float)
+        polarity = np.array([row[1] for row in found], float)
+        fingers = np.array([row[2] for row in found], float)
+        terminals = np.array([[places[net] for net in row[3]] for row in found], np.int64)
+        networks = np.array([(devices, count, len(rows) + fixed.index(network.rail_volts))
+                             for (devices, count), network in zip(shape, (self.pull_down, self.pull_up))], np.int64)
+        return laws, polarity, fingers, terminals, networks, np.array(fixed, float)
 
     def _volts(self, net):
-        if net == self.output or net in self.moving:
-            return None
         volts = self.side.get(net, self.bulks.get(net))
         if volts is None:
             raise DriverError(f"net {net} of the output stage is neither the output, a moving gate, a fixed gate "

@@ -10,6 +10,17 @@ SOURCE = Path(__file__).with_name("varying.c")
 # Element values of a reduced model, in the order of the Model struct of the source
 ELEMENTS = ("r_driven", "c_driven", "c_coupling", "c_held", "r_held")
 
+# Terms of a sized law, in the order of the Law struct of the source and of devices.Sized
+LAW = ("phi", "root", "knee", "bend", "eta", "threshold", "gamma", "swing", "alpha", "gain", "saturation", "lam", "m")
+
+# Refusals of stage_currents, by their return codes in the source
+REFUSALS = {-1: "the fixed volts of the stage are not all finite",
+            -2: "a device terminal lies outside the node volts of the stage",
+            -3: "the device counts of the networks do not add up to the devices of the stage",
+            -4: "an inner node count disagrees with the devices of its network",
+            -5: "a network has more inner nodes than the kernel solves together",
+            -6: "the rail of a network is not one of the fixed volts"}
+
 _loaded = None
 
 
@@ -39,6 +50,11 @@ def _library():
     library.pass_ports.argtypes = [count] + [address] * 13
     library.pass_update.restype = None
     library.pass_update.argtypes = [count] + [address] * 4 + [count] + [address] * 6
+    library.stage_currents.restype = ctypes.c_long
+    library.stage_currents.argtypes = ([count, count, address, count, address, count] + [address] * 4
+                                       + [count, address, count, level, level, level, count, address, address])
+    library.sized_law.restype = None
+    library.sized_law.argtypes = [count] + [address] * 5
     _loaded = library
     return library
 
@@ -71,3 +87,51 @@ def pass_ports(*arguments):
 
 def pass_update(*arguments):
     return _library().pass_update(*arguments)
+
+
+def stage(rows, fixed, laws, polarity, fingers, terminals, networks, newton):
+    """Current into the output of a stage and the volts of its inner nodes at every sample, in the compiled
+    kernel (see stage_currents in the source).
+
+    rows holds the output volts and then each moving gate's, a row of samples each. laws is a row of LAW
+    a device, terminals the node of its drain, source, gate and bulk, and networks the device count,
+    inner node count and rail node of each network. newton gives the step count, step limit, tolerance
+    and leak share. Returns 0 or 1 + the first sample whose moving gate volts are not finite, the
+    currents and the inner node volts. A description that disagrees with itself raises KernelError.
+    """
+    devices = len(polarity)
+    shapes = {"rows": (rows, 2), "fixed": (fixed, 1), "laws": (laws, 2), "polarity": (polarity, 1),
+              "fingers": (fingers, 1), "terminals": (terminals, 2), "networks": (networks, 2)}
+    for name, (array, dimensions) in shapes.items():
+        if np.ndim(array) != dimensions:
+            raise KernelError(f"stage takes {name} of {dimensions} dimensions, got shape {np.shape(array)}")
+    if rows.shape[0] < 1 or laws.shape != (devices, len(LAW)) or fingers.shape != (devices,) \
+            or terminals.shape != (devices, 4) or networks.shape[1:] != (3,):
+        raise KernelError(f"stage takes one output row, {len(LAW)} law terms, a finger count and 4 terminals a "
+                          "device and 3 numbers a network")
+    if np.any(networks < 0):
+        raise KernelError("a network has a negative device count, inner node count or rail")
+    count = rows.shape[1]
+    inner_count = int(networks[:, 1].sum())
+    into, inner = np.empty(count), np.empty((inner_count, count))
+    steps, limit, tolerance, leak = newton
+    failed = _library().stage_currents(
+        count, rows.shape[0], pointer(rows, np.float64), fixed.size, pointer(fixed, np.float64), devices,
+        pointer(laws, np.float64), pointer(polarity, np.float64), pointer(fingers, np.float64),
+        pointer(terminals, np.int64), len(networks), pointer(networks, np.int64), steps, limit, tolerance, leak,
+        rows.shape[0] + fixed.size + inner_count, pointer(into, np.float64), pointer(inner, np.float64))
+    if failed < 0:
+        raise KernelError(REFUSALS[failed])
+    return failed, into, inner
+
+
+def sized_law(laws, vgs, vds, vbs):
+    """Current of the compiled law and its derivatives by vgs, vds and vbs, a row of four a sample, with a
+    row of LAW a sample."""
+    vgs, vds, vbs = (np.ascontiguousarray(values, float) for values in (vgs, vds, vbs))
+    if laws.shape != (vgs.size, len(LAW)) or vds.shape != vgs.shape or vbs.shape != vgs.shape:
+        raise KernelError(f"sized_law takes {len(LAW)} law terms and one vgs, vds and vbs a sample")
+    terms = np.empty((vgs.size, 4))
+    _library().sized_law(vgs.size, pointer(laws, np.float64), pointer(vgs, np.float64), pointer(vds, np.float64),
+                         pointer(vbs, np.float64), pointer(terms, np.float64))
+    return terms

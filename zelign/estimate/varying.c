@@ -1,3 +1,4 @@
+#include <float.h>
 #include <math.h>
 
 /* The build passes the SHA-256 of this file, which the loader compares with the file it finds */
@@ -268,5 +269,337 @@ void pass_update(long count, const long *starts, const long *solved, const unsig
                 r_a[k] = pow(r_a[k], 1.0 - share) * pow(new_a, share);
             }
         }
+    }
+}
+
+/* STAGE LAW AND STACKS */
+
+/* Sized alpha-power law of one device, in the order of the fields of devices.Sized */
+typedef struct {
+    double phi, root, knee, bend, eta, threshold, gamma, swing, alpha, gain, saturation, lam, m;
+} Law;
+
+/* Current of a law and its derivatives by vgs, vds and vbs */
+typedef struct {
+    double current, by_gate, by_drain, by_bulk;
+} Terms;
+
+/* Rules of the Newton steps, those of driver.PullNetwork._solve */
+typedef struct {
+    long steps;
+    double limit, tolerance, leak;
+} Newton;
+
+/* Devices and pull networks of one output stage. Each device has four terminals, drain, source, gate
+   and bulk, each an index into the node volts of a sample: the rows given (the output first), then
+   the fixed volts, then the inner nodes of each network in turn. shape holds three numbers a
+   network: its device count, its inner node count and the node of its rail. */
+typedef struct {
+    long devices, networks, rows, fixed, nodes;
+    const Law *laws;
+    const double *polarity, *fingers;
+    const long *terminals, *shape;
+} Stack;
+
+/* Most inner nodes of one network, where the cells of the library have up to three */
+#define MOST_INNER 8
+
+/* Refusals of a stack description */
+enum {
+    FIXED_NOT_FINITE = -1,
+    TERMINAL_OUTSIDE = -2,
+    DEVICE_COUNT = -3,
+    INNER_COUNT = -4,
+    TOO_MANY_INNER = -5,
+    RAIL_NOT_FIXED = -6
+};
+
+/* The law of devices.Sized.current with its derivatives. The current is taken as vds times the
+   current over vds, which stays finite at vds = 0, where the derivative by vds is that ratio. */
+static Terms law_terms(const Law *law, double vgs, double vds, double vbs)
+{
+    /* Body term, continued on its tangent into forward bias */
+    double reverse = -vbs, bent = reverse > law->knee ? reverse : law->knee;
+    double body = sqrt(law->phi + bent) - law->root + (reverse - bent) / law->bend;
+    double body_slope = reverse > law->knee ? 0.5 / sqrt(law->phi + reverse) : 1.0 / law->bend;
+    double threshold = law->threshold - law->eta * vds + law->gamma * body;
+
+    /* Overdrive through a softplus */
+    double u = (vgs - threshold) / law->swing, fall = exp(-fabs(u));
+    double overdrive = law->swing * ((u > 0.0 ? u : 0.0) + log1p(fall));
+    double opening = (u > 0.0 ? 1.0 : fall) / (1.0 + fall);
+    double logarithm = log(overdrive);
+
+    /* Blend of the linear and saturated regions, with x the log of vds over vdsat */
+    double x = log(vds) - log(law->saturation) - law->alpha / 2 * logarithm;
+    double power = law->m * x, tail = exp(-fabs(power));
+    double blend = (power > 0.0 ? power : 0.0) + log1p(tail);
+    double linear = (power > 0.0 ? tail : 1.0) / (1.0 + tail);
+    double modulation = 1.0 + law->lam * vds;
+
+    /* Current over vds and the derivatives */
+    double per_volt = law->gain / law->saturation * exp(law->alpha / 2 * logarithm - blend / law->m) * modulation;
+    double current = per_volt * vds;
+    double by_overdrive = law->alpha * (1.0 - linear / 2) * opening / overdrive;
+    Terms found = {current, current * by_overdrive,
+                   per_volt * linear + current * (law->lam / modulation + by_overdrive * law->eta),
+                   current * by_overdrive * law->gamma * body_slope};
+    return found;
+}
+
+/* Current of a device from drain to source, and its derivatives by the volts of its four terminals.
+   A PMOS takes the law on mirrored volts, which leaves the signs of the derivatives as they are, and
+   either type takes the terminal at the lower volts as its source, as driver._signed does. */
+static double device_current(const Law *law, double polarity, const double *volts, double *slopes)
+{
+    double drain = polarity * volts[0], source = polarity * volts[1];
+    double gate = polarity * volts[2], bulk = polarity * volts[3];
+    if (drain >= source) {
+        Terms terms = law_terms(law, gate - source, drain - source, bulk - source);
+        slopes[0] = terms.by_drain;
+        slopes[1] = -(terms.by_gate + terms.by_drain + terms.by_bulk);
+        slopes[2] = terms.by_gate;
+        slopes[3] = terms.by_bulk;
+        return polarity * terms.current;
+    }
+    Terms terms = law_terms(law, gate - drain, source - drain, bulk - drain);
+    slopes[0] = terms.by_gate + terms.by_drain + terms.by_bulk;
+    slopes[1] = -terms.by_drain;
+    slopes[2] = -terms.by_gate;
+    slopes[3] = -terms.by_bulk;
+    return -polarity * terms.current;
+}
+
+/* Solves matrix x = right by Gaussian elimination with partial pivoting; right becomes x */
+static void eliminate(long size, double *matrix, double *right)
+{
+    for (long column = 0; column < size; column++) {
+        long pivot = column;
+        for (long row = column + 1; row < size; row++)
+            if (fabs(matrix[row * size + column]) > fabs(matrix[pivot * size + column]))
+                pivot = row;
+        if (pivot != column) {
+            for (long entry = 0; entry < size; entry++) {
+                double held = matrix[column * size + entry];
+                matrix[column * size + entry] = matrix[pivot * size + entry];
+                matrix[pivot * size + entry] = held;
+            }
+            double held = right[column];
+            right[column] = right[pivot];
+            right[pivot] = held;
+        }
+        for (long row = column + 1; row < size; row++) {
+            double factor = matrix[row * size + column] / matrix[column * size + column];
+            for (long entry = column; entry < size; entry++)
+                matrix[row * size + entry] -= factor * matrix[column * size + entry];
+            right[row] -= factor * right[column];
+        }
+    }
+    for (long row = size - 1; row >= 0; row--) {
+        double sum = right[row];
+        for (long entry = row + 1; entry < size; entry++)
+            sum -= matrix[row * size + entry] * right[entry];
+        right[row] = sum / matrix[row * size + row];
+    }
+}
+
+/* Net current out of each inner node of a network through its devices, and its Jacobian by the
+   inner node volts */
+static void balance(const Stack *stack, long first, long last, long base, long inner, const double *volts,
+                    double *out_of, double *jacobian)
+{
+    for (long row = 0; row < inner; row++) {
+        out_of[row] = 0.0;
+        for (long column = 0; column < inner; column++)
+            jacobian[row * inner + column] = 0.0;
+    }
+    for (long index = first; index < last; index++) {
+        const long *terminal = stack->terminals + 4 * index;
+        double ends[4], slopes[4];
+        for (int end = 0; end < 4; end++)
+            ends[end] = volts[terminal[end]];
+        double fingers = stack->fingers[index];
+        double current = fingers * device_current(&stack->laws[index], stack->polarity[index], ends, slopes);
+
+        /* The current leaves its drain node and enters its source node */
+        for (int end = 0; end < 2; end++) {
+            long row = terminal[end] - base;
+            if (row < 0 || row >= inner)
+                continue;
+            double sign = end == 0 ? 1.0 : -1.0;
+            out_of[row] += sign * current;
+            for (int other = 0; other < 4; other++) {
+                long column = terminal[other] - base;
+                if (column >= 0 && column < inner)
+                    jacobian[row * inner + column] += sign * fingers * slopes[other];
+            }
+        }
+    }
+}
+
+/* Inner node volts of one network at one sample, written into volts from base on, by Newton steps
+   with the rules of driver.PullNetwork._solve. A sample that does not settle within the steps, or
+   whose step is not a number, leaves its inner nodes NaN. */
+static void settle(const Stack *stack, long first, long last, long base, long inner, long rail, const Newton *newton,
+                  double *volts)
+{
+    /* An output that is not a number starts the inner nodes at NaN, which leaves them unsolved */
+    double low = volts[0] < volts[rail] ? volts[0] : volts[rail];
+    double high = volts[0] < volts[rail] ? volts[rail] : volts[0];
+    double damping[MOST_INNER], previous[MOST_INNER], step[MOST_INNER], jacobian[MOST_INNER * MOST_INNER];
+    for (long node = 0; node < inner; node++) {
+        volts[base + node] = (low + high) / 2;
+        damping[node] = 1.0;
+        previous[node] = 0.0;
+    }
+    for (long taken = 0; taken < newton->steps; taken++) {
+        balance(stack, first, last, base, inner, volts, step, jacobian);
+
+        /* Leak of a share of each node's own diagonal */
+        for (long node = 0; node < inner; node++) {
+            double *diagonal = &jacobian[node * inner + node];
+            *diagonal -= newton->leak * fabs(*diagonal) + DBL_MIN;
+            step[node] = -step[node];
+        }
+        eliminate(inner, jacobian, step);
+
+        int done = 1;
+        for (long node = 0; node < inner; node++) {
+            if (!isfinite(step[node]))
+                goto unsolved;
+            double change = fmax(-newton->limit, fmin(newton->limit, step[node]));
+
+            /* A node that turns back across its root takes half the step each time */
+            if (change * previous[node] < 0)
+                damping[node] /= 2;
+            change *= damping[node];
+            previous[node] = change;
+            volts[base + node] = fmax(low, fmin(high, volts[base + node] + change));
+            done = done && fabs(change) < newton->tolerance;
+        }
+        if (done)
+            return;
+    }
+
+unsolved:
+    for (long node = 0; node < inner; node++)
+        volts[base + node] = NAN;
+}
+
+/* Refuses a stack whose networks, inner nodes and terminals disagree. Every channel terminal on an
+   inner node must be one of its own network, and every inner node must be reached by one. */
+static long refused(const Stack *stack)
+{
+    long devices = 0, inner = 0;
+    for (long network = 0; network < stack->networks; network++) {
+        const long *shape = stack->shape + 3 * network;
+        if (shape[0] < 0 || shape[1] < 0)
+            return DEVICE_COUNT;
+        if (shape[1] > MOST_INNER)
+            return TOO_MANY_INNER;
+        if (shape[2] < stack->rows || shape[2] >= stack->rows + stack->fixed)
+            return RAIL_NOT_FIXED;
+        devices += shape[0];
+        inner += shape[1];
+    }
+    if (devices != stack->devices)
+        return DEVICE_COUNT;
+    if (stack->rows + stack->fixed + inner != stack->nodes)
+        return INNER_COUNT;
+    for (long index = 0; index < 4 * stack->devices; index++)
+        if (stack->terminals[index] < 0 || stack->terminals[index] >= stack->nodes)
+            return TERMINAL_OUTSIDE;
+
+    long first = 0, base = stack->rows + stack->fixed;
+    for (long network = 0; network < stack->networks; network++) {
+        const long *shape = stack->shape + 3 * network;
+        for (long node = base; node < base + shape[1]; node++) {
+            int reached = 0;
+            for (long index = first; index < first + shape[0]; index++)
+                reached |= stack->terminals[4 * index] == node || stack->terminals[4 * index + 1] == node;
+            if (!reached)
+                return INNER_COUNT;
+        }
+        for (long index = 4 * first; index < 4 * (first + shape[0]); index++) {
+            long node = stack->terminals[index];
+            if (node >= stack->rows + stack->fixed && (node < base || node >= base + shape[1]))
+                return INNER_COUNT;
+        }
+        first += shape[0];
+        base += shape[1];
+    }
+    return 0;
+}
+
+/* Current into the output of a stage at every sample, with the inner nodes of each pull network
+   solved. volts holds a row of count samples for each of the rows nodes given, the output first and
+   then the moving gates. laws holds a Law a device, polarity is 1 for an NMOS and -1 for a PMOS,
+   and fingers counts the fingers taken as one device. into gets the current and inner the volts of
+   each inner node, a row of count samples a node. Returns 0, 1 + the first sample whose moving gate
+   volts are not finite, or a negative refusal of the description. */
+long stage_currents(long count, long rows, const double *volts, long fixed, const double *fixed_volts, long devices,
+                    const double *laws, const double *polarity, const double *fingers, const long *terminals,
+                    long networks, const long *shape, long steps, double limit, double tolerance, double leak,
+                    long nodes, double *into, double *inner)
+{
+    Stack stack = {devices, networks, rows, fixed, nodes, (const Law *)laws, polarity, fingers, terminals, shape};
+    Newton newton = {steps, limit, tolerance, leak};
+    long failed = refused(&stack);
+    if (failed)
+        return failed;
+    for (long index = 0; index < fixed; index++)
+        if (!isfinite(fixed_volts[index]))
+            return FIXED_NOT_FINITE;
+
+    double sample_volts[nodes];
+    for (long index = 0; index < fixed; index++)
+        sample_volts[rows + index] = fixed_volts[index];
+    long inner_count = nodes - rows - fixed;
+    for (long sample = 0; sample < count; sample++) {
+        for (long row = 0; row < rows; row++) {
+            sample_volts[row] = volts[row * count + sample];
+            if (row > 0 && !isfinite(sample_volts[row]))
+                return 1 + sample;
+        }
+
+        /* Inner nodes, network by network */
+        long first = 0, base = rows + fixed;
+        for (long network = 0; network < networks; network++) {
+            const long *own = shape + 3 * network;
+            if (own[1] > 0)
+                settle(&stack, first, first + own[0], base, own[1], own[2], &newton, sample_volts);
+            first += own[0];
+            base += own[1];
+        }
+        for (long node = 0; node < inner_count; node++)
+            inner[node * count + sample] = sample_volts[rows + fixed + node];
+
+        /* Current into the output */
+        double sum = 0.0;
+        for (long index = 0; index < devices; index++) {
+            const long *terminal = terminals + 4 * index;
+            double ends[4], slopes[4];
+            for (int end = 0; end < 4; end++)
+                ends[end] = sample_volts[terminal[end]];
+            double sign = (terminal[0] == 0) - (terminal[1] == 0);
+            if (sign != 0.0)
+                sum += sign * fingers[index] * device_current(&stack.laws[index], polarity[index], ends, slopes);
+        }
+        into[sample] = sum;
+    }
+    return 0;
+}
+
+/* The law and its derivatives by vgs, vds and vbs at count samples, a law a sample, as four numbers
+   a sample in the order of Terms */
+void sized_law(long count, const double *laws, const double *vgs, const double *vds, const double *vbs,
+               double *terms)
+{
+    for (long sample = 0; sample < count; sample++) {
+        Terms found = law_terms((const Law *)laws + sample, vgs[sample], vds[sample], vbs[sample]);
+        terms[4 * sample] = found.current;
+        terms[4 * sample + 1] = found.by_gate;
+        terms[4 * sample + 2] = found.by_drain;
+        terms[4 * sample + 3] = found.by_bulk;
     }
 }

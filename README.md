@@ -28,7 +28,7 @@ Estimates are cached under a key of the package source, the axis settings and ev
 ## Tools the project needs
 
 - Python 3.11 with numpy, scipy, lmfit, matplotlib and liberty-parser (installed by `make`).
-- A C compiler (`cc`), with which `make setup` builds `zelign/estimate/libvarying.so` from `zelign/estimate/varying.c`. It holds the estimator's interval-by-interval solve of the time-varying reduced models, which the package loads with `ctypes`. In a timing run outside the repository on the development machine, that loop took 48 ns a sample compiled, 200 ns a sample as numpy operations on arrays of 12,600 samples, and 1.3 us a sample as the Python loop it replaced.
+- A C compiler (`cc`), with which `make setup` builds `zelign/estimate/libvarying.so` from `zelign/estimate/varying.c`. It holds the estimator's interval-by-interval solve of the time-varying reduced models and the fitted device law with the Newton solve of the inner nodes of a stack, which the package loads with `ctypes`. In a timing run outside the repository on the development machine, that loop took 48 ns a sample compiled, 200 ns a sample as numpy operations on arrays of 12,600 samples, and 1.3 us a sample as the Python loop it replaced.
 - ngspice 45, OpenSTA (`sta`), `openroad` and Yosys on the PATH.
 - The sky130A kit under `$PDK_ROOT`.
 - `signoff`, the project's sign-off command. Only a run whose last line is `SIGNOFF PASS` is signed off. A run that ends in `SIGNOFF OPEN` has every failing item on the list `signoff/pending`, which says what is not met yet.
