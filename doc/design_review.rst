@@ -364,7 +364,7 @@ converged one.
        refined run failed the row is a ``no figure`` row of the refined run.
      - ``tests/test_methods.py::test_one_run_without_a_figure_leaves_none_and_names_it``,
        ``tests/test_flow.py::test_a_run_without_a_figure_beside_one_with_a_figure_is_a_miss``,
-       ``tests/test_flow.py::test_bench_fails_on_a_structure_without_its_refinement_figure``,
+       ``tests/test_flow.py::test_bench_without_refinement_figures_prints_no_judged_count``,
        ``tests/test_pending.py::test_listed_run_without_a_figure_beside_one_with_a_figure_passes``.
        No CI structure has this case on the 1200-sample axis.
    * - R22
@@ -432,12 +432,14 @@ coupling.
      - The aggressor polarity fault was caught because its bench printed no worst figure, and a
        bench skipped an unlisted structure without a figure, so four new estimate failures among
        the 12 ``inv_2`` slow structures would have left 8 judged and passed.
-     - Fixed. A bench fails, naming the structure, when a structure that is not listed has no
-       figure or no refinement figure, and when it judged none. The ``aggressor_polarity`` patch
-       flips the aggressor edge where the estimator takes it from the structure, so that steps 2
-       and 3 agree and the copy ends at an out-of-tolerance delay.
+     - Fixed. Where a structure that is not listed has no figure or no refinement figure, a bench
+       names it and prints no judged count, so that its judged row fails. It still prints the worst
+       figure of the other structures, since the sign-off command takes a bench that exits with an
+       error as a run that gave no value, and a fault copy would then count as not caught. The
+       ``aggressor_polarity`` patch flips the aggressor edge where the estimator takes it from the
+       structure, so that steps 2 and 3 agree and the copy ends at an out-of-tolerance delay.
      - ``tests/test_flow.py::test_bench_names_an_unlisted_structure_without_a_figure``,
-       ``tests/test_flow.py::test_bench_fails_on_a_structure_without_its_refinement_figure``,
+       ``tests/test_flow.py::test_bench_without_refinement_figures_prints_no_judged_count``,
        ``tests/test_flow.py::test_bench_that_judged_none_fails``,
        ``tests/test_faults.py::test_aggressor_polarity_copy_misses_on_its_structure``. The
        sign-off run, fault ``aggressor_polarity``.

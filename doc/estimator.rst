@@ -24,8 +24,9 @@ victim with the sign-off command's header and netlist, reads the reference throu
 leaves out the structures listed on ``signoff/pending``, and prints ``judged``,
 ``worst_error_pct``, ``left_out``, ``refinement_pct``, ``speed_ratio`` and ``iterations_p95``.
 ``python -m zelign bench xtalk_CELL_fast`` does the same for the fast structures and prints
-``error_ratio``, ``judged`` and ``left_out``. A bench fails when it judged none, and when a
-structure that is not listed has no figure, which it names.
+``error_ratio``, ``judged`` and ``left_out``. Where a structure that is not listed has no figure,
+the bench names it and prints no ``judged``, so that its judged row fails while the worst figure of
+the other structures still stands. A bench that judged none prints no worst figure.
 
 1. Step 1 reduces the SPEF network to the one-stage circuit of Equations 2 and 3 from exact
    admittance moments (``zelign/estimate/reduction.py``).

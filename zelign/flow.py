@@ -419,8 +419,9 @@ def bench(name, config, corner_name, build, pending_path=PENDING):
     """xtalk_CELL, the slow case, and xtalk_CELL_fast, the fast case, of the config's structures with that
     victim, structures listed as misses on the pending list left out.
 
-    The bench fails where a structure that is not listed has no figure or no refinement figure, naming it,
-    and where it judged none.
+    Its judged row fails where a structure that is not listed has no figure or no refinement figure, which
+    it names (design review R26), and both rows fail where it judged none. It exits 1 where a result
+    cannot be read.
     """
     if name == "superposition":
         return superposition_bench(corner_name, build)
@@ -466,17 +467,30 @@ def bench(name, config, corner_name, build, pending_path=PENDING):
 
 
 def _bench_figures(name, case, kept, left_out, references, estimates):
-    """Print the figures of a bench's case and say whether it fails."""
+    """Print the figures of a bench's case.
+
+    Where a structure that is not listed has no figure, the bench names it and prints no judged count,
+    so that its judged row gives no value and fails, while the worst figure of the others still stands.
+    A bench that judged none prints no worst figure, so that both rows fail.
+    """
     for one in kept:
         reference_result, estimate_result = references[one.name], estimates[one.name]
         verdict = miss_reason(one, reference_result, estimate_result) or "within its bound"
         print(f"{one.name}: reference {reference_result['status']}, estimate {estimate_result['status']}, {verdict}",
               file=sys.stderr)
+    unjudged = _unjudged(kept, references, estimates)
+    for structure_name, reason in unjudged.items():
+        print(f"{structure_name} is not listed and has no figure: {reason}", file=sys.stderr)
+    if unjudged:
+        print(f"{name} prints no judged count, since {len(unjudged)} structures that are not listed have no figure",
+              file=sys.stderr)
 
     # Figures of the case
     figures = tally(kept, references, estimates)
+    judged = figures["judged" if case == "slow" else "fast_judged"]
+    if not unjudged:
+        print(f"judged = {judged}")
     if case == "slow":
-        print(f"judged = {figures['judged']}")
         if "worst_error_pct" in figures:
             print(f"worst_error_pct = {figures['worst_error_pct']:.4f}")
         print(f"left_out = {len(left_out)}")
@@ -491,16 +505,7 @@ def _bench_figures(name, case, kept, left_out, references, estimates):
     else:
         if "fast_error_ratio" in figures:
             print(f"error_ratio = {figures['fast_error_ratio']:.4f}")
-        print(f"judged = {figures['fast_judged']}")
         print(f"left_out = {len(left_out)}")
-
-    # Structures without a figure
-    unjudged = _unjudged(kept, references, estimates)
-    for structure_name, reason in unjudged.items():
-        print(f"{structure_name} is not listed and has no figure: {reason}", file=sys.stderr)
-    if unjudged:
-        return 1
-    if figures["judged"] + figures["fast_judged"] == 0:
+    if judged == 0:
         print(f"{name} judged no structure", file=sys.stderr)
-        return 1
     return 0
