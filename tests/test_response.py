@@ -50,12 +50,13 @@ def integrated(system, sources, times):
 
 # CLOSED FORM
 
-def test_ramp_into_one_rc_section():
+@pytest.mark.parametrize("offset", [0.0, 3.7 * PS], ids=["points on samples", "points between samples"])
+def test_ramp_into_one_rc_section(offset):
     resistance, capacitance, ramp = 1e3, 1e-13, 200 * PS
     G = np.array([[1, -1], [-1, 1]]) / resistance
     C = np.diag([0.0, capacitance])
     system = network_system(G, C, [(0, 0.0)], {})
-    times = np.linspace(0, 600 * PS, 61)
+    times = np.linspace(0, 600 * PS, 61) + offset
     found = response(system, [(np.array([0, ramp]), np.array([0.0, 1.0]))], times)[1]
     tau = resistance * capacitance
     rising = (times - tau * (1 - np.exp(-times / tau))) / ramp
@@ -82,6 +83,14 @@ def test_reduced_model_against_numerical_integration(build, node):
     source = AGGRESSOR_RAMP if model.role == "aggressor" else VICTIM_TWO_PIECE
     found = model_response(model, 2e3, [source], times, r_source=1e3)
     assert found == pytest.approx(integrated(system, [source], times)[0], abs=1e-7)
+
+
+def test_times_in_any_order_give_the_same_samples():
+    model = aggressor_model(*coupled_pair(1200), VICTIM, AGGRESSOR, VICTIM_FAR)
+    times = np.linspace(0, 3000 * PS, 301)
+    order = np.random.default_rng(5).permutation(times.size)
+    ascending = model_response(model, 2e3, [AGGRESSOR_RAMP], times)
+    assert np.array_equal(model_response(model, 2e3, [AGGRESSOR_RAMP], times[order]), ascending[order])
 
 
 def test_source_before_and_after_its_breakpoints_is_flat():

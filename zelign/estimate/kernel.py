@@ -53,6 +53,8 @@ def _library():
     library.stage_currents.restype = ctypes.c_long
     library.stage_currents.argtypes = ([count, count, address, count, address, count] + [address] * 4
                                        + [count, address, count, level, level, level, count, address, address])
+    library.pwl_modes.restype = None
+    library.pwl_modes.argtypes = [count, address, count] + [address] * 3 + [count] + [address] * 3
     library.sized_law.restype = None
     library.sized_law.argtypes = [count] + [address] * 5
     _loaded = library
@@ -135,3 +137,15 @@ def sized_law(laws, vgs, vds, vbs):
     _library().sized_law(vgs.size, pointer(laws, np.float64), pointer(vgs, np.float64), pointer(vds, np.float64),
                          pointer(vbs, np.float64), pointer(terms, np.float64))
     return terms
+
+
+def pwl_modes(times, rates, into, rate_into, breakpoints, values, modes):
+    """Adds to modes the response of each mode to one PWL source at times in ascending order (see pwl_modes in
+    the source)."""
+    size, count = modes.shape
+    if times.shape != (count,) or rates.shape != into.shape or into.shape != rate_into.shape or rates.shape != (size,) \
+            or breakpoints.shape != values.shape or breakpoints.ndim != 1 or breakpoints.size == 0 or count == 0:
+        raise KernelError(f"pwl_modes takes {size} rates and drives, {count} times and a non-empty source")
+    _library().pwl_modes(count, pointer(times, np.float64), size, pointer(rates, np.float64),
+                         pointer(into, np.float64), pointer(rate_into, np.float64), breakpoints.size,
+                         pointer(breakpoints, np.float64), pointer(values, np.float64), pointer(modes, np.float64))

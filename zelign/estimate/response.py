@@ -5,9 +5,6 @@ import numpy as np
 
 from zelign.estimate import kernel
 
-CHUNK = 1_000_000
-
-
 class ResponseError(ValueError):
     pass
 
@@ -52,21 +49,6 @@ def _times(times):
 
 
 # CLOSED FORMS
-
-def _ramp(rate, elapsed):
-    """Mode response to z' = -rate z + (t - tau)+, zero before tau: (y - 1 + exp(-y)) / rate^2.
-
-    y is rate (t - tau). The cancellation at small y costs digits only against y / rate^2, the size
-    of the steady ramp response, so no series is needed.
-    """
-    y = rate * elapsed
-    return (y + np.expm1(-y)) / rate**2
-
-
-def _step(rate, elapsed):
-    """Mode response to z' = -rate z + step(t - tau), zero before tau: (1 - exp(-y)) / rate."""
-    return -np.expm1(-rate * elapsed) / rate
-
 
 def _modes(G, C):
     """Rates and C-orthonormal mode shapes of C dv/dt + G v = 0."""
@@ -142,23 +124,22 @@ def _solve(system, sources, times):
     observed = output @ shapes
     rate = rates[:, None, None]
 
-    # Each source is its first value plus ramps from its breakpoints, taken in chunks so that
-    # a densely sampled source does not build a mode by breakpoint by time array of gigabytes
+    # Each mode is solved from point to point of each source and its times, in ascending time
+    order = None if np.all(times[1:] >= times[:-1]) else np.argsort(times, kind="stable")
+    ascending = times if order is None else np.ascontiguousarray(times[order])
     modes = np.zeros((size, times.size))
     direct = np.zeros((output.shape[0], times.size))
-    chunk = max(1, CHUNK // (size * times.size))
     for index, source in enumerate(sources):
-        breakpoints, values, kinks = _pwl(source)
-        modes += into_modes[:, index, None] * values[0] / rates[:, None]
-        rate_into_modes = None if system.D is None else shapes.T @ np.asarray(system.D, dtype=float)[:, index]
-        for first in range(0, breakpoints.size, chunk):
-            part = slice(first, first + chunk)
-            elapsed = np.maximum(times[None, :] - breakpoints[part, None], 0.0)[None, :, :]
-            modes += into_modes[:, index, None] * np.einsum("mkt,k->mt", _ramp(rate, elapsed), kinks[part])
-            if rate_into_modes is not None:
-                modes += rate_into_modes[:, None] * np.einsum("mkt,k->mt", _step(rate, elapsed), kinks[part])
+        breakpoints, values, _ = _pwl(source)
+        rate_into = (np.zeros(size) if system.D is None
+                     else shapes.T @ np.asarray(system.D, dtype=float)[:, index])
+        kernel.pwl_modes(ascending, np.ascontiguousarray(rates, float), np.ascontiguousarray(into_modes[:, index]),
+                         np.ascontiguousarray(rate_into, float), np.ascontiguousarray(breakpoints),
+                         np.ascontiguousarray(values), modes)
         if feedthrough[:, index].any():
             direct += feedthrough[:, index, None] * np.interp(times, breakpoints, values)[None, :]
+    if order is not None:
+        modes[:, order] = modes.copy()
 
     found = observed @ modes + direct
     if not np.all(np.isfinite(found)):

@@ -603,3 +603,66 @@ void sized_law(long count, const double *laws, const double *vgs, const double *
         terms[4 * sample + 3] = found.by_bulk;
     }
 }
+
+/* PWL SOURCES */
+
+/* Terms of one mode z' = -rate z + drive + slope s over an interval h, with s the time elapsed in it:
+   z goes to z * decay + drive * by_drive + slope * by_slope */
+typedef struct {
+    double h, decay, by_drive, by_slope;
+} Interval;
+
+static void interval(Interval *found, double rate, double h)
+{
+    double y = rate * h, rise = -expm1(-y);
+    found->h = h;
+    found->decay = 1.0 - rise;
+    found->by_drive = rise / rate;
+    found->by_slope = (y - rise) / (rate * rate);
+}
+
+/* Modes of C dv/dt + G v = B u + D du/dt driven by one source u that is linear between its points and
+   flat outside them, from the DC state of its first value, at count times in ascending order. Mode m
+   obeys z' = -rates[m] z + into[m] u + rate_into[m] du/dt, which is solved exactly from each point or
+   time to the next. modes holds a row of count samples a mode, to which the response is added. */
+void pwl_modes(long count, const double *times, long size, const double *rates, const double *into,
+               const double *rate_into, long points, const double *breakpoints, const double *values, double *modes)
+{
+    for (long mode = 0; mode < size; mode++) {
+        double rate = rates[mode], z = into[mode] * values[0] / rate;
+        double now = times[0] < breakpoints[0] ? times[0] : breakpoints[0];
+        long next = now < breakpoints[0] ? 0 : 1;
+
+        /* The terms of the last interval, which the samples of an even axis mostly repeat */
+        Interval last = {0.0, 1.0, 0.0, 0.0};
+
+        /* The piece before point next: u = level + slope (t - from) */
+        double from = now, level = values[0], slope = 0.0;
+        if (next == 1 && points > 1)
+            slope = (values[1] - values[0]) / (breakpoints[1] - breakpoints[0]);
+        for (long sample = 0; sample < count; sample++) {
+            for (;;) {
+                int point = next < points && breakpoints[next] <= times[sample];
+                double until = point ? breakpoints[next] : times[sample];
+                if (until > now) {
+                    if (until - now != last.h)
+                        interval(&last, rate, until - now);
+                    double at = level + slope * (now - from);
+                    z = z * last.decay + (into[mode] * at + rate_into[mode] * slope) * last.by_drive
+                        + into[mode] * slope * last.by_slope;
+                }
+                now = until;
+                if (!point)
+                    break;
+
+                /* Onto the piece after the point */
+                from = breakpoints[next];
+                level = values[next];
+                next++;
+                slope = next < points ? (values[next] - values[next - 1]) / (breakpoints[next] - breakpoints[next - 1])
+                                      : 0.0;
+            }
+            modes[mode * count + sample] += z;
+        }
+    }
+}
