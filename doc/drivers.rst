@@ -269,8 +269,9 @@ Stages with inner nodes took most of the estimate time in that run, since their 
 the numpy law once for each Newton step and each inner node of the Jacobian. The note on the
 estimator, section Speed, gives the times after the stacks moved into the compiled kernel.
 
-The same run took 49 min 1 s in all, against 37 to 40 min in the architecture's budget table, and
-the row ``plan:budget:ci_two_cores`` holds the excess.
+The same run took 49 min 1 s in all, against 37 to 40 min in the architecture's budget table of
+that time. The CI run of commit f7a1b44 on two cores took 28 min 43 s, within the 48 min of the
+budget table that replaced it, with 1064 s of reference sessions and 107 s of estimates.
 
 .. list-table::
    :header-rows: 1
@@ -406,8 +407,10 @@ Known weaknesses
 - ``buf_8`` against a weak aggressor on 2000 um of met2 has a quiet near-end delay 24 % slow in the
   run of section Results. The
   first piece of one effective capacitance fits a strongly shielded driving point poorly.
-- Both runs of an estimate of a multi-input class take a median of 4.2 s to 9.1 s, so its speed
-  ratio is 2.9 to 8.1, in the two-core CI run of section Speed and CI time.
+- Both runs of an estimate of a multi-input class took a median of 4.2 s to 9.1 s, a speed ratio of
+  2.9 to 8.1, in the two-core CI run of section Speed and CI time. With the stacks in the compiled
+  kernel they took 0.95 s to 1.32 s, a speed ratio of 15.9 to 22.7, in the two-core CI run of commit
+  f7a1b44 (note on the estimator, section Speed), still short of the 100 of the architecture.
 - A structure must name its side state. The sample names the slowest one in the base library's
   tables, read once when the sample was written, and no code picks it at the structure's own load.
 - The internal-node ramps are read at the first effective capacitance of the output. We have not

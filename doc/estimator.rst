@@ -1039,6 +1039,169 @@ the secants of step 6, now over four times the samples. An axis that places its 
 sources, the noise and the resistances move, and few on the flat tails, is the next step, and it is
 not built.
 
+**Stacks and sources in the kernel.** The stage law with the Newton steps of a stack's inner nodes
+(``stage_currents``) and the response of a reduced model to a PWL source (``pwl_modes``) now run in
+the compiled kernel beside the interval solve, and numpy only prepares their arrays. The Newton
+steps keep the rules of the numpy solve, which the tests hold them to (note "Driver classes",
+section Design). ``pwl_modes`` solves each mode exactly from each source point or
+sample time to the next, where the closed form that it replaces summed a ramp response over every
+breakpoint at every time.
+
+``zelign compare`` of the ``zelign run`` of commit f7a1b44 against the ``zelign run`` of commit
+dbc8e39, both on the references of the latter, gives the following. No run changed its status.
+
+.. list-table::
+   :header-rows: 1
+
+   * - method
+     - run
+     - delays compared
+     - largest difference
+     - structure
+   * - ``zelign``
+     - base
+     - 396
+     - 0.0144 ps
+     - ``a21oi_2-A2-A11-B10-rise_inv_2_slow_met2_2000um_250ps_150ps``, worst near
+   * - ``zelign``
+     - refined
+     - 396
+     - 0.0054 ps
+     - the same, worst far
+   * - ``paper``
+     - base
+     - 40
+     - 0.0063 ps
+     - ``nand3_2-C-A1-B1-rise_inv_2_fast_met1_1600um_300ps_100ps``, worst far
+   * - ``paper``
+     - refined
+     - 40
+     - 0.0063 ps
+     - the same
+
+``zelign profile STRUCTURE --refine 2`` on one core, at commit dbc8e39 on the build of its own
+``zelign run`` and at commit f7a1b44 on the build of the run named above, one after the other. The
+machine is shared, and the same profile repeated varied by up to a third.
+
+.. list-table::
+   :header-rows: 1
+
+   * - part, ms
+     - ``a21oi_2``, dbc8e39
+     - ``a21oi_2``, f7a1b44
+     - ``mux2i_1``, dbc8e39
+     - ``mux2i_1``, f7a1b44
+   * - wall time without the profiler
+     - 3125.1
+     - 957.1
+     - 4418.3
+     - 1076.3
+   * - whole estimate
+     - 3615.1
+     - 1007.0
+     - 5459.2
+     - 1192.7
+   * - step 3, holding resistances
+     - 30.3
+     - 1.3
+     - 40.4
+     - 0.9
+   * - step 3, R_D(T_X) fits
+     - 39.1
+     - 3.3
+     - 51.8
+     - 3.2
+   * - noise-free tails
+     - 461.4
+     - 142.8
+     - 610.6
+     - 107.2
+   * - steps 5 and 6, alignment search
+     - 3066.3
+     - 837.4
+     - 4734.6
+     - 1061.2
+   * - device currents of step 6
+     - 2962.0
+     - 711.0
+     - 4561.3
+     - 900.2
+   * - device currents of the tails
+     - 435.9
+     - 107.2
+     - 580.7
+     - 81.2
+   * - one pass of step 6
+     - 18.47
+     - 5.04
+     - 21.72
+     - 4.87
+
+The structures are ``a21oi_2-A1-A21-B10-rise_inv_2_slow_met2_1000um_200ps_300ps`` and
+``mux2i_1-S-A00-A11-fall_inv_2_slow_met3_1200um_300ps_300ps``. The device currents still take three
+quarters of the estimate. A call solves each sample from midway between the output and the rail,
+in 8.3 Newton steps a sample over both networks of the ``a21oi_2`` structure, counted in the trial
+below.
+
+We tried starting each sample from the volts at which the sample before it settled, in a run
+outside the repository on the build above. The steps fell by a factor of 4.4 on the ``a21oi_2``
+structure, and in a ``zelign run`` of the CI sample on eight cores the median speed ratios of the
+stacked classes were 43.6 to 75.2, against 22.1 to 33.3 in a run on the same build with the start
+midway. But the base runs moved by up to 0.086 ps, and the base run of
+``mux2i_1-A1-A00-S1-fall_inv_2_slow_met3_2000um_100ps_100ps`` found its extreme at a bracket end
+(248.4 ps), where the numpy solve had found it inside the bracket at the same alignment. The numpy
+solve stops each node within about 0.1 uV of its root, and that start moved the stop. We kept the
+start midway, so that the kernel gives the answers of the numpy solve.
+
+The CI run of commit f7a1b44 on a clean clone on two cores (``taskset -c 0,1``) gave the following
+medians, the ratio over the judged structures of each class as the summary prints it and the times
+over all structures of the class. The estimate stage, both methods and both runs of each, took
+106.9 s there, against 525.9 s in the two-core CI run of commit d99d053.
+
+.. list-table::
+   :header-rows: 1
+
+   * - victim
+     - reference session
+     - both estimate runs
+     - speed ratio
+     - speed ratio, d99d053
+   * - ``inv_2``
+     - 9.9 s
+     - 0.33 s
+     - 31.3
+     - 28.9
+   * - ``buf_8``
+     - 14.6 s
+     - 0.45 s
+     - 34.2
+     - 41.2
+   * - ``nand3_2``
+     - 17.9 s
+     - 1.02 s
+     - 20.0
+     - 3.3
+   * - ``a21oi_2``
+     - 25.8 s
+     - 1.32 s
+     - 15.9
+     - 2.9
+   * - ``mux2i_1``
+     - 29.1 s
+     - 1.15 s
+     - 22.7
+     - 8.1
+   * - ``xor2_1``
+     - 20.8 s
+     - 0.95 s
+     - 22.7
+     - 7.3
+
+Every class stays short of the 100 of the architecture (section Estimator, Speed), and the row
+``plan:estimator:speed`` holds the figures. The reference sessions of that run were shorter than
+those of d99d053, which ran on a busier machine, so the ratios of ``inv_2`` and ``buf_8``, whose
+estimates hardly changed, moved with them.
+
 Known weaknesses
 ----------------
 
@@ -1051,7 +1214,9 @@ Known weaknesses
 - The far ends of the rising 1800 um met1 and the falling 2000 um met3 fast structures miss by ratios
   of 1.18 and 1.28 on the converged axis. We have not looked for the cause.
 - The worst judged fast figure is a ratio of 0.94 at the far end of the rising 800 um met2 structure.
-- The estimate on the converged axis is only about 30 times faster than the reference session.
+- The estimate is 15.9 to 22.7 times faster than the reference session for the stacked classes, and 31.3
+  and 34.2 times for ``inv_2`` and ``buf_8``, in the two-core CI run of commit f7a1b44, short of the
+  100 of the architecture.
 - In the run of commit ee1f1c4 the quiet delays of the slow structures come out 1 to 6 % fast, and those of the
   falling fast structures up to 6 % slow, since the fast case holds the aggressor at the other rail.
   Those of the rising fast structures come out up to 7 % fast.

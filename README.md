@@ -23,12 +23,12 @@ Every estimate runs twice, on its method's base time axis and on that axis with 
 
 `zelign pending signoff/pending signoff/zelign.toml build/signoff.out`, which `.ci/run` calls after the sign-off, checks the pending list against the run. Each structure whose delay error or refinement figure misses its bound, or that lacks one of them, stands there as a row `plan:xtalk:STRUCTURE` with its measured errors and refinement figure. The command fails when a listed structure now meets every bound, when a row's text is not the measured one, or when a miss is not listed.
 
-Estimates are cached under a key of the package source, the axis settings and every input, so that the sign-off benches read those of `zelign run`. The base and refined runs are two entries. The summary prints the refinement figure of every structure, and the benches print the largest one as `refinement_pct`. Both print `speed_ratio`, the median of the reference session time over the time of both estimate runs, and `iterations_p95`, the 95th percentile of the passes of step 6. `zelign profile STRUCTURE [--refine N]` runs one estimate under Python's profiler on the build of a `zelign run` and prints where its time goes.
+Estimates are cached under a key of the package source, the axis settings and every input, so that the sign-off benches read those of `zelign run`. The base and refined runs are two entries. The summary prints the refinement figure of every structure, and the benches print the largest one as `refinement_pct`. Both print `speed_ratio`, the median of the reference session time over the time of both estimate runs, and `iterations_p95`, the 95th percentile of the passes of step 6. `zelign profile STRUCTURE [--refine N]` runs one estimate under Python's profiler on the build of a `zelign run` and prints where its time goes. `zelign compare FIRST SECOND` compares every estimate delay of two build folders of the same structure set, both methods and both runs, prints the largest difference of each, and fails where one is over 0.05 ps or a run's status differs.
 
 ## Tools the project needs
 
 - Python 3.11 with numpy, scipy, lmfit, matplotlib and liberty-parser (installed by `make`).
-- A C compiler (`cc`), with which `make setup` builds `zelign/estimate/libvarying.so` from `zelign/estimate/varying.c`. It holds the estimator's interval-by-interval solve of the time-varying reduced models and the fitted device law with the Newton solve of the inner nodes of a stack, which the package loads with `ctypes`. In a timing run outside the repository on the development machine, that loop took 48 ns a sample compiled, 200 ns a sample as numpy operations on arrays of 12,600 samples, and 1.3 us a sample as the Python loop it replaced.
+- A C compiler (`cc`), with which `make setup` builds `zelign/estimate/libvarying.so` from `zelign/estimate/varying.c`. It holds the estimator's interval-by-interval solve of the time-varying reduced models, the response of a reduced model to a PWL source, and the fitted device law with the Newton solve of the inner nodes of a stack, which the package loads with `ctypes`. In a timing run outside the repository on the development machine, that loop took 48 ns a sample compiled, 200 ns a sample as numpy operations on arrays of 12,600 samples, and 1.3 us a sample as the Python loop it replaced.
 - ngspice 45, OpenSTA (`sta`), `openroad` and Yosys on the PATH.
 - The sky130A kit under `$PDK_ROOT`.
 - `signoff`, the project's sign-off command. Only a run whose last line is `SIGNOFF PASS` is signed off. A run that ends in `SIGNOFF OPEN` has every failing item on the list `signoff/pending`, which says what is not met yet.
