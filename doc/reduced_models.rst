@@ -166,17 +166,16 @@ raised.
 
 The generalised eigenproblem G phi = lambda C phi gives real rates lambda_j and shapes phi_j with
 phi^T C phi = I, so each mode obeys z_j' = -lambda_j z_j + (phi_j^T B) u + (phi_j^T D) u'. Each PWL
-source is its first value plus a ramp of slope change k_i from each breakpoint t_i, and it is flat
-before the first and after the last. The state starts at the DC solution of the first values,
-z_j = (phi_j^T B) u(0) / lambda_j, and each ramp adds
+source is linear between its breakpoints and flat before the first and after the last. The state
+starts at the DC solution of the first values, z_j = (phi_j^T B) u(0) / lambda_j. Between one
+breakpoint or sample time and the next, u is linear, so the mode moves exactly to
 
-* (y - 1 + exp(-y)) / lambda_j^2 through B
-* (1 - exp(-y)) / lambda_j through D
+* z_j exp(-y) + d (1 - exp(-y)) / lambda_j + s (y - 1 + exp(-y)) / lambda_j^2
 
-with y = lambda_j (t - t_i) for t after t_i. Every term is evaluated for all time points at once,
-and breakpoints are taken in chunks of about a million mode, breakpoint and time entries, so that a
-densely sampled source does not exhaust memory.
-The 2 x 2 systems of the reduced models use a closed-form eigensolution.
+with y = lambda_j h over the interval h, d the mode's drive at its start and s the slope of the
+drive. ``pwl_modes`` in ``zelign/estimate/varying.c`` steps through the breakpoints and the sorted
+sample times this way, and keeps the three factors of the last interval, which the samples of an
+even axis mostly repeat. The 2 x 2 systems of the reduced models use a closed-form eigensolution.
 
 .. list-table::
    :header-rows: 1
@@ -193,7 +192,7 @@ The 2 x 2 systems of the reduced models use a closed-form eigensolution.
    * - ``crossing(times, values, level, which)``
      - first or last crossing of a level, linear between samples, an error when there is none
 
-The tests hold the closed form to a Radau integration with a relative tolerance of 1e-10 on the
+The tests hold these responses to a Radau integration with a relative tolerance of 1e-10 on the
 full ten-segment pair (with resistive and with ideal sources) and on the reduced models, within
 0.1 uV.
 

@@ -196,8 +196,7 @@ def fast_figures(cell, found, listed_names, build, corner):
     """Fast-case figures of a victim class from the run's results: judged, error ratio over those judged,
     left out and the worst ratio of those left out, and the problems of result files that are missing or
     garbled."""
-    figures = {"judged": 0, "error_ratio": None, "left_out": 0, "left_out_ratio": None}
-    problems = []
+    judged, left_out, problems = [], [], []
     folder = Path(build) / corner
     for one in found:
         if one.victim != cell or one.case != "fast":
@@ -208,19 +207,19 @@ def fast_figures(cell, found, listed_names, build, corner):
             problems.append(problem or other)
             continue
         try:
-            judged = misses.is_judged(reference_result, estimate_result)
+            counted = misses.is_judged(reference_result, estimate_result)
             ratios = misses.fast_ratios(reference_result, estimate_result)
         except (KeyError, TypeError, ValueError, ZeroDivisionError) as error:
             problems.append(f"the results of {one.name} are garbled ({type(error).__name__} {error})")
             continue
         worst = None if ratios is None else max(ratios.values())
         if one.name in listed_names:
-            figures["left_out"] += 1
-            if worst is not None:
-                figures["left_out_ratio"] = max(figures["left_out_ratio"] or 0.0, worst)
-        elif judged:
-            figures["judged"] += 1
-            figures["error_ratio"] = max(figures["error_ratio"] or 0.0, worst)
+            left_out.append(worst)
+        elif counted:
+            judged.append(worst)
+    measured = [ratio for ratio in left_out if ratio is not None]
+    figures = {"judged": len(judged), "error_ratio": max(judged) if judged else None, "left_out": len(left_out),
+               "left_out_ratio": max(measured) if measured else None}
     return figures, problems
 
 
