@@ -140,7 +140,6 @@ FLOOR = driver.NOISE_FLOOR_V
 
 def per_network(patch):
     """Send every stage through each network's numpy evaluation, as for models without a sized law."""
-    patch.setattr(driver.Stage, "flat", property(lambda stage: False))
     patch.setattr(driver.Stage, "_compiled", lambda stage: False)
 
 
@@ -154,7 +153,8 @@ def both_paths(monkeypatch, call):
 
 def test_inv_2_is_evaluated_on_arrays(tmp_path, fitted):
     _, found = devices(tmp_path, INV_2)
-    assert driver._stage(found, fitted, 1.8, "A", {}).flat
+    stage = driver._stage(found, fitted, 1.8, "A", {})
+    assert not stage.pull_down.inner and not stage.pull_up.inner
 
 
 @pytest.mark.filterwarnings("ignore:invalid value")
@@ -260,12 +260,12 @@ def test_sized_stage_matches_the_per_device_path(tmp_path, fitted):
     assert close(into, *per_device(stage, INPUTS, OUTPUTS))
 
 
-def test_sized_slope_matches_the_conductance(tmp_path, fitted):
+def test_sized_slope_matches_the_per_network_slope(tmp_path, fitted, monkeypatch):
     _, found = devices(tmp_path, INV_2)
     stage = driver._stage(found, fitted, 1.8, "A", {})
-    conductance = stage.conductance(stage.gates(INPUTS), OUTPUTS)
-    assert np.all(conductance > 0)
-    assert stage.slope(INPUTS, OUTPUTS) == pytest.approx(conductance, rel=1e-10)
+    compiled, numpy_path = both_paths(monkeypatch, lambda: stage.slope(INPUTS, OUTPUTS))
+    assert np.all(numpy_path > 0)
+    assert compiled == pytest.approx(numpy_path, rel=1e-10)
 
 
 @pytest.mark.parametrize("shape", [(), (3, 2)])
@@ -457,7 +457,7 @@ def test_stage_with_inner_nodes_is_kept_too(tmp_path, monkeypatch):
     monkeypatch.setattr(driver, "_stages", {})
     _, found = devices(tmp_path, NAND2)
     stage = driver._stage(found, MODELS, 1.8, "A", {"B": 1})
-    assert stage.pull_down.inner == ["inner"] and not stage.flat
+    assert stage.pull_down.inner == ["inner"]
     assert driver._stage(found, MODELS, 1.8, "A", {"B": 1}) is stage
 
 
@@ -545,7 +545,7 @@ def test_stack_output_resistance_matches_ngspice(fitted, tmp_path, cell, pin, si
     drive = extracted_drive(cell, pin, side)
     assert drive.moving == (pin,)
     stage = driver._stage(drive.devices, fitted, VDD, drive.moving, drive.levels)
-    assert not stage.flat
+    assert stage.pull_down.inner or stage.pull_up.inner
     model = 1 / float(stage.slope(np.array([[gate]]), np.array([out]))[0])
 
     found = cells.driver(cell)

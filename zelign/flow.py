@@ -286,6 +286,11 @@ def _estimate_columns(one, reference_result, estimate_result, node):
             f" {fast_ratios(reference_result, estimate_result)[node]:6.2f}" + refined)
 
 
+def _worst_line(group, method, figures):
+    return (f"{group:<8} {method:<8} {figures['judged']:11d} {_figure(figures.get('worst_error_pct'), 12, '.1f')}"
+            f" {figures['fast_judged']:11d} {_figure(figures.get('fast_error_ratio'), 16, '.2f')}")
+
+
 def summary(found, references, estimates, path):
     """Table of every structure and node for each method, worst figures by group, and structures without a figure.
 
@@ -311,13 +316,9 @@ def summary(found, references, estimates, path):
     lines += ["", "worst figures, slow-case error in % and fast-case error over its bound",
               f"{'group':<8} {'method':<8} {'slow judged':>11} {'worst slow %':>12} {'fast judged':>11}"
               f" {'worst fast ratio':>16}"]
-    for group, tuning in (("tuning", True), ("other", False)):
-        members = [one for one in found if one.tuning == tuning]
-        for method in methods:
-            figures = tally(members, references, estimates[method])
-            lines.append(f"{group:<8} {method:<8} {figures['judged']:11d}"
-                         f" {_figure(figures.get('worst_error_pct'), 12, '.1f')} {figures['fast_judged']:11d}"
-                         f" {_figure(figures.get('fast_error_ratio'), 16, '.2f')}")
+    lines += [_worst_line(group, method, tally([one for one in found if one.tuning == tuning], references,
+                                               estimates[method]))
+              for group, tuning in (("tuning", True), ("other", False)) for method in methods]
 
     # Worst figures by victim class
     lines += ["", "worst figures by victim class, listed misses included",
@@ -325,11 +326,8 @@ def summary(found, references, estimates, path):
               f" {'worst fast ratio':>16}"]
     for cell in structures.DRIVERS:
         members = [one for one in found if one.victim == cell]
-        for method in methods if members else ():
-            figures = tally(members, references, estimates[method])
-            lines.append(f"{cell:<8} {method:<8} {figures['judged']:11d}"
-                         f" {_figure(figures.get('worst_error_pct'), 12, '.1f')} {figures['fast_judged']:11d}"
-                         f" {_figure(figures.get('fast_error_ratio'), 16, '.2f')}")
+        lines += [_worst_line(cell, method, tally(members, references, estimates[method]))
+                  for method in (methods if members else ())]
 
     # Structures without a figure
     lines += ["", "structures without a figure"]

@@ -271,17 +271,6 @@ class PullNetwork:
             volts.update(zip(self.inner, self._solve(volts, gates)))
         return self._into(self.output, self._currents(volts, gates))
 
-    def pair(self, first, second, gates, bulks):
-        """Currents at two output volts, in one evaluation."""
-        shape = np.broadcast_shapes(np.shape(first), np.shape(second), *(np.shape(volts) for volts in gates.values()))
-        both = self.current(np.stack([np.broadcast_to(first, shape), np.broadcast_to(second, shape)]), gates, bulks)
-        return both[0], both[1]
-
-    def conductance(self, out_volts, gates, bulks):
-        """dI/dV at the output node, by a central difference of the solved network."""
-        ahead, behind = self.pair(out_volts + STEP_V, out_volts - STEP_V, gates, bulks)
-        return (ahead - behind) / (2 * STEP_V)
-
 
 # OUTPUT STAGE
 
@@ -382,11 +371,6 @@ class Stage:
     output: str
     _sized: object = None
 
-    @property
-    def flat(self):
-        """True without inner nodes, where every device goes through one evaluation of its law."""
-        return not self.pull_down.inner and not self.pull_up.inner
-
     def rows(self, input_volts):
         """Volts of each moving gate, one row a gate."""
         if self.single:
@@ -404,10 +388,6 @@ class Stage:
     def gates(self, input_volts):
         return self.side | dict(zip(self.moving, self.rows(input_volts)))
 
-    def conductance(self, gates, out_volts):
-        return (self.pull_down.conductance(out_volts, gates, self.bulks)
-                + self.pull_up.conductance(out_volts, gates, self.bulks))
-
     def _inputs(self, gates):
         """Input volts of the moving gates taken from a gates dictionary."""
         return self.pack(np.broadcast_arrays(*(np.asarray(gates[net], float) for net in self.moving)))
@@ -421,26 +401,18 @@ class Stage:
         return both[:first.size].reshape(first.shape), both[first.size:].reshape(first.shape)
 
     def slope(self, input_volts, out_volts):
-        """dI/dV at the output by the central difference of conductance(), in one evaluation where the
-        stage has no inner nodes or goes through the compiled kernel."""
-        if not (self.flat or self._compiled()):
-            return self.conductance(self.gates(input_volts), out_volts)
+        """dI/dV at the output by a central difference of into(), in one evaluation."""
         out_volts = np.asarray(out_volts, float)
         ahead, behind = self._pair(input_volts, out_volts + STEP_V, out_volts - STEP_V)
         return (ahead - behind) / (2 * STEP_V)
 
     def given(self, gates, out_volts):
         """Current that the stage drives out of the output."""
-        if self._compiled():
-            return -self.into(self._inputs(gates), out_volts)
-        return -sum(network.current(out_volts, gates, self.bulks) for network in (self.pull_down, self.pull_up))
+        return -self.into(self._inputs(gates), out_volts)
 
     def change(self, gates, low, high):
         """Rise of the current into the output from the low to the high output volts."""
-        if self._compiled():
-            return np.subtract(*self._pair(self._inputs(gates), high, low))
-        return sum(np.subtract(*network.pair(high, low, gates, self.bulks))
-                   for network in (self.pull_down, self.pull_up))
+        return np.subtract(*self._pair(self._inputs(gates), high, low))
 
     def into(self, input_volts, out_volts):
         """Current into the output at each input and output volts.

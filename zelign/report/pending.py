@@ -193,34 +193,29 @@ def _ratio(value):
 
 
 def fast_figures(cell, found, listed_names, build, corner):
-    """Fast-case figures of a victim class from the run's results: judged, error ratio over those judged,
-    left out and the worst ratio of those left out, and the problems of result files that are missing or
-    garbled."""
-    judged, left_out, problems = [], [], []
+    """Fast-case figures of a victim class from the run's results, as its fast bench takes them (judged and
+    error ratio over the structures not listed), with the count and worst ratio of those left out, and the
+    problems of result files that are missing or garbled."""
     folder = Path(build) / corner
-    for one in found:
-        if one.victim != cell or one.case != "fast":
-            continue
+    references, estimates, problems = {}, {}, []
+    chosen = [one for one in found if one.victim == cell and one.case == "fast"]
+    for one in chosen:
         reference_result, problem = _result(folder / "reference" / f"{one.name}.json", one.name)
         estimate_result, other = _result(folder / "estimate" / misses.OURS / f"{one.name}.json", one.name)
         if problem or other:
             problems.append(problem or other)
-            continue
-        try:
-            counted = misses.is_judged(reference_result, estimate_result)
-            ratios = misses.fast_ratios(reference_result, estimate_result)
-        except (KeyError, TypeError, ValueError, ZeroDivisionError) as error:
-            problems.append(f"the results of {one.name} are garbled ({type(error).__name__} {error})")
-            continue
-        worst = None if ratios is None else max(ratios.values())
-        if one.name in listed_names:
-            left_out.append(worst)
-        elif counted:
-            judged.append(worst)
-    measured = [ratio for ratio in left_out if ratio is not None]
-    figures = {"judged": len(judged), "error_ratio": max(judged) if judged else None, "left_out": len(left_out),
-               "left_out_ratio": max(measured) if measured else None}
-    return figures, problems
+        references[one.name], estimates[one.name] = reference_result, estimate_result
+    if problems:
+        return None, problems
+    try:
+        figures = misses.tally([one for one in chosen if one.name not in listed_names], references, estimates)
+        measured = [max(ratios.values()) for one in chosen if one.name in listed_names
+                    if (ratios := misses.fast_ratios(references[one.name], estimates[one.name])) is not None]
+    except (KeyError, TypeError, ValueError, ZeroDivisionError) as error:
+        return None, [f"the fast results of {cell} are garbled ({type(error).__name__} {error})"]
+    return {"judged": figures["fast_judged"], "error_ratio": figures.get("fast_error_ratio"),
+            "left_out": sum(one.name in listed_names for one in chosen),
+            "left_out_ratio": max(measured) if measured else None}, []
 
 
 def fast_reason(figures, least, most):
