@@ -25,10 +25,19 @@ def test_no_error_without_both_figures(reference, estimate):
     assert misses.errors(reference, estimate) is None
 
 
-def test_reference_without_a_positive_delay_fails():
+@pytest.mark.parametrize("near", [0.0, float("nan")])
+def test_reference_with_a_zero_or_garbled_delay_fails(near):
     with pytest.raises(ValueError):
-        misses.errors({"status": "ok", "worst": {"near": 0.0, "far": 1e-10}},
-                    {"status": "ok", "worst": {"near": 1e-10, "far": 1e-10}})
+        misses.errors({"status": "ok", "worst": {"near": near, "far": 1e-10}},
+                      {"status": "ok", "worst": {"near": 1e-10, "far": 1e-10}})
+
+
+def test_a_negative_fast_delay_is_judged_against_its_size():
+    reference = {"status": "ok", "worst": {"near": -8.3e-12, "far": -24.9e-12}}
+    found = misses.fast_ratios(reference, {"status": "ok", "worst": {"near": -4.3e-12, "far": -20.9e-12}})
+    assert found == pytest.approx({"near": 4e-12 / 2e-12, "far": 4e-12 / 2.49e-12})
+    assert misses.errors(reference, {"status": "ok", "worst": {"near": -8.3e-12, "far": -27.39e-12}}) == \
+        pytest.approx({"near": 0.0, "far": 10.0})
 
 
 def test_structure_whose_spef_lacks_the_aggressor_gets_no_figure():

@@ -169,6 +169,29 @@ def compare(args):
     return 0 if agree else 1
 
 
+def budget(args):
+    from zelign import budget as chain
+    from zelign import flow, reference, spice
+
+    found = {one.name: one for one in structures.load(args.config)}
+    unknown = [name for name in args.structures if name not in found]
+    if unknown:
+        print(f"{args.config} holds no structure {', '.join(unknown)}")
+        return 1
+    chosen = [found[name] for name in args.structures]
+    chosen += [one for one in found.values() if args.tuning and one.tuning and one.name not in args.structures]
+    if not chosen:
+        print("no structure chosen: name one or give --tuning")
+        return 1
+    setup = flow.kit_stage(args.corner, BUILD)
+    try:
+        print(chain.run(setup, chosen, BUILD, args.jobs))
+    except (chain.BudgetError, spice.SpiceError, reference.SweepError) as error:
+        print(f"the budget cannot be made: {error}")
+        return 1
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="zelign")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -222,6 +245,14 @@ def main(argv=None):
     one.add_argument("--corner", default="tt")
     one.add_argument("--tolerance-ps", type=float, default=0.05)
     one.set_defaults(action=compare)
+
+    one = commands.add_parser("budget", help="the error budget by substitution of structures, after zelign run")
+    one.add_argument("structures", nargs="*", metavar="STRUCTURE")
+    one.add_argument("--tuning", action="store_true", help="every structure of the config marked tuning as well")
+    one.add_argument("--config", default="configs/ci.toml")
+    one.add_argument("-j", "--jobs", type=int, default=os.cpu_count())
+    one.add_argument("--corner", default="tt")
+    one.set_defaults(action=budget)
 
     args = parser.parse_args(argv)
     sys.exit(args.action(args))

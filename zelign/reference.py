@@ -112,6 +112,11 @@ def rails(edge, vdd):
 
 def deck(structure, pair, header_path, netlist_paths, vdd):
     """ngspice deck of the whole reference session of one structure."""
+    return spice.fill(TEMPLATE, fields(structure, pair, header_path, netlist_paths, vdd))
+
+
+def fields(structure, pair, header_path, netlist_paths, vdd):
+    """Fields of the reference deck template of a structure, which the decks of the same circuit share."""
     if structure.case not in ("slow", "fast"):
         raise SweepError(f"case {structure.case!r} is neither slow nor fast")
     if abs(header_vdd(header_path) - vdd) > 1e-9:
@@ -131,7 +136,7 @@ def deck(structure, pair, header_path, netlist_paths, vdd):
     line_from, line_to = rails(structure.victim_edge, vdd)
     held = line_to if structure.case == "slow" else line_from
 
-    fields = {
+    return {
         "STRUCTURE": structure.name,
         "HEADER": str(Path(header_path).resolve()),
         "NETLISTS": "\n".join(f".include {path}" for path in dict.fromkeys(path for path, _ in included.values())),
@@ -165,7 +170,6 @@ def deck(structure, pair, header_path, netlist_paths, vdd):
         "TAIL": f"{TAIL:g}",
         "QUIET_STOP": f"{QUIET_STOP:g}",
     }
-    return spice.fill(TEMPLATE, fields)
 
 
 # RESULTS

@@ -14,14 +14,15 @@ FAST_BOUND_FLOOR_S = 2e-12
 # ERRORS AND BOUNDS
 
 def _delays(reference_result, estimate_result):
-    """Reference and estimated extreme of each node, or None where either has no figure."""
+    """Reference and estimated extreme of each node, or None where either has no figure. A fast-case delay
+    may be negative, where the victim's far end crosses before its input does."""
     if reference_result.get("status") != "ok" or estimate_result.get("status") != "ok":
         return None
     found = {}
     for node in NODES:
         measured, estimated = reference_result["worst"][node], estimate_result["worst"][node]
-        if not (math.isfinite(measured) and measured > 0):
-            raise ValueError(f"reference delay {measured} at the {node} end is not positive")
+        if not (math.isfinite(measured) and measured != 0):
+            raise ValueError(f"reference delay {measured} at the {node} end is zero or not a number")
         if not math.isfinite(estimated):
             raise ValueError(f"estimated delay {estimated} at the {node} end is not a number")
         found[node] = (measured, estimated)
@@ -33,7 +34,7 @@ def errors(reference_result, estimate_result):
     delays = _delays(reference_result, estimate_result)
     if delays is None:
         return None
-    return {node: 100.0 * abs(estimated - measured) / measured for node, (measured, estimated) in delays.items()}
+    return {node: 100.0 * abs(estimated - measured) / abs(measured) for node, (measured, estimated) in delays.items()}
 
 
 def error_ps(reference_result, estimate_result):
@@ -53,7 +54,7 @@ def fast_ratios(reference_result, estimate_result):
     delays = _delays(reference_result, estimate_result)
     if delays is None:
         return None
-    return {node: abs(estimated - measured) / fast_bound(measured) for node, (measured, estimated) in delays.items()}
+    return {node: abs(estimated - measured) / fast_bound(abs(measured)) for node, (measured, estimated) in delays.items()}
 
 
 def is_miss(one, reference_result, estimate_result):

@@ -25,6 +25,8 @@ Every estimate runs twice, on its method's base time axis and on that axis with 
 
 Estimates are cached under a key of the package source, the axis settings and every input, so that the sign-off benches read those of `zelign run`. The base and refined runs are two entries. The summary prints the refinement figure of every structure, and the benches print the largest one as `refinement_pct`. Both print `speed_ratio`, the median of the reference session time over the time of both estimate runs, and `iterations_p95`, the 95th percentile of the passes of step 6. `zelign profile STRUCTURE [--refine N]` runs one estimate under Python's profiler on the build of a `zelign run` and prints where its time goes. `zelign compare FIRST SECOND` compares every estimate delay of two build folders of the same structure set, both methods and both runs, prints the largest difference of each, and fails where one is over 0.05 ps or a run's status differs.
 
+`zelign budget STRUCTURE... [--tuning]` runs the error budget by substitution on the build of a `zelign run`, on the structures named and with `--tuning` on every structure marked `tuning`. It runs a chain of linear ngspice decks (`decks/budget_*.sp`) through the cache, prints each link's delay at both nodes beside the reference, our estimate and the `paper` figure, and the share of each step of the chain by victim class and case, and writes them to `build/tt/budget/`. The note "Error budget" under `doc/` gives the design and the figures.
+
 ## Tools the project needs
 
 - Python 3.11 with numpy, scipy, lmfit, matplotlib and liberty-parser (installed by `make`).
