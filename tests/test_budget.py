@@ -245,3 +245,10 @@ def test_a_reference_without_figures_leaves_every_link_unmeasured(status, reason
     assert budget.reference_gap({"status": "ok"}) is None
     with pytest.raises(budget.BudgetError):
         budget.reference_gap({})
+
+
+def test_the_rst_table_holds_each_node_of_each_structure():
+    results = [_result("one", "fast", [100, 90, 70, 70, 60, 55]), _result("two", "slow", [300, None, 10, 10, 10, 10])]
+    text = budget.rst_table(results)
+    assert text.count("     - near") == 2 and text.count("     - far") == 2
+    assert text.count(budget.NOT_MEASURED) == 2 and "     - 55.0" in text

@@ -507,6 +507,20 @@ def class_lines(results):
     return "\n".join(lines)
 
 
+def rst_table(results):
+    """The chain of every structure and node as an RST list-table, delays in ps."""
+    names = (*CHAIN, "paper")
+    lines = [".. list-table::", "   :header-rows: 1", "",
+             "   * - structure", "     - node", *[f"     - {TITLES[name]}" for name in names]]
+    for result in results:
+        for node in NODES:
+            delays = chain(result, node)
+            lines += [f"   * - ``{result['structure']}``" if node == NODES[0] else "   * -", f"     - {node}"]
+            lines += [f"     - {NOT_MEASURED}" if delays[name] is None else f"     - {delays[name] * 1e12:.1f}"
+                      for name in names]
+    return "\n".join(lines) + "\n"
+
+
 def report(results):
     for result in results:
         for name in (*CHAIN, "paper"):
@@ -528,4 +542,5 @@ def run(setup, chosen, build, jobs):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "results.json").write_text(json.dumps(results, indent=1, sort_keys=True))
     (folder / "summary.txt").write_text(text + "\n")
+    (folder / "table.rst").write_text(rst_table(results))
     return text
