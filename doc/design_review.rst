@@ -398,7 +398,7 @@ Findings R24 to R28
 
 A fifth review read the requirements, the plan, the note on the driver classes and the pending list
 at commit dbc8e39. R25, R27 and R28 are built with the error budget of the estimator under strong
-coupling.
+coupling, whose note "Error budget" gives the design and the figures.
 
 .. list-table::
    :header-rows: 1
@@ -426,8 +426,16 @@ coupling.
    * - R25
      - The CI sample held no complete geometry, slow and fast at both victim edges, so no SDF
        could be written and the checks of the models would have nothing to run on.
-     - Not built yet, row ``plan:structures:complete_geometry``.
-     - Not built yet.
+     - Partly fixed. The CI sample holds one complete geometry for each class, four structures of
+       one victim pin, aggressor, layer, length and ramps, added before any change ran on them and
+       marked as no tuning structure. The first ``xor2_1`` geometry is a functional noise failure
+       at its slow rising and fast falling structures, so a second one on met1 at three times the
+       minimum spacing follows it. The models stage that fails when such a geometry of a class
+       whose fast bench is configured writes no SDF is not built yet, row
+       ``plan:structures:complete_geometry``.
+     - ``tests/test_structures.py::test_each_class_has_a_complete_geometry``. ``zelign run
+       configs/ci.toml``, reference and summary stages, where every structure of each geometry has
+       a figure or a listed row.
    * - R26
      - The aggressor polarity fault was caught because its bench printed no worst figure, and a
        bench skipped an unlisted structure without a figure, so four new estimate failures among
@@ -447,13 +455,29 @@ coupling.
      - A transistor deck with the victim driver replaced by its loaded waveform lags by about R_D
        times the line capacitance, which the estimator's own source does not, so a substitution
        would change more than the part that it names.
-     - Not built yet, row ``plan:estimator:error_budget``.
-     - Not built yet.
+     - Fixed. ``zelign budget`` runs a chain of linear ngspice decks with the reference's sweep:
+       the estimator's sources, a waveform behind a time-varying resistance, with the reference's
+       noise-free waveforms on the ten-segment lines, then with the estimator's two-piece
+       waveforms, then on the reduced circuits of step 4 summed by Equation 6. A source is formed
+       on each link's own network, so that it gives its noise-free waveform there when quiet. A
+       link whose deck fails, or a structure whose reference has no figure, prints "not measured"
+       and takes no share.
+     - ``tests/test_budget.py::test_a_source_behind_its_resistance_in_ngspice_gives_its_resistance``,
+       ``tests/test_budget.py::test_the_reduced_circuits_of_the_deck_hold_the_moments_of_the_lines``,
+       ``tests/test_budget.py::test_link_three_agrees_with_the_estimators_own_response``,
+       ``tests/test_budget.py::test_a_garbled_or_missing_link_log_fails``,
+       ``tests/test_budget.py::test_a_link_not_measured_takes_no_share``. The run of ``zelign
+       budget --tuning -j 7`` in the note "Error budget".
    * - R28
      - An error budget run on every fast CI structure would make all of them tuning structures,
        leaving none to judge a change on.
-     - Not built yet, row ``plan:estimator:error_budget``.
-     - Not built yet.
+     - Fixed. The budget runs on a fixed half of each class's fast structures, marked
+       ``tuning = true`` in ``configs/ci.toml`` before its first link ran, and on the structures
+       marked for earlier changes. Each class keeps three or more fast structures that are not
+       marked, the complete geometries of R25 among them. Each structure's chain stands beside the
+       ``paper`` figure.
+     - ``tests/test_structures.py::test_each_class_keeps_three_fast_structures_outside_tuning``.
+       The run of ``zelign budget --tuning -j 7`` in the note "Error budget".
 
 Second review of the plan
 -------------------------

@@ -141,6 +141,19 @@ both aggressors over met1 to met3, 400 to 2000 um and aggressor ramps of 100 to 
 end each came out between 0.87 V and 1.10 V, at or near VDD/2, so the slow structures of those
 classes fall and their fast ones rise, apart from the R4 structure.
 
+The error budget added three groups, each fixed before the estimator ran on it.
+
+- Four ``inv_2`` victims under a ``buf_8`` aggressor, which the sample did not hold. All four
+  missed in a clean clone of dbc8e39, and all four miss again.
+- One complete geometry for each class, slow and fast at both victim edges, which is the class's
+  models and write_path_spice geometry (design review R25). The first ``xor2_1`` geometry, 400 um
+  of met3, is a functional noise failure at its slow rising and fast falling structures, with a
+  reference glitch of 0.898 V near and 0.900 V far, so a second one on met1 at three times the
+  minimum spacing follows it. On the ``mux2i_1`` geometry the reference glitch is 0.848 V far, and
+  our estimate takes 0.908 V there and calls its slow rising and fast falling structures noise
+  failures.
+- The tuning marks of the budget's half of each class's fast structures (note "Error budget").
+
 With a script outside the repository we timed one session of the largest victim, ``buf_8`` rising
 against ``buf_8`` on 2000 um of met2 with 100 ps ramps, before the list was fixed. It took 30.0 s for
 its 68 transients, with two other sessions beside it on eight cores.
@@ -371,17 +384,23 @@ move the crossing by tens of picoseconds against a bound of 10 % of a delay of 3
 not found which part of the aggressor's waveform, the linearised drivers, the missing cell
 capacitances or the reduced models gives the rest.
 
+The note "Error budget" measures that split with a chain of linear decks. In the fast case the
+drivers step, the estimator's linear source with its noise-free resistance in place of the
+transistors, holds the largest share in ``inv_2``, ``a21oi_2``, ``mux2i_1`` and ``xor2_1``, and the
+network step, the reduced circuits in place of the ten-segment lines, in ``buf_8`` and ``nand3_2``.
+In the slow case the search and update hold the largest share in ``inv_2`` and the waveforms in
+``buf_8``.
+
 Sign-off
 --------
 
-Only ``xtalk_inv_2`` is a bench of ``signoff/zelign.toml``. A bench of a new class would judge its
-fast rows too, which would fail, and a built accuracy row may not stand on the pending list. So the
-twenty rows of the five classes stay "not built yet", and each class has a row
-``plan:benches:xtalk_CELL`` with its measured fast and slow figures. Every structure of the sample
-that misses is listed as ``plan:xtalk:STRUCTURE``, and ``zelign pending`` recomputes each row. The
-bench already takes the victim's netlist from the sign-off command and the other cells of a
-structure from ``build/extracted``, since the sign-off command's netlist holds the bench's cell
-alone.
+The slow case of each class is a bench of ``signoff/zelign.toml``, ``xtalk_CELL``, and so is the
+fast case of ``inv_2``, ``xtalk_inv_2_fast``. The fast bench of each other class stays out while its
+rows miss, and the class stands on the pending list as ``plan:benches:xtalk_CELL_fast`` with its
+measured fast figures (design review R24). Every structure of the sample that misses is listed as
+``plan:xtalk:STRUCTURE``, and ``zelign pending`` recomputes each row. A bench takes the victim's
+netlist from the sign-off command and the other cells of a structure from ``build/extracted``,
+since the sign-off command's netlist holds the bench's cell alone.
 
 Tests
 -----
@@ -403,7 +422,14 @@ Tests
 Known weaknesses
 ----------------
 
-- The fast case of every new class, above.
+- The fast case of every new class, above, and of ``inv_2`` and ``buf_8`` victims under a
+  ``buf_8`` aggressor of the same size. The four ``inv_2`` structures of that kind miss in the slow
+  and fast cases alike.
+- Our quiet-victim glitch runs 0.06 V above the reference's on the ``mux2i_1`` geometry, which
+  turns two structures that have a reference figure into estimate noise failures.
+- Our fast figures on the complete geometries miss at one edge or both in every class. Only the
+  ``inv_2`` rising and the second ``xor2_1`` falling fast structures meet their bound, so no
+  geometry has the four figures that an SDF entry needs.
 - ``buf_8`` against a weak aggressor on 2000 um of met2 has a quiet near-end delay 24 % slow in the
   run of section Results. The
   first piece of one effective capacitance fits a strongly shielded driving point poorly.

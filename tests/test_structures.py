@@ -91,6 +91,27 @@ def test_ci_sample_covers_each_driver_class(victim):
     assert used == {(arc.pin, arc.sense) for arc in cells.arcs(driver)}
 
 
+def _geometry(one):
+    return (one.victim_pin, one.side, one.aggressor, one.layer, one.length_um, one.spacing_um, one.victim_ramp_ps,
+            one.aggressor_ramp_ps)
+
+
+@pytest.mark.parametrize("victim", structures.DRIVERS)
+def test_each_class_has_a_complete_geometry(victim):
+    groups = {}
+    for one in structures.load("configs/ci.toml"):
+        if one.victim == victim and not one.tuning:
+            groups.setdefault(_geometry(one), set()).add((one.case, one.victim_edge))
+    complete = [key for key, found in groups.items() if len(found) == 4]
+    assert complete, f"no geometry of {victim} holds slow and fast at both victim edges"
+
+
+@pytest.mark.parametrize("victim", structures.DRIVERS)
+def test_each_class_keeps_three_fast_structures_outside_tuning(victim):
+    fast = [one for one in structures.load("configs/ci.toml") if one.victim == victim and one.case == "fast"]
+    assert len([one for one in fast if not one.tuning]) >= 3
+
+
 def test_ci_sample_holds_the_noise_failure_of_design_review_r4():
     chosen = [one for one in structures.load("configs/ci.toml")
               if (one.victim, one.victim_pin, one.victim_edge, one.aggressor, one.length_um, one.case)
