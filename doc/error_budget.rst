@@ -889,6 +889,9 @@ Checks
      - ``test_link_three_agrees_with_the_estimators_own_response``: at the extreme that link 3
        finds at each node, the estimator's own response of the same circuits, sources and
        resistances gives the same delay within 0.5 ps
+   * - the sweep
+     - ``test_each_link_sweeps_as_the_reference_session_does``: the loop of the link deck is the
+       reference deck's apart from the lines that move the aggressor
    * - link logs
      - ``test_a_garbled_or_missing_link_log_fails``,
        ``test_a_link_whose_extreme_is_at_a_window_edge_is_not_measured``

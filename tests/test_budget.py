@@ -252,3 +252,15 @@ def test_the_rst_table_holds_each_node_of_each_structure():
     text = budget.rst_table(results)
     assert text.count("     - near") == 2 and text.count("     - far") == 2
     assert text.count(budget.NOT_MEASURED) == 2 and "     - 55.0" in text
+
+
+def _loop(path):
+    """The sweep loop of a deck template without the lines that move the aggressor and run the transient."""
+    text = path.read_text()
+    body = text[text.index("while job < jobs"):text.index("  let job = job + 1\nend")]
+    moving = ("let aggressor_start", "let aggressor_half", "alter @vaggressor", "tran ")
+    return [line for line in body.splitlines() if not line.strip().startswith(moving)]
+
+
+def test_each_link_sweeps_as_the_reference_session_does():
+    assert _loop(budget.LINK) == _loop(reference.TEMPLATE)

@@ -276,16 +276,18 @@ def run_link(text, folder, case, cache):
     try:
         log = spice.run(text, folder, "link")
     except spice.SpiceError as error:
-        # A failure that ngspice printed in its log repeats with the same deck, a crash may not
-        printed = Path(folder, "link.log").exists() and spice.FAILURES.search(
-            Path(folder, "link.log").read_text(errors="replace"))
         found = {"status": NOT_MEASURED, "reason": f"the deck failed, {error}"}
-        if printed:
+        if _printed(Path(folder, "link.log")):
             cache.put(key, found)
         return found
     found = parse_link(log, case)
     cache.put(key, found)
     return found
+
+
+def _printed(log):
+    """Whether ngspice printed its failure in the log. Such a failure repeats with the same deck, a crash may not."""
+    return log.exists() and bool(spice.FAILURES.search(log.read_text(errors="replace")))
 
 
 def read_wave(path):
@@ -310,18 +312,21 @@ def noise_free(structure, base, folder, cache):
     text = spice.fill(WAVES, base)
     key = spice.cache_key(text, folder)
     found = cache.get(key)
-    if found is None:
-        try:
-            spice.run(text, folder, "waves")
-        except spice.SpiceError as error:
-            found = {"status": NOT_MEASURED, "reason": f"the noise-free deck failed, {error}"}
-        else:
-            found = {"status": "ok"}
-            for role, ramp in (("victim", structure.victim_ramp_ps), ("aggressor", structure.aggressor_ramp_ps)):
-                times, volts = read_wave(Path(folder) / f"{role}_alone.txt")
-                times, volts = compact(times - reference.LEAD - ramp * 1e-12 / 2, volts, VOLT_TOLERANCE / 4)
-                found[role] = [times.tolist(), volts.tolist()]
-        cache.put(key, found)
+    if found is not None:
+        return found
+    try:
+        spice.run(text, folder, "waves")
+    except spice.SpiceError as error:
+        found = {"status": NOT_MEASURED, "reason": f"the noise-free deck failed, {error}"}
+        if _printed(Path(folder, "waves.log")):
+            cache.put(key, found)
+        return found
+    found = {"status": "ok"}
+    for role, ramp in (("victim", structure.victim_ramp_ps), ("aggressor", structure.aggressor_ramp_ps)):
+        times, volts = read_wave(Path(folder) / f"{role}_alone.txt")
+        times, volts = compact(times - reference.LEAD - ramp * 1e-12 / 2, volts, VOLT_TOLERANCE / 4)
+        found[role] = [times.tolist(), volts.tolist()]
+    cache.put(key, found)
     return found
 
 
