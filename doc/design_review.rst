@@ -467,7 +467,7 @@ coupling, whose note "Error budget" gives the design and the figures.
        ``tests/test_budget.py::test_link_three_agrees_with_the_estimators_own_response``,
        ``tests/test_budget.py::test_a_garbled_or_missing_link_log_fails``,
        ``tests/test_budget.py::test_a_link_not_measured_takes_no_share``. The run of ``zelign
-       budget --tuning -j 7`` in the note "Error budget".
+       budget --tuning -j 8`` at commit b9c102c in the note "Error budget".
    * - R28
      - An error budget run on every fast CI structure would make all of them tuning structures,
        leaving none to judge a change on.
@@ -477,7 +477,7 @@ coupling, whose note "Error budget" gives the design and the figures.
        marked, the complete geometries of R25 among them. Each structure's chain stands beside the
        ``paper`` figure.
      - ``tests/test_structures.py::test_each_class_keeps_three_fast_structures_outside_tuning``.
-       The run of ``zelign budget --tuning -j 7`` in the note "Error budget".
+       The run of ``zelign budget --tuning -j 8`` at commit b9c102c in the note "Error budget".
 
 Second review of the plan
 -------------------------

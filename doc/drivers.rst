@@ -141,7 +141,8 @@ both aggressors over met1 to met3, 400 to 2000 um and aggressor ramps of 100 to 
 end each came out between 0.87 V and 1.10 V, at or near VDD/2, so the slow structures of those
 classes fall and their fast ones rise, apart from the R4 structure.
 
-The error budget added three groups, each fixed before the estimator ran on it.
+The error budget added three groups, each fixed before the estimator ran on it. The figures below
+are from ``zelign run configs/ci.toml -j 7`` at commit 60c8bc6.
 
 - Four ``inv_2`` victims under a ``buf_8`` aggressor, which the sample did not hold. All four
   missed in a clean clone of dbc8e39, and all four miss again.

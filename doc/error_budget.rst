@@ -80,7 +80,7 @@ search and update.
 Use
 ---
 
-After ``zelign run``, ``zelign budget --tuning -j 7`` runs the chain on every structure of
+After ``zelign run``, ``zelign budget --tuning`` runs the chain on every structure of
 ``configs/ci.toml`` marked ``tuning``, and ``zelign budget STRUCTURE...`` on the structures named.
 The reference and both estimates come from the cache of ``zelign run``, and every deck of the chain
 goes through the same cache under a key of its text. The command prints each structure's chain at
@@ -106,9 +106,10 @@ structures marked.
 Results
 -------
 
-The figures are those of ``zelign budget --tuning -j 7`` at commit ed8bee8 on this machine, after
-``zelign run configs/ci.toml -j 7`` at commit 60c8bc6, whose estimates the budget run made again
-under its own source digest. Every link of the 39 structures was measured. Our estimate gave a
+The figures are those of ``zelign budget --tuning -j 8`` at commit b9c102c on this machine, on the
+build of ``zelign run configs/ci.toml -j 7`` at commit 60c8bc6. The budget run made the estimates
+again under its own source digest, and earlier runs of the same decks at commits 60c8bc6 and
+ed8bee8 printed the same figures. Every link of the 39 structures was measured. Our estimate gave a
 figure on 37 of them and the ``paper`` method on 4.
 
 .. list-table:: Share of each step of the chain, by victim class and case
@@ -231,7 +232,7 @@ figure on 37 of them and the ``paper`` method on 4.
   at the far end). In ``buf_8`` the waveforms step is largest. The stacked classes have no slow
   structure in the budget set, so their slow shares are not measured.
 
-.. list-table:: Worst delay of every structure at both nodes in ps, ``zelign budget --tuning -j 7``
+.. list-table:: Worst delay of every structure at both nodes in ps, ``zelign budget --tuning -j 8`` at commit b9c102c
    :header-rows: 1
 
    * - structure
