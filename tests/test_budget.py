@@ -227,9 +227,12 @@ def test_the_class_line_picks_the_worst_structure_in_either_order():
         assert "large 3.00" in budget.class_lines(order)
 
 
-def test_a_negative_fast_delay_is_judged_against_its_size():
-    assert budget.error_ratio("fast", -25e-12, -20e-12) == pytest.approx(5e-12 / 2.5e-12)
-    assert budget.error_ratio("slow", 200e-12, 230e-12) == pytest.approx(1.5)
+def test_the_worst_structure_is_judged_by_the_bound_of_its_case():
+    fast = _result("fast", "fast", [-25, 0, 0, 0, -20, 0])
+    slow = _result("slow", "slow", [200, 0, 0, 0, 230, 0])
+    assert budget.worst([fast]) == ("fast", pytest.approx(5 / 2.5))
+    assert budget.worst([slow]) == ("slow", pytest.approx(1.5))
+    assert budget.worst([_result("gap", "fast", [100, 90, 70, 70, None, 55])]) is None
 
 
 def test_a_budget_without_a_link_fails():

@@ -92,3 +92,12 @@ def test_cache_entry_that_cannot_be_read_fails(tmp_path, content):
     (tmp_path / "key.json").write_bytes(content)
     with pytest.raises(spice.SpiceError, match="key.json"):
         spice.Cache(tmp_path).get("key")
+
+
+def test_a_failure_counts_as_printed_only_where_the_log_holds_it(tmp_path):
+    log = tmp_path / "run.log"
+    assert not spice.printed(log)
+    log.write_text("Note: Simulation executed from .control section\n")
+    assert not spice.printed(log)
+    log.write_text("doAnalyses: TRAN:  Timestep too small; time = 1e-09\n")
+    assert spice.printed(log)

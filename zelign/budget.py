@@ -9,7 +9,8 @@ import numpy as np
 from zelign import reference, spice
 from zelign.estimate import estimator, methods, response, steps
 from zelign.kit import interconnect
-from zelign.report.misses import NODES, OURS, SLOW_BOUND_PCT, fast_bound
+from zelign.report import misses
+from zelign.report.misses import NODES, OURS
 
 DECKS = Path(__file__).resolve().parent.parent / "decks"
 WAVES = DECKS / "budget_waves.sp"
@@ -277,17 +278,12 @@ def run_link(text, folder, case, cache):
         log = spice.run(text, folder, "link")
     except spice.SpiceError as error:
         found = {"status": NOT_MEASURED, "reason": f"the deck failed, {error}"}
-        if _printed(Path(folder, "link.log")):
+        if spice.printed(Path(folder, "link.log")):
             cache.put(key, found)
         return found
     found = parse_link(log, case)
     cache.put(key, found)
     return found
-
-
-def _printed(log):
-    """Whether ngspice printed its failure in the log. Such a failure repeats with the same deck, a crash may not."""
-    return log.exists() and bool(spice.FAILURES.search(log.read_text(errors="replace")))
 
 
 def read_wave(path):
@@ -318,7 +314,7 @@ def noise_free(structure, base, folder, cache):
         spice.run(text, folder, "waves")
     except spice.SpiceError as error:
         found = {"status": NOT_MEASURED, "reason": f"the noise-free deck failed, {error}"}
-        if _printed(Path(folder, "waves.log")):
+        if spice.printed(Path(folder, "waves.log")):
             cache.put(key, found)
         return found
     found = {"status": "ok"}
@@ -435,13 +431,6 @@ def chain(result, node):
     return {name: _delay(result.get(name), node) for name in (*CHAIN, "paper")}
 
 
-def error_ratio(case, measured, estimated):
-    """Error of an estimate over its bound: 10 % in the slow case, 10 % or 2 ps in the fast case."""
-    if case == "slow":
-        return 100.0 * abs(estimated - measured) / abs(measured) / SLOW_BOUND_PCT
-    return abs(estimated - measured) / fast_bound(abs(measured))
-
-
 def structure_table(result):
     """Each node's chain in ps beside the paper figure, with the reason of every link not measured."""
     width = 14
@@ -463,12 +452,14 @@ def worst(results):
     found = None
     for result in results:
         for node in NODES:
-            delays = chain(result, node)
-            if delays["reference"] is None or delays[OURS] is None:
-                continue
-            ratio = error_ratio(result["case"], delays["reference"], delays[OURS])
-            if found is None or ratio > found[1]:
-                found = (result["structure"], ratio)
+            chain(result, node)
+        if result["case"] == "slow":
+            ratios = misses.errors(result["reference"], result[OURS])
+            ratios = ratios and {node: ratio / misses.SLOW_BOUND_PCT for node, ratio in ratios.items()}
+        else:
+            ratios = misses.fast_ratios(result["reference"], result[OURS])
+        if ratios and (found is None or max(ratios.values()) > found[1]):
+            found = (result["structure"], max(ratios.values()))
     return found
 
 

@@ -270,10 +270,8 @@ def _session(structure, text, folder):
     try:
         output = spice.run(text, folder, "xtalk_sweep")
     except spice.SpiceError as error:
-        # A failure that ngspice printed in its log repeats with the same deck, a crash may not
-        printed = log.exists() and spice.FAILURES.search(log.read_text(errors="replace"))
         return {"structure": structure.name, "status": "failed", "reason": str(error), "log": str(log),
-                "seconds": time.monotonic() - began, "cacheable": bool(printed)}
+                "seconds": time.monotonic() - began, "cacheable": spice.printed(log)}
     seconds = time.monotonic() - began
     try:
         result = parse(output, structure)

@@ -47,6 +47,12 @@ def run(deck, folder, name):
     return text
 
 
+def printed(log):
+    """Whether ngspice printed its failure in a log. Such a failure repeats with the same deck, a crash may not."""
+    log = Path(log)
+    return log.exists() and bool(FAILURES.search(log.read_text(errors="replace")))
+
+
 def fill(template, fields):
     """Text of a deck template with each @NAME@ replaced, or SpiceError where a field is left without a value."""
     text = Path(template).read_text()
