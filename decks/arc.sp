@@ -15,7 +15,7 @@ cload %(output)s 0 1f
 * %(label)s
 %(levels)s
 alter cload = %(load)s
-tran %(step)s %(stop)s 0 %(largest)s
+tran %(step)s %(run_on)s 0 %(largest)s
 meas tran %(id)s_in when v(%(pin)s)=%(input_volts)s cross=1
 meas tran %(id)s_out when v(%(output)s)=%(output_volts)s cross=last
 meas tran %(id)s_lower when v(%(output)s)=%(lower_volts)s cross=last
@@ -28,6 +28,8 @@ echo "%(id)s.delay = $&%(id)s_delay"
 echo "%(id)s.slew = $&%(id)s_slew"
 echo "%(id)s.end = $&%(id)s_end"
 echo "%(id)s.charge = $&%(id)s_q"
+echo "%(id)s.out = $&%(id)s_out"
+%(shape)s
 %(internal)s
 destroy all
 * END POINT

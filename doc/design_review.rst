@@ -6,7 +6,7 @@ failures, R1 to R13, and a second review of the plan found three more. A third r
 changes of the first landing and found five more, R14 to R18, and a fourth review of the
 convergence series found five more, R19 to R23. A fifth review read the state of the six driver
 classes and found five more, R24 to R28. Six more changes, C5 to C10, came from runs on the
-CI sample. For each one the tables below give the case in our
+CI sample, and C11 from the error budget of the estimator under strong coupling. For each one the tables below give the case in our
 words, the fix as built or the reason there is none yet, and the test or run that covers it. Tests
 are named by their pytest id and runs by their command and stage. A part that is not built yet
 names the row of ``signoff/pending`` that holds it.
@@ -517,11 +517,11 @@ Second review of the plan
 Changes to the architecture
 ---------------------------
 
-Nine changes to the estimator of the architecture and one to its reference came from runs against
+Ten changes to the estimator of the architecture and one to its reference came from runs against
 the CI sample. C1 to C4 came from trial runs of the first landing, C5 and C6 from runs on the CI
 sample of 20 structures, C7 from profiles and runs of the CI sample for speed, C8 from the
-convergence series of the time axis, and C9 and C10 from the first runs of the five new driver
-classes. Each got the same treatment
+convergence series of the time axis, C9 and C10 from the first runs of the five new driver
+classes, and C11 from the error budget (note "Error budget"). Each got the same treatment
 as a finding. The design note ``doc/estimator.rst`` gives
 them in full, and its figures come from ``zelign run configs/ci.toml``, summary stage.
 
@@ -658,3 +658,31 @@ them in full, and its figures come from ``zelign run configs/ci.toml``, summary 
        ``tests/test_reference.py::test_transition_start_moves_out_past_a_large_fast_glitch``,
        ``tests/test_reference.py::test_transition_levels_stay_at_a_noise_failure`` and
        ``tests/test_reference.py::test_large_glitch_structure_keeps_its_extreme_inside_the_window``.
+   * - C11
+     - In the budget run ``zelign budget --tuning -j 8`` at commit b9c102c the drivers step held the
+       largest share of the fast case in ``inv_2``, ``a21oi_2``, ``mux2i_1`` and ``xor2_1``, and the
+       search and update step bought most of it back, since step 6 takes the device law at the noisy
+       output. Taken together, the two moved the fast estimates by 126, 112, 373 and 255 ps summed
+       over the counted nodes of those classes, and the waveforms step by 198, 181, 601 and 571 ps.
+       The waveforms step also held the largest share of the slow ``buf_8`` case. The straight first
+       piece of the two-piece waveform starts to move before the input of a stacked cell switches, so
+       link 2 crossed VDD/2 early on 13 of the 16 stacked fast structures, by up to 108.2 ps.
+     - high
+     - Step 2 of our method shapes each driving point by the output waveform of our
+       characterisation. The characterisation measures the times of 13 output levels at every grid
+       point (``build/tt/waveforms/``, ``zelign/library/waveforms.py``). The waveform takes the times
+       up to 50 % at Ceff1 and the later ones at Ceff2, each effective capacitance matching the charge
+       that its own shape delivers into the pi load, joined at the Liberty 50 % time at Ceff1
+       (``ceff.shaped``, ``steps.shaped``). The ``paper`` method keeps the two-piece waveform. On the
+       fast structures not marked tuning our method has more within bound than before in every class
+       but ``buf_8``, where it has as many, and more than the ``paper`` method in every class.
+     - ``tests/test_estimator.py::test_shaped_driving_point_into_a_lumped_load_matches_a_direct_run``
+       against an ngspice run at one point, ``tests/test_ceff.py::test_straight_shape_gives_the_ramps_effective_capacitances``,
+       ``tests/test_ceff.py::test_shape_charge_of_a_ramp_by_hand``,
+       ``tests/test_ceff.py::test_points_below_half_come_from_ceff1_and_above_from_ceff2``,
+       ``tests/test_ceff.py::test_a_garbled_shape_fails_with_a_message``,
+       ``tests/test_estimator.py::test_a_cell_without_output_waveform_tables_fails_with_its_name``,
+       ``tests/test_waveforms.py`` for the tables and
+       ``tests/test_waveforms.py::test_shape_at_a_grid_point_matches_a_direct_run``. ``zelign run
+       configs/ci.toml``, summary stage, table of the fast case on the structures not marked tuning.
+       ``zelign budget --tuning``, run again after the change (note "Error budget").

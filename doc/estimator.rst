@@ -30,8 +30,9 @@ the other structures still stands. A bench that judged none prints no worst figu
 
 1. Step 1 reduces the SPEF network to the one-stage circuit of Equations 2 and 3 from exact
    admittance moments (``zelign/estimate/reduction.py``).
-2. Step 2 finds the two-piece driving-point waveform of each driver from our Liberty tables, with a
-   pi load from three driving-point moments and two effective capacitances (``zelign/estimate/ceff.py``).
+2. Step 2 finds the driving-point waveform of each driver from our Liberty delay tables and our
+   output waveform tables, with a pi load from three driving-point moments and two effective
+   capacitances (``zelign/estimate/ceff.py``, C11).
 3. Step 3 evaluates the output resistance of each driver at its instantaneous bias along its
    noise-free waveform, and fits the quadratic R_D(T_X) over region B (``zelign/estimate/driver.py``).
    The devices that can conduct and the gates that move come from a logic evaluation of the cell's
@@ -52,7 +53,8 @@ Departures from the architecture
 
 Each departure is entered in ``doc/design_review.rst``. C1 to C4 came from trial runs of the first
 landing on its four slow structures, and those trial variants were not kept. C5 and C6 came from
-runs on the tuning structures of the CI sample.
+runs on the tuning structures of the CI sample, C9 from the first runs of the five new driver
+classes, and C11 from the error budget.
 
 - C1. The effective-capacitance load of a driver is its line with the other line held to ground by
   the other driver's holding resistance, not the line with its coupling grounded.
@@ -73,6 +75,12 @@ runs on the tuning structures of the CI sample.
 - C9. The bracket of step 5 widens by the longer of the victim transition at X and the noise pulse's
   fall from its peak to its end, where the architecture widens by the transition alone. It came from
   five ``buf_8`` structures that got no figure, and the note "Driver classes" gives the case.
+- C11. Step 2 shapes each driving point by the output waveform of our characterisation in place of
+  the straight two-piece ramp. The times of 13 levels of the output, read from the output waveform
+  tables at the input slew, give the waveform up to its 50 % point at Ceff1 and after it at Ceff2.
+  Each effective capacitance matches the charge that its own shape delivers into the pi load, and
+  the two parts meet at the Liberty 50 % time at Ceff1. The error budget chose it, and the note
+  "Error budget" gives the run and the figures before and after.
 
 Only the whole set of departures and the ``paper`` method can be run today, so the table below
 compares the two and not each departure alone. That is row ``plan:estimator:departure_variants``.

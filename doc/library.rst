@@ -27,6 +27,8 @@ For each cell we write:
        run, and the grid's rounds, transients and worst mid point
    * - ``build/CORNER/internal/CELL.json``
      - 50 % time and slew of every internal node that moves in an arc, over the same grid
+   * - ``build/CORNER/waveforms/CELL.json``
+     - time of each output waveform level of every arc and side state, over the same grid
 
 The committed sample ``lib/zelign_hd_tt.lib`` is the tt library of the last ``zelign run``, and the
 ``[[rebuilt]]`` entry of ``signoff/zelign.toml`` holds it equal to the one that CI builds.
@@ -146,6 +148,43 @@ slew, and check that it ends within 10 % of the rail that the logic evaluation g
 ``zelign/library/internal.py`` reads the tables and, given the netlist, fails where a node is not a
 net of the cell or moves in other arcs than the tables say.
 
+Output waveform tables
+----------------------
+
+Our estimator builds its driving-point waveforms from the shape of the output waveform that we
+measure, in place of a straight ramp (design review C11). The same sessions measure, at every point, the last time at
+which the output crosses each of 13 levels, given as shares of the swing from the starting rail.
+
+.. list-table::
+   :header-rows: 1
+
+   * - levels
+     - crossing of a rising output
+     - crossing of a falling output
+   * - 0.02, 0.05, 0.1, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.9, 0.95, 0.98
+     - share x VDD
+     - (1 - share) x VDD
+
+- Each time is kept relative to the output's 50 % time at that point, so the 0.5 level is at 0 s.
+- A point whose times do not rise strictly with the level fails the session, as a missing level
+  does.
+- Every arc has its own tables, each side state apart, for both edges of the output. The file holds
+  for each arc and edge a list over the slews of a list over the loads of the 13 times.
+- The 98 % level lies past the stop time of the rising outputs of ``mux2i_1`` and ``xor2_1``,
+  which is set for the 50 % time and the slew. Each transient therefore runs on past its stop time
+  by 0.75 of its settling time (200 ps and the load through 40 kOhm). At tt the latest 98 % crossing
+  of the first grid needed 0.37 of it.
+- The time step and the charge window stay those of the stop time. In a tt run the run-on left the
+  pin capacitance unchanged, and moved 6 of the 9,792 delay and slew entries of the arc tables and
+  3 of the 1,992 of the internal-node tables, by 4e-5 of their value at most. The library stays
+  well within the 1 % to which ``[[rebuilt]]`` holds the committed sample.
+
+``zelign/library/waveforms.py`` reads the tables. ``WaveformTables.shape`` returns the 13 times at a
+slew and load, each by bilinear interpolation, linear outside the grid, and reports a point outside
+it. The reader fails where a field, an arc, an edge or a point is missing, where the levels differ
+from ours, where a time is not a finite number, and where the times at a grid point or at the
+interpolated point do not rise with the level.
+
 Pin capacitance
 ---------------
 
@@ -264,5 +303,6 @@ Known weaknesses
   of 3,000, because the multi-input cells have 3 to 6 arcs each and every round runs the centre of
   every grid cell. At about 0.05 s a transient the stage still fits the five minutes of its budget
   on two cores (Results).
-- The estimator does not read the internal-node tables or the other five cells' tables yet. That is
-  the issue "Five more drivers through the estimator", and the rows ``plan:cells:CELL`` hold it.
+- The run-on adds time steps at the largest step. In two runs of the stage alone on six workers,
+  outside CI, it took 208 s with the run-on and 165 s without, so the wall times in Results predate
+  it.

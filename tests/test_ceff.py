@@ -53,3 +53,66 @@ def test_table_giving_a_negative_slew_fails():
     with pytest.raises(ceff.CeffError):
         ceff.waveform(Linear(20e-12, 2e3), Linear(-30e-12, 0.0), 60e-12, (10e-15, 100.0, 10e-15), 1.8, True,
                       lambda slew: slew / 0.6)
+
+
+# SHAPED WAVEFORMS
+
+LEVELS = (0.02, 0.05, 0.1, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.9, 0.95, 0.98)
+DELAY, SLEW = Linear(20e-12, 2e3), Linear(30e-12, 4e3)
+
+
+def straight(load):
+    """Level times of a straight ramp whose 20-80 % time is the slew table's value at the load."""
+    duration = SLEW.at(0.0, load)[0] / 0.6
+    return [(level - 0.5) * duration for level in LEVELS], False
+
+
+def test_straight_shape_gives_the_ramps_effective_capacitances():
+    pi = (10e-15, 2000.0, 100e-15)
+    ramp = ceff.waveform(DELAY, SLEW, 60e-12, pi, 1.8, True, lambda slew: slew / 0.6)
+    shaped = ceff.shaped(DELAY, straight, 60e-12, pi, 1.8, True, LEVELS)
+
+    # Two ways to the same charge: the closed form of a full ramp and the segment sum of its level points
+    assert shaped.ceff1 == pytest.approx(ramp.ceff1, rel=1e-3)
+    assert shaped.ceff2 == pytest.approx(ramp.ceff2, rel=1e-3)
+    assert shaped.middle == pytest.approx(ramp.middle)
+    assert shaped.start == pytest.approx(ramp.start, rel=1e-3)
+    assert shaped.end == pytest.approx(ramp.end, rel=1e-3)
+    assert shaped.at(ramp.middle - 10e-12) == pytest.approx(ramp.at(ramp.middle - 10e-12), abs=1e-3)
+
+
+def test_shape_charge_of_a_ramp_by_hand():
+    import math
+    tau, duration, upto = 2000.0 * 100e-15, 120e-12, 70e-12
+    expected = 10e-15 * upto / duration + 100e-15 / duration * (upto - tau * (1 - math.exp(-upto / tau)))
+    found = ceff.shape_charge([0.0, 30e-12, duration], [0.0, 0.25, 1.0], 10e-15, 2000.0, 100e-15, upto)
+    assert found == pytest.approx(expected, rel=1e-9)
+
+
+@pytest.mark.parametrize("ohms", [1e3, -1e3], ids=["slower with load", "faster with load"])
+def test_points_below_half_come_from_ceff1_and_above_from_ceff2(ohms):
+    def shape(load):
+        duration = 100e-12 + ohms * (load - 50e-15)
+        return [(level - 0.5) * duration * (1.3 if level > 0.5 else 1.0) for level in LEVELS], False
+
+    shaped = ceff.shaped(DELAY, shape, 60e-12, (10e-15, 2000.0, 100e-15), 1.8, False, LEVELS)
+    assert abs(shaped.ceff1 - shaped.ceff2) > 0.1 * shaped.ceff2
+    times, volts = shaped.breakpoints()
+    first, _ = shape(shaped.ceff1)
+    second, _ = shape(shaped.ceff2)
+    assert list(times[1:7]) == pytest.approx([shaped.middle + one for one in first[:6]], abs=1e-16)
+    assert list(times[8:-1]) == pytest.approx([shaped.middle + one for one in second[7:]], abs=1e-16)
+    assert list((1.8 - volts[1:-1]) / 1.8) == pytest.approx(LEVELS)
+    assert (volts[0], volts[-1]) == (1.8, 0.0)
+
+
+@pytest.mark.parametrize("garble", [lambda times: times[:-1], lambda times: times[:3] + [float("nan")] + times[4:],
+                                    lambda times: times[:3] + [times[5]] + times[4:]],
+                         ids=["a level missing", "not a number", "out of order"])
+def test_a_garbled_shape_fails_with_a_message(garble):
+    def shape(load):
+        times, outside = straight(load)
+        return garble(times), outside
+
+    with pytest.raises(ceff.CeffError, match="output shape"):
+        ceff.shaped(DELAY, shape, 60e-12, (10e-15, 2000.0, 100e-15), 1.8, True, LEVELS)

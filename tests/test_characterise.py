@@ -7,7 +7,7 @@ import pytest
 
 from zelign import kit, spice
 from zelign.kit import cells
-from zelign.library import characterise, internal
+from zelign.library import characterise, internal, waveforms
 
 ROOT = Path(__file__).resolve().parent.parent
 INV = "sky130_fd_sc_hd__inv_2"
@@ -80,8 +80,14 @@ def one_point(edge="fall"):
     return characterise.Point(inverter_arc(), edge, 100e-12, 10e-15)
 
 
-def log_for(delay="2.5E-11", slew="3.0E-11", end="0.001", charge="-8.4E-15"):
-    return (f"p0.delay = {delay}\np0.slew = {slew}\np0.end = {end}\np0.charge = {charge}\n")
+# Level times of a 50 ps edge whose 50 % time is at 100 ps
+LEVEL_TIMES = [f"{100e-12 + (share - 0.5) * 50e-12:.6g}" for share in waveforms.LEVELS]
+
+
+def log_for(delay="2.5E-11", slew="3.0E-11", end="0.001", charge="-8.4E-15", levels=LEVEL_TIMES):
+    lines = [f"p0.delay = {delay}", f"p0.slew = {slew}", f"p0.end = {end}", f"p0.charge = {charge}", "p0.out = 1e-10"]
+    lines += [f"p0.level.{number} = {time}" for number, time in enumerate(levels)]
+    return "\n".join(lines) + "\n"
 
 
 def test_measurements_read_a_clean_log():
@@ -89,10 +95,21 @@ def test_measurements_read_a_clean_log():
     found = characterise.measurements(log_for(), [point], {point.key: "p0"}, VDD)
     assert found[point.key]["delay"] == pytest.approx(25e-12)
     assert found[point.key]["charge"] == pytest.approx(8.4e-15)
+    assert found[point.key]["shape"] == pytest.approx([(share - 0.5) * 50e-12 for share in waveforms.LEVELS])
+
+
+def swapped(levels, first, second):
+    levels = list(levels)
+    levels[first], levels[second] = levels[second], levels[first]
+    return levels
 
 
 @pytest.mark.parametrize("log", [log_for(delay="abc"), log_for(slew=""), log_for().replace("p0.charge", "p1.charge"),
-                                 log_for(end="0.19"), log_for(slew="-1e-12"), ""])
+                                 log_for(end="0.19"), log_for(slew="-1e-12"), "",
+                                 log_for(levels=LEVEL_TIMES[:-1]), log_for().replace("p0.level.4 ", "p1.level.4 "),
+                                 log_for(levels=LEVEL_TIMES[:3] + ["nan"] + LEVEL_TIMES[4:]),
+                                 log_for(levels=swapped(LEVEL_TIMES, 7, 8)),
+                                 log_for(levels=LEVEL_TIMES[:5] + [LEVEL_TIMES[4]] + LEVEL_TIMES[6:])])
 def test_measurements_of_a_garbled_log_raise(log):
     point = one_point()
     with pytest.raises(spice.SpiceError):

@@ -43,6 +43,9 @@ def project(tmp_path, monkeypatch):
     spef_path = build / "tt" / "spef" / f"{one.name}.spef"
     spef_path.parent.mkdir(parents=True)
     spef_path.write_text('*SPEF "IEEE 1481-1998"\n*C_UNIT 1 FF\n')
+    shapes = flow.waveforms_path(setup, build, CELL)
+    shapes.parent.mkdir(parents=True)
+    shapes.write_text('{"cell": "first"}')
 
     calls = []
 
@@ -107,6 +110,11 @@ def _edit_liberty(project):
     path.write_text(path.read_text() + "/* rebuilt */\n")
 
 
+def _edit_waveforms(project):
+    path = flow.waveforms_path(project.setup, project.build, CELL)
+    path.write_text('{"cell": "second"}')
+
+
 def _edit_devices(project):
     netlist = project.netlists[CELL]
     netlist.write_text(netlist.read_text().replace("w=0.65", "w=0.7"))
@@ -115,6 +123,7 @@ def _edit_devices(project):
 EDITS = {
     "spef": _edit_spef,
     "liberty": _edit_liberty,
+    "waveforms": _edit_waveforms,
     "devices": _edit_devices,
     "model": lambda project: _store_fits(project.build, changed="nfet_01v8"),
     "structure": lambda project: setattr(project, "one", dataclasses.replace(project.one, tuning=True)),
@@ -178,6 +187,7 @@ def test_internal_tables_of_a_two_stage_aggressor_enter_the_key(project):
     path.write_text(cells.netlist_path(Path(__file__).resolve().parents[1] / "build", buffer).read_text())
     project.one = dataclasses.replace(project.one, aggressor="buf_8")
     project.netlists[buffer] = path
+    flow.waveforms_path(project.setup, project.build, buffer).write_text('{"cell": "buffer"}')
     tables = flow.internal_path(project.setup, project.build, buffer)
     tables.parent.mkdir(parents=True)
     tables.write_text('{"cell": "first"}')

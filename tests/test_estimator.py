@@ -1,10 +1,11 @@
+import dataclasses
 import types
 
 import numpy as np
 import pytest
 
-from zelign import kit, spef, structures
-from zelign.library import liberty
+from zelign import kit, spef, spice, structures
+from zelign.library import liberty, waveforms
 from zelign.estimate import alignment, estimator, methods, reduction, response, steps
 from zelign.kit import interconnect
 from zelign.devices import USED, load
@@ -22,6 +23,7 @@ X3 VPWR A Y VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
 SLOW = {"victim": "inv_2", "victim_pin": "A", "aggressor": "inv_2", "aggressor_pin": "A", "victim_edge": "fall",
         "case": "slow", "length_um": 400, "layer": "met2", "victim_ramp_ps": 100, "aggressor_ramp_ps": 100,
         "receiver": "inv_2"}
+WAVEFORMS = "lib/waveforms/tt/sky130_fd_sc_hd__inv_2.json"
 FAST = SLOW | {"victim_edge": "rise", "case": "fast", "length_um": 800, "victim_ramp_ps": 150, "aggressor_ramp_ps": 250}
 
 
@@ -38,7 +40,8 @@ def _inputs(entry, built, folder):
     facts = kit.liberty_facts(corner)
     models = {name: load("tt", name, built[0]) for name in USED}
     return steps.Inputs(one, spef.read(path), liberty.read("lib/zelign_hd_tt.lib"), inverter, inverter, models,
-                        float(facts["nom_voltage"]), {key: float(facts[key]) for key in THRESHOLDS}, {})
+                        float(facts["nom_voltage"]), {key: float(facts[key]) for key in THRESHOLDS}, {},
+                        {CELL: waveforms.read(WAVEFORMS)})
 
 
 @pytest.fixture(scope="module", params=[SLOW, FAST], ids=["slow", "fast"])
@@ -164,16 +167,17 @@ def test_switch_sample_of_a_tail(middle, index):
 
 
 def test_tails_converge_at_second_order(prepared):
-    # The finest pair, 1600 against 800 intervals, since the coarser pairs are not yet in the range
-    # where the error falls by a steady factor. Tails that solved the switch inside an interval fell
-    # by 2.3 and 2.8 there.
+    # The finest pair, 3200 against 1600 intervals, since the coarser pairs are not yet in the range
+    # where the error falls by a steady factor. With the shaped waveforms of C11 the fast case fell by
+    # 1.9 from 400 to 800 intervals and by 3.5 and 3.6 after. Tails that solved the switch inside an
+    # interval fell by 2.3 and 2.8 at 800 and 1600 intervals with the two-piece waveforms.
     context, _ = prepared
     inputs, structure = context.inputs, context.inputs.structure
     port = reduction.victim_model(context.G, context.C, context.v, context.a, context.v)
     wave, ramp = context.victim_wave, structure.victim_ramp_ps * 1e-12
     width = wave.end - wave.start
     outputs = []
-    for refine in (2, 4, 8):
+    for refine in (4, 8, 16):
         times = estimator._axis(wave.start - 2 * width, wave.end + 20 * width, 200, refine,
                                 estimator.switch_time(wave, ramp))
         tail = estimator.Tail(port, times, wave, context.resistance, inputs.victim, context.victim_input, ramp,
@@ -187,3 +191,60 @@ def test_tails_converge_at_second_order(prepared):
 def test_bracket_widens_by_the_longer_of_transition_and_pulse_fall(transition, fall, expected):
     node = types.SimpleNamespace(transition=transition, noise_peak=100e-12, pulse_end=100e-12 + fall)
     assert estimator.widening(node) == pytest.approx(expected)
+
+
+# SHAPED DRIVING POINT
+
+DIRECT = """* inverter into a lumped load
+{header}
+.include {netlist}
+xcell in vgnd vnb vpb vpwr out {cell}
+vpwr vpwr 0 {vdd}
+vpb vpb 0 {vdd}
+vgnd vgnd 0 0
+vnb vnb 0 0
+vin in 0 pwl(0 {start} 50p {start} {end_time} {finish})
+cload out 0 30f
+.option klu method=gear reltol=1e-3
+.control
+tran 0.1p 2n
+meas tran direct_in when v(in)=0.9 cross=1
+meas tran direct_low when v(out)={low} cross=last
+meas tran direct_middle when v(out)=0.9 cross=last
+meas tran direct_high when v(out)={high} cross=last
+let direct_20 = direct_low - direct_in
+let direct_50 = direct_middle - direct_in
+let direct_80 = direct_high - direct_in
+print direct_20 direct_50 direct_80
+quit
+.endc
+.end
+"""
+
+
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+def test_shaped_driving_point_into_a_lumped_load_matches_a_direct_run(built, tmp_path, extracted_netlists, edge):
+    inputs = _inputs(FAST, built, tmp_path)
+    full = 150e-12
+
+    # A lumped load takes all its charge at once, so both effective capacitances are the load itself
+    wave = steps.shaped(inputs, inputs.victim, edge, full, (30e-15, 0.0, 0.0))
+    assert (wave.ceff1, wave.ceff2) == (pytest.approx(30e-15, rel=1e-4), pytest.approx(30e-15, rel=1e-4))
+
+    times, volts = wave.breakpoints()
+    rising = edge == "rise"
+    deck = DIRECT.format(header=kit.header(kit.corner("tt"), 1.8, 25), netlist=extracted_netlists / f"{CELL}.spice",
+                         cell=CELL, vdd=1.8, start=1.8 if rising else 0, finish=0 if rising else 1.8,
+                         end_time=f"{50e-12 + full:.6g}", low=0.36 if rising else 1.44, high=1.44 if rising else 0.36)
+    found = spice.values(spice.run(deck, tmp_path / "direct", "direct"))
+    for share in (0.2, 0.5, 0.8):
+        shaped = float(np.interp(share, (volts - volts[0]) / (volts[-1] - volts[0]), times))
+        direct = spice.value(found, f"direct_{share * 100:.0f}")
+        assert shaped == pytest.approx(direct, rel=0.03, abs=2e-12), (
+            f"{share:.0%} point {shaped * 1e12:.2f} ps shaped against {direct * 1e12:.2f} ps direct")
+
+
+def test_a_cell_without_output_waveform_tables_fails_with_its_name(built, tmp_path):
+    inputs = _inputs(FAST, built, tmp_path)
+    with pytest.raises(steps.EstimateError, match=f"no output waveform tables are given for {CELL}"):
+        steps.shaped(dataclasses.replace(inputs, waveforms={}), inputs.victim, "rise", 150e-12, (30e-15, 0.0, 0.0))

@@ -153,6 +153,25 @@ def test_tally_takes_the_worst_structure_and_node_in_either_order(first, second)
                                      "fast_error_ratio": 1.5})
 
 
+@pytest.mark.parametrize("first, second", [(0, 1), (1, 0)])
+def test_fast_standing_counts_within_bound_at_the_bound_and_takes_the_worst_in_either_order(first, second):
+    found = [structures.structure(ENTRY | {"length_um": length, "case": "fast"}) for length in (400, 800, 1200)]
+    found.append(structures.structure(ENTRY | {"length_um": 1600}))
+
+    # Ratios of 1.0 at the bound of 20 ps on the near end's 200 ps, 1.05 just past it
+    changed = [_estimate((220e-12, 400e-12)), _estimate((221e-12, 400e-12))]
+    results = {found[0].name: changed[first], found[1].name: changed[second],
+               found[2].name: _estimate("did not settle", None), found[3].name: _estimate((300e-12, 400e-12))}
+    standing = misses.fast_standing(found, {one.name: REFERENCE for one in found}, results)
+    assert standing == pytest.approx({"structures": 3, "judged": 2, "within": 1, "worst": 1.05})
+
+
+def test_fast_standing_without_a_judged_structure_has_no_worst():
+    one = structures.structure(ENTRY | {"case": "fast"})
+    assert misses.fast_standing([one], {one.name: REFERENCE}, {one.name: _estimate("no crossing", None)}) == {
+        "structures": 1, "judged": 0, "within": 0, "worst": None}
+
+
 @pytest.mark.parametrize("refined, base", [("did not settle", None), ((210e-12, 400e-12), "did not settle")])
 def test_tally_without_a_delay_or_refinement_figure_counts_none(refined, base):
     one = structures.structure(ENTRY)

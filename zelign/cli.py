@@ -202,7 +202,7 @@ def main(argv=None):
     one.add_argument("--corner", default="tt")
     one.set_defaults(action=run)
 
-    one = commands.add_parser("characterise", help="the base library and the internal-node tables of the six drivers")
+    one = commands.add_parser("characterise", help="the base library, the internal-node and the output waveform tables of the six drivers")
     one.add_argument("-j", "--jobs", type=int, default=os.cpu_count())
     one.add_argument("--corner", default="tt")
     one.set_defaults(action=characterise)

@@ -11,10 +11,10 @@ from pathlib import Path
 from zelign import devices, kit, reference, regions, spef, spice, structures, superposition
 from zelign.estimate import driver, methods, steps
 from zelign.kit import cells, interconnect
-from zelign.library import characterise, internal, liberty
+from zelign.library import characterise, internal, liberty, waveforms
 from zelign.report import pending
-from zelign.report.misses import (NODES, OURS, error_ps, errors, fast_ratios, iterations_p95, miss_reason, no_figure,
-                                  refinement_of, refinement_pct, refinement_text, speed_ratio, tally)
+from zelign.report.misses import (NODES, OURS, error_ps, errors, fast_ratios, fast_standing, iterations_p95, miss_reason,
+                                  no_figure, refinement_of, refinement_pct, refinement_text, speed_ratio, tally)
 
 LIBRARY = "zelign_hd_{corner}.lib"
 PENDING = Path("signoff/pending")
@@ -112,6 +112,14 @@ def internal_path(setup, build, cell):
     return Path(build) / setup.corner.name / "internal" / f"{cell}.json"
 
 
+def waveforms_path(setup, build, cell):
+    return Path(build) / setup.corner.name / "waveforms" / f"{cell}.json"
+
+
+def _shaped_cells(loaded):
+    return sorted({loaded[role].cell for role in ("victim", "aggressor")})
+
+
 def drives(one, netlists):
     """Victim and aggressor drives of a structure, by a logic evaluation of each cell's netlist at its arc."""
     found = {}
@@ -141,8 +149,9 @@ def inputs(setup, one, build, spef_path, netlists):
     loaded = _loaded(setup, one, build, netlists)
     tables = {cell: internal.read(internal_path(setup, build, cell), netlists[cell])
               for cell in _internal_cells(loaded)}
+    shapes = {cell: waveforms.read(waveforms_path(setup, build, cell)) for cell in _shaped_cells(loaded)}
     return steps.Inputs(one, spef.read(spef_path), liberty.read(library_path(setup, build)), internal=tables,
-                        **loaded)
+                        waveforms=shapes, **loaded)
 
 
 # ESTIMATE CACHE
@@ -176,6 +185,8 @@ def estimate_key(setup, one, build, spef_path, netlists, method, refine, source=
                "liberty": hashlib.sha256(library_path(setup, build).read_bytes()).hexdigest(),
                "internal": {cell: hashlib.sha256(internal_path(setup, build, cell).read_bytes()).hexdigest()
                             for cell in _internal_cells(loaded)},
+               "waveforms": {cell: hashlib.sha256(waveforms_path(setup, build, cell).read_bytes()).hexdigest()
+                             for cell in _shaped_cells(loaded)},
                **loaded}
     return hashlib.sha256(json.dumps(content, sort_keys=True, default=_plain).encode()).hexdigest()[:32]
 
@@ -328,6 +339,17 @@ def summary(found, references, estimates, path):
         members = [one for one in found if one.victim == cell]
         lines += [_worst_line(cell, method, tally(members, references, estimates[method]))
                   for method in (methods if members else ())]
+
+    # Fast case on the structures not marked tuning, by which a change to the method is kept
+    lines += ["", "fast case by victim class on the structures not marked tuning, listed misses included",
+              f"{'class':<8} {'method':<8} {'structures':>10} {'judged':>6} {'within bound':>12}"
+              f" {'worst fast ratio':>16}"]
+    for cell in structures.DRIVERS:
+        members = [one for one in found if one.victim == cell and not one.tuning]
+        for method in (methods if members else ()):
+            standing = fast_standing(members, references, estimates[method])
+            lines.append(f"{cell:<8} {method:<8} {standing['structures']:10d} {standing['judged']:6d}"
+                         f" {standing['within']:12d} {_figure(standing['worst'], 16, '.2f')}")
 
     # Structures without a figure
     lines += ["", "structures without a figure"]

@@ -54,10 +54,12 @@ def _setup(inputs, refine=1):
     r_victim = steps.holding(inputs, victim, victim_edge, False)
     r_victim_final = steps.holding(inputs, victim, victim_edge, True)
 
-    # Step 2: noise-free driving-point waveforms
+    # Step 2: noise-free driving-point waveforms, shaped by the output waveform tables
     victim_ramp, aggressor_ramp = structure.victim_ramp_ps * 1e-12, structure.aggressor_ramp_ps * 1e-12
-    victim_wave, victim_pi = steps.driving_point(inputs, victim, victim_edge, victim_ramp, G, C, v, a, r_aggressor)
-    aggressor_wave, _ = steps.driving_point(inputs, aggressor, aggressor_edge, aggressor_ramp, G, C, a, v, r_victim)
+    victim_wave, victim_pi = steps.driving_point(inputs, victim, victim_edge, victim_ramp, G, C, v, a, r_aggressor,
+                                                 "shaped")
+    aggressor_wave, _ = steps.driving_point(inputs, aggressor, aggressor_edge, aggressor_ramp, G, C, a, v, r_victim,
+                                            "shaped")
 
     # Step 3: R_D(T_X) of both drivers along their noise-free waveforms
     resistance, victim_input, victim_outside = steps.resistance_along(inputs, victim, victim_wave, victim_ramp,
@@ -91,8 +93,8 @@ class Context:
     C: np.ndarray
     v: int
     a: int
-    victim_wave: ceff.TwoPiece
-    aggressor_wave: ceff.TwoPiece
+    victim_wave: ceff.Shaped
+    aggressor_wave: ceff.Shaped
     resistance: driver.Resistance
     aggressor_resistance: driver.Resistance
     r_aggressor: float
@@ -111,7 +113,7 @@ class Tail:
     """One noise-free driving point to be given its driver's own tail."""
     model: reduction.ReducedModel
     times: np.ndarray
-    wave: ceff.TwoPiece
+    wave: ceff.Shaped
     resistance: driver.Resistance
     drive: driver.Drive
     input_wave: object
@@ -136,12 +138,12 @@ def _port_currents(models, values, r_others, times):
 def _with_tails(context, tails, starts=None):
     """Noise-free driving points of the drivers, each with its driver's own tail.
 
-    Up to the 50 % point of the driving point, and while the input still moves, it is the two-piece
+    Up to the 50 % point of the driving point, and while the input still moves, it is the shaped
     waveform of step 2. After that the driver is a resistance to its final rail, at the
     large-signal value of its own output, found by count-limited passes. A straight second piece
     misses the long tail that a resistive line gives the driving point. The tails are solved side
     by side, and each stops at its own pass. starts holds an output to begin the passes from for
-    any tail, in place of the two-piece waveform.
+    any tail, in place of the shaped waveform.
 
     The source and the resistance jump at the switch to the tail, so the switch sample is solved
     twice: as the end of the early part, once, and as the start of the late part, in every pass.
@@ -344,7 +346,7 @@ def _axis(first, last, count, refine, through=None):
 
 
 def switch_time(wave, ramp):
-    """Time at which a driver's tail takes over from its two-piece waveform (see _with_tails)."""
+    """Time at which a driver's tail takes over from its shaped waveform (see _with_tails)."""
     return max(wave.middle, ramp / 2)
 
 

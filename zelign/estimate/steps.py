@@ -22,7 +22,8 @@ class EstimateError(RuntimeError):
 @dataclasses.dataclass(frozen=True)
 class Inputs:
     """Everything the estimator reads for one structure, already loaded. internal holds the internal-node
-    tables of each cell whose drive moves an internal node."""
+    tables of each cell whose drive moves an internal node, and waveforms the output waveform tables of
+    each cell of the structure's drives."""
     structure: structures.Structure
     network: object
     library: object
@@ -32,6 +33,7 @@ class Inputs:
     vdd: float
     thresholds: dict
     internal: dict
+    waveforms: dict = dataclasses.field(default_factory=dict)
 
 
 def ramp(full, rising, vdd, middle=0.0):
@@ -133,8 +135,9 @@ def pin_capacitance(inputs, edge):
     return value
 
 
-def driving_point(inputs, drive, line_edge, ramp, G, C, driven, held, r_held):
-    """Two-piece driving-point waveform of one driver (Section 4.2).
+def driving_point(inputs, drive, line_edge, ramp, G, C, driven, held, r_held, form=None):
+    """Driving-point waveform of one driver (Section 4.2), two-piece or, with form `shaped`, from its
+    output waveform tables.
 
     The load is the pi model of the driving point with the other line held to ground by its
     driver's holding resistance. With switch factor 1 (the other line grounded) the quiet delays of
@@ -145,7 +148,8 @@ def driving_point(inputs, drive, line_edge, ramp, G, C, driven, held, r_held):
     G_held[held, held] += 1.0 / r_held
     y1, y2, y3 = reduction.driving_point_moments(G_held, C, driven, 3)
     pi = reduction.pi_model(y1, y2, y3)
-    return two_piece(inputs, drive, line_edge, ramp, pi), pi
+    return (shaped(inputs, drive, line_edge, ramp, pi) if form == "shaped"
+            else two_piece(inputs, drive, line_edge, ramp, pi)), pi
 
 
 def timing(inputs, drive):
@@ -168,6 +172,24 @@ def two_piece(inputs, drive, line_edge, ramp, pi):
     _, ramp_of_slew = slews(inputs, line_edge)
     return ceff.waveform(tables[f"cell_{line_edge}"], tables[f"{line_edge}_transition"], input_slew(ramp), pi,
                          inputs.vdd, line_edge == "rise", ramp_of_slew)
+
+
+def shaped(inputs, drive, line_edge, ramp, pi):
+    """Driving-point waveform of a drive's arc into a pi load, shaped by its output waveform tables (C11)."""
+    tables = timing(inputs, drive).tables
+    if drive.cell not in inputs.waveforms:
+        raise EstimateError(f"no output waveform tables are given for {drive.cell}")
+    found = inputs.waveforms[drive.cell]
+    input_slew, _ = slews(inputs, input_edge(drive, line_edge))
+    slew = input_slew(ramp)
+
+    def shape(load):
+        try:
+            return found.shape(drive.arc, line_edge, slew, load)
+        except ValueError as error:
+            raise EstimateError(f"output waveform tables of {drive.cell}: {error}") from None
+
+    return ceff.shaped(tables[f"cell_{line_edge}"], shape, slew, pi, inputs.vdd, line_edge == "rise", found.levels)
 
 
 def holding(inputs, drive, line_edge, settled):

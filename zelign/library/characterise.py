@@ -9,7 +9,7 @@ import numpy as np
 
 from zelign import kit, spice, structures
 from zelign.kit import cells
-from zelign.library import liberty
+from zelign.library import liberty, waveforms
 
 DECK = Path(__file__).resolve().parents[2] / "decks" / "arc.sp"
 EDGES = ("rise", "fall")
@@ -39,6 +39,10 @@ LEAD = 20e-12
 SETTLE_SECONDS = 200e-12
 # Stop time grows with the load as through 40 kOhm, above the weakest output stage of the six drivers
 SETTLE_OHMS = 40e3
+# The transient runs on past its stop time by this share of its settling time, so that the output reaches its 98 %
+# level. The latest crossing at tt needed 0.37. Time step and charge window stay those of the stop time, which holds
+# the arc and internal-node tables within 4e-5 of their values without the run-on
+RUN_ON_SHARE = 0.75
 STEPS = 1000
 LARGEST_STEPS = 400
 SETTLED_SHARE = 0.1
@@ -140,6 +144,16 @@ def moving(text, driver):
     return {arc.name: cells.risen_levels(text, driver, arc) for arc in cells.arcs(driver)}
 
 
+def _shape(identity, output, edge, vdd):
+    """Measures of the output's crossing of each waveform level, from its starting rail."""
+    lines = []
+    for number, share in enumerate(waveforms.LEVELS):
+        volts = share * vdd if edge == "rise" else (1 - share) * vdd
+        lines += [f"meas tran {identity}_level_{number} when v({output})={volts:.9g} cross=last",
+                  f'echo "{identity}.level.{number} = $&{identity}_level_{number}"']
+    return "\n".join(lines)
+
+
 def deck(driver, netlist, header, points, thresholds, vdd, nodes=None):
     """One session over every point: the deck text and the id of each point.
 
@@ -167,7 +181,8 @@ def deck(driver, netlist, header, points, thresholds, vdd, nodes=None):
         arc, edge = point.arc, point.edge
         rising = arc.input_edge(edge) == "rise"
         ramp = thresholds.ramp(point.slew, arc.input_edge(edge))
-        stop = LEAD + ramp + SETTLE_SECONDS + SETTLE_OHMS * point.load
+        settle = SETTLE_SECONDS + SETTLE_OHMS * point.load
+        stop = LEAD + ramp + settle
         internal = []
         for node in nodes.get(arc.name, {}):
             name, probe = f"{identity}_{node}", f"v(xcell.{node})"
@@ -184,12 +199,12 @@ def deck(driver, netlist, header, points, thresholds, vdd, nodes=None):
             "label": f"{arc.name} {edge} slew {point.slew:.6g} load {point.load:.6g}", "id": identity,
             "levels": _levels(driver, arc, rising, ramp, vdd), "load": f"{point.load:.9g}", "pin": arc.pin.lower(),
             "output": driver.output.lower(), "step": f"{stop / STEPS:.6g}", "stop": f"{stop:.9g}",
-            "largest": f"{stop / LARGEST_STEPS:.6g}",
+            "run_on": f"{stop + RUN_ON_SHARE * settle:.9g}", "largest": f"{stop / LARGEST_STEPS:.6g}",
             "input_volts": f"{thresholds.share('input', arc.input_edge(edge)) * vdd:.9g}",
             "output_volts": f"{thresholds.share('output', edge) * vdd:.9g}",
             "lower_volts": f"{thresholds.share('slew_lower', edge) * vdd:.9g}",
             "upper_volts": f"{thresholds.share('slew_upper', edge) * vdd:.9g}",
-            "internal": "\n".join(internal)})
+            "shape": _shape(identity, driver.output.lower(), edge, vdd), "internal": "\n".join(internal)})
     lines.append(tail)
     return "".join(lines), ids
 
@@ -200,28 +215,37 @@ def _settled(value, rail, vdd, what):
 
 
 def measurements(text, points, ids, vdd, nodes=None):
-    """{point key: {delay, slew, charge, nodes}} from a session log; SpiceError for any value missing or wrong."""
+    """{point key: {delay, slew, charge, shape, nodes}} from a session log; SpiceError for any value missing or wrong.
+
+    shape is the time of each waveform level after the output's 50 % time.
+    """
     nodes = nodes or {}
     found = spice.values(text)
     results = {}
     for point in points:
         identity = ids[point.key]
-        got = {name: spice.value(found, f"{identity}.{name}") for name in ("delay", "slew", "end", "charge")}
+        got = {name: spice.value(found, f"{identity}.{name}") for name in ("delay", "slew", "end", "charge", "out")}
+        levels = [spice.value(found, f"{identity}.level.{number}") for number in range(len(waveforms.LEVELS))]
         inner = {node: {name: spice.value(found, f"{identity}.{node}.{name}") for name in ("delay", "slew", "end")}
                  for node in nodes.get(point.arc.name, {})}
-        if not all(math.isfinite(value) for value in [*got.values()] + [v for one in inner.values() for v in one.values()]):
+        if not all(math.isfinite(value) for value in [*got.values(), *levels]
+                   + [v for one in inner.values() for v in one.values()]):
             raise spice.SpiceError(f"point {identity} has a value that is not a number")
         what = f"point {identity} ({point.arc.name} {point.edge})"
         _settled(got["end"], vdd if point.edge == "rise" else 0.0, vdd, what)
         if got["slew"] <= 0:
             raise spice.SpiceError(f"point {identity} has a slew of {got['slew']:.4g} s")
+        shape = [time - got["out"] for time in levels]
+        if any(later <= earlier for earlier, later in zip(shape, shape[1:])):
+            raise spice.SpiceError(f"{what}: the output crosses its waveform levels at {shape} s from its 50 % time, "
+                                   "not in the order of the levels")
         rising = point.arc.input_edge(point.edge) == "rise"
         for node, values in inner.items():
             level = nodes[point.arc.name][node] if rising else 1 - nodes[point.arc.name][node]
             _settled(values["end"], vdd * level, vdd, f"{what} node {node}")
             if values["slew"] <= 0:
                 raise spice.SpiceError(f"{what} node {node} has a slew of {values['slew']:.4g} s")
-        results[point.key] = {"delay": got["delay"], "slew": got["slew"], "charge": abs(got["charge"]),
+        results[point.key] = {"delay": got["delay"], "slew": got["slew"], "charge": abs(got["charge"]), "shape": shape,
                               "nodes": {node: {name: values[name] for name in ("delay", "slew")}
                                         for node, values in inner.items()}}
     return results
@@ -501,6 +525,17 @@ def _internal_data(result, corner):
     return data
 
 
+def _waveform_data(result, corner):
+    driver, slews, loads, measured = result["driver"], result["slews"], result["loads"], result["measured"]
+    return {"cell": driver.name, "corner": corner.name, "units": {"time": "s", "capacitance": "F"},
+            "generator": liberty.GENERATOR, "levels": list(waveforms.LEVELS),
+            "index_1_slew": slews, "index_2_load": loads,
+            "arcs": [{"name": arc.name, "pin": arc.pin, "side": dict(arc.side), "sense": arc.sense,
+                      "tables": {edge: [[measured[Point(arc, edge, slew, load).key]["shape"] for load in loads]
+                                        for slew in slews] for edge in EDGES}}
+                     for arc in cells.arcs(driver)]}
+
+
 def _liberty_cell(result, capacitance, misses):
     driver, slews, loads, measured = result["driver"], result["slews"], result["loads"], result["measured"]
     timings = []
@@ -579,7 +614,8 @@ def report(result, check):
 
 
 def run(corner, build, cells_wanted, workers=1):
-    """Characterise the cells at a corner and write the library, the arc tables and the internal-node tables.
+    """Characterise the cells at a corner and write the library, the arc tables, the internal-node tables and the
+    output waveform tables.
 
     Returns a line of figures for each cell, and the arcs and cells left out of the library, each with its
     measured error.
@@ -614,6 +650,7 @@ def run(corner, build, cells_wanted, workers=1):
         _write_json(build / corner.name / "arcs" / f"{name}.json",
                     _arcs_data(result, corner, thresholds, capacitance, check))
         _write_json(build / corner.name / "internal" / f"{name}.json", _internal_data(result, corner))
+        _write_json(build / corner.name / "waveforms" / f"{name}.json", _waveform_data(result, corner))
         if wrong:
             misses += [f"{name}: {one}" for one in wrong]
             continue

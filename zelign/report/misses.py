@@ -110,6 +110,16 @@ def tally(found, references, estimates):
     return figures
 
 
+def fast_standing(found, references, estimates):
+    """Fast-case figures of a set by which a change is kept or dropped: its fast structures, those judged,
+    those within bound, and the worst ratio over the judged ones, None where none is judged."""
+    fast = [one for one in found if one.case == "fast"]
+    ratios = [max(fast_ratios(references[one.name], estimates[one.name]).values())
+              for one in _judged(fast, references, estimates)]
+    return {"structures": len(fast), "judged": len(ratios), "within": sum(ratio <= 1.0 for ratio in ratios),
+            "worst": max(ratios) if ratios else None}
+
+
 def refinement_pct(found, references, estimates):
     """Largest refinement figure in %, over the structures judged, or None where none is judged."""
     figures = [refinement_of(estimates[one.name])["figure_pct"] for one in _judged(found, references, estimates)]

@@ -13,7 +13,7 @@ On a fresh machine, from the repository's root:
 | `make run` | creates the virtual environment and runs `zelign run configs/ci.toml`, the main job on the CI structures |
 | `make test` | runs pytest, the main job and `signoff run signoff/zelign.toml` |
 
-`make run` writes everything under `build/`. Its characterise stage writes the NLDM base library of the six drivers, `build/lib/tt/zelign_hd_tt.lib`, with the tables of every side state in `build/tt/arcs/` and the internal-node tables in `build/tt/internal/`, and prints the transient count and wall time of each cell. `zelign characterise` runs that stage alone. The note "Base library" under `doc/` gives the method and the figures. Each stage reads and writes files there, and prints its wall time. The estimate stage runs our estimator (method `zelign`) and the method as the paper states it (method `paper`), and the summary in `build/tt/summary.txt` gives both against the reference for every structure, with the structures used for tuning apart from the others.
+`make run` writes everything under `build/`. Its characterise stage writes the NLDM base library of the six drivers, `build/lib/tt/zelign_hd_tt.lib`, with the tables of every side state in `build/tt/arcs/`, the internal-node tables in `build/tt/internal/` and the output waveform tables in `build/tt/waveforms/`, and prints the transient count and wall time of each cell. `zelign characterise` runs that stage alone. The note "Base library" under `doc/` gives the method and the figures. Each stage reads and writes files there, and prints its wall time. The estimate stage runs our estimator (method `zelign`) and the method as the paper states it (method `paper`), and the summary in `build/tt/summary.txt` gives both against the reference for every structure, with the structures used for tuning apart from the others.
 
 A structure names its victim's switching pin and, for a cell with more inputs, the level of each other input (`side`). The estimator takes all six drivers as victims and `inv_2` and `buf_8` as aggressors, and a structure whose quiet-victim glitch reaches VDD/2 is a functional noise failure with no delay. The note "Driver classes" under `doc/` gives the design and the figures of each class. The slow case of every class is a bench of the sign-off (`xtalk_CELL`). Of the fast benches (`xtalk_CELL_fast`) only that of `inv_2` is configured, since the fast case of the other five misses its bound. Each of those five stands on `signoff/pending` as `plan:benches:xtalk_CELL_fast` with its measured figures, and `zelign pending` fails once a class meets both fast rows while its bench is left out.
 
