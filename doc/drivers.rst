@@ -392,6 +392,94 @@ network step, the reduced circuits in place of the ten-segment lines, in ``buf_8
 In the slow case the search and update hold the largest share in ``inv_2`` and the waveforms in
 ``buf_8``.
 
+Shaped driving points
+---------------------
+
+Counted together with the search and update, which buys back most of what the drivers step gives
+away, the waveforms step was the largest in four classes, so we built change C11 of the design
+review. Step 2 of our method now shapes each driving point by the output waveform of our
+characterisation, and the ``paper`` method keeps the two-piece waveform. The table gives each
+class before the change, in the ``zelign run configs/ci.toml`` of commit 78e47ea, and after it, in
+the run of commit ef13fbd, both on this machine. The slow figures and the fast judged count and
+ratio are the benches' own, with the listed structures left out. The ``paper`` figures are those of
+the summary, with listed structures included, and they are the same in both runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 14 12 14 12 19 19
+
+   * - victim
+     - slow worst %, before
+     - after
+     - fast judged and ratio, before
+     - after
+     - ``paper``, slow worst % (judged)
+     - ``paper``, fast worst ratio (judged)
+   * - ``inv_2``
+     - 5.72
+     - 4.67
+     - 4, 0.94
+     - 5, 0.68
+     - 160.4 (6)
+     - none (0)
+   * - ``buf_8``
+     - 9.31
+     - 9.66
+     - 2, 1.00
+     - 2, 0.77
+     - 75.6 (3)
+     - 0.78 (2)
+   * - ``nand3_2``
+     - 6.55
+     - 6.02
+     - 0, none
+     - 2, 0.86
+     - none (0)
+     - 0.69 (1)
+   * - ``a21oi_2``
+     - 5.98
+     - 5.88
+     - 0, none
+     - 2, 0.58
+     - none (0)
+     - none (0)
+   * - ``mux2i_1``
+     - 4.35
+     - 5.29
+     - 0, none
+     - 0, none
+     - none (0)
+     - none (0)
+   * - ``xor2_1``
+     - 5.29
+     - 5.09
+     - 1, 0.41
+     - 1, 0.27
+     - 14.6 (1)
+     - none (0)
+
+- Every slow row still passes. ``buf_8`` comes closest to its bound, at 9.66 % on
+  ``buf_8-A-rise_buf_8_slow_met2_2000um_100ps_100ps``, whose estimate did not settle before the
+  change and which left the list.
+- Eight structures left the list: three slow ones whose estimate or refined run now settles, two
+  ``buf_8`` and one ``inv_2`` under ``buf_8``, and five fast ones, of which three are not marked
+  tuning. No structure joined it.
+- On the fast structures not marked tuning, our method has 3 of 3 ``inv_2`` structures within bound,
+  2 of 4 ``buf_8``, 1 of 4 in each of ``nand3_2``, ``a21oi_2`` and ``mux2i_1``, and 2 of 6 ``xor2_1``
+  (summary stage, table of the fast case on the structures not marked tuning). The ``paper`` method
+  has one, a ``buf_8`` structure. So the change stays in every class.
+- No class has three fast structures judged and within bound, so no fast bench enters the sign-off
+  configuration. ``nand3_2`` and ``a21oi_2`` have two.
+- The rising fast structures of the stacked classes now come within 10 % of the reference on many
+  nodes, but miss on their refinement figure. On
+  ``xor2_1-A-B1-rise_inv_2_fast_met1_1600um_300ps_100ps`` the far-end delay is 534.7, 540.7, 542.6
+  and 543.1 ps on the base axis and on that axis refined by 2, 4 and 8 (the near end 517.3, 522.8,
+  524.7 and 525.1 ps). The change falls by a factor of 3 and then 4, so the axis of 1200 samples is
+  not yet converged there.
+- The budget after the change (note "Error budget", section After C11) leaves the network step,
+  the reduced circuits in place of the ten-segment lines, as the largest share in ``buf_8``,
+  ``nand3_2``, ``mux2i_1`` and ``xor2_1``, and the waveforms step in ``inv_2`` and ``a21oi_2``.
+
 Sign-off
 --------
 
@@ -426,11 +514,17 @@ Known weaknesses
 - The fast case of every new class, above, and of ``inv_2`` and ``buf_8`` victims under a
   ``buf_8`` aggressor of the same size. The four ``inv_2`` structures of that kind miss in the slow
   and fast cases alike.
-- Our quiet-victim glitch runs 0.06 V above the reference's on the ``mux2i_1`` geometry, which
-  turns two structures that have a reference figure into estimate noise failures.
-- Our fast figures on the complete geometries miss at one edge or both in every class. Only the
-  ``inv_2`` rising and the second ``xor2_1`` falling fast structures meet their bound, so no
-  geometry has the four figures that an SDF entry needs.
+- On the ``mux2i_1`` geometry the rising slow and the falling fast structures have a reference
+  figure and none of ours. Before C11 our quiet-victim glitch ran 0.06 V above the reference's and
+  made both estimate noise failures. After it their extremes lie at a bracket end.
+- Our fast figures on the complete geometries miss at one edge or both in every class but
+  ``inv_2``, whose geometry has the four figures that an SDF entry needs since C11.
+- The shape of the output waveform at a lumped load moves the near end of some ``inv_2`` falling
+  fast structures later than the two-piece waveform did. On
+  ``inv_2-A-fall_inv_2_fast_met1_1000um_100ps_150ps`` the near-end delay is 41.1 ps in the
+  reference, 46.9 ps before C11 and 55.0 ps after it.
+- The axis of 1200 samples is not converged on the rising fast structures of the stacked classes
+  (section Shaped driving points), which therefore stay listed on their refinement figure.
 - ``buf_8`` against a weak aggressor on 2000 um of met2 has a quiet near-end delay 24 % slow in the
   run of section Results. The
   first piece of one effective capacitance fits a strongly shielded driving point poorly.

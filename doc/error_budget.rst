@@ -28,11 +28,11 @@ Design
      - ten-segment lines, receivers as their Liberty pin capacitance
    * - link 2
      - the estimator's sources
-     - the estimator's two-piece ones with their tails
+     - the estimator's own ones with their tails, two-piece before C11 and shaped after it
      - ten-segment lines, receivers as their Liberty pin capacitance
    * - link 3
      - the estimator's sources
-     - the estimator's two-piece ones with their tails
+     - the estimator's own ones with their tails, two-piece before C11 and shaped after it
      - the reduced circuits of step 4, summed by Equation 6
    * - estimate
      - the estimator
@@ -103,10 +103,11 @@ are not marked, with the complete geometries of design review R25 among them. Th
 geometry joined the sample after the half was chosen, so ``xor2_1`` has four of its ten fast
 structures marked.
 
-Results
--------
+Results before C11
+------------------
 
-The figures are those of ``zelign budget --tuning -j 8`` at commit b9c102c on this machine, on the
+These are the figures that chose change C11 of the design review (section After C11 below). They
+are those of ``zelign budget --tuning -j 8`` at commit b9c102c on this machine, on the
 build of ``zelign run configs/ci.toml -j 7`` at commit 60c8bc6. The budget run made the estimates
 again under its own source digest, and earlier runs of the same decks at commits 60c8bc6 and
 ed8bee8 printed the same figures. Every link of the 39 structures was measured. Our estimate gave a
@@ -866,6 +867,845 @@ figure on 37 of them and the ``paper`` method on 4.
      - 43.9
      - 41.4
      - 42.5
+     - not measured
+
+After C11
+---------
+
+Counted together, the drivers step and the search and update step moved the fast estimates of
+``inv_2``, ``a21oi_2``, ``mux2i_1`` and ``xor2_1`` less than the waveforms step did, since the update
+of step 6 takes the device law at the noisy output and buys back most of what the linear source
+gives away. The waveforms step was also the largest in the slow ``buf_8`` case. So we built C11 of
+the design review, driving points shaped by the output waveforms of our characterisation, for the
+slow and the fast case alike. The ``paper`` method keeps the two-piece waveform.
+
+The figures below are those of ``zelign budget --tuning -j 8`` at commit ef13fbd on this machine, on
+the build of ``zelign run configs/ci.toml -j 8`` at the same commit. Every link of the 39 structures
+was measured. Our estimate gave a figure on 38 of them and the ``paper`` method on 4.
+
+.. list-table:: Share of each step of the chain after C11, by victim class and case
+   :header-rows: 1
+   :widths: 10 7 9 7 10 10 10 10 12 25
+
+   * - class
+     - case
+     - structures
+     - nodes
+     - drivers
+     - waveforms
+     - network
+     - search and update
+     - largest
+     - worst estimate over its bound
+   * - ``inv_2``
+     - slow
+     - 8
+     - 16
+     - 43.7 %
+     - 3.5 %
+     - 2.6 %
+     - 50.2 %
+     - search and update
+     - ``inv_2-A-rise_buf_8_slow_met2_800um_160ps_240ps``, 4.33
+   * - ``inv_2``
+     - fast
+     - 9
+     - 16
+     - 24.8 %
+     - 36.3 %
+     - 15.5 %
+     - 23.5 %
+     - waveforms
+     - ``inv_2-A-fall_inv_2_fast_met1_1000um_100ps_150ps``, 3.38
+   * - ``buf_8``
+     - slow
+     - 2
+     - 4
+     - 9.4 %
+     - 53.3 %
+     - 35.3 %
+     - 2.0 %
+     - waveforms
+     - ``buf_8-A-fall_inv_2_slow_met1_1600um_150ps_250ps``, 0.42
+   * - ``buf_8``
+     - fast
+     - 4
+     - 8
+     - 14.5 %
+     - 29.1 %
+     - 50.8 %
+     - 5.6 %
+     - network
+     - ``buf_8-A-fall_buf_8_fast_met1_2000um_150ps_300ps``, 1.37
+   * - ``nand3_2``
+     - fast
+     - 4
+     - 8
+     - 14.3 %
+     - 36.1 %
+     - 37.4 %
+     - 12.2 %
+     - network
+     - ``nand3_2-A-B1-C1-fall_buf_8_fast_met1_2000um_150ps_300ps``, 4.80
+   * - ``a21oi_2``
+     - fast
+     - 4
+     - 8
+     - 32.5 %
+     - 17.8 %
+     - 17.3 %
+     - 32.4 %
+     - drivers
+     - ``a21oi_2-B1-A11-A20-fall_inv_2_fast_met1_2000um_150ps_300ps``, 5.83
+   * - ``mux2i_1``
+     - fast
+     - 4
+     - 8
+     - 44.5 %
+     - 4.1 %
+     - 10.1 %
+     - 41.3 %
+     - drivers
+     - ``mux2i_1-A0-A11-S0-rise_buf_8_fast_met2_1200um_200ps_200ps``, 7.66
+   * - ``xor2_1``
+     - fast
+     - 4
+     - 8
+     - 44.5 %
+     - 3.7 %
+     - 8.9 %
+     - 42.8 %
+     - drivers
+     - ``xor2_1-B-A0-rise_buf_8_fast_met1_2000um_150ps_300ps``, 2.43
+
+The shares are of a new sum, so the table below gives the sizes themselves: the sum over the
+counted nodes of the size of each step in ps, and of the estimate's distance from the reference,
+before (commit b9c102c) and after C11 (commit ef13fbd). The drivers and the search and update steps
+are taken together, with their signs.
+
+.. list-table:: Sum of the size of each step over the counted nodes in ps, before and after C11
+   :header-rows: 1
+   :widths: 10 7 11 17 14 14 17
+
+   * - class
+     - case
+     - nodes
+     - drivers with search and update
+     - waveforms
+     - network
+     - estimate from reference
+   * - ``inv_2``
+     - slow
+     - 14, 16
+     - 1983, 1414
+     - 361, 302
+     - 171, 226
+     - 2315, 1637
+   * - ``inv_2``
+     - fast
+     - 16, 16
+     - 126, 106
+     - 198, 271
+     - 124, 115
+     - 273, 195
+   * - ``buf_8``
+     - slow
+     - 4, 4
+     - 3, 7
+     - 27, 36
+     - 20, 24
+     - 13, 19
+   * - ``buf_8``
+     - fast
+     - 8, 8
+     - 27, 27
+     - 71, 73
+     - 132, 128
+     - 135, 138
+   * - ``nand3_2``
+     - fast
+     - 8, 8
+     - 87, 83
+     - 120, 211
+     - 232, 219
+     - 373, 155
+   * - ``a21oi_2``
+     - fast
+     - 8, 8
+     - 112, 85
+     - 181, 184
+     - 174, 179
+     - 373, 180
+   * - ``mux2i_1``
+     - fast
+     - 8, 8
+     - 373, 105
+     - 601, 133
+     - 288, 331
+     - 1262, 345
+   * - ``xor2_1``
+     - fast
+     - 8, 8
+     - 255, 99
+     - 571, 140
+     - 320, 336
+     - 1146, 304
+
+- **Fast case.** The estimate moved towards the reference in every stacked class, by a factor of 2.1
+  to 3.8 in the sum, and in ``inv_2`` by a factor of 1.4. ``buf_8`` stayed where it was. The
+  waveforms step fell from 601 to 133 ps in ``mux2i_1`` and from 571 to 140 ps in ``xor2_1``, and grew
+  in ``inv_2`` and ``nand3_2``, where the shape at a lumped load moves the driving point of a long line later than
+  the two-piece waveform did (``inv_2-A-fall_inv_2_fast_met1_1000um_100ps_150ps``, 41.1 ps in the
+  reference, 46.9 ps before and 55.0 ps after at the near end).
+- **Link left.** Taken with the search and update, the drivers step is now the smallest in every
+  stacked class. The network step, the reduced circuits in place of the ten-segment lines, is the
+  largest that is left in ``buf_8``, ``nand3_2``, ``mux2i_1`` and ``xor2_1``, and the waveforms step
+  in ``inv_2`` and, by 184 ps against 179 ps, in ``a21oi_2``. The three-moment reduced circuits of the paper's Appendix are the
+  change that the architecture names for the network step.
+- **Drivers.** Link 1 takes the resistance of step 3 along our own noise-free waveform, so C11 moved
+  link 1 too. On ``mux2i_1-A0-A11-S0-rise_buf_8_fast_met2_1200um_200ps_200ps`` link 1 went from
+  -13.5 ps to -125.1 ps at the near end, and our estimate from -38.1 ps to 44.9 ps, against 84.4 ps
+  in the reference. The drivers share therefore measures the linear source against its own
+  noise-free resistance, and the search and update step holds what the device law at the noisy
+  output buys back.
+- **Slow case.** ``inv_2-A-fall_buf_8_slow_met1_1200um_200ps_100ps`` has an estimate now, so the
+  ``inv_2`` slow sum counts 16 nodes against 14. The slow ``buf_8`` sum grew from 13 to 19 ps, and the
+  largest ``buf_8`` slow error went from 0.41 to 0.42 of its bound.
+
+.. list-table:: Worst delay of every structure at both nodes in ps, ``zelign budget --tuning -j 8`` at commit ef13fbd
+   :header-rows: 1
+
+   * - structure
+     - node
+     - reference
+     - link 1
+     - link 2
+     - link 3
+     - ours
+     - paper
+   * - ``inv_2-A-fall_inv_2_slow_met2_400um_100ps_100ps``
+     - near
+     - 145.2
+     - 144.6
+     - 145.0
+     - 145.6
+     - 143.1
+     - 210.8
+   * -
+     - far
+     - 160.8
+     - 161.3
+     - 161.5
+     - 158.5
+     - 155.1
+     - 235.3
+   * - ``inv_2-A-fall_inv_2_slow_met2_1200um_200ps_200ps``
+     - near
+     - 325.6
+     - 319.5
+     - 330.2
+     - 334.6
+     - 335.0
+     - 484.3
+   * -
+     - far
+     - 451.0
+     - 454.1
+     - 467.9
+     - 449.3
+     - 438.7
+     - 1174.2
+   * - ``inv_2-A-rise_inv_2_slow_met2_2000um_100ps_100ps``
+     - near
+     - 2443.8
+     - 1943.9
+     - 1911.7
+     - 1951.8
+     - 2394.6
+     - not measured
+   * -
+     - far
+     - 3652.3
+     - 3052.6
+     - 2998.0
+     - 2982.6
+     - 3481.8
+     - not measured
+   * - ``inv_2-A-rise_inv_2_slow_met2_2000um_300ps_300ps``
+     - near
+     - 2499.7
+     - 2001.3
+     - 1968.7
+     - 2010.2
+     - 2452.6
+     - not measured
+   * -
+     - far
+     - 3706.9
+     - 3112.5
+     - 3060.3
+     - 3045.5
+     - 3541.3
+     - not measured
+   * - ``inv_2-A-fall_inv_2_fast_met2_1200um_200ps_200ps``
+     - near
+     - 51.0
+     - 55.8
+     - 74.1
+     - 69.1
+     - 61.9
+     - not measured
+   * -
+     - far
+     - 86.6
+     - 90.2
+     - 106.4
+     - 88.2
+     - 79.2
+     - not measured
+   * - ``inv_2-A-rise_inv_2_slow_met1_500um_120ps_260ps``
+     - near
+     - 764.0
+     - 649.2
+     - 637.1
+     - 639.1
+     - 740.2
+     - not measured
+   * -
+     - far
+     - 824.5
+     - 709.0
+     - 698.8
+     - 694.7
+     - 798.4
+     - not measured
+   * - ``inv_2-A-rise_inv_2_slow_met1_650um_150ps_300ps``
+     - near
+     - 973.8
+     - 816.8
+     - 802.8
+     - 805.9
+     - 942.7
+     - not measured
+   * -
+     - far
+     - 1081.3
+     - 920.6
+     - 908.1
+     - 901.5
+     - 1044.0
+     - not measured
+   * - ``inv_2-A-fall_inv_2_fast_met1_400um_300ps_100ps``
+     - near
+     - 22.1
+     - 28.5
+     - 30.0
+     - 29.6
+     - 17.9
+     - not measured
+   * -
+     - far
+     - 27.4
+     - 33.5
+     - 34.8
+     - 31.8
+     - 19.0
+     - not measured
+   * - ``inv_2-A-rise_inv_2_fast_met3_1500um_200ps_150ps``
+     - near
+     - 324.8
+     - 306.8
+     - 330.5
+     - 330.6
+     - 340.9
+     - not measured
+   * -
+     - far
+     - 338.3
+     - 319.4
+     - 342.6
+     - 336.9
+     - 347.3
+     - not measured
+   * - ``inv_2-A-rise_inv_2_fast_met3_1600um_150ps_200ps``
+     - near
+     - 335.8
+     - 303.4
+     - 328.6
+     - 328.9
+     - 353.6
+     - not measured
+   * -
+     - far
+     - 351.0
+     - 317.6
+     - 342.3
+     - 335.6
+     - 360.9
+     - not measured
+   * - ``inv_2-A-rise_inv_2_fast_met1_1800um_300ps_100ps``
+     - near
+     - 315.5
+     - 302.6
+     - 345.3
+     - 343.6
+     - 349.2
+     - not measured
+   * -
+     - far
+     - 450.8
+     - 431.8
+     - 461.7
+     - 416.8
+     - 423.0
+     - not measured
+   * - ``inv_2-A-fall_inv_2_fast_met3_2000um_250ps_200ps``
+     - near
+     - 80.6
+     - 91.7
+     - 106.6
+     - 106.1
+     - 90.6
+     - not measured
+   * -
+     - far
+     - 102.0
+     - 111.3
+     - 126.2
+     - 117.5
+     - 101.7
+     - not measured
+   * - ``inv_2-A-fall_inv_2_fast_met1_1000um_100ps_150ps``
+     - near
+     - 41.1
+     - 43.6
+     - 61.0
+     - 57.5
+     - 55.0
+     - not measured
+   * -
+     - far
+     - 74.4
+     - 75.7
+     - 91.3
+     - 76.8
+     - 74.0
+     - not measured
+   * - ``buf_8-A-fall_inv_2_slow_met1_1600um_150ps_250ps``
+     - near
+     - 167.6
+     - 167.6
+     - 176.3
+     - 174.9
+     - 174.7
+     - not measured
+   * -
+     - far
+     - 336.8
+     - 340.4
+     - 356.2
+     - 344.2
+     - 343.9
+     - not measured
+   * - ``buf_8-A-fall_inv_2_slow_met2_1400um_300ps_200ps``
+     - near
+     - 208.7
+     - 208.8
+     - 211.3
+     - 210.5
+     - 211.0
+     - not measured
+   * -
+     - far
+     - 331.0
+     - 333.6
+     - 342.9
+     - 333.0
+     - 333.3
+     - not measured
+   * - ``buf_8-A-rise_buf_8_fast_met2_1200um_200ps_200ps``
+     - near
+     - 118.6
+     - 113.7
+     - 123.6
+     - 121.5
+     - 122.2
+     - 119.4
+   * -
+     - far
+     - 167.1
+     - 158.7
+     - 163.5
+     - 146.0
+     - 147.4
+     - 157.0
+   * - ``buf_8-A-rise_inv_2_fast_met1_1600um_300ps_100ps``
+     - near
+     - 159.9
+     - 155.7
+     - 172.8
+     - 175.0
+     - 176.5
+     - not measured
+   * -
+     - far
+     - 283.3
+     - 273.1
+     - 275.1
+     - 249.6
+     - 256.5
+     - not measured
+   * - ``buf_8-A-fall_buf_8_fast_met1_2000um_150ps_300ps``
+     - near
+     - 136.8
+     - 133.3
+     - 148.4
+     - 147.1
+     - 147.6
+     - not measured
+   * -
+     - far
+     - 217.3
+     - 218.6
+     - 228.2
+     - 185.3
+     - 187.6
+     - not measured
+   * - ``buf_8-A-fall_buf_8_fast_met2_1800um_100ps_250ps``
+     - near
+     - 120.2
+     - 118.2
+     - 124.7
+     - 127.3
+     - 127.4
+     - not measured
+   * -
+     - far
+     - 179.2
+     - 181.4
+     - 189.9
+     - 156.0
+     - 155.3
+     - not measured
+   * - ``nand3_2-A-B1-C1-rise_buf_8_fast_met2_1200um_200ps_200ps``
+     - near
+     - 79.9
+     - 89.5
+     - 113.4
+     - 99.3
+     - 80.4
+     - not measured
+   * -
+     - far
+     - 104.4
+     - 110.8
+     - 124.2
+     - 100.3
+     - 68.2
+     - not measured
+   * - ``nand3_2-B-A1-C1-fall_inv_2_fast_met3_800um_100ps_150ps``
+     - near
+     - 66.7
+     - 58.1
+     - 63.1
+     - 62.9
+     - 64.4
+     - not measured
+   * -
+     - far
+     - 70.6
+     - 61.4
+     - 66.0
+     - 64.2
+     - 65.9
+     - not measured
+   * - ``nand3_2-C-A1-B1-rise_inv_2_fast_met1_1600um_300ps_100ps``
+     - near
+     - 269.4
+     - 253.9
+     - 301.1
+     - 302.1
+     - 305.2
+     - 287.9
+   * -
+     - far
+     - 381.0
+     - 358.6
+     - 394.6
+     - 359.3
+     - 364.2
+     - 398.6
+   * - ``nand3_2-A-B1-C1-fall_buf_8_fast_met1_2000um_150ps_300ps``
+     - near
+     - 82.2
+     - 86.8
+     - 140.8
+     - 81.3
+     - 79.5
+     - not measured
+   * -
+     - far
+     - 115.8
+     - 123.2
+     - 150.0
+     - 67.2
+     - 60.2
+     - not measured
+   * - ``a21oi_2-B1-A11-A20-rise_buf_8_fast_met2_1200um_200ps_200ps``
+     - near
+     - 137.7
+     - 85.9
+     - 99.7
+     - 75.1
+     - 121.5
+     - not measured
+   * -
+     - far
+     - 157.0
+     - 94.9
+     - 95.2
+     - 57.9
+     - 114.4
+     - not measured
+   * - ``a21oi_2-A1-A21-B10-fall_inv_2_fast_met3_800um_100ps_150ps``
+     - near
+     - 30.4
+     - 31.9
+     - 35.9
+     - 35.7
+     - 18.4
+     - not measured
+   * -
+     - far
+     - 34.1
+     - 35.1
+     - 39.3
+     - 37.5
+     - 15.7
+     - not measured
+   * - ``a21oi_2-A2-A11-B10-rise_inv_2_fast_met1_1600um_300ps_100ps``
+     - near
+     - 442.1
+     - 349.8
+     - 399.1
+     - 389.0
+     - 467.7
+     - not measured
+   * -
+     - far
+     - 532.8
+     - 433.9
+     - 468.9
+     - 422.3
+     - 504.6
+     - not measured
+   * - ``a21oi_2-B1-A11-A20-fall_inv_2_fast_met1_2000um_150ps_300ps``
+     - near
+     - 44.8
+     - 55.3
+     - 92.2
+     - 79.6
+     - 71.0
+     - not measured
+   * -
+     - far
+     - 116.1
+     - 133.6
+     - 173.9
+     - 128.0
+     - 105.3
+     - not measured
+   * - ``mux2i_1-A0-A11-S0-rise_buf_8_fast_met2_1200um_200ps_200ps``
+     - near
+     - 84.4
+     - -125.1
+     - -126.2
+     - -161.6
+     - 44.9
+     - not measured
+   * -
+     - far
+     - 87.2
+     - -151.3
+     - -154.3
+     - -187.7
+     - 20.4
+     - not measured
+   * - ``mux2i_1-A1-A01-S1-rise_inv_2_fast_met3_800um_100ps_150ps``
+     - near
+     - 287.1
+     - 185.5
+     - 184.9
+     - 184.7
+     - 260.8
+     - not measured
+   * -
+     - far
+     - 290.3
+     - 187.9
+     - 187.2
+     - 185.4
+     - 261.5
+     - not measured
+   * - ``mux2i_1-S-A00-A11-rise_inv_2_fast_met1_1600um_300ps_100ps``
+     - near
+     - 504.9
+     - 253.6
+     - 292.1
+     - 275.9
+     - 521.3
+     - not measured
+   * -
+     - far
+     - 579.2
+     - 315.0
+     - 330.1
+     - 284.7
+     - 539.2
+     - not measured
+   * - ``mux2i_1-S-A01-A10-rise_buf_8_fast_met1_2000um_150ps_300ps``
+     - near
+     - 276.1
+     - 145.2
+     - 203.1
+     - 110.4
+     - 237.8
+     - not measured
+   * -
+     - far
+     - 294.0
+     - 134.5
+     - 150.4
+     - 44.4
+     - 204.9
+     - not measured
+   * - ``xor2_1-A-B0-rise_buf_8_fast_met2_1200um_200ps_200ps``
+     - near
+     - 189.0
+     - -95.1
+     - -96.1
+     - -133.0
+     - 167.3
+     - not measured
+   * -
+     - far
+     - 199.1
+     - -117.6
+     - -119.9
+     - -156.0
+     - 155.0
+     - not measured
+   * - ``xor2_1-B-A1-rise_inv_2_fast_met3_800um_100ps_150ps``
+     - near
+     - 287.9
+     - 193.0
+     - 192.6
+     - 192.5
+     - 267.9
+     - not measured
+   * -
+     - far
+     - 291.1
+     - 195.4
+     - 194.9
+     - 193.2
+     - 268.6
+     - not measured
+   * - ``xor2_1-A-B1-rise_inv_2_fast_met1_1600um_300ps_100ps``
+     - near
+     - 506.3
+     - 255.7
+     - 293.8
+     - 277.5
+     - 523.1
+     - not measured
+   * -
+     - far
+     - 580.7
+     - 316.9
+     - 331.5
+     - 286.1
+     - 540.9
+     - not measured
+   * - ``xor2_1-B-A0-rise_buf_8_fast_met1_2000um_150ps_300ps``
+     - near
+     - 351.5
+     - 176.3
+     - 234.8
+     - 139.5
+     - 301.4
+     - not measured
+   * -
+     - far
+     - 366.3
+     - 173.6
+     - 198.3
+     - 94.3
+     - 277.2
+     - not measured
+   * - ``inv_2-A-rise_buf_8_slow_met2_800um_160ps_240ps``
+     - near
+     - 1434.5
+     - 1133.2
+     - 1107.9
+     - 1154.0
+     - 1489.7
+     - not measured
+   * -
+     - far
+     - 2200.0
+     - 1629.6
+     - 1641.2
+     - 1643.3
+     - 3153.5
+     - not measured
+   * - ``inv_2-A-fall_buf_8_fast_met2_600um_150ps_120ps``
+     - near
+     - -8.3
+     - 7.0
+     - 4.4
+     - -6.7
+     - not measured
+     - not measured
+   * -
+     - far
+     - -24.9
+     - -1.5
+     - -14.8
+     - -22.3
+     - not measured
+     - not measured
+   * - ``inv_2-A-fall_buf_8_slow_met1_1200um_200ps_100ps``
+     - near
+     - 578.7
+     - 472.6
+     - 480.5
+     - 480.2
+     - 554.8
+     - not measured
+   * -
+     - far
+     - 763.0
+     - 688.5
+     - 699.8
+     - 676.6
+     - 738.2
+     - not measured
+   * - ``inv_2-A-rise_buf_8_fast_met3_1000um_250ps_150ps``
+     - near
+     - 87.1
+     - 84.9
+     - 84.2
+     - 84.0
+     - 76.1
+     - not measured
+   * -
+     - far
+     - 90.6
+     - 87.5
+     - 86.6
+     - 84.6
+     - 76.1
      - not measured
 
 Checks

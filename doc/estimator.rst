@@ -61,7 +61,7 @@ classes, and C11 from the error budget.
 - C2. Both drivers are sources behind their time-varying resistances, on both reduced models at once.
   The source of each driver is its noise-free driving-point waveform plus its resistance times the
   current that the line draws along that waveform.
-- C3. The noise-free driving point keeps the two-piece waveform up to its 50 % point and while the
+- C3. The noise-free driving point keeps the waveform of step 2 up to its 50 % point and while the
   input still moves. After that the driver is a resistance to its final rail at the large-signal
   value of its own output.
 - C4. Step 6 runs at each alignment of the search, not once after it, and it updates the resistance
