@@ -5,6 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from tests.direct import deck as direct_deck
 from zelign import kit, spice
 from zelign.kit import cells
 from zelign.library import characterise, internal, waveforms
@@ -181,26 +182,10 @@ def test_split_inserts_the_geometric_mean():
 
 # AGAINST A DIRECT RUN
 
-DIRECT = """* direct run of one cell
-{header}
-.include {netlist}
-xcell in vgnd vnb vpb vpwr out {cell}
-vpwr vpwr 0 {vdd}
-vpb vpb 0 {vdd}
-vgnd vgnd 0 0
-vnb vnb 0 0
-vin in 0 pwl(0 {start} 50p {start} {end_time} {finish})
-cload out 0 {load}
-.option klu method=gear reltol=1e-3
-.control
-tran 1p 2n
-meas tran direct_delay trig v(in) val=0.9 {input_edge}=1 targ {probe} val=0.9 {output_edge}=1
-meas tran direct_slew trig {probe} val={first} {output_edge}=1 targ {probe} val={second} {output_edge}=1
-print direct_delay direct_slew
-quit
-.endc
-.end
-"""
+def measures(probe, input_edge, output_edge, first, second):
+    return [f"meas tran direct_delay trig v(in) val=0.9 {input_edge}=1 targ {probe} val=0.9 {output_edge}=1",
+            f"meas tran direct_slew trig {probe} val={first} {output_edge}=1 targ {probe} val={second} {output_edge}=1",
+            "print direct_delay direct_slew"]
 
 
 @pytest.mark.parametrize("edge", ["rise", "fall"])
@@ -217,10 +202,9 @@ def test_table_value_matches_a_direct_run(tmp_path, facts, netlist, edge):
     # Straight ramp whose 20-80 % time is the slew, written here without the package's conversion
     ramp = 240e-12 / 0.6
     rising_input = edge == "fall"
-    deck = DIRECT.format(header=header, netlist=netlist, cell=INV, vdd=VDD, load="16f", probe="v(out)",
-                         start=0 if rising_input else VDD, finish=VDD if rising_input else 0,
-                         end_time=f"{50e-12 + ramp:.6g}", input_edge="rise" if rising_input else "fall",
-                         output_edge=edge, first=0.36 if edge == "rise" else 1.44, second=1.44 if edge == "rise" else 0.36)
+    deck = direct_deck(header, netlist, INV, VDD, rising_input, ramp, "16f",
+                       measures("v(out)", "rise" if rising_input else "fall", edge, 0.36 if edge == "rise" else 1.44,
+                                1.44 if edge == "rise" else 0.36))
     found = spice.values(spice.run(deck, tmp_path / "direct", "direct"))
     assert table.at(240e-12, 16e-15).value == pytest.approx(spice.value(found, "direct_delay"), rel=0.02)
     assert slew_table.at(240e-12, 16e-15).value == pytest.approx(spice.value(found, "direct_slew"), rel=0.02)
@@ -334,11 +318,9 @@ def test_internal_node_table_matches_a_direct_run(tmp_path, facts, buffer, edge)
     # The buffer's output rises on a rising input, and its internal node falls
     ramp = 140e-12 / 0.6
     rising = edge == "rise"
-    deck = DIRECT.format(header=header, netlist=buffer, cell=BUFFER.name, vdd=VDD, load="26f",
-                         probe=f"v(xcell.{NODE})", start=0 if rising else VDD, finish=VDD if rising else 0,
-                         end_time=f"{50e-12 + ramp:.6g}", input_edge="rise" if rising else "fall",
-                         output_edge="fall" if rising else "rise", first=1.44 if rising else 0.36,
-                         second=0.36 if rising else 1.44)
+    deck = direct_deck(header, buffer, BUFFER.name, VDD, rising, ramp, "26f",
+                       measures(f"v(xcell.{NODE})", "rise" if rising else "fall", "fall" if rising else "rise",
+                                1.44 if rising else 0.36, 0.36 if rising else 1.44))
     found = spice.values(spice.run(deck, tmp_path / "direct", "direct"))
 
     # The node's rise and fall differ by a factor of 1.7 to 1.9, so 5 % also catches a swapped edge

@@ -4,6 +4,7 @@ import types
 import numpy as np
 import pytest
 
+from tests.direct import deck as direct_deck
 from zelign import kit, spef, spice, structures
 from zelign.library import liberty, waveforms
 from zelign.estimate import alignment, estimator, methods, reduction, response, steps
@@ -195,31 +196,11 @@ def test_bracket_widens_by_the_longer_of_transition_and_pulse_fall(transition, f
 
 # SHAPED DRIVING POINT
 
-DIRECT = """* inverter into a lumped load
-{header}
-.include {netlist}
-xcell in vgnd vnb vpb vpwr out {cell}
-vpwr vpwr 0 {vdd}
-vpb vpb 0 {vdd}
-vgnd vgnd 0 0
-vnb vnb 0 0
-vin in 0 pwl(0 {start} 50p {start} {end_time} {finish})
-cload out 0 30f
-.option klu method=gear reltol=1e-3
-.control
-tran 0.1p 2n
-meas tran direct_in when v(in)=0.9 cross=1
-meas tran direct_low when v(out)={low} cross=last
-meas tran direct_middle when v(out)=0.9 cross=last
-meas tran direct_high when v(out)={high} cross=last
-let direct_20 = direct_low - direct_in
-let direct_50 = direct_middle - direct_in
-let direct_80 = direct_high - direct_in
-print direct_20 direct_50 direct_80
-quit
-.endc
-.end
-"""
+def measures(low, high):
+    return ["meas tran direct_in when v(in)=0.9 cross=1", f"meas tran direct_low when v(out)={low} cross=last",
+            "meas tran direct_middle when v(out)=0.9 cross=last", f"meas tran direct_high when v(out)={high} cross=last",
+            "let direct_20 = direct_low - direct_in", "let direct_50 = direct_middle - direct_in",
+            "let direct_80 = direct_high - direct_in", "print direct_20 direct_50 direct_80"]
 
 
 @pytest.mark.parametrize("edge", ["rise", "fall"])
@@ -233,9 +214,8 @@ def test_shaped_driving_point_into_a_lumped_load_matches_a_direct_run(built, tmp
 
     times, volts = wave.breakpoints()
     rising = edge == "rise"
-    deck = DIRECT.format(header=kit.header(kit.corner("tt"), 1.8, 25), netlist=extracted_netlists / f"{CELL}.spice",
-                         cell=CELL, vdd=1.8, start=1.8 if rising else 0, finish=0 if rising else 1.8,
-                         end_time=f"{50e-12 + full:.6g}", low=0.36 if rising else 1.44, high=1.44 if rising else 0.36)
+    deck = direct_deck(kit.header(kit.corner("tt"), 1.8, 25), extracted_netlists / f"{CELL}.spice", CELL, 1.8,
+                       not rising, full, "30f", measures(0.36 if rising else 1.44, 1.44 if rising else 0.36), step="0.1p")
     found = spice.values(spice.run(deck, tmp_path / "direct", "direct"))
     for share in (0.2, 0.5, 0.8):
         shaped = float(np.interp(share, (volts - volts[0]) / (volts[-1] - volts[0]), times))

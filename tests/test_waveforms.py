@@ -3,6 +3,7 @@ import json
 import numpy as np
 import pytest
 
+from tests.direct import deck as direct_deck
 from zelign import kit, spice
 from zelign.kit import cells
 from zelign.library import characterise, waveforms
@@ -133,29 +134,10 @@ def test_lookup_of_an_arc_without_tables_raises(tmp_path):
 
 # AGAINST A DIRECT RUN
 
-DIRECT = """* direct run of one cell's output waveform
-{header}
-.include {netlist}
-xcell in vgnd vnb vpb vpwr out {cell}
-vpwr vpwr 0 {vdd}
-vpb vpb 0 {vdd}
-vgnd vgnd 0 0
-vnb vnb 0 0
-vin in 0 pwl(0 {start} 50p {start} {end_time} {finish})
-cload out 0 {load}
-.option klu method=gear reltol=1e-3
-.control
-tran 0.2p 2n
-meas tran direct_low when v(out)={low} cross=last
-meas tran direct_middle when v(out)=0.9 cross=last
-meas tran direct_high when v(out)={high} cross=last
-let direct_lower = direct_low - direct_middle
-let direct_upper = direct_high - direct_middle
-print direct_lower direct_upper
-quit
-.endc
-.end
-"""
+def measures(low, high):
+    return [f"meas tran direct_low when v(out)={low} cross=last", "meas tran direct_middle when v(out)=0.9 cross=last",
+            f"meas tran direct_high when v(out)={high} cross=last", "let direct_lower = direct_low - direct_middle",
+            "let direct_upper = direct_high - direct_middle", "print direct_lower direct_upper"]
 
 
 @pytest.mark.parametrize("edge", characterise.EDGES)
@@ -175,10 +157,8 @@ def test_shape_at_a_grid_point_matches_a_direct_run(tmp_path, extracted_netlists
     # of the inverter falls on a rising input, and its 20 % level is 1.44 V on a falling edge.
     ramp = 240e-12 / 0.6
     rising_input = edge == "fall"
-    deck = DIRECT.format(header=header, netlist=netlist, cell=INVERTER.name, vdd=VDD, load="16f",
-                         start=0 if rising_input else VDD, finish=VDD if rising_input else 0,
-                         end_time=f"{50e-12 + ramp:.6g}", low=0.36 if edge == "rise" else 1.44,
-                         high=1.44 if edge == "rise" else 0.36)
+    deck = direct_deck(header, netlist, INVERTER.name, VDD, rising_input, ramp, "16f",
+                       measures(0.36 if edge == "rise" else 1.44, 1.44 if edge == "rise" else 0.36), step="0.2p")
     found = spice.values(spice.run(deck, tmp_path / "direct", "direct"))
     assert not extrapolated
     for share, kind in ((0.2, "lower"), (0.8, "upper")):
