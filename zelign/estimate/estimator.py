@@ -56,10 +56,8 @@ def _setup(inputs, refine=1):
 
     # Step 2: noise-free driving-point waveforms, shaped by the output waveform tables
     victim_ramp, aggressor_ramp = structure.victim_ramp_ps * 1e-12, structure.aggressor_ramp_ps * 1e-12
-    victim_wave, victim_pi = steps.driving_point(inputs, victim, victim_edge, victim_ramp, G, C, v, a, r_aggressor,
-                                                 "shaped")
-    aggressor_wave, _ = steps.driving_point(inputs, aggressor, aggressor_edge, aggressor_ramp, G, C, a, v, r_victim,
-                                            "shaped")
+    victim_wave, victim_pi = steps.driving_point(inputs, victim, victim_edge, victim_ramp, G, C, v, a, r_aggressor)
+    aggressor_wave, _ = steps.driving_point(inputs, aggressor, aggressor_edge, aggressor_ramp, G, C, a, v, r_victim)
 
     # Step 3: R_D(T_X) of both drivers along their noise-free waveforms
     resistance, victim_input, victim_outside = steps.resistance_along(inputs, victim, victim_wave, victim_ramp,
@@ -150,15 +148,15 @@ def _with_tails(context, tails, starts=None):
     An interval that held the jump inside made the solve first order in the sample spacing.
     """
     inputs = context.inputs
-    two_piece = [one.wave.at(one.times) for one in tails]
-    outputs = [starts[index] if starts and starts[index] is not None else two_piece[index]
+    step_two = [one.wave.at(one.times) for one in tails]
+    outputs = [starts[index] if starts and starts[index] is not None else step_two[index]
                for index in range(len(tails))]
     switches = [_switch_index(one) for one in tails]
     live = [index for index in range(len(tails)) if switches[index] is not None]
-    currents = _port_currents([tails[index].model for index in live], [two_piece[index] for index in live],
+    currents = _port_currents([tails[index].model for index in live], [step_two[index] for index in live],
                               [tails[index].r_other for index in live], [tails[index].times for index in live])
     fitted = {index: tails[index].resistance.at(tails[index].times) for index in live}
-    early = {index: two_piece[index] + fitted[index] * current for index, current in zip(live, currents)}
+    early = {index: step_two[index] + fitted[index] * current for index, current in zip(live, currents)}
 
     # Early parts up to and with the switch sample, once
     states = {index: (tails[index].wave.final, 0.0) for index in live}

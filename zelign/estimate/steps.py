@@ -135,9 +135,8 @@ def pin_capacitance(inputs, edge):
     return value
 
 
-def driving_point(inputs, drive, line_edge, ramp, G, C, driven, held, r_held, form=None):
-    """Driving-point waveform of one driver (Section 4.2), two-piece or, with form `shaped`, from its
-    output waveform tables.
+def driving_point(inputs, drive, line_edge, ramp, G, C, driven, held, r_held):
+    """Driving-point waveform of one driver (Section 4.2), shaped by its output waveform tables (C11).
 
     The load is the pi model of the driving point with the other line held to ground by its
     driver's holding resistance. With switch factor 1 (the other line grounded) the quiet delays of
@@ -148,8 +147,7 @@ def driving_point(inputs, drive, line_edge, ramp, G, C, driven, held, r_held, fo
     G_held[held, held] += 1.0 / r_held
     y1, y2, y3 = reduction.driving_point_moments(G_held, C, driven, 3)
     pi = reduction.pi_model(y1, y2, y3)
-    return (shaped(inputs, drive, line_edge, ramp, pi) if form == "shaped"
-            else two_piece(inputs, drive, line_edge, ramp, pi)), pi
+    return shaped(inputs, drive, line_edge, ramp, pi), pi
 
 
 def timing(inputs, drive):
