@@ -476,6 +476,12 @@ the summary, with listed structures included, and they are the same in both runs
   and 543.1 ps on the base axis and on that axis refined by 2, 4 and 8 (the near end 517.3, 522.8,
   524.7 and 525.1 ps). The change falls by a factor of 3 and then 4, so the axis of 1200 samples is
   not yet converged there.
+- Cost. In the CI runs on two cores (``taskset -c 0,1``) the median speed ratio went from 34.80 to
+  35.39 for ``inv_2``, 52.21 to 56.28 for ``buf_8``, 24.41 to 24.85 for ``nand3_2``, 15.58 to 16.36 for
+  ``a21oi_2``, 29.53 to 35.37 for ``mux2i_1`` and 23.60 to 20.57 for ``xor2_1``, from commit 78e47ea to
+  commit 05c1eab. The load of the machine moves these figures by up to a third between runs. The
+  characterise stage took 280.4 s against 204.9 s, since every transient now runs on to the 98 %
+  level, and the whole run 33 min 19 s against 34 min 3 s.
 - The budget after the change (note "Error budget", section After C11) leaves the network step,
   the reduced circuits in place of the ten-segment lines, as the largest share in ``buf_8``,
   ``nand3_2``, ``mux2i_1`` and ``xor2_1``, and the waveforms step in ``inv_2`` and ``a21oi_2``.

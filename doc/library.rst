@@ -165,7 +165,8 @@ which the output crosses each of 13 levels, given as shares of the swing from th
      - share x VDD
      - (1 - share) x VDD
 
-- Each time is kept relative to the output's 50 % time at that point, so the 0.5 level is at 0 s.
+- Each time is kept relative to the output's crossing of the library's output threshold at that
+  point, where the delay is measured. The threshold is 50 % at tt, so the 0.5 level is at 0 s there.
 - A point whose times do not rise strictly with the level fails the session, as a missing level
   does.
 - Every arc has its own tables, each side state apart, for both edges of the output. The file holds

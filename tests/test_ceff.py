@@ -1,3 +1,4 @@
+import numpy as np
 import pytest
 
 from zelign.estimate import ceff
@@ -116,3 +117,16 @@ def test_a_garbled_shape_fails_with_a_message(garble):
 
     with pytest.raises(ceff.CeffError, match="output shape"):
         ceff.shaped(DELAY, shape, 60e-12, (10e-15, 2000.0, 100e-15), 1.8, True, LEVELS)
+
+
+def test_a_shape_measured_from_another_threshold_crosses_it_at_the_table_delay():
+    # Level times after the 40 % crossing, as a library with a 40 % output threshold measures its delay
+    def shape(load):
+        times, outside = straight(load)
+        return [time - times[LEVELS.index(0.4)] for time in times], outside
+
+    shaped = ceff.shaped(DELAY, shape, 60e-12, (10e-15, 2000.0, 100e-15), 1.8, True, LEVELS)
+    times, volts = shaped.breakpoints()
+    delay, _ = DELAY.at(60e-12, shaped.ceff1)
+    assert np.interp(0.4 * 1.8, volts, times) == pytest.approx(delay, abs=1e-16)
+    assert shaped.middle > delay

@@ -122,11 +122,11 @@ def rails(levels, times):
 def shaped(delay_table, shape, input_slew, pi, vdd, rising, levels, extra_load=0.0):
     """Driving-point waveform from characterised output shapes, time zero at the input's 50 % crossing.
 
-    shape(load) gives the times of `levels` relative to the output's 50 % crossing and whether it was
-    read outside its grid. As in `waveform`, Ceff1 matches the charge of the first half of the swing
-    and Ceff2 that of the second, here each with the shape of its own load. The points up to 50 % come
-    from the shape at Ceff1 and the later ones from the shape at Ceff2, joined at the Liberty 50 % time
-    at Ceff1.
+    shape(load) gives the times of `levels` after the output's crossing of the threshold that the delay
+    table is measured at, and whether it was read outside its grid. As in `waveform`, Ceff1 matches the
+    charge of the first half of the swing and Ceff2 that of the second, here each with the shape of its
+    own load. The shape at Ceff1 stands at the table's delay at Ceff1 and gives the points up to 50 %.
+    The shape at Ceff2 gives the later points, moved to meet it at 50 %.
     """
     c_near, r, c_far = pi
     c_near += extra_load
@@ -173,8 +173,9 @@ def shaped(delay_table, shape, input_slew, pi, vdd, rising, levels, extra_load=0
     second_times, second_shares = read(ceff2)
     early = first_shares < 0.5
     late = second_shares > 0.5
-    times = np.concatenate([first_times[early] - middle_of(first_times, first_shares), [0.0],
-                            second_times[late] - middle_of(second_times, second_shares)]) + delay
+    join = middle_of(first_times, first_shares)
+    times = np.concatenate([first_times[early], [join],
+                            second_times[late] - middle_of(second_times, second_shares) + join]) + delay
     shares = np.concatenate([first_shares[early], [0.5], second_shares[late]])
     initial, final = (0.0, vdd) if rising else (vdd, 0.0)
     return Shaped(tuple(times), tuple(shares), initial, final, ceff1, ceff2, extrapolated)

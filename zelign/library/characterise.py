@@ -217,7 +217,7 @@ def _settled(value, rail, vdd, what):
 def measurements(text, points, ids, vdd, nodes=None):
     """{point key: {delay, slew, charge, shape, nodes}} from a session log; SpiceError for any value missing or wrong.
 
-    shape is the time of each waveform level after the output's 50 % time.
+    shape is the time of each waveform level after the output's crossing of the delay threshold.
     """
     nodes = nodes or {}
     found = spice.values(text)
@@ -237,8 +237,8 @@ def measurements(text, points, ids, vdd, nodes=None):
             raise spice.SpiceError(f"point {identity} has a slew of {got['slew']:.4g} s")
         shape = [time - got["out"] for time in levels]
         if any(later <= earlier for earlier, later in zip(shape, shape[1:])):
-            raise spice.SpiceError(f"{what}: the output crosses its waveform levels at {shape} s from its 50 % time, "
-                                   "not in the order of the levels")
+            raise spice.SpiceError(f"{what}: the output crosses its waveform levels at {shape} s from its delay "
+                                   "threshold crossing, not in the order of the levels")
         rising = point.arc.input_edge(point.edge) == "rise"
         for node, values in inner.items():
             level = nodes[point.arc.name][node] if rising else 1 - nodes[point.arc.name][node]

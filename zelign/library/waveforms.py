@@ -28,7 +28,8 @@ class WaveformTables:
         return LEVELS
 
     def shape(self, arc, edge, slew, load):
-        """Time of each level after the output's 50 % time, and whether the point is outside the grid.
+        """Time of each level after the output's delay threshold crossing, and whether the point is outside the
+        grid.
 
         edge is the cell output's edge, as in the arc tables.
         """
@@ -74,7 +75,7 @@ def _grid(rows, slews, loads, where):
 
 
 def read(path):
-    """Output waveform tables of one cell, every time in seconds after the output's 50 % time."""
+    """Output waveform tables of one cell, every time in seconds after the output's delay threshold crossing."""
     path = Path(path)
     if not path.exists():
         raise WaveformError(f"{path} does not exist")
