@@ -119,7 +119,7 @@ def rails(levels, times):
     return np.concatenate([[start], times, [end]]), np.concatenate([[0.0], levels, [1.0]])
 
 
-def shaped(delay_table, shape, input_slew, pi, vdd, rising, levels, extra_load=0.0):
+def shaped(delay_table, shape, input_slew, pi, vdd, rising, levels):
     """Driving-point waveform from characterised output shapes, time zero at the input's 50 % crossing.
 
     shape(load) gives the times of `levels` after the output's crossing of the threshold that the delay
@@ -129,7 +129,6 @@ def shaped(delay_table, shape, input_slew, pi, vdd, rising, levels, extra_load=0
     The shape at Ceff2 gives the later points, moved to meet it at 50 %.
     """
     c_near, r, c_far = pi
-    c_near += extra_load
     total = c_near + c_far
     if total <= 0 or r < 0:
         raise CeffError(f"pi load {pi} is not realisable")
@@ -145,7 +144,7 @@ def shaped(delay_table, shape, input_slew, pi, vdd, rising, levels, extra_load=0
         times = np.asarray(times, float)
         if times.shape != levels.shape or not np.all(np.isfinite(times)) or np.any(np.diff(times) <= 0):
             raise CeffError(f"the output shape at load {load:g} F gives times {list(times)} for levels "
-                            f"{list(levels)}, not rising finite times one a level")
+                            f"{list(levels)}, not one rising finite time for each level")
         extrapolated |= outside
         return rails(levels, times)
 

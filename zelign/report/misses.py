@@ -114,10 +114,11 @@ def fast_standing(found, references, estimates):
     """Fast-case figures of a set by which a change is kept or dropped: its fast structures, those judged,
     those within bound, and the worst ratio over the judged ones, None where none is judged."""
     fast = [one for one in found if one.case == "fast"]
-    ratios = [max(fast_ratios(references[one.name], estimates[one.name]).values())
-              for one in _judged(fast, references, estimates)]
-    return {"structures": len(fast), "judged": len(ratios), "within": sum(ratio <= 1.0 for ratio in ratios),
-            "worst": max(ratios) if ratios else None}
+    figures = tally(fast, references, estimates)
+    within = sum(not is_miss(one, references[one.name], estimates[one.name])
+                 for one in _judged(fast, references, estimates))
+    return {"structures": len(fast), "judged": figures["fast_judged"], "within": within,
+            "worst": figures.get("fast_error_ratio")}
 
 
 def refinement_pct(found, references, estimates):
