@@ -672,10 +672,12 @@ them in full, and its figures come from ``zelign run configs/ci.toml``, summary 
        characterisation. The characterisation measures the times of 13 output levels at every grid
        point (``build/tt/waveforms/``, ``zelign/library/waveforms.py``). The waveform takes the times
        up to 50 % at Ceff1 and the later ones at Ceff2, each effective capacitance matching the charge
-       that its own shape delivers into the pi load, joined at the Liberty 50 % time at Ceff1
-       (``ceff.shaped``, ``steps.shaped``). The ``paper`` method keeps the two-piece waveform. On the
-       fast structures not marked tuning our method has more within bound than before in every class
-       but ``buf_8``, where it has as many, and more than the ``paper`` method in every class.
+       that its own shape delivers into the pi load. The shape at Ceff1 stands at the Liberty delay
+       at Ceff1, and the shape at Ceff2 meets it at 50 % (``ceff.shaped``, ``steps.shaped``). The
+       ``paper`` method keeps the two-piece waveform. On the fast structures not marked tuning, in
+       the ``zelign run`` of commit ef13fbd against that of commit 78e47ea, our method has more
+       within bound than before in every class but ``buf_8``, where it has as many, and more than the
+       ``paper`` method in every class.
      - ``tests/test_estimator.py::test_shaped_driving_point_into_a_lumped_load_matches_a_direct_run``
        against an ngspice run at one point, ``tests/test_ceff.py::test_straight_shape_gives_the_ramps_effective_capacitances``,
        ``tests/test_ceff.py::test_shape_charge_of_a_ramp_by_hand``,
@@ -683,6 +685,8 @@ them in full, and its figures come from ``zelign run configs/ci.toml``, summary 
        ``tests/test_ceff.py::test_a_garbled_shape_fails_with_a_message``,
        ``tests/test_estimator.py::test_a_cell_without_output_waveform_tables_fails_with_its_name``,
        ``tests/test_waveforms.py`` for the tables and
-       ``tests/test_waveforms.py::test_shape_at_a_grid_point_matches_a_direct_run``. ``zelign run
-       configs/ci.toml``, summary stage, table of the fast case on the structures not marked tuning.
+       ``tests/test_waveforms.py::test_shape_at_a_grid_point_matches_a_direct_run``,
+       ``tests/test_ceff.py::test_a_shape_measured_from_another_threshold_crosses_it_at_the_table_delay``.
+       ``zelign run configs/ci.toml``, summary stage, table of the fast case on the structures not
+       marked tuning.
        ``zelign budget --tuning``, run again after the change (note "Error budget").

@@ -466,7 +466,8 @@ the summary, with listed structures included, and they are the same in both runs
   tuning. No structure joined it.
 - On the fast structures not marked tuning, our method has 3 of 3 ``inv_2`` structures within bound,
   2 of 4 ``buf_8``, 1 of 4 in each of ``nand3_2``, ``a21oi_2`` and ``mux2i_1``, and 2 of 6 ``xor2_1``
-  (summary stage, table of the fast case on the structures not marked tuning). The ``paper`` method
+  (summary stage of the run of commit ef13fbd, table of the fast case on the structures not marked
+  tuning). The ``paper`` method
   has one, a ``buf_8`` structure. So the change stays in every class.
 - No class has three fast structures judged and within bound, so no fast bench enters the sign-off
   configuration. ``nand3_2`` and ``a21oi_2`` have two.

@@ -78,9 +78,9 @@ classes, and C11 from the error budget.
 - C11. Step 2 shapes each driving point by the output waveform of our characterisation in place of
   the straight two-piece ramp. The times of 13 levels of the output, read from the output waveform
   tables at the input slew, give the waveform up to its 50 % point at Ceff1 and after it at Ceff2.
-  Each effective capacitance matches the charge that its own shape delivers into the pi load, and
-  the two parts meet at the Liberty 50 % time at Ceff1. The error budget chose it, and the note
-  "Error budget" gives the run and the figures before and after.
+  Each effective capacitance matches the charge that its own shape delivers into the pi load. The
+  shape at Ceff1 stands at the Liberty delay at Ceff1, and the shape at Ceff2 meets it at 50 %. The
+  error budget chose it, and the note "Error budget" gives the run and the figures before and after.
 
 Only the whole set of departures and the ``paper`` method can be run today, so the table below
 compares the two and not each departure alone. That is row ``plan:estimator:departure_variants``.

@@ -173,10 +173,11 @@ which the output crosses each of 13 levels, given as shares of the swing from th
   for each arc and edge a list over the slews of a list over the loads of the 13 times.
 - The 98 % level lies past the stop time of the rising outputs of ``mux2i_1`` and ``xor2_1``,
   which is set for the 50 % time and the slew. Each transient therefore runs on past its stop time
-  by 0.75 of its settling time (200 ps and the load through 40 kOhm). At tt the latest 98 % crossing
-  of the first grid needed 0.37 of it.
-- The time step and the charge window stay those of the stop time. In a tt run the run-on left the
-  pin capacitance unchanged, and moved 6 of the 9,792 delay and slew entries of the arc tables and
+  by 0.75 of its settling time (200 ps and the load through 40 kOhm). In the tt characterisation with
+  the run-on, run alone outside CI on the code of commit ef13fbd, the latest 98 % crossing needed
+  0.37 of it.
+- The time step and the charge window stay those of the stop time. Against a tt characterisation of
+  commit 78e47ea, run the same way, the run-on left the pin capacitance unchanged, and moved 6 of the 9,792 delay and slew entries of the arc tables and
   3 of the 1,992 of the internal-node tables, by 4e-5 of their value at most. The library stays
   well within the 1 % to which ``[[rebuilt]]`` holds the committed sample.
 
@@ -304,6 +305,6 @@ Known weaknesses
   of 3,000, because the multi-input cells have 3 to 6 arcs each and every round runs the centre of
   every grid cell. At about 0.05 s a transient the stage still fits the five minutes of its budget
   on two cores (Results).
-- The run-on adds time steps at the largest step. In two runs of the stage alone on six workers,
-  outside CI, it took 208 s with the run-on and 165 s without, so the wall times in Results predate
-  it.
+- The run-on adds time steps at the largest step. In the same two runs, on six workers, the stage
+  took 208 s with the run-on and 165 s without, and in the CI runs on two cores it took 267.4 s at
+  commit e854a2a against 204.9 s at commit 78e47ea. The wall times in Results predate it.
