@@ -100,25 +100,31 @@ arcs first.
 
 The grid must hold the structures' range, and the stage fails where it does not. The largest load
 that a structure puts on a driver is a 2000 um line with its coupling counted twice, as a victim
-sees it with the aggressor moving against it, plus a receiver. From the kit's OpenRCX rules for the
-nominal corner (the tables ``OVER 0`` at minimum width and spacing), the three layers give:
+sees it with the aggressor moving against it, plus a receiver. We read the line data from the kit's
+OpenRCX rules for the nominal corner. The capacitance per um comes from the tables ``OVER 0`` at
+minimum width and spacing, and the resistance per um from the tables ``RESOVER 0`` of the same
+rules. The structures' lines are built from these figures.
 
 .. list-table::
    :header-rows: 1
 
    * - layer
+     - resistance, Ohm/um
      - to ground, fF/um
      - coupling, fF/um
      - 2000 um with twice the coupling
    * - met1
+     - 1.238
      - 0.0562
      - 0.1055
      - 534.3 fF
    * - met2
+     - 1.238
      - 0.0521
      - 0.1045
      - 522.2 fF
    * - met3
+     - 0.171
      - 0.0562
      - 0.1103
      - 553.4 fF
