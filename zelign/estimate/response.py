@@ -137,11 +137,12 @@ def _solve(system, sources, times):
                          np.ascontiguousarray(rate_into, float), np.ascontiguousarray(breakpoints),
                          np.ascontiguousarray(values), modes)
         if feedthrough[:, index].any():
-            direct += feedthrough[:, index, None] * np.interp(times, breakpoints, values)[None, :]
-    if order is not None:
-        modes[:, order] = modes.copy()
+            direct += feedthrough[:, index, None] * np.interp(ascending, breakpoints, values)[None, :]
 
+    # Restore the caller's order after the product, since OpenBLAS on AVX-512 rounds a column by its place
     found = observed @ modes + direct
+    if order is not None:
+        found[:, order] = found.copy()
     if not np.all(np.isfinite(found)):
         raise ResponseError("the response is not finite, so a system matrix or source is not")
     return found
